@@ -1,0 +1,37 @@
+spirx compression bench
+.include lumped/input_match.sp
+.include lumped/transformer.sp
+.include netlist/spirx_core.sp
+.include netlist/spirx.sp
+
+* SUPPLY
+vbench bench 0 dc {vdd}
+lbench bench bench_r 1n
+rbench bench_r vdd 0.5
+
+* PORTS
+* Peak EMF behind 50 ohm for -45 dBm of available power; the second run is -25 dBm.
+* The tone stops after exactly 98 periods, at a zero crossing.
+.param amplitude=3.557m
+btone source1 0 v = {amplitude} * sin(2 * pi * 2.44e9 * time) * (time < 40.1639e-9 ? 1 : 0)
+rport1 source1 rf_in 50
+rload rf_out 0 50
+
+xdut rf_in rf_out vdd 0 spirx
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf_out)
+
+* Both runs keep a 2 ps maximum step, because a coarser one damps a growing mode
+* above 10 GHz numerically and gives the two levels different numerical loss.
+tran 1p 70.2n 0 2p
+wrdata compression_small.txt v(rf_out)
+alterparam amplitude=35.57m
+reset
+tran 1p 70.2n 0 2p
+wrdata compression_large.txt v(rf_out)
+.endc
+.end

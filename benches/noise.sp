@@ -1,0 +1,29 @@
+spirx noise bench
+.include lumped/input_match.sp
+.include lumped/transformer.sp
+.include netlist/spirx_core.sp
+.include netlist/spirx.sp
+
+* SUPPLY
+vbench bench 0 dc {vdd}
+lbench bench bench_r 1n
+rbench bench_r vdd 0.5
+
+* PORTS
+* Both port resistors are noiseless. The source's noise is counted at 290 K in the
+* post script, and the load's belongs to the next stage.
+vport1 source1 0 dc 0 ac 1
+rport1 source1 rf_in 50 noisy=0
+rload rf_out 0 50 noisy=0
+
+xdut rf_in rf_out vdd 0 spirx
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(rf_out) vport1 lin 81 2.40g 2.48g
+setplot previous
+wrdata noise_band.txt inoise_spectrum
+.endc
+.end

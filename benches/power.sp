@@ -1,0 +1,27 @@
+spirx power bench
+.include lumped/input_match.sp
+.include lumped/transformer.sp
+.include netlist/spirx_core.sp
+.include netlist/spirx.sp
+
+* SUPPLY
+vbench bench 0 pwl(0 0 1u {vdd})
+lbench bench bench_r 1n
+rbench bench_r vdd 0.5
+
+* PORTS
+rport1 rf_in 0 50
+rload rf_out 0 50
+
+xdut rf_in rf_out vdd 0 spirx
+
+.control
+set num_threads=1
+save v(bench) i(vbench)
+tran 1n 2u
+let drawn = -v(bench) * i(vbench)
+meas tran drawn_w avg drawn from=1.5u to=2u
+let power_mw = drawn_w * 1e3
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,46 @@
+spirx sparam bench
+.include lumped/input_match.sp
+.include lumped/transformer.sp
+.include netlist/spirx_core.sp
+.include netlist/spirx.sp
+
+* SUPPLY
+vbench bench 0 dc {vdd}
+lbench bench bench_r 1n
+rbench bench_r vdd 0.5
+
+* PORTS
+vport1 source1 0 dc 0 ac 1
+rport1 source1 rf_in 50
+vport2 source2 0 dc 0 ac 0
+rport2 source2 rf_out 50
+
+xdut rf_in rf_out vdd 0 spirx
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf_in) v(rf_out)
+
+* BAND AND WIDE SWEEPS
+ac lin 81 2.40g 2.48g
+wrdata sparam_band_forward.txt v(rf_in) v(rf_out)
+ac dec 40 0.1g 20g
+wrdata sparam_wide_forward.txt v(rf_in) v(rf_out)
+alter @vport1[acmag]=0
+alter @vport2[acmag]=1
+ac lin 81 2.40g 2.48g
+wrdata sparam_band_reverse.txt v(rf_in) v(rf_out)
+ac dec 40 0.1g 20g
+wrdata sparam_wide_reverse.txt v(rf_in) v(rf_out)
+
+* COUPLING SET TO ZERO
+alterparam transformer k=0
+reset
+alter @vport1[acmag]=0
+alter @vport2[acmag]=1
+ac lin 81 2.40g 2.48g
+wrdata sparam_band_uncoupled.txt v(rf_in) v(rf_out)
+.endc
+.end

@@ -1,0 +1,34 @@
+spirx supply bench
+.include lumped/input_match.sp
+.include lumped/transformer.sp
+.include netlist/spirx_core.sp
+.include netlist/spirx.sp
+
+* SUPPLY
+vbench bench 0 dc {vdd} ac 1
+lbench bench bench_r 1n
+rbench bench_r vdd 0.5
+
+* PORTS
+vport1 source1 0 dc 0 ac 0
+rport1 source1 rf_in 50
+rload rf_out 0 50
+
+xdut rf_in rf_out vdd 0 spirx
+
+.control
+set num_threads=1
+save v(rf_out)
+
+* TONE ON THE SUPPLY, THEN THE SAME EMF AT THE RF SOURCE
+ac lin 1 2.44g 2.44g
+let from_supply = mag(v(rf_out))
+set supply_gain = "$&from_supply"
+alter @vbench[acmag]=0
+alter @vport1[acmag]=1
+ac lin 1 2.44g 2.44g
+let from_input = mag(v(rf_out))
+let ratio = db($supply_gain / from_input)
+echo "tone_ratio_db = $&ratio"
+.endc
+.end

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification, the locked
+limits and the plan, and by working concrete cases through it by hand and with small
+nodal solutions. A second reading of the plan added case A1. Each finding below names
+the test or run that now covers it; rows of the specification are named as in
+``signoff/spirx.limits.toml`` and project rows as in ``signoff/spirx.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the drain coil in a tuned tank the mutual term cancels Cgd's current and adds
+       no resistance, so the gate shows only 5 to 10 ohm and Lg alone gives S11 of -4 to
+       -7 dB.
+     - serious
+     - L-section match (shunt Cp at the port, series Lg of Q 15). Ls is set by
+       theta = w Ls (1 - k^2) gm of 0.2 or less. Gate feed rhigh of 21 kohm or more.
+     - rows ``s11`` and ``nf`` at every corner; ``make crossings`` (sparam at ss_cold and
+       ff_cold); row ``model_s21`` once the model exists
+   * - R2
+     - ngspice puts the dot on each inductor's first node, so a primary written from vdd
+       to drain turns k = -0.7 into the unstable sign (S11 above 0 dB, mu of -3.4).
+     - serious
+     - Ports d1 = drain, d2 = vdd, s1 = source, s2 = vss, ``K L1 L2 -0.7``, Cm from d1
+       to s1.
+     - ``tests/test_benches.py::test_transformer_coupling_from_z`` (k from the
+       Z-parameters of the lumped transformer alone); fault ``coupling_sign_flipped``
+   * - R3
+     - The source resistor's noise follows the circuit temperature, so at 85 C a true NF
+       of 3.0 dB reads 2.6 or 3.5 dB.
+     - serious
+     - Noiseless port resistors, and F = 1 + inoise^2 / (4 k 290 K 50 ohm) in
+       ``spirx/rf.py``.
+     - ``tests/test_benches.py::test_pad_noise_figure`` (3 dB pad at 16.85 C and 85 C)
+   * - R4
+     - At a 10 ps maximum step gear integration damps a growing 15 GHz mode, so an
+       oscillating circuit reads under 1 mV of ringdown.
+     - serious
+     - Both compression runs use a 2 ps maximum step.
+     - ``tests/test_benches.py::test_ringdown_sees_unstable_tank`` and
+       ``test_coarse_step_hides_unstable_tank``
+   * - R5
+     - The digital aggressor drew from the ideal bench node, so the core's vdd never
+       moved; a window of whole tone cycles alone passed the clock's 76th harmonic.
+     - serious
+     - Kit inverters draw from the core's vdd behind 1 nH and 0.5 ohm. The gain window is
+       125 ns (4 clock periods, 305 tone periods).
+     - ``amplify.vdd_ripple_mv`` in every run; ``make aggressor-stopped`` for the run
+       without the clock
+   * - R6
+     - A reference from an operating point can fall into the zero state, and a start-up
+       device left on shows in both runs and cancels.
+     - serious
+     - The reference copy starts at full supply with .ic in the running state, and a
+       project row bounds the start-up device's share.
+     - row ``startup``; project row ``startup_device_off``; fault ``startup_disabled``
+   * - R7
+     - The constant-gm current falls about 25 % at -20 C while gain stays, so the
+       buffer's signal current reached 85 % of its bias at ff_cold.
+     - serious
+     - Buffer biased at 5 mA at tt, with gm_b vb at 70 % of bias or less at the cold
+       corners; S21 target 15 dB.
+     - row ``compression`` at every corner; ``make crossings`` (compression at ss_cold
+       and ff_cold)
+   * - R8
+     - With a loaded input Q near 17, an 8 % shift of gate capacitance moves S11 from
+       -41 dB to -10 dB.
+     - serious
+     - Loaded Q of about 6 or less, and gate capacitance that tracks tox (M1's own Cgs,
+       MOS Cex) where it can.
+     - row ``s11`` at every corner; ``make crossings``
+   * - R9
+     - The drain sees the core's ripple at +2 to +5 dB, not -5 dB; damping the 503 MHz
+       supply resonance by ESR alone costs 2 dB at 2.44 GHz.
+     - minor
+     - A separate damping branch of 40 pF or more of MOS capacitance through about 8 ohm
+       of rppd.
+     - row ``supply_tone``
+   * - R10
+     - The buffer's signal current is gm_b vb, not vout/RL, and a replica at 0.5 V of Vds
+       makes M1 draw 1.35 times its scaled current.
+     - minor
+     - Replica ratio read from the tables at Vds = vdd; budget 9 mA, 10.8 mW.
+     - row ``power``
+   * - R11
+     - The bare device gives n of only 1.2 to 1.7, and mu near 0.1 GHz is bounded by
+       about 1/abs(S22).
+     - minor
+     - Gate-source capacitor Cex; mu of 1.2 is a target in band only.
+     - row ``mu``
+   * - R12
+     - 0.4 pF needs Lg of 10.2 nH, not 9 nH, and the tank's MIM corner moves it about 5 %.
+     - minor
+     - Budgets carry both.
+     - row ``s21_band`` at ss_hot
+   * - R13
+     - A supply ramp of 100 us with the tone on takes about 10 million points.
+     - minor
+     - The amplify bench ramps in 1 us with the tone from 1.3 us; the slow ramp is in the
+       startup bench only.
+     - the run time of each bench in the sign-off log
+   * - R14
+     - Kind models has no LVS check, so a layout fault there would error.
+     - minor
+     - The layout fault belongs to the analog configuration of the drawn core.
+     - not built yet; listed in ``signoff/pending``
+   * - R0
+     - The transformer paper's printed Eq. (2) writes (1 -/+ n^2) Cm, while the limits of
+       its Eq. (1) are (1 -/+ n)^2 Cm (8.25 GHz against 9.04 GHz in one example).
+     - noted
+     - ``spirx/transformer.py`` uses the limits of Eq. (1) and says why.
+     - ``tests/test_transformer.py``
+   * - A1
+     - The aggressor had no stated strength, so the function rows could pass with almost
+       no switching. A digital core of 1 mA at 32 MHz moves 31 pC a period, which within
+       1 ns is about 31 mA into 3 to 8 ohm of supply impedance.
+     - serious
+     - The aggressor is stated as a digital core of 1 mA at 1.2 V and 32 MHz: 26 pF
+       switched from the core's vdd each period, drawn within about 1 ns. The amplify
+       bench measures what it delivers.
+     - project rows ``aggressor_charge`` (26 pF or more) and ``aggressor_edge`` (20 mA
+       or more of peak current) on the amplify bench at every corner

@@ -1,0 +1,45 @@
+.subckt transformer d1 d2 s1 s2
+
+* WINDINGS
+* Primary (drain coil) is 3 turns of TopMetal2, 3 um wide at 2 um spacing and 100 um outside, about
+* 1000 um of track. Secondary (source coil) is one turn of TopMetal1, 2 um wide and about 340 um long,
+* under the primary's middle turn.
+* n = sqrt(l1 / l2) = 2.5, matched to |k| (Cgs + Cex) / Cgd of the stage. theta = w l2 (1 - k^2) gm
+* = 1.53e10 * 0.24n * 0.51 * 47.8 mS = 0.09, under the 0.2 that limits the depth of cancellation.
+* Each dot is on the inductor's first node, so d1 (drain) and s1 (source) carry the dots and k < 0
+* is the neutralising sign. Reversing either port order with the same k gives the unstable sign.
+.param l1=1.5n
+.param l2=0.24n
+.param k=-0.7
+.param q1=10
+.param q2=7
+.param fq=2.44g
+.param r1={2*3.14159265*fq*l1/q1}
+.param r2={2*3.14159265*fq*l2/q2}
+
+* PARASITIC CAPACITANCES
+* Oxide of er 4.1 throughout (the 40 nm nitride and the trench fill are ignored). The kit's
+* stack puts the bottom of TopMetal1 6.83 um and of TopMetal2 11.63 um above the substrate,
+* with 2.8 um between TopMetal1 and TopMetal2. e0 er = 36.3 aF/um.
+* c1: the primary's 13 um ring of 348 um mean length at 11.63 um gives 14 fF of plate and
+* 30 fF of edge fringe (Sakurai-Tamaru, 2.39 e0 er per um for both edges).
+* c2: the secondary at 6.83 um, 2 um wide and 2 um thick, gives 2.42 e0 er per um, or 30 fF over
+* 340 um, less the upper fringe that the primary shields.
+* cm: the secondary under the primary's turns is a line 2.8 um below a near plane, 3.35 e0 er per
+* um, 41 fF over 340 um, less the gaps between primary turns. Self-resonance with k = -0.7 is
+* 12.6 GHz (14.3 GHz with k = 0, 16.0 GHz with k = +0.7), above the 10 GHz floor that needs cm
+* of 80 fF or less.
+.param c1=45f
+.param c2=25f
+.param cm=35f
+
+l1 d1 n1 {l1}
+r1 n1 d2 {r1}
+l2 s1 n2 {l2}
+r2 n2 s2 {r2}
+kc l1 l2 {k}
+
+c1 d1 s2 {c1}
+c2 s1 s2 {c2}
+cm d1 s1 {cm}
+.ends

@@ -1,0 +1,118 @@
+"""Figures of the spirx benches, read from the wrdata files that each deck leaves."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import rf
+
+BAND = (2.40e9, 2.48e9)
+CENTRE = 2.44e9
+TONE_PERIOD = 1 / CENTRE
+CLOCK_PERIOD = 1 / 32e6
+
+# compression bench: tone of 98 periods, gain over the last 24, ringdown 20 ns later
+TONE_STOP = 98 * TONE_PERIOD
+GAIN_WINDOW = (74 * TONE_PERIOD, TONE_STOP)
+RINGDOWN_WINDOW = (TONE_STOP + 20e-9, TONE_STOP + 30e-9)
+SMALL_DBM, LARGE_DBM = -45.0, -25.0
+
+# amplify bench: 305 tone periods and 4 clock periods, 125 ns, once the gate has settled
+AMPLIFY_DBM = -40.0
+AMPLIFY_WINDOW = (2.875e-6, 3.0e-6)
+
+
+def sparam(folder):
+    frequency, forward = rf.read_complex(folder / "sparam_band_forward.txt", 2)
+    reverse_frequency, reverse = rf.read_complex(folder / "sparam_band_reverse.txt", 2)
+    uncoupled_frequency, uncoupled = rf.read_complex(folder / "sparam_band_uncoupled.txt", 2)
+    for other in (reverse_frequency, uncoupled_frequency):
+        if other.shape != frequency.shape or not numpy.allclose(other, frequency):
+            raise rf.MeasurementError("band sweeps differ in frequency")
+    network = rf.two_port(frequency, forward, reverse)
+    reference = rf.two_port(frequency, forward, uncoupled)
+    in_band = rf.band(frequency, *BAND)
+    s11 = rf.db20(network.s[:, 0, 0])
+    s21 = rf.db20(network.s[:, 1, 0])
+    s12 = rf.db20(network.s[:, 0, 1])
+    s12_uncoupled = rf.db20(reference.s[:, 0, 1])
+
+    wide_frequency, wide_forward = rf.read_complex(folder / "sparam_wide_forward.txt", 2)
+    wide_reverse_frequency, wide_reverse = rf.read_complex(folder / "sparam_wide_reverse.txt", 2)
+    if wide_reverse_frequency.shape != wide_frequency.shape or not numpy.allclose(wide_reverse_frequency, wide_frequency):
+        raise rf.MeasurementError("wide sweeps differ in frequency")
+    wide = rf.two_port(wide_frequency, wide_forward, wide_reverse)
+    mu = rf.mu_factor(wide)[rf.band(wide_frequency, 0.1e9, 20e9)]
+
+    return {
+        "s21_db": rf.value_at(frequency, s21, CENTRE),
+        "s21_min_db": rf.worst_low(s21[in_band]),
+        "s11_max_db": rf.worst_high(s11[in_band]),
+        "s12_max_db": rf.worst_high(s12[in_band]),
+        "s12_drop_db": rf.worst_low((s12_uncoupled - s12)[in_band]),
+        "mu_min": rf.worst_low(mu),
+    }
+
+
+def noise(folder):
+    frequency, (inoise,) = rf.read_real(folder / "noise_band.txt", 1)
+    figure = rf.noise_figure_db(inoise)
+    return {
+        "nf_max_db": rf.worst_high(figure[rf.band(frequency, *BAND)]),
+        "nf_db": rf.value_at(frequency, figure, CENTRE),
+    }
+
+
+def compression(folder):
+    gains = {}
+    for name, dbm in (("small", SMALL_DBM), ("large", LARGE_DBM)):
+        time, (output,) = rf.read_real(folder / f"compression_{name}.txt", 1)
+        amplitude = rf.tone_amplitude(time, output, CENTRE, *GAIN_WINDOW)
+        gains[name] = rf.db20(2 * amplitude / rf.available_power_emf(dbm))
+        if name == "large":
+            ringdown = rf.peak_to_peak(time, output, *RINGDOWN_WINDOW)
+    return {
+        "gain_small_db": float(gains["small"]),
+        "gain_change_db": float(gains["large"] - gains["small"]),
+        "ringdown_mv": 1e3 * ringdown,
+    }
+
+
+def amplify(folder):
+    time, (output, core_supply, aggressor_current) = rf.read_real(folder / "amplify.txt", 3)
+    amplitude = rf.tone_amplitude(time, output, CENTRE, *AMPLIFY_WINDOW)
+    charge = rf.mean_over(time, aggressor_current, *AMPLIFY_WINDOW) * CLOCK_PERIOD
+    return {
+        "gain_db": float(rf.db20(2 * amplitude / rf.available_power_emf(AMPLIFY_DBM))),
+        "vdd_ripple_mv": 1e3 * rf.peak_to_peak(time, core_supply, *AMPLIFY_WINDOW),
+        "aggressor_charge_pc": 1e12 * charge,
+        "aggressor_cap_pf": 1e12 * charge / rf.mean_over(time, core_supply, *AMPLIFY_WINDOW),
+        "aggressor_peak_ma": 1e3 * float(numpy.max(aggressor_current[rf.window(time, *AMPLIFY_WINDOW)])),
+    }
+
+
+BENCHES = {"sparam": sparam, "noise": noise, "compression": compression, "amplify": amplify}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
+    try:
+        figures = BENCHES[args.bench](Path(args.folder))
+    except rf.MeasurementError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,184 @@
+"""RF measurements on ngspice wrdata output: S-parameters, mu, noise figure, tones."""
+
+import math
+from pathlib import Path
+
+import numpy
+import skrf
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+Z0 = 50.0
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+# WRDATA FILES
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector takes two columns (real, imaginary). The header line is required,
+    so a file written without names, or cut short, fails here.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty")
+    header, body = lines[0], lines[1:]
+    if len(header) != columns:
+        raise MeasurementError(f"{path}: header has {len(header)} columns, expected {columns}")
+    if not body:
+        raise MeasurementError(f"{path}: no data rows")
+    rows = []
+    for number, fields in enumerate(body, start=2):
+        if len(fields) != columns:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}:{number}: not a finite number")
+        rows.append(values)
+    return header, numpy.array(rows)
+
+
+def read_complex(path, vectors):
+    """Scale and complex vectors from an .ac wrdata file."""
+    _, data = read_wrdata(path, 1 + 2 * vectors)
+    scale = data[:, 0]
+    if numpy.any(numpy.diff(scale) <= 0):
+        raise MeasurementError(f"{path}: frequency does not rise")
+    return scale, [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(vectors)]
+
+
+def read_real(path, vectors):
+    """Scale and real vectors from a .tran or .noise wrdata file."""
+    _, data = read_wrdata(path, 1 + vectors)
+    scale = data[:, 0]
+    if numpy.any(numpy.diff(scale) < 0):
+        raise MeasurementError(f"{path}: scale falls")
+    return scale, [data[:, 1 + index] for index in range(vectors)]
+
+
+# TWO-PORTS
+
+def two_port(frequency, forward, reverse, emf=1.0):
+    """Network from port voltages with each port driven in turn by an EMF behind Z0.
+
+    forward = (v1, v2) with port 1 driven, reverse = (v1, v2) with port 2 driven, and the
+    undriven port terminated in Z0. Then S11 = 2 v1/E - 1 and S21 = 2 v2/E.
+    """
+    v1_forward, v2_forward = (numpy.asarray(vector) for vector in forward)
+    v1_reverse, v2_reverse = (numpy.asarray(vector) for vector in reverse)
+    s = numpy.empty((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0] = 2 * v1_forward / emf - 1
+    s[:, 1, 0] = 2 * v2_forward / emf
+    s[:, 0, 1] = 2 * v1_reverse / emf
+    s[:, 1, 1] = 2 * v2_reverse / emf - 1
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0)
+
+
+def mu_factor(network):
+    """Edwards-Sinsky mu (load side); above 1 means unconditionally stable."""
+    s11, s12 = network.s[:, 0, 0], network.s[:, 0, 1]
+    s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * numpy.conj(s11)) + abs(s12 * s21))
+
+
+def db20(value):
+    return 20 * numpy.log10(numpy.maximum(numpy.abs(value), 1e-30))
+
+
+# PICKING
+
+def band(frequency, low, high):
+    mask = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if not numpy.any(mask):
+        raise MeasurementError(f"no point between {low:g} and {high:g} Hz")
+    if frequency[mask][0] > low * (1 + 1e-6) or frequency[mask][-1] < high * (1 - 1e-6):
+        raise MeasurementError(f"points do not reach {low:g} to {high:g} Hz")
+    return mask
+
+
+def value_at(frequency, values, target):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasurementError(f"{target:g} Hz lies outside the sweep")
+    return float(numpy.interp(target, frequency, values))
+
+
+def worst_high(values):
+    values = numpy.asarray(values, dtype=float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("no finite values to pick from")
+    return float(values.max())
+
+
+def worst_low(values):
+    values = numpy.asarray(values, dtype=float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("no finite values to pick from")
+    return float(values.min())
+
+
+# NOISE
+
+def noise_figure_db(inoise_density, resistance=Z0):
+    """NF from input-referred noise (V/sqrt(Hz)) with a noiseless source resistor.
+
+    The source's own noise is taken at T0 = 290 K by definition, whatever the
+    circuit's temperature, so F = 1 + inoise^2 / (4 k T0 R).
+    """
+    density = numpy.asarray(inoise_density, dtype=float)
+    if numpy.any(density < 0) or not numpy.all(numpy.isfinite(density)):
+        raise MeasurementError("noise density must be finite and not negative")
+    return 10 * numpy.log10(1 + density ** 2 / (4 * BOLTZMANN * T0 * resistance))
+
+
+# TRANSIENTS
+
+def window(time, start, stop):
+    if stop <= start:
+        raise MeasurementError("window ends before it starts")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run")
+    mask = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(mask) < 16:
+        raise MeasurementError("too few points in the window")
+    return mask
+
+
+def tone_amplitude(time, values, frequency, start, stop):
+    """Peak amplitude of one Fourier component over [start, stop] on any time grid.
+
+    The window should hold whole periods of the tone and of anything else periodic.
+    """
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    grid = numpy.union1d(time[window(time, start, stop)], [start, stop])
+    samples = numpy.interp(grid, time, values)
+    phasor = samples * numpy.exp(-2j * math.pi * frequency * grid)
+    return float(abs(2 * numpy.trapezoid(phasor, grid) / (stop - start)))
+
+
+def peak_to_peak(time, values, start, stop):
+    values = numpy.asarray(values, dtype=float)[window(numpy.asarray(time, dtype=float), start, stop)]
+    return float(values.max() - values.min())
+
+
+def mean_over(time, values, start, stop):
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    grid = numpy.union1d(time[window(time, start, stop)], [start, stop])
+    return float(numpy.trapezoid(numpy.interp(grid, time, values), grid) / (stop - start))
+
+
+def available_power_emf(dbm, resistance=Z0):
+    """Peak EMF of a source behind `resistance` that delivers `dbm` into a matched load."""
+    return math.sqrt(8 * resistance * 1e-3 * 10 ** (dbm / 10))

@@ -1,0 +1,56 @@
+"""Known-answer runs of the bench measurements on small ngspice decks."""
+
+import math
+
+import pytest
+
+from spirx import post, transformer
+
+
+def test_pad_sparam(ngspice):
+    folder = ngspice("pad_sparam.sp")
+    figures = post.sparam(folder)
+    assert figures["s21_db"] == pytest.approx(-6.0206, abs=0.01)
+    assert figures["s21_min_db"] == pytest.approx(-6.0206, abs=0.01)
+    assert figures["s12_max_db"] == pytest.approx(-6.0206, abs=0.01)
+    assert figures["s11_max_db"] < -40
+    assert figures["s12_drop_db"] == pytest.approx(6.0206 - 3.0103, abs=0.01)
+    assert figures["mu_min"] == pytest.approx(4.0, rel=0.01)
+
+
+@pytest.mark.parametrize("celsius", [16.85, 85.0])
+def test_pad_noise_figure(ngspice, celsius):
+    folder = ngspice("pad_noise.sp", {"@TEMPERATURE@": f"{celsius}"})
+    loss = 10 ** (3.0103 / 10)
+    expected = 10 * math.log10(1 + (loss - 1) * (celsius + 273.15) / 290)
+    figures = post.noise(folder)
+    assert figures["nf_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["nf_max_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_ringdown_sees_unstable_tank(ngspice):
+    folder = ngspice("unstable_tank.sp")
+    assert post.compression(folder)["ringdown_mv"] > 1.0
+
+
+def test_coarse_step_hides_unstable_tank(ngspice):
+    folder = ngspice("unstable_tank.sp", {"0 2p": "0 10p"})
+    assert post.compression(folder)["ringdown_mv"] < 1.0
+
+
+def test_transformer_coupling_from_z(ngspice):
+    folder = ngspice("transformer_z.sp", files=["lumped/transformer.sp"])
+    frequency, (v_primary, v_secondary) = post.rf.read_complex(folder / "z_primary.txt", 2)
+    _, (v_reverse_primary, v_reverse_secondary) = post.rf.read_complex(folder / "z_secondary.txt", 2)
+    coupling = transformer.coupling_from_z(frequency[0], v_primary[0], v_secondary[0], v_reverse_secondary[0])
+    assert coupling == pytest.approx(-0.7, abs=0.005)
+    assert v_secondary[0] == pytest.approx(v_reverse_primary[0], rel=1e-6)
+
+
+@pytest.mark.parametrize("device", ["rppd", "rhigh"])
+def test_poly_resistors_make_noise(ngspice, device):
+    folder = ngspice("poly_noise.sp", {"@DEVICE@": device}, kit=True)
+    resistance = float(next(line for line in ngspice.stdout.splitlines() if line.startswith("resistance")).split("=")[1])
+    _, (density,) = post.rf.read_real(folder / "poly_noise.txt", 1)
+    expected = math.sqrt(4 * post.rf.BOLTZMANN * 300.15 * resistance)
+    assert density == pytest.approx(expected, rel=0.03)

@@ -1,0 +1,146 @@
+import math
+
+import numpy
+import pytest
+
+from spirx import post, rf
+
+FREQUENCY = numpy.linspace(2.40e9, 2.48e9, 5)
+
+
+def write(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def constant_two_port(s11, s21, s12, s22, frequency=FREQUENCY):
+    forward = ((1 + s11) / 2 * numpy.ones(len(frequency)), s21 / 2 * numpy.ones(len(frequency)))
+    reverse = (s12 / 2 * numpy.ones(len(frequency)), (1 + s22) / 2 * numpy.ones(len(frequency)))
+    return rf.two_port(frequency, forward, reverse)
+
+
+# TWO-PORTS
+
+def test_matched_pad_mu_is_one_over_gain():
+    loss = 10 ** (-3.0103 / 20)
+    network = constant_two_port(0, loss, loss, 0)
+    assert rf.db20(network.s[0, 1, 0]) == pytest.approx(-3.0103, abs=1e-4)
+    assert rf.mu_factor(network) == pytest.approx(2.0, rel=1e-4)
+
+
+def test_unilateral_mu():
+    network = constant_two_port(0.5, 2.0, 0.0, 0.25)
+    assert rf.mu_factor(network) == pytest.approx(1 / 0.25)
+
+
+def test_mu_below_one_for_loop_gain_over_one():
+    network = constant_two_port(0, 2.5, 0.5, 0)
+    assert rf.mu_factor(network) == pytest.approx(0.8)
+
+
+def test_two_port_reads_each_port_voltage():
+    frequency = numpy.array([1e9])
+    network = rf.two_port(frequency, (numpy.array([0.3]), numpy.array([-0.4j])), (numpy.array([0.1]), numpy.array([0.6])))
+    assert network.s[0, 0, 0] == pytest.approx(-0.4)
+    assert network.s[0, 1, 0] == pytest.approx(-0.8j)
+    assert network.s[0, 0, 1] == pytest.approx(0.2)
+    assert network.s[0, 1, 1] == pytest.approx(0.2)
+
+
+# PICKING
+
+@pytest.mark.parametrize("values", [[-12.0, -8.0], [-8.0, -12.0]])
+def test_worst_high_either_order(values):
+    assert rf.worst_high(values) == -8.0
+
+
+@pytest.mark.parametrize("values", [[14.0, 11.5], [11.5, 14.0]])
+def test_worst_low_either_order(values):
+    assert rf.worst_low(values) == 11.5
+
+
+def test_band_must_be_covered():
+    with pytest.raises(rf.MeasurementError):
+        rf.band(numpy.array([2.41e9, 2.47e9]), 2.40e9, 2.48e9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_sparam_picks_worst_s11_in_either_order(tmp_path, rising):
+    frequency = FREQUENCY
+    s11 = numpy.linspace(0.1, 0.3, len(frequency))
+    if not rising:
+        s11 = s11[::-1]
+    v1 = (1 + s11) / 2
+    v2 = numpy.full(len(frequency), 2.0)
+    header = ["frequency", "v(rf_in)", "v(rf_in)", "v(rf_out)", "v(rf_out)"]
+    for name, first, second in (("band_forward", v1, v2), ("band_reverse", numpy.full(len(frequency), 0.005), numpy.full(len(frequency), 0.5)),
+                                ("band_uncoupled", numpy.full(len(frequency), 0.05), numpy.full(len(frequency), 0.5))):
+        write(tmp_path / f"sparam_{name}.txt", header, [(f, a.real, 0.0, b.real, 0.0) for f, a, b in zip(frequency, first, second)])
+    wide = numpy.geomspace(0.1e9, 20e9, 9)
+    write(tmp_path / "sparam_wide_forward.txt", header, [(f, 0.5, 0.0, 2.0, 0.0) for f in wide])
+    write(tmp_path / "sparam_wide_reverse.txt", header, [(f, 0.005, 0.0, 0.5, 0.0) for f in wide])
+    figures = post.sparam(tmp_path)
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.3))
+    assert figures["s21_db"] == pytest.approx(20 * math.log10(4.0))
+    assert figures["s12_max_db"] == pytest.approx(-40.0)
+    assert figures["s12_drop_db"] == pytest.approx(20.0)
+    assert figures["mu_min"] == pytest.approx(1 / 0.04)
+
+
+# NOISE
+
+def test_noise_figure_of_source_noise_alone_is_3_db():
+    density = math.sqrt(4 * rf.BOLTZMANN * 290 * 50)
+    assert rf.noise_figure_db(density) == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_noise_figure_rejects_negative_density():
+    with pytest.raises(rf.MeasurementError):
+        rf.noise_figure_db([-1e-9])
+
+
+# TRANSIENTS
+
+def test_tone_amplitude_on_uneven_grid():
+    generator = numpy.random.default_rng(7)
+    time = numpy.sort(generator.uniform(0, 130e-9, 40000))
+    clock = 32e6
+    values = 0.3 + 0.25 * numpy.sin(2 * math.pi * 2.44e9 * time + 0.4) + 0.1 * numpy.sin(2 * math.pi * clock * time)
+    amplitude = rf.tone_amplitude(time, values, 2.44e9, 2e-9, 2e-9 + 4 / clock)
+    assert amplitude == pytest.approx(0.25, rel=2e-3)
+
+
+def test_peak_to_peak_and_window():
+    time = numpy.linspace(0, 10e-9, 1001)
+    values = 1e-3 * numpy.sin(2 * math.pi * 1e9 * time)
+    assert rf.peak_to_peak(time, values, 2e-9, 8e-9) == pytest.approx(2e-3, rel=1e-3)
+    with pytest.raises(rf.MeasurementError):
+        rf.peak_to_peak(time, values, 5e-9, 12e-9)
+
+
+def test_available_power_emf():
+    assert rf.available_power_emf(-25) == pytest.approx(35.57e-3, rel=1e-3)
+
+
+# FILES
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(rf.MeasurementError):
+        rf.read_complex(tmp_path / "absent.txt", 2)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "sparam_band_forward.txt"
+    path.write_text("frequency v(rf_in) v(rf_in) v(rf_out) v(rf_out)\n2.4e9 0.5 0.0 nan 0.0\n")
+    with pytest.raises(rf.MeasurementError):
+        rf.read_complex(path, 2)
+    path.write_text("frequency v(rf_in) v(rf_in) v(rf_out) v(rf_out)\n2.4e9 0.5 0.0 1.0\n")
+    with pytest.raises(rf.MeasurementError):
+        rf.read_complex(path, 2)
+    path.write_text("2.4e9 0.5 0.0 1.0 0.0\n")
+    with pytest.raises(rf.MeasurementError):
+        rf.read_complex(path, 2)
+
+
+def test_post_fails_without_its_files(tmp_path, capsys):
+    assert post.main(["noise", "--folder", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
