@@ -3,7 +3,7 @@ CONFIG := signoff/spirx.toml
 BENCHES := sparam noise supply compression amplify startup power
 RUNS := build/runs
 
-.PHONY: all gmid test signoff check characterise crossings aggressor-stopped clean
+.PHONY: all gmid test signoff check characterise crossings aggressor-stopped plots clean
 
 all: gmid
 
@@ -50,6 +50,12 @@ crossings: all
 aggressor-stopped: all
 	@mkdir -p $(RUNS)
 	signoff sim $(CONFIG) amplify --corner tt --at clock_on=0 | tee $(RUNS)/amplify.stopped.log
+
+# DOCUMENT PLOTS (committed, with this target as their generator)
+plots: all
+	signoff sim $(CONFIG) sparam --corner tt > $(RUNS)/sparam.plot.log
+	$(PYTHON) -m spirx.plots build/signoff/spirx.sim.sparam/spec/sparam/tt doc/sparam_tt.png \
+		--label "spirx S-parameters at tt, schematic (signoff sim sparam --corner tt)"
 
 clean:
 	rm -rf build

@@ -44,8 +44,14 @@ Bias and gate feed
   M1 with Cex behind xrgate (21.4 kohm at tt, about 30 kohm at wcs and -20 C), a time
   constant of 190 to 270 ns, and at ss_cold the bias only comes up once vdd passes about
   0.7 V. Block bench, schematic: M1 within 1 % of its final current 1.45 us after the
-  start of a 1 us ramp at tt and 1.95 us at ss_cold. The amplify bench therefore
-  measures gain from 1.5 us; see the amplify runs below.
+  start of a 1 us ramp at tt and 1.95 us at ss_cold, with 5.8 pF on the gate. With
+  Cin at 8 pF the whole amplifier at ss_cold had M1 at 43 % of its final current at
+  1.5 us, 85 % at 2.0 us and 99.3 % at 3.0 us (transient of the sparam deck with a 1 us
+  ramp, schematic). Gain over 1.5 to 1.625 us read 12.07 dB at ss_cold against an S21
+  of 13.66 dB. The amplify bench now takes its 125 ns window from 2.875 us, after the
+  gate has settled, and reads 13.39 dB at ss_cold and 15.21 dB at tt (``signoff sim``
+  amplify, schematic). A faster gate would need a power-up bypass of xrgate, because
+  both the 21 kohm and Cin are set by noise and by S11.
 
 Amplifying stage and match
 --------------------------
@@ -86,3 +92,20 @@ Benches
 - **The ringdown figure looked unitless to the sign-off.** Below 1 uV it was taken for a
   value printed without its prefix, so the compression bench lists ``ringdown_mv`` as
   printed.
+
+Recorded runs outside CI
+------------------------
+
+These runs are made by ``make crossings`` and ``make aggressor-stopped`` on the
+schematic, and were run once on 2026-12-23 after the match was tuned at tt.
+
+- **S11 at the cold corners.** sparam at ss_cold: S11 -15.1 dB at worst in band (30
+  mismatch samples from -17.0 to -13.6 dB), S21 13.7 dB, S12 drop 16.2 dB. At ff_cold:
+  S11 -16.6 dB (samples from -17.3 to -15.1 dB), S21 15.5 dB, S12 drop 13.5 dB (samples
+  down to 12.8 dB). Both meet their rows.
+- **Compression at the cold corners.** Gain change at -25 dBm is -0.28 dB at ss_cold and
+  -0.21 dB at ff_cold, and the ringdown stays under 1 uV at both.
+- **The aggressor stopped.** amplify at tt with the clock held low reads 15.24 dB with
+  0.24 mV of ripple on the core's vdd, against 15.21 dB with 198 mV of ripple when the
+  aggressor runs, so the aggressor costs 0.03 dB at tt. The project rows on the
+  aggressor's switched capacitance and peak current both fail in this run, as they must.

@@ -144,3 +144,34 @@ def test_garbled_file_fails(tmp_path):
 def test_post_fails_without_its_files(tmp_path, capsys):
     assert post.main(["noise", "--folder", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def tone_file(path, amplitude, stop, extra=None, start=0.0, points=60000):
+    time = numpy.linspace(start, stop, points)
+    columns = [amplitude * numpy.sin(2 * math.pi * post.CENTRE * time)]
+    columns += [] if extra is None else [function(time) for function in extra]
+    names = ["time", "v(rf_out)", "v(vdd)", "i(vsense)"][: 1 + len(columns)]
+    write(path, names, zip(time, *columns))
+
+
+def test_compression_known_gain_change(tmp_path):
+    small = 10 ** (15 / 20) * rf.available_power_emf(post.SMALL_DBM) / 2
+    large = 10 ** (14 / 20) * rf.available_power_emf(post.LARGE_DBM) / 2
+    tone_file(tmp_path / "compression_small.txt", small, 70.2e-9)
+    tone_file(tmp_path / "compression_large.txt", large, 70.2e-9)
+    figures = post.compression(tmp_path)
+    assert figures["gain_small_db"] == pytest.approx(15.0, abs=0.01)
+    assert figures["gain_change_db"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_amplify_known_figures(tmp_path):
+    amplitude = 10 ** (12 / 20) * rf.available_power_emf(post.AMPLIFY_DBM) / 2
+    supply = lambda time: 1.1 + 0.05 * numpy.sin(2 * math.pi * 32e6 * time)
+    current = lambda time: 2e-3 + 0.5e-3 * numpy.cos(2 * math.pi * 32e6 * time)
+    tone_file(tmp_path / "amplify.txt", amplitude, 3.0e-6, extra=[supply, current], start=2.8e-6, points=200000)
+    figures = post.amplify(tmp_path)
+    assert figures["gain_db"] == pytest.approx(12.0, abs=0.01)
+    assert figures["vdd_ripple_mv"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["aggressor_charge_pc"] == pytest.approx(2e-3 / 32e6 * 1e12, rel=1e-3)
+    assert figures["aggressor_cap_pf"] == pytest.approx(2e-3 / 32e6 / 1.1 * 1e12, rel=1e-3)
+    assert figures["aggressor_peak_ma"] == pytest.approx(2.5, rel=1e-3)
