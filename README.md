@@ -23,28 +23,39 @@ lumped models outside the core, which is to be drawn.
 
 ## Results
 
-Schematic simulations in ngspice 45 with the SG13G2 models, from the run
-`signoff run signoff/spirx.toml` of 2026-12-23 (every bench at tt, ss_hot, ss_cold and
-ff_cold, and 30 fixed-seed mismatch samples at tt). Nothing here is extracted from a
-layout yet, and the model rows are not built.
+Schematic simulations in ngspice 45 with the SG13G2 models, from the CI run of
+`signoff run signoff/spirx.toml` in a clean clone on 2026-12-23 (every bench at tt,
+ss_hot, ss_cold and ff_cold, and 30 fixed-seed mismatch samples at tt). Nothing here is
+extracted from a layout yet, and the model's rows are not built.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Gain from power-up, aggressor on | >= 11 dB | 15.2 dB | 13.9 dB (ss_hot) | amplify |
+| Gain from power-up, aggressor on | >= 11 dB | 15.2 dB | 13.4 dB (ss_cold) | amplify |
 | S21 at 2.44 GHz | >= 11 dB | 15.4 dB | 13.7 dB (ss_cold) | sparam |
-| S21 in 30 mismatch samples | >= 11 dB | 15.2 dB (least) | | sparam |
+| S21 in 30 mismatch samples | >= 11 dB | 15.17 dB (least) | | sparam |
 | S21 from 2.40 to 2.48 GHz | >= 11 dB | 15.2 dB | 13.3 dB (ss_cold) | sparam |
 | Noise figure in band | <= 4.5 dB | 3.26 dB | 3.77 dB (ss_hot) | noise |
 | S11 in band | <= -10 dB | -17.1 dB | -15.1 dB (ss_cold) | sparam |
 | S12 in band | <= -25 dB | -64.8 dB | -62.5 dB (ff_cold) | sparam |
 | S12 below S12 at k = 0 | >= 10 dB | 16.7 dB | 13.5 dB (ff_cold) | sparam |
 | Mu, 0.1 to 20 GHz | > 1 | 1.044 | 1.029 (ff_cold) | sparam |
-| Supply tone against RF tone | <= -20 dB | -33.4 dB | -32.1 dB | supply |
-| Gain change at -25 dBm | within 1 dB | -0.21 dB | -0.28 dB | compression |
+| Supply tone against RF tone | <= -20 dB | -33.4 dB | -32.1 dB (ff_cold) | supply |
+| Gain change at -25 dBm | within 1 dB | -0.21 dB | -0.28 dB (ss_cold) | compression |
 | Ringdown after the tone | <= 1 mV | under 1 uV | under 1 uV | compression |
 | Power | <= 12 mW | 10.7 mW | (tt only) | power |
-| Start-up, ramped over held supply current | 0.98 to 1.02 | 1.00 | 1.00 | startup |
+| Ramped over held supply current, -20 and 85 C | 0.98 to 1.02 | 1.00 | 1.00 | startup |
+| Start-up device's share of the reference | <= 0.01 | 4e-5 | 1.5e-4 (ff_cold, 85 C) | startup |
 | Noise figure at tt (stretch) | <= 3.5 dB | 3.26 dB | | noise |
+
+The digital aggressor of the amplify bench stands for a digital core of 1 mA at 1.2 V and
+32 MHz (26 pF switched each period, drawn within about 1 ns). In the same run it switched
+29 to 35 pF with 31 to 91 mA of peak current, and moved the core's vdd by 198 mV peak to
+peak at tt. The gain is measured over 2.875 to 3.0 us, once the gate's bias has settled
+after the 1 us supply ramp.
+
+![S-parameters at tt](doc/sparam_tt.png)
+
+The plot is made by `make plots` from a sparam run at tt on the schematic.
 
 Open items are listed in `signoff/pending`, which CI prints.
 
@@ -60,6 +71,7 @@ Open items are listed in `signoff/pending`, which CI prints.
 ## Use
 
 ```
+python3 -m pip install -r requirements.txt
 make characterise    # every bench at tt, then the table of results
 make check           # pytest, then signoff run on signoff/spirx.toml, then the pending list
 ```
