@@ -53,6 +53,7 @@ aggressor-stopped: all
 
 # DOCUMENT PLOTS (committed, with this target as their generator)
 plots: all
+	@mkdir -p $(RUNS)
 	signoff sim $(CONFIG) sparam --corner tt > $(RUNS)/sparam.plot.log
 	$(PYTHON) -m spirx.plots build/signoff/spirx.sim.sparam/spec/sparam/tt doc/sparam_tt.png \
 		--label "spirx S-parameters at tt, schematic (signoff sim sparam --corner tt)"
