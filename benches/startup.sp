@@ -23,14 +23,26 @@ rload_held rf_out_held 0 50
 xheld rf_in_held rf_out_held vdd_held 0 spirx
 .ic v(xheld.xcore.pbias)={vdd - 0.69} v(xheld.xcore.xbias.nbias)=0.26
 
+* CURRENT PROBES
+* Extraction renumbers the core's devices, so the currents of xmstart and xmpref are read
+* from copies of the same size whose terminals follow the ramped copy's nets.
+estart_gate start_gate 0 xramp.xcore.xbias.sense 0 1
+estart_drain start_drain 0 xramp.xcore.pbias 0 1
+vstart start_drain start_sense 0
+xstart start_sense start_gate 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
+ereference_supply reference_supply 0 vdd_ramp 0 1
+ereference_gate reference_gate 0 xramp.xcore.pbias 0 1
+vreference reference_supply reference_sense 0
+xreference reference_gate reference_gate reference_sense reference_sense sg13_lv_pmos w=4u l=0.3u ng=2
+
 .control
 set num_threads=1
-save i(vramp) i(vheld) @n.xramp.xcore.xbias.xmstart.nsg13_lv_nmos[ids] @n.xramp.xcore.xbias.xmpref.nsg13_lv_pmos[ids]
+save i(vramp) i(vheld) i(vstart) i(vreference)
 tran 10n 120u
 let ramp_current = -i(vramp)
 let held_current = -i(vheld)
-let start_current = abs(@n.xramp.xcore.xbias.xmstart.nsg13_lv_nmos[ids])
-let reference_current = abs(@n.xramp.xcore.xbias.xmpref.nsg13_lv_pmos[ids])
+let start_current = abs(i(vstart))
+let reference_current = abs(i(vreference))
 meas tran ramp_avg avg ramp_current from=110u to=120u
 meas tran held_avg avg held_current from=110u to=120u
 meas tran start_avg avg start_current from=110u to=120u

@@ -3,7 +3,9 @@
 * VALUES
 * The gate side shows 5.7 ohm in series with -j92 ohm at 2.44 GHz through Cin, so a series coil alone
 * leaves S11 near -5 dB. Lg resonates past the gate reactance and Cp at the port lifts the sum of
-* 5.7 ohm and the coil's 7.6 ohm to 50 ohm, for a loaded Q near 5.
+* 5.7 ohm and the coil's 7.6 ohm to 50 ohm. The gate's own reactance over its real part sets the
+* loaded Q at about 8.5 (S11 under -10 dB from 2.34 to 2.53 GHz at tt), above the 6 that the plan
+* budgets, so a shift of the gate capacitance moves S11 more than the budget assumed.
 * Tuned on the whole amplifier for the best worst case over tt, ss_hot, ss_cold and ff_cold
 * rather than for tt alone, because the gate's real part rises at cold and falls at hot.
 .param lg=7.2n

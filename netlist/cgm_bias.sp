@@ -19,5 +19,4 @@ xcdec pbias vdd cap_cmim w=40u l=40u ; 2.4 pF, about 7 ns with 1/gm of xmpref
 xmpull sense vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 ; about 1 uA at tt
 xmsense sense nbias vss vss sg13_lv_nmos w=10u l=1u ng=2 ; a tenth of xmnmir, five times xmpull
 xmstart pbias sense vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; sense near 10 mV once running
-
 .ends cgm_bias

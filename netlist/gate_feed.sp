@@ -10,6 +10,4 @@ xcfilt filter vss cap_cmim w=36u l=36u ; 1.9 pF, 34 ohm at 2.44 GHz
 
 * GATE FEED
 xrgate filter gate vss rhigh w=1u l=14.4u ; 21.4 kohm at tt, 125 ns with 5.8 pF on the gate
-xcwire gate vss cparasitic c=5f ; wire to the M1 gate
-
 .ends gate_feed

@@ -20,9 +20,4 @@ xct drain vdd cap_cmim w=40u l=40u ; 2.40 pF
 * Sets the stage gain to 16 dB from the port (17.5 dB without it) to hold the buffer's swing budget.
 * Its noise is suppressed by the stage gain, and the noise figure does not move.
 xrd drain vdd vss rppd w=4u l=3u b=0 ; 212 ohm
-
-* WIRE LOADS
-xwg gate vss cparasitic c=20f ; gate bus to Cex and Cin
-xwd drain vss cparasitic c=20f ; drain bus to Ct, the coil and the buffer
-xws source vss cparasitic c=20f ; source bus to Cex and the coil
 .ends

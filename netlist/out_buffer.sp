@@ -21,10 +21,4 @@ xmp drain pbias vdd vdd sg13_lv_pmos w=400u l=0.3u ng=200 ; 200 units of 25 uA, 
 
 * OUTPUT COUPLING
 xco drain out cap_cmim w=60u l=60u ; 5.4 pF, 12 ohm at 2.44 GHz against 50 ohm
-
-* WIRE LOADS
-xcwin in vss cparasitic c=10f ; route to the drain tank
-xcwg gate vss cparasitic c=10f ; Cc bottom plate and gate wiring
-xcwd drain vss cparasitic c=20f ; drain bus of xmn and xmp
-xcwo out vss cparasitic c=50f ; Co bottom plate and route to the pad
 .ends

@@ -2,8 +2,6 @@
 
 * INPUT
 xcin gate rfin cap_cmim w=73u l=73u                ; 8.0 pF, halves S11's pull from the MIM corner against 4 pF; bottom plate on rfin
-xwire_rfin rfin vss cparasitic c=15f                ; pad-side route to the input MIM
-xwire_gate gate vss cparasitic c=10f                ; MIM to M1's gate bus
 
 * AMPLIFIER
 xstage gate drain source vdd vss lna_stage
@@ -15,5 +13,4 @@ xfeed vdd vss pbias gate gate_feed
 
 * SUPPLY
 xdecap vdd vss decap
-
 .ends spirx_core

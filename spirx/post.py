@@ -14,6 +14,10 @@ CENTRE = 2.44e9
 TONE_PERIOD = 1 / CENTRE
 CLOCK_PERIOD = 1 / 32e6
 
+# A resonant match whose reactance reaches R/3 at the edges has |S11| = -10 dB there,
+# so its Q seen from the 50 ohm port is (2/3) f0 / BW.
+MATCH_Q_FACTOR = 2 / 3
+
 # compression bench: tone of 98 periods, gain over the last 24, ringdown 20 ns later
 TONE_STOP = 98 * TONE_PERIOD
 GAIN_WINDOW = (74 * TONE_PERIOD, TONE_STOP)
@@ -26,6 +30,10 @@ AMPLIFY_WINDOW = (2.875e-6, 3.0e-6)
 
 
 def sparam(folder):
+    return {**scattering(folder), **match(folder)}
+
+
+def scattering(folder):
     frequency, forward = rf.read_complex(folder / "sparam_band_forward.txt", 2)
     reverse_frequency, reverse = rf.read_complex(folder / "sparam_band_reverse.txt", 2)
     uncoupled_frequency, uncoupled = rf.read_complex(folder / "sparam_band_uncoupled.txt", 2)
@@ -54,6 +62,17 @@ def sparam(folder):
         "s12_max_db": rf.worst_high(s12[in_band]),
         "s12_drop_db": rf.worst_low((s12_uncoupled - s12)[in_band]),
         "mu_min": rf.worst_low(mu),
+    }
+
+
+def match(folder):
+    frequency, (v1, _) = rf.read_complex(folder / "sparam_match_forward.txt", 2)
+    low, high = rf.crossing_band(frequency, rf.db20(2 * v1 - 1), -10.0, CENTRE)
+    return {
+        "s11_band_low_ghz": low / 1e9,
+        "s11_band_high_ghz": high / 1e9,
+        "s11_bandwidth_pct": 100 * (high - low) / CENTRE,
+        "loaded_q": MATCH_Q_FACTOR * CENTRE / (high - low),
     }
 
 
@@ -88,6 +107,7 @@ def amplify(folder):
     return {
         "gain_db": float(rf.db20(2 * amplitude / rf.available_power_emf(AMPLIFY_DBM))),
         "vdd_ripple_mv": 1e3 * rf.peak_to_peak(time, core_supply, *AMPLIFY_WINDOW),
+        "burst_mv": 1e3 * rf.residual_peak_to_peak(time, output, CENTRE, *AMPLIFY_WINDOW),
         "aggressor_charge_pc": 1e12 * charge,
         "aggressor_cap_pf": 1e12 * charge / rf.mean_over(time, core_supply, *AMPLIFY_WINDOW),
         "aggressor_peak_ma": 1e3 * float(numpy.max(aggressor_current[rf.window(time, *AMPLIFY_WINDOW)])),

@@ -127,6 +127,33 @@ def worst_low(values):
     return float(values.min())
 
 
+def crossing_band(frequency, values, limit, centre):
+    """Edges of the run of values at or below `limit` that holds `centre`, interpolated.
+
+    Fails where the centre itself is above the limit or the run reaches an end of the sweep,
+    since the bandwidth is then not known.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if not frequency[0] < centre < frequency[-1]:
+        raise MeasurementError(f"{centre:g} Hz lies outside the sweep")
+    if value_at(frequency, values, centre) > limit:
+        raise MeasurementError(f"the centre lies above {limit:g}, so there is no band")
+    below = values <= limit
+    index = int(numpy.searchsorted(frequency, centre))
+    low = index if below[index] else index - 1
+    while low > 0 and below[low - 1]:
+        low -= 1
+    high = index if below[index] else index - 1
+    while high < len(values) - 1 and below[high + 1]:
+        high += 1
+    if low == 0 or high == len(values) - 1:
+        raise MeasurementError(f"the band below {limit:g} reaches the end of the sweep")
+    edge_low = numpy.interp(limit, [values[low], values[low - 1]], [frequency[low], frequency[low - 1]])
+    edge_high = numpy.interp(limit, [values[high], values[high + 1]], [frequency[high], frequency[high + 1]])
+    return float(edge_low), float(edge_high)
+
+
 # NOISE
 
 def noise_figure_db(inoise_density, resistance=Z0):
@@ -154,8 +181,8 @@ def window(time, start, stop):
     return mask
 
 
-def tone_amplitude(time, values, frequency, start, stop):
-    """Peak amplitude of one Fourier component over [start, stop] on any time grid.
+def tone_phasor(time, values, frequency, start, stop):
+    """Complex peak amplitude of one Fourier component over [start, stop] on any time grid.
 
     The window should hold whole periods of the tone and of anything else periodic.
     """
@@ -164,7 +191,21 @@ def tone_amplitude(time, values, frequency, start, stop):
     grid = numpy.union1d(time[window(time, start, stop)], [start, stop])
     samples = numpy.interp(grid, time, values)
     phasor = samples * numpy.exp(-2j * math.pi * frequency * grid)
-    return float(abs(2 * numpy.trapezoid(phasor, grid) / (stop - start)))
+    return complex(2 * numpy.trapezoid(phasor, grid) / (stop - start))
+
+
+def tone_amplitude(time, values, frequency, start, stop):
+    return abs(tone_phasor(time, values, frequency, start, stop))
+
+
+def residual_peak_to_peak(time, values, frequency, start, stop):
+    """Peak to peak over [start, stop] of what is left once the tone and the mean are taken out."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    phasor = tone_phasor(time, values, frequency, start, stop)
+    mask = window(time, start, stop)
+    rest = values[mask] - (phasor * numpy.exp(2j * math.pi * frequency * time[mask])).real
+    return float(rest.max() - rest.min())
 
 
 def peak_to_peak(time, values, start, stop):

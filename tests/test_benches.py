@@ -9,7 +9,7 @@ from spirx import post, transformer
 
 def test_pad_sparam(ngspice):
     folder = ngspice("pad_sparam.sp")
-    figures = post.sparam(folder)
+    figures = post.scattering(folder)
     assert figures["s21_db"] == pytest.approx(-6.0206, abs=0.01)
     assert figures["s21_min_db"] == pytest.approx(-6.0206, abs=0.01)
     assert figures["s12_max_db"] == pytest.approx(-6.0206, abs=0.01)

@@ -78,12 +78,41 @@ def test_sparam_picks_worst_s11_in_either_order(tmp_path, rising):
     wide = numpy.geomspace(0.1e9, 20e9, 9)
     write(tmp_path / "sparam_wide_forward.txt", header, [(f, 0.5, 0.0, 2.0, 0.0) for f in wide])
     write(tmp_path / "sparam_wide_reverse.txt", header, [(f, 0.005, 0.0, 0.5, 0.0) for f in wide])
-    figures = post.sparam(tmp_path)
+    figures = post.scattering(tmp_path)
     assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.3))
     assert figures["s21_db"] == pytest.approx(20 * math.log10(4.0))
     assert figures["s12_max_db"] == pytest.approx(-40.0)
     assert figures["s12_drop_db"] == pytest.approx(20.0)
     assert figures["mu_min"] == pytest.approx(1 / 0.04)
+
+
+def series_resonance(path, q, centre=2.44e9):
+    """Forward sweep of a series RLC of 50 ohm at the port, Q = w L / 50."""
+    frequency = numpy.linspace(1.9e9, 3.0e9, 361)
+    inductance = q * 50 / (2 * math.pi * centre)
+    capacitance = 1 / ((2 * math.pi * centre) ** 2 * inductance)
+    impedance = 50 + 1j * (2 * math.pi * frequency * inductance - 1 / (2 * math.pi * frequency * capacitance))
+    v1 = (1 + (impedance - 50) / (impedance + 50)) / 2
+    header = ["frequency", "v(rf_in)", "v(rf_in)", "v(rf_out)", "v(rf_out)"]
+    write(path / "sparam_match_forward.txt", header, [(f, v.real, v.imag, 0.0, 0.0) for f, v in zip(frequency, v1)])
+
+
+@pytest.mark.parametrize("q", [3.0, 6.0, 8.6])
+def test_match_bandwidth_of_series_resonance(tmp_path, q):
+    series_resonance(tmp_path, q)
+    figures = post.match(tmp_path)
+    assert figures["loaded_q"] == pytest.approx(q, rel=2e-3)
+    assert figures["s11_bandwidth_pct"] == pytest.approx(100 * 2 / 3 / q, rel=2e-3)
+    assert figures["s11_band_low_ghz"] < 2.44 < figures["s11_band_high_ghz"]
+
+
+def test_match_bandwidth_needs_a_band(tmp_path):
+    series_resonance(tmp_path, 0.5)
+    with pytest.raises(rf.MeasurementError, match="end of the sweep"):
+        post.match(tmp_path)
+    series_resonance(tmp_path, 6.0, centre=2.9e9)
+    with pytest.raises(rf.MeasurementError, match="centre"):
+        post.match(tmp_path)
 
 
 # NOISE
@@ -115,6 +144,15 @@ def test_peak_to_peak_and_window():
     assert rf.peak_to_peak(time, values, 2e-9, 8e-9) == pytest.approx(2e-3, rel=1e-3)
     with pytest.raises(rf.MeasurementError):
         rf.peak_to_peak(time, values, 5e-9, 12e-9)
+
+
+@pytest.mark.parametrize("burst", [0.0, 0.05])
+def test_residual_takes_out_the_tone_alone(burst):
+    time = numpy.linspace(0, 125e-9, 250001)
+    ringing = burst * numpy.sin(2 * math.pi * 400e6 * time) * ((time > 20e-9) & (time < 30e-9))
+    values = 0.1 * numpy.sin(2 * math.pi * 2.44e9 * time + 1.1) + 0.2 + ringing
+    residual = rf.residual_peak_to_peak(time, values, 2.44e9, 0.0, 125e-9)
+    assert residual == pytest.approx(2 * burst, abs=2e-3)
 
 
 def test_available_power_emf():
@@ -175,3 +213,4 @@ def test_amplify_known_figures(tmp_path):
     assert figures["aggressor_charge_pc"] == pytest.approx(2e-3 / 32e6 * 1e12, rel=1e-3)
     assert figures["aggressor_cap_pf"] == pytest.approx(2e-3 / 32e6 / 1.1 * 1e12, rel=1e-3)
     assert figures["aggressor_peak_ma"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["burst_mv"] < 1e-3
