@@ -4,6 +4,7 @@ import hashlib
 import math
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -11,6 +12,10 @@ import gdstk
 KLAYOUT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
 sys.path.append(str(KLAYOUT_TECH / "python"))
 sys.path.append(str(KLAYOUT_TECH / "python/pycell4klayout-api/source/python"))
+
+# The PCell library writes preprocessed modules under one fixed name in the temporary folder,
+# so drawings that run side by side take a temporary folder each.
+tempfile.tempdir = tempfile.mkdtemp(prefix="spirx_pcells_")
 
 import klayout.db as kdb  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCell library
@@ -187,6 +192,10 @@ class Mos:
 
 
 FINGER = 2.5
+CEX_FINGERS = 34  # xcex
+CEX_LENGTH = 0.5
+CT_SIDE = 37.5  # xct
+RD_LENGTH = 4.5  # xrd, 4 um wide
 DRAIN_BUS = 1.6  # shared by the two rows of a pair
 SOURCE_BUS = 2.0  # wide enough for one TopVia1 row
 REPLICA_BUS = 0.8
@@ -303,11 +312,11 @@ def draw_stage(labels=False):
     m1_fingers = 44
     m1_rows = 4
     replica_fingers = 31
-    cex_fingers = 40
+    cex_fingers = CEX_FINGERS
 
     m1_width = row_width(0.13, m1_fingers)
     replica_width = row_width(0.13, replica_fingers)
-    cex_width = row_width(0.3, cex_fingers, dummies=False)
+    cex_width = row_width(CEX_LENGTH, cex_fingers, dummies=False)
     array_width = max(m1_width, cex_width)
 
     # OUTLINE
@@ -349,7 +358,7 @@ def draw_stage(labels=False):
             drain_buses.append((y + UP_GAP, y + UP_GAP + DRAIN_BUS))
 
     # CEX ROW
-    stage_row(Place(cell, x0, cex_y), 0.3, cex_fingers, ["down"] * (cex_fingers + 1), dummies=False)
+    stage_row(Place(cell, x0, cex_y), CEX_LENGTH, cex_fingers, ["down"] * (cex_fingers + 1), dummies=False)
     source_buses[snap(cex_y - DOWN_GAP - SOURCE_BUS)] = array_width
     source_buses = [(y0, snap(y0 + SOURCE_BUS), width) for y0, width in sorted(source_buses.items())]
 
@@ -417,11 +426,11 @@ def draw_stage(labels=False):
     via_stack(cell, 3, 6, collector[0], drain_low, collector[1], drain_high)
 
     # TANK
-    ct_side = 40.0
-    rd_x = collector[1] + 5.4  # body runs along x from rd_x - 3 to rd_x
+    ct_side = CT_SIDE
+    rd_x = collector[1] + 2.4 + RD_LENGTH  # body runs along x from rd_x - RD_LENGTH to rd_x
     rd_y = snap((drain_low + drain_high) / 2 - 2.0)
-    cell.add(gdstk.Reference(kit_device("rppd", w="4u", l="3u", b=0), (rd_x, rd_y), rotation=math.pi / 2))
-    drain_head = rotated_rect(rd_x, rd_y, (0.02, 3.13, 3.98, 3.43))
+    cell.add(gdstk.Reference(kit_device("rppd", w="4u", l=f"{RD_LENGTH}u", b=0), (rd_x, rd_y), rotation=math.pi / 2))
+    drain_head = rotated_rect(rd_x, rd_y, (0.02, RD_LENGTH + 0.13, 3.98, RD_LENGTH + 0.43))
     vdd_head = rotated_rect(rd_x, rd_y, (0.02, -0.43, 3.98, -0.13))
     via_array(cell, 1, *drain_head)
     box(cell, METAL[2], collector[0], drain_head[1], drain_head[2], drain_head[3])
@@ -947,7 +956,8 @@ def draw_decap(labels=False):
 DECAP_AT = (30.0, 0.0)
 BIAS_AT = (106.0, 302.0)
 STAGE_AT = (0.0, 372.0)
-BUFFER_AT = (172.0, 426.0)
+BUFFER_GAP = 8.0  # stage to buffer, room for the stage's vdd riser
+BUFFER_Y = 426.0
 CORE_TOP = 500.0
 CORE_LEFT = -8.0
 CORE_RIGHT = 380.0
@@ -960,12 +970,15 @@ def port_at(ports, net, origin, index=0):
 
 def draw_core():
     core = gdstk.Cell("spirx_core")
+    cells = {name: draw() for name, draw in (("decap", draw_decap), ("bias", draw_bias),
+                                               ("stage", draw_stage), ("buffer", draw_buffer))}
+    stage_width = cells["stage"][1]["vdd"][0][3]
+    origins = {"decap": DECAP_AT, "bias": BIAS_AT, "stage": STAGE_AT,
+               "buffer": (STAGE_AT[0] + stage_width + BUFFER_GAP, BUFFER_Y)}
     blocks = {}
-    for name, draw, origin in (("decap", draw_decap, DECAP_AT), ("bias", draw_bias, BIAS_AT),
-                               ("stage", draw_stage, STAGE_AT), ("buffer", draw_buffer, BUFFER_AT)):
-        cell, ports = draw()
-        place(core, cell, *origin)
-        blocks[name] = (ports, origin)
+    for name, (cell, ports) in cells.items():
+        place(core, cell, *origins[name])
+        blocks[name] = (ports, origins[name])
 
     def at(block, net, index=0):
         ports, origin = blocks[block]
@@ -1007,16 +1020,17 @@ def draw_core():
     via_array(core, 5, 320.0, vy0, 336.0, vy1)
     box(core, METAL[6], 320.0, decap_vdd[2], 336.0, vy1)
     _, px0, py0, px1, py1 = at("stage", "vdd")
-    box(core, METAL[5], px0, py0, 174.0, py1)
-    via_stack(core, 5, 7, 166.0, py0, 174.0, py1)
-    via_stack(core, 5, 7, 166.0, vy0, 174.0, vy1)
-    box(core, METAL[7], 166.0, vy0, 174.0, 498.0)
+    riser = (px1 + 2.0, px1 + 6.0)
+    box(core, METAL[5], px0, py0, riser[1], py1)
+    via_stack(core, 5, 7, riser[0], py0, riser[1], py1)
+    via_stack(core, 5, 7, riser[0], vy0, riser[1], vy1)
+    box(core, METAL[7], riser[0], vy0, riser[1], 498.0)
 
     # VDD OF THE BUFFER
     _, ux0, uy0, ux1, uy1 = at("buffer", "vdd")
     via_array(core, 6, ux0, uy0, ux1, uy1)
     box(core, METAL[7], ux0, uy0, ux1, 498.0)
-    box(core, METAL[7], 166.0, 494.0, ux1, 498.0)
+    box(core, METAL[7], riser[0], 494.0, ux1, 498.0)
 
     # DRAIN TO THE BUFFER
     _, dx0, dy0, dx1, dy1 = at("stage", "drain")

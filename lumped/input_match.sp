@@ -6,10 +6,12 @@
 * 5.7 ohm and the coil's 7.6 ohm to 50 ohm. The gate's own reactance over its real part sets the
 * loaded Q at about 8.5 (S11 under -10 dB from 2.34 to 2.53 GHz at tt), above the 6 that the plan
 * budgets, so a shift of the gate capacitance moves S11 more than the budget assumed.
-* Tuned on the whole amplifier for the best worst case over tt, ss_hot, ss_cold and ff_cold
-* rather than for tt alone, because the gate's real part rises at cold and falls at hot.
-.param lg=7.2n
-.param cp=2.25p
+* Tuned on the whole amplifier with the core extracted, for the best worst case over tt, ss_hot,
+* ss_cold and ff_cold rather than for tt alone, because the gate's real part rises at cold and
+* falls at hot. Extracted devices drop the kit's pre-layout overlap, so the gate needs less Lg
+* than the schematic did (7.2 nH with 2.25 pF).
+.param lg=5.8n
+.param cp=2.5p
 .param qg=15
 .param fq=2.44g
 .param rg={2*3.14159265*fq*lg/qg}

@@ -7,17 +7,19 @@ xm1 drain gate source vss sg13_lv_nmos w=440u l=0.13u ng=176
 
 * NEUTRALISING CAPACITANCE
 * n = |k| (Cgs + Cex) / Cgd. The bare device gives 0.7 * 272 / 158 = 1.2, so Cex brings n to
-* 0.7 * (272 + 307) / 158 = 2.57. It is a channel biased at M1's own Vgs rather than a MIM, so it
-* follows tox and Vth together with Cgs and keeps Cgs/Cgd and the input resonance centred over corners.
-* L 0.3 is well inverted at Vds 0 (Vth 0.32 V) and gives 3.07 fF/um, where L 0.13 gives 1.2 fF/um.
-* The deepest S12 null sits 5 % above the closed form because Cm and the leakage inductance load the source.
-xcex source gate source vss sg13_lv_nmos w=100u l=0.3u ng=40 ; 307 fF at tt, 314 fF ss_cold, 325 fF ff_cold
+* about 2.5. It is a channel biased at M1's own Vgs rather than a MIM, so it follows tox and Vth
+* together with Cgs and keeps Cgs/Cgd and the input resonance centred over corners.
+* Sized on the extracted core, where the kit's models drop their pre-layout overlap and the fingers
+* add gate-source and drain-source wiring: the S12 null needs 1.3 times the gate area that the
+* schematic needed (100 um at L 0.3), drawn at L 0.5 so the row stays within the drain collector.
+xcex source gate source vss sg13_lv_nmos w=85u l=0.5u ng=34
 
 * DRAIN TANK
-* Ld 1.5 nH needs 2.84 pF at 2.44 GHz, of which device, coil and next stage give about 0.45 pF.
+* Ld 1.5 nH needs 2.84 pF at 2.44 GHz. Extraction adds the drain's wiring and the drain-source
+* coupling of the fingers, so Ct is smaller than the schematic's 2.40 pF.
 * Ct returns to vdd because a tank capacitor to vss would lift supply ripple by the tank's Q.
-xct drain vdd cap_cmim w=40u l=40u ; 2.40 pF
-* Sets the stage gain to 16 dB from the port (17.5 dB without it) to hold the buffer's swing budget.
-* Its noise is suppressed by the stage gain, and the noise figure does not move.
-xrd drain vdd vss rppd w=4u l=3u b=0 ; 212 ohm
+xct drain vdd cap_cmim w=37.5u l=37.5u ; 2.11 pF
+* Holds the stage gain to keep the buffer's swing within budget at the cold corners.
+* Its noise is suppressed by the stage gain.
+xrd drain vdd vss rppd w=4u l=4.5u b=0 ; 310 ohm
 .ends

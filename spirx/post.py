@@ -68,12 +68,14 @@ def scattering(folder):
 def match(folder):
     frequency, (v1, _) = rf.read_complex(folder / "sparam_match_forward.txt", 2)
     low, high = rf.crossing_band(frequency, rf.db20(2 * v1 - 1), -10.0, CENTRE)
-    return {
+    figures = {
         "s11_band_low_ghz": low / 1e9,
         "s11_band_high_ghz": high / 1e9,
         "s11_bandwidth_pct": 100 * (high - low) / CENTRE,
-        "loaded_q": MATCH_Q_FACTOR * CENTRE / (high - low),
     }
+    if high > low:
+        figures["loaded_q"] = MATCH_Q_FACTOR * CENTRE / (high - low)
+    return figures
 
 
 def noise(folder):

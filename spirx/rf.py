@@ -130,15 +130,15 @@ def worst_low(values):
 def crossing_band(frequency, values, limit, centre):
     """Edges of the run of values at or below `limit` that holds `centre`, interpolated.
 
-    Fails where the centre itself is above the limit or the run reaches an end of the sweep,
-    since the bandwidth is then not known.
+    Where the centre itself lies above the limit there is no band, and both edges are the
+    centre. Fails where the run reaches an end of the sweep, since the bandwidth is then not known.
     """
     frequency = numpy.asarray(frequency, dtype=float)
     values = numpy.asarray(values, dtype=float)
     if not frequency[0] < centre < frequency[-1]:
         raise MeasurementError(f"{centre:g} Hz lies outside the sweep")
     if value_at(frequency, values, centre) > limit:
-        raise MeasurementError(f"the centre lies above {limit:g}, so there is no band")
+        return float(centre), float(centre)
     below = values <= limit
     index = int(numpy.searchsorted(frequency, centre))
     low = index if below[index] else index - 1

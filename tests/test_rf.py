@@ -111,8 +111,9 @@ def test_match_bandwidth_needs_a_band(tmp_path):
     with pytest.raises(rf.MeasurementError, match="end of the sweep"):
         post.match(tmp_path)
     series_resonance(tmp_path, 6.0, centre=2.9e9)
-    with pytest.raises(rf.MeasurementError, match="centre"):
-        post.match(tmp_path)
+    figures = post.match(tmp_path)
+    assert figures["s11_bandwidth_pct"] == 0.0
+    assert "loaded_q" not in figures
 
 
 # NOISE
