@@ -10,9 +10,9 @@ INSTALLED := build/.installed
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all install gmid gds test signoff check characterise crossings aggressor-stopped plots layout-plot clean
+.PHONY: all install gmid gds extracted test signoff check characterise crossings aggressor-stopped plots layout-plot clean
 
-all: gmid gds
+all: gmid gds extracted
 
 # PYTHON PACKAGES
 install: $(INSTALLED)
@@ -28,10 +28,18 @@ build/gmid/sg13_lv_nmos.csv: spirx/gmid.py | $(INSTALLED)
 	$(PYTHON) -m spirx.gmid --out build/gmid
 
 # DRAWN CORE
+# The whole amplifier's benches simulate Magic's extraction with its parallel fingers merged,
+# which signoff checks against the schematic and against Magic's own capacitance.
 gds: build/gds/spirx_core.gds
+
+extracted: build/extracted/spirx_core_merged.spice
 
 build/gds/spirx_core.gds: layout/spirx_core.py | $(INSTALLED)
 	$(PYTHON) layout/spirx_core.py
+
+build/extracted/spirx_core_merged.spice: build/gds/spirx_core.gds spirx/merge.py $(wildcard netlist/*.sp)
+	signoff extract signoff/spirx_core.toml spirx_core -D extracted=
+	$(PYTHON) -m spirx.merge build/extracted/spirx_core.spice $@
 
 # TESTS AND SIGN-OFF
 test: all

@@ -21,12 +21,13 @@ rheld held_r vdd_held 0.5
 rport_held rf_in_held 0 50
 rload_held rf_out_held 0 50
 xheld rf_in_held rf_out_held vdd_held 0 spirx
-.ic v(xheld.xcore.pbias)={vdd - 0.69} v(xheld.xcore.xbias.nbias)=0.26
+.ic v(xheld.xcore.pbias)={vdd - 0.69} v(xheld.xcore.xbias_nbias)=0.26
 
 * CURRENT PROBES
-* Extraction renumbers the core's devices, so the currents of xmstart and xmpref are read
-* from copies of the same size whose terminals follow the ramped copy's nets.
-estart_gate start_gate 0 xramp.xcore.xbias.sense 0 1
+* Extraction renumbers the core's devices and flattens its nets (xbias/sense becomes
+* xbias_sense), so the currents of xmstart and xmpref are read from copies of the same
+* size whose terminals follow the ramped copy's nets.
+estart_gate start_gate 0 xramp.xcore.xbias_sense 0 1
 estart_drain start_drain 0 xramp.xcore.pbias 0 1
 vstart start_drain start_sense 0
 xstart start_sense start_gate 0 0 sg13_lv_nmos w=1u l=0.5u ng=1

@@ -93,19 +93,259 @@ Benches
   value printed without its prefix, so the compression bench lists ``ringdown_mv`` as
   printed.
 
+Drawn core and extraction
+-------------------------
+
+The core is drawn by ``layout/spirx_core.py`` and checked by ``signoff run
+signoff/spirx_core.toml`` (KLayout DRC, Magic extraction and netgen LVS). Every row of
+``signoff/spirx.toml`` now simulates Magic's capacitance extraction of that drawing.
+
+- **The first extraction missed most rows.** With the circuit unchanged from the schematic,
+  the extracted core at tt gave S21 11.23 dB (15.40 dB on the schematic), S11 -4.1 dB
+  (-17.1 dB), an S12 drop of 11.1 dB (16.7 dB) and a noise figure of 4.16 dB (3.26 dB).
+  At ss_hot S21 fell to 10.20 dB, the S12 drop to 9.71 dB and the noise figure rose to
+  4.85 dB; at ss_cold S21 was 9.24 dB (``signoff sim`` sparam and noise at the four
+  corners, extracted, against the schematic figures of the README's earlier table). The
+  cause is mostly in the kit. Extracted devices carry ``pre_layout=0``, which shortens the
+  overlap length ``lov`` of sg13_lv_nmos from 29.4 to 20.4 nm, so M1's overlap Cgd and Cgs
+  fall and the neutralising ratio and the gate's resonance move. The extraction adds back
+  wiring of its own: 70 fF from the gate to vss (Cin's top plate and the gate collector),
+  22 fF from gate to source, 72 fF from drain to source between the finger strips, 30 fF
+  from the drain to vss and 130 fF on the buffer's output node. Adding those wiring
+  capacitances alone to the schematic reproduced neither S11 nor the S12 drop, which
+  showed that the device cards, not the wires, moved the input and the null.
+- **We first retuned on Magic's own netlist in three recorded attempts.** Each attempt was a
+  sweep at tt on copies of the project, with the drawing rebuilt and extracted for every
+  point (``signoff sim`` sparam, extracted finger by finger):
+
+  1. Lg and Cp of the match with Ct at 39.2 um: Lg 6.1 nH with Cp 2.5 pF gave S11
+     -15.7 dB and S21 13.37 dB, but the S12 drop stayed at 10.8 dB.
+  2. Ct at 37.5 um and Cex from 36 to 44 fingers at L 0.3: the S12 drop rose to 12.9 dB
+     at 44 fingers and was still rising. A wider Cex row ran into the drain collector, and
+     Magic reported drain shorted to vdd, so the row could not grow.
+  3. Cex at L 0.5 to 1.0 in the same width: the deepest null came with 34 fingers at L 0.5.
+     With Lg 5.8 nH, Cp 2.5 pF and Rd lengthened from 3 to 4.5 um (212 to 310 ohm), tt gave
+     S21 13.82 dB, S11 -16.2 dB and an S12 drop of 17.3 dB, and every sparam, noise and
+     supply row held at the four corners (worst S21 12.25 dB at ss_cold).
+
+- **Magic's netlist made the transients fifty times slower, and it miscounts the fringe.**
+  The compression bench ran for more than 8 minutes a corner against about 10 s on the
+  schematic, because Magic writes each of the 1,373 fingers as a device of its own. The
+  kit's cards divide the outer fringe capacitance by ng (``cfrw`` in
+  ``sg13g2_moslv_parm.lib``), so a finger written as a device of its own carries the
+  fringe of a whole device. For M1 at tt (ngspice, kit models at 3.5 mA): one device of 176
+  fingers gives 317 fF of gate capacitance and 135 fF of Cgd with ``pre_layout=0``, and 176
+  single-finger devices give 492 fF and 224 fF. The schematic's one device with the
+  pre-layout overlap gives 464 fF and 196 fF. The kit's card also says that an extractor
+  must make the ng adjustment itself. ``spirx/merge.py`` therefore merges parallel fingers
+  of one model and length on the same nets into one device with the summed width, finger
+  count and junctions, and keeps every capacitor of Magic's. Both configurations sign off
+  on that netlist (their ``extracted`` key), and signoff checks it against the schematic
+  and against Magic's capacitance. The compression bench now takes about 20 s a corner.
+- **The merged netlist needed its own tune.** The design of attempt 3 gave S11 of -2.2 dB
+  at tt on the merged netlist, and the design tuned on the merged netlist gives 7.7 to
+  9.9 dB of S21 on Magic's finger-by-finger netlist. Sweeps at tt on the merged netlist
+  (``signoff sim`` sparam, extracted and merged) settled on Cex of 36 fingers at L 0.3,
+  Ct of 39 um, Rd of 4.5 um, and Lg 8.2 nH with Cp 2.1 pF. That gives S21 17.58 dB,
+  S11 -16.4 dB and an S12 drop of 14.6 dB at tt, and it is the design now.
+- **Large via fields broke V1.b1.** Via1 to Via4 fields larger than three by three need
+  0.29 um of space, so ``via_array`` widens its pitch there.
+- **Drawings that ran side by side failed.** The kit's PCell library writes its
+  preprocessed modules under one fixed name in the temporary folder and removes them after
+  loading, so two drawings started together removed each other's files. The layout script
+  gives each run a temporary folder of its own.
+- **The start-up bench read device currents.** Extraction renumbers the devices, so
+  ``@n.xramp.xcore.xbias.xmstart...[ids]`` no longer exists, and it flattens the nets, so
+  ``xbias.sense`` becomes ``xbias_sense``. A probe on the old name made a floating node, and
+  every start-up run stopped at its operating point. The bench now reads the currents of
+  xmstart and xmpref from copies of the same size whose terminals follow the extracted nets
+  through voltage followers. At tt the ratio is 1.00 at both temperatures and the start-up
+  device's share 4.1e-5 at 85 C (``signoff sim`` startup at tt, extracted).
+
+Input match bandwidth
+---------------------
+
+- **The match is narrower than its comment said.** The sparam bench now prints the
+  -10 dB band of S11 and the match's Q seen from the port, (2/3) f0 / BW. On the schematic
+  at tt, S11 was under -10 dB from 2.342 to 2.535 GHz, 7.87 % of 2.44 GHz, a Q of 8.47,
+  against the plan's 6 (``signoff sim`` sparam at tt, schematic, before the core was drawn).
+  The comment in ``lumped/input_match.sp`` now says so.
+- **One attempt to lower it did not.** Raising the source coil's share of the real part at
+  the gate (Ls 0.24 to 0.30 nH, Ld 1.5 to 1.875 nH at the same n, Ct 40 to 35.5 um to hold
+  the tank) gave a Q of 8.44 at tt (S11 -17.1 dB, S21 15.50 dB, S12 drop 19.7 dB),
+  so the gate's reactance, not its real part, sets the bandwidth (schematic, tt, in a copy of
+  the project). We kept the transformer as specified. The Q stays above the plan's budget
+  (8.5 to 9.0 at the four corners on the extraction), and the corners still hold S11 under
+  -14.5 dB because Cex is a MOS capacitance that tracks Cgs.
+
+What extraction moves
+---------------------
+
+The same design (the one now drawn) simulated on the schematic and on the merged
+extraction, at the same corner: ``signoff sim`` of every bench at tt, ss_hot, ss_cold and
+ff_cold on a copy of ``signoff/spirx.toml`` without its layout key (schematic, no
+mismatch samples), against ``signoff run signoff/spirx.toml`` (extracted), both on
+2026-12-23. Each row is shown at tt and at the corner where the extracted figure is worst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Schematic
+     - Extracted
+     - Moved
+   * - S21 at 2.44 GHz (dB)
+     - tt / ss_cold
+     - 15.94 / 14.35
+     - 17.58 / 15.90
+     - +1.64 / +1.56
+   * - S21 in band, least (dB)
+     - tt / ss_cold
+     - 15.48 / 13.78
+     - 17.40 / 15.59
+     - +1.92 / +1.81
+   * - Gain from power-up, aggressor on (dB)
+     - tt / ss_cold
+     - 15.62 / 13.98
+     - 17.38 / 15.63
+     - +1.76 / +1.66
+   * - S11 in band, greatest (dB)
+     - tt / ss_hot
+     - -8.66 / -9.98
+     - -16.44 / -14.78
+     - -7.78 / -4.80
+   * - S12 in band, greatest (dB)
+     - tt / ff_cold
+     - -64.79 / -64.21
+     - -64.87 / -63.31
+     - -0.08 / +0.90
+   * - S12 below S12 at k = 0 (dB)
+     - tt / ff_cold
+     - 16.74 / 15.36
+     - 14.58 / 12.04
+     - -2.16 / -3.32
+   * - Mu, least
+     - tt / ff_cold
+     - 1.043 / 1.029
+     - 1.043 / 1.029
+     - 0 / 0
+   * - Noise figure in band, greatest (dB)
+     - tt / ss_hot
+     - 3.29 / 3.75
+     - 3.03 / 3.49
+     - -0.26 / -0.27
+   * - Supply tone against RF tone (dB)
+     - tt / ff_cold
+     - -33.45 / -32.20
+     - -34.60 / -33.38
+     - -1.15 / -1.18
+   * - Gain change at -25 dBm (dB)
+     - tt / ss_cold
+     - -0.23 / -0.32
+     - -0.37 / -0.51
+     - -0.14 / -0.19
+   * - Ringdown (uV)
+     - tt / ss_cold
+     - 0.19 / 0.26
+     - 0.22 / 0.32
+     - +0.03 / +0.06
+   * - Power at tt (mW)
+     - tt
+     - 10.74
+     - 10.74
+     - 0
+   * - Output burst from the aggressor (mV peak to peak)
+     - tt / ff_cold
+     - 142 / 200
+     - 155 / 216
+     - +13 / +16
+   * - Match Q seen from the port
+     - tt / ss_cold
+     - 8.34 / 8.27
+     - 8.81 / 8.97
+     - +0.47 / +0.70
+
+The start-up rows ran on the extraction only: the bench's probes follow the extracted net
+names, so on the schematic every start-up run stopped at its operating point. On the
+extraction the ramped current equals the held one at every corner and both temperatures,
+and the start-up device's share is 1.5e-4 at worst (ff_cold, 85 C).
+
+- **Extraction raises the match's centre and the gain.** On the schematic this design's
+  S11 is under -10 dB from 2.267 to 2.462 GHz at tt, and on the extraction from 2.343 to
+  2.528 GHz: about 75 MHz higher, because the extracted devices' shorter overlap
+  (``pre_layout=0``) takes more from M1's Cgs than the wiring adds to the gate. The same
+  fall of the device's capacitance gives 1.6 dB more gain, and the noise figure falls with
+  the match centred in the band.
+- **Extraction costs the neutralisation 2 to 3 dB.** The S12 drop falls by 2.2 dB at tt
+  and 3.3 dB at ff_cold, where it keeps 2.0 dB above its row. The wiring adds 6.8 fF from
+  gate to drain and 72 fF from drain to source between M1's finger strips, and the
+  overlap Cgd falls with Cgs, so Cex was resized on the extraction.
+
 Recorded runs outside CI
 ------------------------
 
-These runs are made by ``make crossings`` and ``make aggressor-stopped`` on the
-schematic, and were run once on 2026-12-23 after the match was tuned at tt.
+These runs are made by ``make crossings`` and ``make aggressor-stopped``. The locked
+corners cannot be added to, so ``make crossings`` writes ``build/crossings.toml``, which
+includes ``signoff/spirx.toml`` and adds three corners at the crossings of the
+specification's ranges (every bench but amplify, no mismatch samples). Slow and cold (ss,
+1.08 V, -20 C) is the locked corner ss_cold.
 
-- **S11 at the cold corners.** sparam at ss_cold: S11 -15.1 dB at worst in band (30
-  mismatch samples from -17.0 to -13.6 dB), S21 13.7 dB, S12 drop 16.2 dB. At ff_cold:
-  S11 -16.6 dB (samples from -17.3 to -15.1 dB), S21 15.5 dB, S12 drop 13.5 dB (samples
-  down to 12.8 dB). Both meet their rows.
-- **Compression at the cold corners.** Gain change at -25 dBm is -0.28 dB at ss_cold and
-  -0.21 dB at ff_cold, and the ringdown stays under 1 uV at both.
-- **The aggressor stopped.** amplify at tt with the clock held low reads 15.24 dB with
-  0.24 mV of ripple on the core's vdd, against 15.21 dB with 198 mV of ripple when the
-  aggressor runs, so the aggressor costs 0.03 dB at tt. The project rows on the
-  aggressor's switched capacitance and peak current both fail in this run, as they must.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot_low (ff, 1.08 V, 85 C, passives bcs)
+     - slow_fast_passives (ss, 1.08 V, 85 C, passives bcs)
+     - fast_slow_passives (ff, 1.32 V, -20 C, passives wcs)
+   * - S21 at 2.44 GHz (dB)
+     - 14.92 / 17.10
+     - 14.47 / 16.57
+     - 15.54 / 17.86
+   * - S11 in band, greatest (dB)
+     - -15.95 / -14.48
+     - -11.84 / -13.25
+     - -12.07 / -12.57
+   * - S12 below S12 at k = 0 (dB)
+     - 14.94 / 12.71
+     - 14.18 / 12.28
+     - 16.63 / 14.65
+   * - Noise figure in band, greatest (dB)
+     - 3.75 / 3.52
+     - 3.78 / 3.53
+     - 2.92 / 2.68
+   * - Supply tone against RF tone (dB)
+     - -32.0 / -33.3
+     - -31.6 / -33.0
+     - -35.1 / -36.2
+   * - Gain change at -25 dBm (dB)
+     - -0.16 / -0.28
+     - -0.15 / -0.26
+     - -0.29 / -0.52
+   * - Power (mW)
+     - 12.56 / 12.56
+     - 10.45 / 10.45
+     - 10.42 / 10.43
+   * - Ramped over held current; start-up share at 85 C
+     - not kept / 1.00; 1.3e-4
+     - 1.00; 6.9e-6 / 1.00; 6.9e-6
+     - 1.00; 2.0e-4 / 1.00; 2.0e-4
+
+Each cell gives the schematic figure, from the first ``make crossings`` on 2026-12-23
+with the estimated wire loads and before the core was drawn, then the extracted figure,
+from ``make crossings`` on the merged extraction of the design now drawn, on the same day.
+The start-up figures of fast_hot_low on the schematic were not kept. Mu stays at 1.029 or
+more and the ringdown under 0.4 uV in the extracted run.
+
+- **Every block works at the crossings, and every row holds there.** The tightest figures
+  are S11 at fast_slow_passives (-12.6 dB, where Cp and the MIM Cin are at their largest)
+  and the S12 drop at slow_fast_passives (12.3 dB). No case became a project row, because
+  none missed.
+- **Power at fast and hot exceeds 12 mW.** The constant-gm bias holds gm, so the current
+  rises as the mobility falls: 12.56 mW at ff, 1.08 V and 85 C. The specification bounds
+  power at tt only, where it is 10.74 mW.
+- **The aggressor stopped.** amplify at tt on the extraction with the clock held low reads
+  17.41 dB with 0.31 mV of ripple on the core's vdd and 0.67 mV of output burst, against
+  17.38 dB with 198 mV of ripple and 155 mV of burst when the aggressor runs, so the
+  aggressor costs 0.03 dB at tt. The project rows on the aggressor's switched capacitance
+  and peak current both fail in this run, as they must.

@@ -114,7 +114,7 @@ the test or run that now covers it; rows of the specification are named as in
      - Kind models has no LVS check, so a layout fault there would error.
      - minor
      - The layout fault belongs to the analog configuration of the drawn core.
-     - not built yet; listed in ``signoff/pending``
+     - fault ``gate_via_missing`` in ``signoff/spirx_core.toml``, caught by ``lvs``
    * - R0
      - The transformer paper's printed Eq. (2) writes (1 -/+ n^2) Cm, while the limits of
        its Eq. (1) are (1 -/+ n)^2 Cm (8.25 GHz against 9.04 GHz in one example).
@@ -131,3 +131,44 @@ the test or run that now covers it; rows of the specification are named as in
        bench measures what it delivers.
      - project rows ``aggressor_charge`` (26 pF or more) and ``aggressor_edge`` (20 mA
        or more of peak current) on the amplify bench at every corner
+   * - B1
+     - Every fF of wiring between M1's gate and drain adds to Cgd (about 158 fF), which sets
+       n/k = -Cgs/Cgd, and the S12 drop at ff_cold had 3.5 dB of margin on the schematic.
+     - serious
+     - The gate is collected on the left of the array and the drain on the right, and the
+       two never cross (6.8 fF of gate-drain wiring in the extraction). Cex was resized on
+       the extracted core.
+     - rows ``s12`` and ``s12_neutralised`` on the extracted core at every corner
+   * - B2
+     - The input match's -10 dB band is 7.9 % wide (a Q of 8.5 seen from the port, against
+       the budget's 6), so a shift of the gate's capacitance moves S11 further than the plan
+       assumed, and extraction shifts it.
+     - serious
+     - The sparam bench prints the band and the Q. One recorded attempt with a larger
+       source coil left the Q unchanged, and the match was retuned on the extracted core.
+     - row ``s11`` at every corner on the extracted core; ``make crossings``;
+       ``tests/test_rf.py::test_match_bandwidth_of_series_resonance``
+   * - B3
+     - Each aggressor edge rings the core's vdd near 400 MHz and reaches rf_out as a burst
+       of about 150 mV peak to peak, several times the output tone, and no row bounds it.
+     - minor
+     - The amplify bench prints ``burst_mv`` (rf_out less its 2.44 GHz tone, peak to peak)
+       for the datasheet.
+     - ``amplify.burst_mv`` in every run;
+       ``tests/test_rf.py::test_residual_takes_out_the_tone_alone``
+   * - B4
+     - The locked corners do not hold the crossings of the ranges (fast and hot at low
+       supply, passives against transistors), where a block can stop working unseen.
+     - serious
+     - ``make crossings`` runs the benches there from a configuration under build/.
+     - the recorded crossings in ``doc/design_notes.rst``
+   * - B5
+     - Magic writes every finger of a transistor as a device of its own. The kit's cards
+       divide the outer fringe by ng, so finger-by-finger devices give M1 175 fF more
+       gate capacitance (89 fF of it Cgd) than the multi-finger device that the cards describe, and a
+       transient of that netlist is about fifty times slower.
+     - serious
+     - The benches simulate Magic's extraction with its parallel fingers merged by
+       ``spirx/merge.py``; signoff checks that netlist against the schematic and its
+       capacitance against Magic's.
+     - check ``pex`` of both configurations; ``tests/test_merge.py``

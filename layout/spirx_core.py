@@ -192,9 +192,9 @@ class Mos:
 
 
 FINGER = 2.5
-CEX_FINGERS = 34  # xcex
-CEX_LENGTH = 0.5
-CT_SIDE = 37.5  # xct
+CEX_FINGERS = 36  # xcex
+CEX_LENGTH = 0.3
+CT_SIDE = 39.0  # xct
 RD_LENGTH = 4.5  # xrd, 4 um wide
 DRAIN_BUS = 1.6  # shared by the two rows of a pair
 SOURCE_BUS = 2.0  # wide enough for one TopVia1 row

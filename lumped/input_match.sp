@@ -8,10 +8,10 @@
 * budgets, so a shift of the gate capacitance moves S11 more than the budget assumed.
 * Tuned on the whole amplifier with the core extracted, for the best worst case over tt, ss_hot,
 * ss_cold and ff_cold rather than for tt alone, because the gate's real part rises at cold and
-* falls at hot. Extracted devices drop the kit's pre-layout overlap, so the gate needs less Lg
-* than the schematic did (7.2 nH with 2.25 pF).
-.param lg=5.8n
-.param cp=2.5p
+* falls at hot. Extracted devices drop the kit's pre-layout overlap, so the gate shows less
+* capacitance and needs more Lg than the schematic did (7.2 nH with 2.25 pF).
+.param lg=8.2n
+.param cp=2.1p
 .param qg=15
 .param fq=2.44g
 .param rg={2*3.14159265*fq*lg/qg}
