@@ -1,5 +1,6 @@
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+# sign-off configurations; each includes its locked limits file
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/spirx.toml
 BENCHES := sparam noise supply compression amplify startup power
 CROSSING_BENCHES := sparam noise supply compression startup power

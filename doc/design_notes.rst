@@ -148,6 +148,9 @@ signoff/spirx_core.toml`` (KLayout DRC, Magic extraction and netgen LVS). Every 
   (``signoff sim`` sparam, extracted and merged) settled on Cex of 36 fingers at L 0.3,
   Ct of 39 um, Rd of 4.5 um, and Lg 8.2 nH with Cp 2.1 pF. That gives S21 17.58 dB,
   S11 -16.4 dB and an S12 drop of 14.6 dB at tt, and it is the design now.
+- **make check judged the locked limits as configurations.** It ran ``signoff run`` on every
+  file in ``signoff/``, the two ``.limits.toml`` files among them, which have no benches and
+  failed (first CI run in a clean clone). It now runs the two configurations that include them.
 - **Large via fields broke V1.b1.** Via1 to Via4 fields larger than three by three need
   0.29 um of space, so ``via_array`` widens its pitch there.
 - **Drawings that ran side by side failed.** The kit's PCell library writes its
