@@ -151,6 +151,10 @@ signoff/spirx_core.toml`` (KLayout DRC, Magic extraction and netgen LVS). Every 
 - **make check judged the locked limits as configurations.** It ran ``signoff run`` on every
   file in ``signoff/``, the two ``.limits.toml`` files among them, which have no benches and
   failed (first CI run in a clean clone). It now runs the two configurations that include them.
+- **CI time.** ``.ci/run`` in a clean clone with an empty HOME took 11 min 7 s on 2026-12-23
+  (8 threads): the drawing, Magic's extraction and the merge, pytest, ``signoff run
+  signoff/spirx.toml`` on the extraction (about 9.5 min of benches and 1.5 min of faults)
+  and ``signoff run signoff/spirx_core.toml`` (about 1.5 min).
 - **Large via fields broke V1.b1.** Via1 to Via4 fields larger than three by three need
   0.29 um of space, so ``via_array`` widens its pitch there.
 - **Drawings that ran side by side failed.** The kit's PCell library writes its
