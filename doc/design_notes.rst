@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each note is a design failure met while building spirx: what failed, its cause and its
-fix. Figures come from schematic simulations in ngspice with the SG13G2 models; the run
-that made each figure is named beside it.
+fix. Figures come from ngspice simulations with the SG13G2 models, of the schematic or of
+the drawn core's extraction; the run that made each figure, and which netlist it
+simulated, is named beside it.
 
 Output buffer
 -------------

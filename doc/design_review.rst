@@ -136,12 +136,13 @@ the test or run that now covers it; rows of the specification are named as in
        n/k = -Cgs/Cgd, and the S12 drop at ff_cold had 3.5 dB of margin on the schematic.
      - serious
      - The gate is collected on the left of the array and the drain on the right, and the
-       two never cross (6.8 fF of gate-drain wiring in the extraction). Cex was resized on
-       the extracted core.
+       two never cross (6.8 fF of gate-drain wiring in Magic's extraction, ``make
+       extracted``). Cex was resized on the extracted core.
      - rows ``s12`` and ``s12_neutralised`` on the extracted core at every corner
    * - B2
-     - The input match's -10 dB band is 7.9 % wide (a Q of 8.5 seen from the port, against
-       the budget's 6), so a shift of the gate's capacitance moves S11 further than the plan
+     - The input match's -10 dB band is 7.9 % wide at tt on the schematic (``signoff sim``
+       sparam, before the core was drawn), a Q of 8.5 seen from the port against
+       the budget's 6, so a shift of the gate's capacitance moves S11 further than the plan
        assumed, and extraction shifts it.
      - serious
      - The sparam bench prints the band and the Q. One recorded attempt with a larger
@@ -150,7 +151,8 @@ the test or run that now covers it; rows of the specification are named as in
        ``tests/test_rf.py::test_match_bandwidth_of_series_resonance``
    * - B3
      - Each aggressor edge rings the core's vdd near 400 MHz and reaches rf_out as a burst
-       of about 150 mV peak to peak, several times the output tone, and no row bounds it.
+       of about 150 mV peak to peak (``signoff sim`` amplify at tt, schematic; 155 mV on the
+       extraction), several times the output tone, and no row bounds it.
      - minor
      - The amplify bench prints ``burst_mv`` (rf_out less its 2.44 GHz tone, peak to peak)
        for the datasheet.
@@ -165,8 +167,9 @@ the test or run that now covers it; rows of the specification are named as in
    * - B5
      - Magic writes every finger of a transistor as a device of its own. The kit's cards
        divide the outer fringe by ng, so finger-by-finger devices give M1 175 fF more
-       gate capacitance (89 fF of it Cgd) than the multi-finger device that the cards describe, and a
-       transient of that netlist is about fifty times slower.
+       gate capacitance (89 fF of it Cgd) than the multi-finger device that the cards
+       describe (ngspice at tt and 3.5 mA, kit models alone), and a transient of that
+       netlist is about fifty times slower.
      - serious
      - The benches simulate Magic's extraction with its parallel fingers merged by
        ``spirx/merge.py``; signoff checks that netlist against the schematic and its
