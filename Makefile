@@ -2,7 +2,7 @@ PYTHON ?= python3
 # sign-off configurations; each includes its locked limits file
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/spirx.toml
-BENCHES := sparam noise supply compression amplify startup power
+BENCHES := sparam noise supply compression amplify startup power model
 CROSSING_BENCHES := sparam noise supply compression startup power
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
 RUNS := build/runs
@@ -92,6 +92,86 @@ plots: all
 	signoff sim $(CONFIG) sparam --corner tt > $(RUNS)/sparam.plot.log
 	$(PYTHON) -m spirx.plots build/signoff/spirx.sim.sparam/spec/sparam/tt doc/sparam_tt.png \
 		--label "spirx S-parameters at tt, extracted core (signoff sim sparam --corner tt)"
+
+# DATASHEET PLOTS AND TOUCHSTONE
+# Runs of the extracted core at every corner, one folder per bench. The stamp is written
+# inside the run folder, which signoff empties first, so a failed run leaves no stamp.
+DATASHEET_CORNERS := tt ss_hot ss_cold ff_cold
+DATASHEET_RUNS := build/signoff/plots
+DATASHEET_LABEL := extracted core, corners $(DATASHEET_CORNERS)
+DATASHEET_PLOTS := $(PYTHON) -m spirx.plots --made-by "make datasheet-plots" --corners $(DATASHEET_CORNERS)
+
+.PHONY: touchstone datasheet-plots
+
+$(DATASHEET_RUNS).%/finished: benches/%.sp $(CONFIG) signoff/spirx.limits.toml build/extracted/spirx_core_merged.spice | $(INSTALLED)
+	@mkdir -p $(RUNS)
+	signoff sim $(CONFIG) $* --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
+		--out $(DATASHEET_RUNS).$* > $(RUNS)/$*.datasheet.log 2>&1 || { cat $(RUNS)/$*.datasheet.log; exit 1; }
+	touch $@
+
+touchstone: $(DATASHEET_RUNS).sparam/finished spirx/touchstone.py
+	$(PYTHON) -m spirx.touchstone $(DATASHEET_RUNS).sparam/spec/sparam build/touchstone $(DATASHEET_CORNERS) \
+		--comment "spirx, extracted core, signoff sim sparam"
+
+datasheet-plots: doc/sparam_corners.png doc/nf_corners.png doc/supply_ratio.png doc/startup_ramp.png
+
+doc/sparam_corners.png: $(DATASHEET_RUNS).sparam/finished spirx/plots.py spirx/rf.py
+	$(DATASHEET_PLOTS) --figure sparam-corners $(DATASHEET_RUNS).sparam/spec/sparam $@ \
+		--label "spirx S-parameters, $(DATASHEET_LABEL) (signoff sim sparam)"
+
+doc/nf_corners.png: $(DATASHEET_RUNS).noise/finished spirx/plots.py spirx/rf.py
+	$(DATASHEET_PLOTS) --figure nf-corners $(DATASHEET_RUNS).noise/spec/noise $@ \
+		--label "spirx noise figure, $(DATASHEET_LABEL) (signoff sim noise)"
+
+doc/supply_ratio.png: $(DATASHEET_RUNS).supply/finished spirx/plots.py spirx/rf.py
+	$(DATASHEET_PLOTS) --figure supply-ratio $(DATASHEET_RUNS).supply/spec/supply $@ \
+		--label "spirx supply ratio, $(DATASHEET_LABEL) (signoff sim supply)"
+
+# The startup rows set the temperature themselves, so ss_cold runs exactly as ss_hot and is not drawn.
+doc/startup_ramp.png: $(DATASHEET_RUNS).startup/finished spirx/plots.py spirx/rf.py
+	$(PYTHON) -m spirx.plots --made-by "make datasheet-plots" --corners tt ss_hot ff_cold \
+		--figure startup-ramp $(DATASHEET_RUNS).startup/spec/startup $@ \
+		--label "spirx start-up ramp, extracted core, corners tt ss_hot ff_cold at -20 and 85 C (signoff sim startup)"
+
+# LONG RECORDS FROM THE MODEL
+# The compression curve and the two-tone products at every corner, each model beside the transient
+# compression bench of its corner at -25 dBm. The table goes to build/runs/records.log.
+RECORDS := build/signoff/records
+
+.PHONY: records
+
+records: all
+	@mkdir -p $(RUNS)
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
+		--out $(RECORDS).model > $(RUNS)/records.model.log 2>&1 || { cat $(RUNS)/records.model.log; exit 1; }
+	signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
+		--out $(RECORDS).compression > $(RUNS)/records.compression.log 2>&1 || { cat $(RUNS)/records.compression.log; exit 1; }
+	$(PYTHON) -m spirx.records $(RECORDS).model/spec/model $(RECORDS).compression/spec/compression \
+		--corners $(DATASHEET_CORNERS) --plots doc > $(RUNS)/records.log
+	@cat $(RUNS)/records.log
+
+# USER FIGURES
+# Settling from supply-up with the tone on from t = 0, at tt and at the slowest corner, and the
+# supply current at every corner. Logs in build/runs.
+.PHONY: user-figures
+
+user-figures: all
+	@mkdir -p $(RUNS)
+	signoff sim $(CONFIG) amplify --corner tt,ss_cold --samples 0 --at tone_start=0 -j $(JOBS) \
+		--out build/signoff/settle > $(RUNS)/settle.log 2>&1 || { cat $(RUNS)/settle.log; exit 1; }
+	@cat $(RUNS)/settle.log
+	signoff sim $(CONFIG) power --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
+		--out build/signoff/current > $(RUNS)/current.log 2>&1 || { cat $(RUNS)/current.log; exit 1; }
+	@cat $(RUNS)/current.log
+
+# DATASHEET RESULTS TABLE
+# From the values that the last signoff run of each configuration left under build/signoff.
+.PHONY: datasheet-table
+
+datasheet-table:
+	$(PYTHON) -m spirx.datasheet signoff/spirx.toml=build/signoff/spirx/spec/values.csv \
+		signoff/spirx_core.toml=build/signoff/spirx_core/spec/values.csv --output doc/datasheet_results.rst \
+		--run "the values of signoff run on signoff/spirx.toml and signoff/spirx_core.toml of $$(date -r build/signoff/spirx/report.json +%F)"
 
 layout-plot: gds
 	$(PYTHON) -m spirx.layout_plot build/gds/spirx_core.gds doc/spirx_core_layout.png

@@ -12,8 +12,10 @@ lbench bench bench_r 1n
 rbench bench_r vdd 0.5
 
 * PORTS
-* -40 dBm available from 1.3 us
-btone source1 0 v = 6.325m * sin(2 * pi * 2.44e9 * (time - 1.3e-6)) * (time > 1.3e-6 ? 1 : 0)
+* -40 dBm available from tone_start. tone_start = 0 starts it with the supply ramp, for
+* the recorded run that times the gain's settling.
+.param tone_start=1.3u
+btone source1 0 v = 6.325m * sin(2 * pi * 2.44e9 * (time - {tone_start})) * (time > {tone_start} ? 1 : 0)
 rport1 source1 rf_in 50
 rload rf_out 0 50
 

@@ -23,5 +23,8 @@ let drawn = -v(bench) * i(vbench)
 meas tran drawn_w avg drawn from=1.5u to=2u
 let power_mw = drawn_w * 1e3
 echo "power_mw = $&power_mw"
+meas tran drawn_a avg i(vbench) from=1.5u to=2u
+let current_ma = -drawn_a * 1e3
+echo "current_ma = $&current_ma"
 .endc
 .end

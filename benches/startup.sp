@@ -52,5 +52,12 @@ let settled_ratio = ramp_avg / held_avg
 let startup_share = start_avg / reference_avg
 echo "settled_ratio = $&settled_ratio"
 echo "startup_share = $&startup_share"
+
+* CURRENTS FOR THE RAMP PLOT
+* Five digits are written after the figures are printed, since numdgt also rounds echo.
+set wr_singlescale
+set wr_vecnames
+set numdgt = 5
+wrdata startup_currents.txt ramp_current held_current
 .endc
 .end

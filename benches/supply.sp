@@ -30,5 +30,17 @@ ac lin 1 2.44g 2.44g
 let from_input = mag(v(rf_out))
 let ratio = db($supply_gain / from_input)
 echo "tone_ratio_db = $&ratio"
+
+* SWEEPS OF BOTH PATHS
+set wr_singlescale
+set wr_vecnames
+alter @vport1[acmag]=0
+alter @vbench[acmag]=1
+ac dec 40 0.1g 10g
+wrdata supply_from_supply.txt v(rf_out)
+alter @vbench[acmag]=0
+alter @vport1[acmag]=1
+ac dec 40 0.1g 10g
+wrdata supply_from_input.txt v(rf_out)
 .endc
 .end

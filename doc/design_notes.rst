@@ -290,6 +290,57 @@ and the start-up device's share is 1.5e-4 at worst (ff_cold, 85 C).
   gate to drain and 72 fF from drain to source between M1's finger strips, and the
   overlap Cgd falls with Cgs, so Cex was resized on the extraction.
 
+Model
+-----
+
+The model (``spirx/model.py``) solves the amplifier as a nodal network at each frequency.
+M1 (gm, gmb, gds and its capacitances from the kit's operating point) and the coupled
+coils are written from their equations. Every other part enters as the admittance matrix
+that the model bench (``spirx/model_bench.py``) measures at its ports, cut from the
+extracted netlist and held at the whole amplifier's operating point at the same corner.
+The nonlinearity of M1 and of the buffer's device comes from DC sweeps of each device
+alone at its bias.
+
+- **The first block cuts floated vss.** A block cut from the flat extraction kept the
+  core's vss as a net of its own, so the buffer's source and the decap floated, and the
+  model gave -1.1 dB of S21 against 17.58 dB in transistors (``signoff sim`` model at tt).
+  Each cut now ties vss to the global ground.
+- **pbias held to vdd put the model 0.3 dB high.** The first cut drove the buffer's and
+  the gate feed's pbias from vdd, on the grounds that the 2.4 pF of xcdec shorts it at
+  2.44 GHz. The model read S21 0.25 to 0.34 dB above the transistors at the four corners
+  and S22 0.7 dB off, because the buffer's load couples its output into pbias through
+  its own Cgd, and pbias is not a short. The bias is now a block of its own and pbias a
+  node of the model, and the error fell to 0.03 dB at every corner.
+- **The transistors' supply ratio read 6 dB low.** The bench divided the supply's output
+  by twice the RF output, as for S21, and printed -40.6 dB at tt against the supply
+  bench's -34.6 dB. It now divides by the RF output itself.
+- **The model drops the floating wiring.** Magic's extraction keeps seven floating nets
+  (fill and unconnected metal), each with 1e15 ohm to ground. Their capacitors, under
+  1 fF on any node of the model, are left out, and the bench counts them in its
+  parameter file.
+- **The planted fault cex_short_of_fingers reaches the model through the Cex block.** The
+  patch draws Cex, and writes it in the schematic, with 12 of its 36 fingers. The model
+  bench cuts the smaller Cex out of the extraction and measures it, so (Cgs + Cex)/Cgd
+  falls from 3.8 to about 2.4 against n/abs(k) = 3.57. The model's S12 drop then reads 8.1,
+  7.2, 7.4 and 9.8 dB at tt, ss_hot, ss_cold and ff_cold, under the project row
+  ``model_s12_neutralised`` (10 dB), while S21 moves by 0.8 dB at most and the model still
+  agrees with the transistors within 0.035 dB. Run: ``signoff sim`` model at the four
+  corners on a patched copy after ``make extracted``.
+- **What the model leaves out.** The buffer's two short-circuit noise currents are taken
+  as uncorrelated, the gate feed, bias and decap make the thermal noise of their real
+  part (4kT Re Y at the circuit's temperature), and M1's induced gate noise is left out.
+  The model's noise figure reads 0.04 to 0.08 dB under the transistors'. Compression uses
+  the describing function of each device's DC sweep at one tone. M1 keeps its gate and
+  source DC, and the buffer keeps its mean current, which its pMOS load fixes.
+- **The buffer sets the intercept.** With M1's nonlinearity alone the model gives an
+  IIP3 of +3.8 dBm at tt, and with the buffer's alone -11.0 dBm. With the g2 of both
+  devices set to zero the IIP3 is +2.6 dBm, so the product comes from the buffer's second
+  order mixing again through its own shunt feedback rather than from its g3. The stretch
+  row's -10 dBm would need about 1.0 dB less drive into the buffer at tt, 0.3 dB at
+  ff_cold and 2.8 dB at ss_cold, by a smaller Cc or a lower Rd, at the cost of as much
+  gain. The design was not changed for a stretch row. Figures from the parameter files of
+  ``make records``, with the named coefficients zeroed in ``spirx.model``.
+
 Recorded runs outside CI
 ------------------------
 

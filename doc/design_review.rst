@@ -24,7 +24,7 @@ the test or run that now covers it; rows of the specification are named as in
      - L-section match (shunt Cp at the port, series Lg of Q 15). Ls is set by
        theta = w Ls (1 - k^2) gm of 0.2 or less. Gate feed rhigh of 21 kohm or more.
      - rows ``s11`` and ``nf`` at every corner; ``make crossings`` (sparam at ss_cold and
-       ff_cold); row ``model_s21`` once the model exists
+       ff_cold); row ``model_s21`` (the model solves the coupled coils)
    * - R2
      - ngspice puts the dot on each inductor's first node, so a primary written from vdd
        to drain turns k = -0.7 into the unstable sign (S11 above 0 dB, mu of -3.4).
@@ -175,3 +175,26 @@ the test or run that now covers it; rows of the specification are named as in
        ``spirx/merge.py``; signoff checks that netlist against the schematic and its
        capacitance against Magic's.
      - check ``pex`` of both configurations; ``tests/test_merge.py``
+   * - C1
+     - A model whose parameters were typed in, or taken at tt, would agree with the
+       transistors at one corner only. M1's gm falls from 46.8 mS at tt to 35.5 mS at
+       ss_cold, and S21 from 17.58 to 15.90 dB, far more than the 0.5 dB of the row.
+     - serious
+     - The model bench simulates every block at the corner it runs at, through
+       ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, cut from the extraction and held at the
+       whole amplifier's operating point, and reads only the transformer and the match
+       from ``lumped/``. The model's S21 is within 0.035 dB of the transistors' at every
+       corner (``signoff sim`` model, four corners).
+     - row ``model_s21`` at every corner;
+       ``tests/test_model.py::test_incomplete_parameter_file_fails``
+   * - C2
+     - A model that took the magnitude of k, or the wrong dot, would show neutralisation where the
+       transistors have none, and the reverse.
+     - serious
+     - The model writes the coils as a coupled pair with the signed k of
+       ``lumped/transformer.sp`` and the dot on the drain and the source. Its S12 agrees
+       with the transistors' (-65.14 dB against -65.12 dB at tt), and a stage alone with
+       k of either sign shows the null only on the negative side.
+     - project row ``model_s12_neutralised`` and fault ``cex_short_of_fingers``;
+       ``tests/test_model.py::test_neutralisation_null_at_n_over_k`` and
+       ``test_positive_coupling_does_not_neutralise``

@@ -1,15 +1,163 @@
-"""Plots for the documents, drawn from the wrdata files of a sparam run."""
+"""Plots for the documents, drawn from the wrdata files that the benches leave in their run folders."""
 
 import argparse
+import io
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy
+from PIL import Image, PngImagePlugin
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
 
-from . import rf  # noqa: E402
+from . import post, rf, touchstone  # noqa: E402
+
+TEMPERATURES = ("-20", "85")
+RAMP_END = 100e-6
+HOLD_END = 120e-6
+SUPPLY_SWEEP = (0.1e9, 10e9)
+
+
+# RUN FOLDERS
+
+def corner_folder(folder, name):
+    path = Path(folder) / name
+    if not path.is_dir():
+        raise rf.MeasurementError(f"{path}: no run folder")
+    return path
+
+
+def noise_band(folder):
+    frequency, (inoise,) = rf.read_real(Path(folder) / "noise_band.txt", 1)
+    mask = rf.band(frequency, *post.BAND)
+    return frequency[mask], rf.noise_figure_db(inoise[mask])
+
+
+def supply_ratio(folder):
+    """Output from a tone on the bench supply over the output from the same EMF at the RF input, in dB."""
+    folder = Path(folder)
+    frequency, (from_supply,) = rf.read_complex(folder / "supply_from_supply.txt", 1)
+    input_frequency, (from_input,) = rf.read_complex(folder / "supply_from_input.txt", 1)
+    if input_frequency.shape != frequency.shape or not numpy.allclose(input_frequency, frequency):
+        raise rf.MeasurementError(f"{folder}: supply sweeps differ in frequency")
+    mask = rf.band(frequency, *SUPPLY_SWEEP)
+    if not numpy.all(numpy.abs(from_input[mask]) > 0):
+        raise rf.MeasurementError(f"{folder}: no output from the RF input")
+    return frequency[mask], rf.db20(from_supply[mask]) - rf.db20(from_input[mask])
+
+
+def startup_currents(folder):
+    """Time and the supply currents of the ramped and the held copies, over the whole ramp and hold."""
+    path = Path(folder) / "startup_currents.txt"
+    time, (ramp, held) = rf.read_real(path, 2)
+    rf.window(time, 0.0, HOLD_END)
+    return time, ramp, held
+
+
+# FIGURES
+
+def save(figure, output, description):
+    # The figure is reduced to a 64-colour palette, which keeps each committed PNG near 20 kB.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=80)
+    pyplot.close(figure)
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
+    information = PngImagePlugin.PngInfo()
+    information.add_text("Description", description)
+    image.save(output, optimize=True, pnginfo=information, dpi=(80, 80))
+
+
+def sparam_corners_figure(folder, corners, output, label, description):
+    networks = {corner: touchstone.wide_network(corner_folder(folder, corner)) for corner in corners}
+    figure, axes = pyplot.subplots(2, 3, figsize=(9, 5), sharex=True, constrained_layout=True)
+    panels = (("S21", (1, 0)), ("S11", (0, 0)), ("S22", (1, 1)), ("S12", (0, 1)))
+    for axis, (name, (row, column)) in zip(axes.flat, panels):
+        for corner, network in networks.items():
+            axis.semilogx(network.f / 1e9, rf.db20(network.s[:, row, column]), label=corner)
+        axis.set_title(name, fontsize=9)
+        axis.set_ylabel("dB")
+    mu_axis = axes.flat[4]
+    for corner, network in networks.items():
+        mu_axis.semilogx(network.f / 1e9, rf.mu_factor(network), label=corner)
+    mu_axis.axhline(1.0, color="black", linewidth=0.8)
+    mu_axis.set_ylim(bottom=0.8)
+    mu_axis.set_title("mu", fontsize=9)
+    for axis in axes.flat[:5]:
+        axis.grid(True, alpha=0.3)
+        axis.tick_params(labelsize=8)
+    axes[0, 2].tick_params(labelbottom=True)
+    for axis in (axes[1, 0], axes[1, 1], axes[0, 2]):
+        axis.set_xlabel("frequency (GHz)", fontsize=9)
+    legend_axis = axes.flat[5]
+    legend_axis.axis("off")
+    legend_axis.legend(*axes.flat[0].get_legend_handles_labels(), loc="center", title="corner")
+    figure.suptitle(label, fontsize=10)
+    save(figure, output, description)
+
+
+def nf_corners_figure(folder, corners, output, label, description):
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.8), constrained_layout=True)
+    for corner in corners:
+        frequency, noise_figure = noise_band(corner_folder(folder, corner))
+        axis.plot(frequency / 1e9, noise_figure, label=corner)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("noise figure (dB)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(label, fontsize=9)
+    save(figure, output, description)
+
+
+def supply_ratio_figure(folder, corners, output, label, description):
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.8), constrained_layout=True)
+    for corner in corners:
+        frequency, ratio = supply_ratio(corner_folder(folder, corner))
+        axis.semilogx(frequency / 1e9, ratio, label=corner)
+    axis.axvline(post.CENTRE / 1e9, color="black", linewidth=0.8, linestyle=":")
+    axis.annotate(f"{post.CENTRE / 1e9:g} GHz", (post.CENTRE / 1e9, 0.02), xycoords=("data", "axes fraction"),
+                  xytext=(-3, 0), textcoords="offset points", ha="right", fontsize=8)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("supply ratio (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(label, fontsize=9)
+    save(figure, output, description)
+
+
+def startup_ramp_figure(folder, corners, output, label, description):
+    columns = len(corners) if len(corners) <= 3 else 2
+    rows = (len(corners) + columns - 1) // columns
+    figure, axes = pyplot.subplots(rows, columns, figsize=(3.3 * columns, 2.8 * rows + 0.4), sharex=True, sharey=True,
+                                   constrained_layout=True, squeeze=False)
+    for axis, corner in zip(axes.flat, corners):
+        for temperature, colour in zip(TEMPERATURES, ("tab:blue", "tab:red")):
+            time, ramp, held = startup_currents(corner_folder(folder, f"{corner}_temp_{temperature}"))
+            axis.plot(time * 1e6, ramp * 1e3, color=colour, label=f"ramped, {temperature} C")
+            axis.plot(time * 1e6, held * 1e3, color=colour, linestyle="--", linewidth=0.9, label=f"held, {temperature} C")
+        axis.axvline(RAMP_END * 1e6, color="black", linewidth=0.8, linestyle=":")
+        axis.set_title(corner, fontsize=9)
+        axis.grid(True, alpha=0.3)
+        axis.tick_params(labelsize=8)
+    for axis in axes.flat[len(corners):]:
+        axis.axis("off")
+    for axis in axes[-1]:
+        axis.set_xlabel("time (us)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("supply current (mA)")
+    axes.flat[0].legend(fontsize=7, loc="upper left")
+    figure.suptitle(label, fontsize=10)
+    save(figure, output, description)
+
+
+CORNER_FIGURES = {
+    "sparam-corners": sparam_corners_figure,
+    "nf-corners": nf_corners_figure,
+    "supply-ratio": supply_ratio_figure,
+    "startup-ramp": startup_ramp_figure,
+}
 
 
 def sparam_figure(folder, output, label):
@@ -47,12 +195,21 @@ def sparam_figure(folder, output, label):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path)
+    parser.add_argument("folder", type=Path, help="a sparam run folder, or for a corner figure the bench's folder")
     parser.add_argument("output", type=Path)
     parser.add_argument("--label", default="spirx S-parameters, schematic")
+    parser.add_argument("--figure", choices=["sparam", *CORNER_FIGURES], default="sparam")
+    parser.add_argument("--corners", nargs="+")
+    parser.add_argument("--made-by", default="python3 -m spirx.plots")
     args = parser.parse_args(argv)
+    if args.figure != "sparam" and not args.corners:
+        parser.error(f"--figure {args.figure} needs --corners")
     try:
-        sparam_figure(args.folder, args.output, args.label)
+        if args.figure == "sparam":
+            sparam_figure(args.folder, args.output, args.label)
+        else:
+            description = f"generated by {args.made_by} (python3 -m spirx.plots --figure {args.figure}) from {args.folder}"
+            CORNER_FIGURES[args.figure](args.folder, args.corners, args.output, args.label, description)
     except rf.MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 """Figures of the spirx benches, read from the wrdata files that each deck leaves."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from . import rf
+from .transformer import TransformerError, parse_value
 
 BAND = (2.40e9, 2.48e9)
 CENTRE = 2.44e9
@@ -27,6 +29,8 @@ SMALL_DBM, LARGE_DBM = -45.0, -25.0
 # amplify bench: 305 tone periods and 4 clock periods, 125 ns, once the gate has settled
 AMPLIFY_DBM = -40.0
 AMPLIFY_WINDOW = (2.875e-6, 3.0e-6)
+CLOCK_DELAY = 1e-6
+SETTLE_DB = 0.5
 
 
 def sparam(folder):
@@ -106,7 +110,7 @@ def amplify(folder):
     time, (output, core_supply, aggressor_current) = rf.read_real(folder / "amplify.txt", 3)
     amplitude = rf.tone_amplitude(time, output, CENTRE, *AMPLIFY_WINDOW)
     charge = rf.mean_over(time, aggressor_current, *AMPLIFY_WINDOW) * CLOCK_PERIOD
-    return {
+    figures = {
         "gain_db": float(rf.db20(2 * amplitude / rf.available_power_emf(AMPLIFY_DBM))),
         "vdd_ripple_mv": 1e3 * rf.peak_to_peak(time, core_supply, *AMPLIFY_WINDOW),
         "burst_mv": 1e3 * rf.residual_peak_to_peak(time, output, CENTRE, *AMPLIFY_WINDOW),
@@ -114,6 +118,30 @@ def amplify(folder):
         "aggressor_cap_pf": 1e12 * charge / rf.mean_over(time, core_supply, *AMPLIFY_WINDOW),
         "aggressor_peak_ma": 1e3 * float(numpy.max(aggressor_current[rf.window(time, *AMPLIFY_WINDOW)])),
     }
+
+    # bursts per clock edge, each over the half period that follows it
+    rising = CLOCK_DELAY + CLOCK_PERIOD * numpy.arange(math.ceil((AMPLIFY_WINDOW[1] - CLOCK_DELAY) / CLOCK_PERIOD) + 1)
+    for name, edges in (("burst_rise_mv", rising), ("burst_fall_mv", rising + CLOCK_PERIOD / 2)):
+        figures[name] = 1e3 * rf.burst_after_edges(time, output, CENTRE, *AMPLIFY_WINDOW, edges, CLOCK_PERIOD / 2)
+
+    # A tone that starts after the supply ramp would time its own arrival, not the bias, so
+    # the settling time is printed only for a run whose tone starts with the ramp at t = 0.
+    if tone_start() == 0:
+        # 125 ns windows stepped by a clock period hold 305 tone periods and 4 clock periods wherever they start
+        settle = rf.settling_time(time, output, CENTRE, AMPLIFY_WINDOW, CLOCK_PERIOD, SETTLE_DB)
+        figures["gain_settle_us"] = 1e6 * settle
+    return figures
+
+
+def tone_start():
+    """The amplify bench's tone_start in seconds where the run sets it, or None for the deck's own."""
+    text = os.environ.get("SIGNOFF_TONE_START", "").strip()
+    if not text:
+        return None
+    try:
+        return parse_value(text)
+    except TransformerError:
+        raise rf.MeasurementError(f"tone_start = {text} is not a number") from None
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "compression": compression, "amplify": amplify}

@@ -200,12 +200,76 @@ def tone_amplitude(time, values, frequency, start, stop):
 
 def residual_peak_to_peak(time, values, frequency, start, stop):
     """Peak to peak over [start, stop] of what is left once the tone and the mean are taken out."""
+    _, rest = tone_residual(time, values, frequency, start, stop)
+    return float(rest.max() - rest.min())
+
+
+def tone_residual(time, values, frequency, start, stop):
+    """Times and values over [start, stop] with the tone fitted over that window taken out."""
     time = numpy.asarray(time, dtype=float)
     values = numpy.asarray(values, dtype=float)
     phasor = tone_phasor(time, values, frequency, start, stop)
     mask = window(time, start, stop)
-    rest = values[mask] - (phasor * numpy.exp(2j * math.pi * frequency * time[mask])).real
-    return float(rest.max() - rest.min())
+    return time[mask], values[mask] - (phasor * numpy.exp(2j * math.pi * frequency * time[mask])).real
+
+
+def burst_after_edges(time, values, frequency, start, stop, edges, span):
+    """Greatest residual peak to peak over [edge, edge + span] for the edges whose span lies in [start, stop].
+
+    The tone is fitted once over the whole window, as for residual_peak_to_peak.
+    """
+    inside, rest = tone_residual(time, values, frequency, start, stop)
+    slack = 1e-9 * span
+    bursts = []
+    for edge in numpy.asarray(edges, dtype=float):
+        if edge < start - slack or edge + span > stop + slack:
+            continue
+        part = rest[(inside >= edge) & (inside <= edge + span)]
+        if part.size < 16:
+            raise MeasurementError(f"too few points after the edge at {edge:g} s")
+        bursts.append(float(part.max() - part.min()))
+    if not bursts:
+        raise MeasurementError(f"no edge with {span:g} s after it lies in {start:g} to {stop:g} s")
+    return worst_high(bursts)
+
+
+def settling_time(time, values, frequency, final, step, tolerance_db, start=0.0):
+    """Time after which the tone's amplitude stays within tolerance_db of its amplitude in `final`.
+
+    The windows are `final` moved back by whole steps, as far as `start`, and each stands
+    for the time at its centre. The answer is interpolated between the last window outside
+    the tolerance and the next. Where every window lies inside, it is the first centre.
+    A tone that is still outside the tolerance in the window before the last has not
+    settled within the run, and fails.
+    """
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.shape != values.shape or not numpy.all(numpy.isfinite(values)) or not numpy.all(numpy.isfinite(time)):
+        raise MeasurementError("time and values must be finite and of one length")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasurementError("time falls")
+    final_start, final_stop = final
+    length = final_stop - final_start
+    if not (step > 0 and length > 0 and tolerance_db > 0):
+        raise MeasurementError("window, step and tolerance must be positive")
+    count = int(math.floor((final_start - start) / step + 1e-9)) + 1
+    if count < 2:
+        raise MeasurementError("the run holds fewer than two windows")
+    offsets = step * numpy.arange(count)[::-1]
+    starts = numpy.maximum(final_start - offsets, start)
+    amplitudes = numpy.array([tone_amplitude(time, values, frequency, first, first + length) for first in starts])
+    if not amplitudes[-1] > 0:
+        raise MeasurementError("no tone in the final window")
+    deviation = numpy.abs(db20(amplitudes / amplitudes[-1]))
+    centres = starts + length / 2
+    outside = numpy.flatnonzero(deviation > tolerance_db)
+    if outside.size == 0:
+        return float(centres[0])
+    last = outside[-1]
+    if last >= count - 2:
+        raise MeasurementError(f"the tone is still {deviation[-2]:.3g} dB from its final amplitude one step before the end")
+    share = (deviation[last] - tolerance_db) / (deviation[last] - deviation[last + 1])
+    return float(centres[last] + share * (centres[last + 1] - centres[last]))
 
 
 def peak_to_peak(time, values, start, stop):

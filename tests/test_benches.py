@@ -1,10 +1,13 @@
 """Known-answer runs of the bench measurements on small ngspice decks."""
 
 import math
+from pathlib import Path
 
 import pytest
 
 from spirx import post, transformer
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_pad_sparam(ngspice):
@@ -54,3 +57,29 @@ def test_poly_resistors_make_noise(ngspice, device):
     _, (density,) = post.rf.read_real(folder / "poly_noise.txt", 1)
     expected = math.sqrt(4 * post.rf.BOLTZMANN * 300.15 * resistance)
     assert density == pytest.approx(expected, rel=0.03)
+
+
+def bench_lines(name, keep):
+    lines = (ROOT / "benches" / name).read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if keep(line))
+
+
+def test_power_bench_current_and_power(ngspice):
+    bench = bench_lines("power.sp", lambda line: not line.lower().startswith(".include"))
+    ngspice("resistive_amplifier.sp", {"@BENCH@": bench})
+    printed = dict(line.split(" = ") for line in ngspice.stdout.splitlines() if line.startswith(("current_ma", "power_mw")))
+    current = 1.2 / 100.5
+    assert float(printed["current_ma"]) == pytest.approx(1e3 * current, rel=1e-3)
+    assert float(printed["power_mw"]) == pytest.approx(1e3 * 1.2 * current, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, before", [(None, 0.0), ("0", 6.325e-3)])
+def test_amplify_tone_starts_at_tone_start(ngspice, start, before):
+    tone = bench_lines("amplify.sp", lambda line: line.startswith((".param tone_start", "btone")))
+    if start is not None:
+        tone += f"\n.param tone_start={start}"
+    folder = ngspice("tone_start.sp", {"@TONE@": tone})
+    time, (source,) = post.rf.read_real(folder / "tone.txt", 1)
+    periods = 40 / post.CENTRE
+    assert post.rf.tone_amplitude(time, source, post.CENTRE, 1.281e-6, 1.281e-6 + periods) == pytest.approx(before, abs=1e-5)
+    assert post.rf.tone_amplitude(time, source, post.CENTRE, 1.301e-6, 1.301e-6 + periods) == pytest.approx(6.325e-3, abs=1e-5)

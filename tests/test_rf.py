@@ -215,3 +215,117 @@ def test_amplify_known_figures(tmp_path):
     assert figures["aggressor_cap_pf"] == pytest.approx(2e-3 / 32e6 / 1.1 * 1e12, rel=1e-3)
     assert figures["aggressor_peak_ma"] == pytest.approx(2.5, rel=1e-3)
     assert figures["burst_mv"] < 1e-3
+
+
+# SETTLING AND BURSTS
+
+SETTLE_FINAL = (2.875e-6, 3.0e-6)
+
+
+def settling_tone(envelope, stop=3.0e-6, points=300000):
+    time = numpy.linspace(0, stop, points)
+    clock = 0.05 * numpy.sin(2 * math.pi * 32e6 * time)
+    return time, envelope(time) * numpy.sin(2 * math.pi * 2.44e9 * time + 0.3) + clock
+
+
+@pytest.mark.parametrize("tau", [100e-9, 250e-9])
+def test_settling_time_of_exponential_tone(tau):
+    time, values = settling_tone(lambda time: 0.2 * (1 - numpy.exp(-time / tau)))
+    expected = tau * math.log(1 / (1 - 10 ** (-0.5 / 20)))
+    settle = rf.settling_time(time, values, 2.44e9, SETTLE_FINAL, 31.25e-9, 0.5)
+    assert settle == pytest.approx(expected, abs=31.25e-9)
+
+
+def test_settling_time_of_tone_that_is_settled_from_the_start():
+    time, values = settling_tone(lambda time: numpy.full(time.shape, 0.2))
+    assert rf.settling_time(time, values, 2.44e9, SETTLE_FINAL, 31.25e-9, 0.5) == pytest.approx(62.5e-9)
+
+
+def test_settling_time_counts_from_zero_with_a_late_start():
+    time, values = settling_tone(lambda time: 0.2 * (time > 1.3e-6))
+    settle = rf.settling_time(time, values, 2.44e9, SETTLE_FINAL, 31.25e-9, 0.5, start=1.0e-6)
+    assert 1.3e-6 < settle < 1.3e-6 + 125e-9
+
+
+def test_dying_tone_never_settles():
+    time, values = settling_tone(lambda time: 0.2 * numpy.exp(-time / 200e-9))
+    with pytest.raises(rf.MeasurementError, match="before the end"):
+        rf.settling_time(time, values, 2.44e9, SETTLE_FINAL, 31.25e-9, 0.5)
+
+
+def test_settling_time_rejects_garbled_input():
+    time, values = settling_tone(lambda time: numpy.full(time.shape, 0.2))
+    values[1000] = numpy.nan
+    with pytest.raises(rf.MeasurementError):
+        rf.settling_time(time, values, 2.44e9, SETTLE_FINAL, 31.25e-9, 0.5)
+    time, values = settling_tone(lambda time: numpy.full(time.shape, 0.2), stop=2.95e-6)
+    with pytest.raises(rf.MeasurementError):
+        rf.settling_time(time, values, 2.44e9, SETTLE_FINAL, 31.25e-9, 0.5)
+    time, _ = settling_tone(lambda time: numpy.zeros(time.shape))
+    with pytest.raises(rf.MeasurementError, match="no tone"):
+        rf.settling_time(time, numpy.zeros(time.shape), 2.44e9, SETTLE_FINAL, 31.25e-9, 0.5)
+    with pytest.raises(rf.MeasurementError):
+        rf.settling_time(time, values, 2.44e9, SETTLE_FINAL, 0.0, 0.5)
+
+
+def edge_bursts(time, rising_sizes, falling_sizes, first_edge=2.875e-6, period=31.25e-9):
+    """Two whole 400 MHz cycles from 1 ns after each edge, one size per edge in turn."""
+    values = numpy.zeros(time.shape)
+    for index, (rising, falling) in enumerate(zip(rising_sizes, falling_sizes)):
+        for edge, size in ((first_edge + index * period, rising), (first_edge + (index + 0.5) * period, falling)):
+            inside = (time >= edge + 1e-9) & (time <= edge + 6e-9)
+            values[inside] += size * numpy.sin(2 * math.pi * 400e6 * (time[inside] - edge - 1e-9))
+    return values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_burst_after_edges_takes_the_largest_of_each_edge(order):
+    time = numpy.linspace(2.875e-6, 3.0e-6, 250001)
+    rising_sizes = [0.010, 0.030, 0.020, 0.015][::order]
+    falling_sizes = [0.050, 0.080, 0.060, 0.070][::order]
+    values = 0.1 * numpy.sin(2 * math.pi * 2.44e9 * time + 1.1) + edge_bursts(time, rising_sizes, falling_sizes)
+    rising = 2.875e-6 + 31.25e-9 * numpy.arange(4)
+    assert rf.burst_after_edges(time, values, 2.44e9, 2.875e-6, 3.0e-6, rising, 15.625e-9) == pytest.approx(0.060, abs=2e-3)
+    assert rf.burst_after_edges(time, values, 2.44e9, 2.875e-6, 3.0e-6, rising + 15.625e-9, 15.625e-9) == pytest.approx(0.160, abs=2e-3)
+
+
+def test_burst_after_edges_needs_an_edge_in_the_window():
+    time = numpy.linspace(0, 125e-9, 250001)
+    values = numpy.sin(2 * math.pi * 2.44e9 * time)
+    with pytest.raises(rf.MeasurementError):
+        rf.burst_after_edges(time, values, 2.44e9, 0.0, 125e-9, [120e-9, 200e-9], 15.625e-9)
+
+
+def amplify_file(path, envelope, bursts=None, start=0.0, points=150000):
+    time = numpy.linspace(start, 3.0e-6, points)
+    output = envelope(time) * numpy.sin(2 * math.pi * post.CENTRE * time)
+    if bursts is not None:
+        output = output + bursts(time)
+    supply = 1.1 + 0.05 * numpy.sin(2 * math.pi * 32e6 * time)
+    current = 2e-3 + 0.5e-3 * numpy.cos(2 * math.pi * 32e6 * time)
+    write(path / "amplify.txt", ["time", "v(rf_out)", "v(vdd)", "i(vsense)"], zip(time, output, supply, current))
+
+
+@pytest.mark.parametrize("rising, falling", [(0.004, 0.03), (0.03, 0.004)])
+def test_amplify_bursts_follow_the_clock_edges(tmp_path, monkeypatch, rising, falling):
+    monkeypatch.delenv("SIGNOFF_TONE_START", raising=False)
+    amplitude = 10 ** (12 / 20) * rf.available_power_emf(post.AMPLIFY_DBM) / 2
+    amplify_file(tmp_path, lambda time: numpy.full(time.shape, amplitude), lambda time: edge_bursts(time, [rising] * 4, [falling] * 4), start=2.8e-6)
+    figures = post.amplify(tmp_path)
+    assert figures["gain_db"] == pytest.approx(12.0, abs=0.02)
+    assert figures["burst_rise_mv"] == pytest.approx(2e3 * rising, abs=1.0)
+    assert figures["burst_fall_mv"] == pytest.approx(2e3 * falling, abs=1.0)
+    assert "gain_settle_us" not in figures
+
+
+def test_amplify_settling_only_for_a_tone_from_zero(tmp_path, monkeypatch):
+    tau = 150e-9
+    amplify_file(tmp_path, lambda time: 0.05 * (1 - numpy.exp(-time / tau)))
+    expected = 1e6 * tau * math.log(1 / (1 - 10 ** (-0.5 / 20)))
+    monkeypatch.setenv("SIGNOFF_TONE_START", "0.0")
+    assert post.amplify(tmp_path)["gain_settle_us"] == pytest.approx(expected, abs=0.03125)
+    monkeypatch.setenv("SIGNOFF_TONE_START", "1.3u")
+    assert "gain_settle_us" not in post.amplify(tmp_path)
+    monkeypatch.setenv("SIGNOFF_TONE_START", "soon")
+    with pytest.raises(rf.MeasurementError):
+        post.amplify(tmp_path)

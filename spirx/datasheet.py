@@ -1,0 +1,131 @@
+"""Results table of the datasheet, from the values that signoff run leaves in each configuration's folder."""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+MODEL_BENCH = "model."
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def rows_of(configuration):
+    """Every [[spec]] row of a configuration and of the files it includes, in order."""
+    configuration = Path(configuration)
+    if not configuration.is_file():
+        raise DatasheetError(f"{configuration}: missing")
+    data = tomllib.loads(configuration.read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(Path(data["include"]))
+    return rows + data.get("spec", [])
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path}: unexpected columns {reader.fieldnames}")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise DatasheetError(f"{path}: {record['row']} at {record['where']} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: {record['row']} at {record['where']} is not finite")
+            values.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
+    return values
+
+
+def margin(row, value):
+    """Distance to the nearer limit, positive when met."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances)
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    return f">= {row['min']:g}" if "min" in row else f"<= {row['max']:g}"
+
+
+def source(row, netlists):
+    if row["figure"].startswith(MODEL_BENCH):
+        return "model against extracted" if row["figure"].endswith("_error_db") else "model"
+    if "schematic" in netlists:
+        return "extracted core, schematic aggressor"
+    return "extracted"
+
+
+def number(value):
+    if value != 0 and (abs(value) < 1e-2 or abs(value) >= 1e4):
+        return f"{value:.2g}"
+    return f"{value:.3g}" if abs(value) < 10 else f"{value:.2f}"
+
+
+def table(configurations):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    lines += ["     - Least margin", "     - From"]
+    for configuration, values_path in configurations:
+        values = read_values(values_path)
+        for row in rows_of(configuration):
+            if row["name"] not in values:
+                raise DatasheetError(f"{values_path}: no value of row {row['name']}")
+            found = values[row["name"]]
+            cells = []
+            for corner in CORNERS:
+                at = [value for where, value, _ in found if where == corner or where.startswith(corner + " ")]
+                if not at:
+                    cells.append("")
+                elif len(at) == 1:
+                    cells.append(number(at[0]))
+                else:
+                    worst = min(at, key=lambda value: margin(row, value))
+                    cells.append(f"{number(worst)} (worst of {len(at)})")
+            worst = min((value for _, value, _ in found), key=lambda value: margin(row, value))
+            unit = f" {row['unit']}" if row.get("unit") else ""
+            title = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            lines += [f"   * - ``{title}``", f"     - {limit_text(row)}{unit}"]
+            lines += [f"     - {cell}".rstrip() for cell in cells]
+            lines += [f"     - {number(margin(row, worst))}{unit}", f"     - {source(row, {n for _, _, n in found})}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("pairs", nargs="+", help="CONFIGURATION=VALUES_CSV, one for each configuration")
+    parser.add_argument("--output", type=Path, required=True)
+    parser.add_argument("--run", required=True, help="the run that made the values, named in the file")
+    args = parser.parse_args(argv)
+    try:
+        configurations = []
+        for pair in args.pairs:
+            configuration, equals, values = pair.partition("=")
+            if not equals:
+                raise DatasheetError(f"{pair}: expected CONFIGURATION=VALUES_CSV")
+            configurations.append((Path(configuration), Path(values)))
+        body = table(configurations)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    args.output.write_text(f".. Generated by make datasheet-table (python3 -m spirx.datasheet) from {args.run}.\n\n" + body)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

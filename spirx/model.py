@@ -1,0 +1,687 @@
+"""Model of spirx's gain, noise, supply coupling and linearity.
+
+The amplifier is solved as a nodal network of admittances. M1 and the coupled coils are
+written out from their equations; every other block enters as the admittance matrix that
+the model bench measured at its ports, at the same corner. The coils follow "Monolithic
+Transformers for High Frequency Bulk CMOS Circuits" (Section II, Fig. 1) with the series
+resistances of their Q added.
+"""
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy
+
+from .transformer import PARAM, TransformerError, parse_value
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+Z0 = 50.0
+CENTRE = 2.44e9
+SUPPLY_INDUCTANCE = 1e-9
+SUPPLY_RESISTANCE = 0.5
+NODES = ("port", "rfin", "gate", "source", "drain", "vdd", "rfout", "pbias")
+BLOCKS = ("wiring", "buffer", "feed", "bias", "decap", "ct", "rd", "cin", "cex")
+BUFFER_PORTS = ("drain", "rfout", "vdd", "pbias")
+EXTRA_FREQUENCIES = ("difference", "second")
+FIT_SPAN = 0.06  # volts either side of the bias for the power series
+NOISE_SOURCE = 1e3  # the block deck's source resistance for the buffer's input noise
+
+
+class ModelError(ValueError):
+    pass
+
+
+# PARAMETERS
+
+@dataclass(frozen=True)
+class Device:
+    """Small-signal M1 in saturation, source-referred, bulk on vss."""
+    gm: float
+    gmb: float
+    gds: float
+    cgs: float  # intrinsic and overlap
+    cgd: float
+    cgb: float
+    cdb: float
+    csb: float
+    cm: float = 0.0  # transcapacitance cdg - cgd, a lag of gm
+    sid: float = 0.0  # drain current noise, A^2/Hz
+
+
+@dataclass(frozen=True)
+class Coils:
+    l1: float  # drain coil, drain to vdd
+    l2: float  # source coil, source to vss
+    k: float
+    r1: float
+    r2: float
+    c1: float = 0.0
+    c2: float = 0.0
+    cm: float = 0.0
+
+    @property
+    def mutual(self):
+        return self.k * math.sqrt(self.l1 * self.l2)
+
+
+@dataclass(frozen=True)
+class Match:
+    lg: float
+    rg: float
+    cp: float
+
+
+@dataclass(frozen=True)
+class PowerSeries:
+    """Drain current about the bias against the gate step: g1 v + g2 v^2 + g3 v^3."""
+    g1: float
+    g2: float
+    g3: float
+    step: tuple = ()
+    current: tuple = ()
+
+
+@dataclass
+class Amplifier:
+    frequency: numpy.ndarray
+    temperature: float
+    m1: Device
+    coils: Coils
+    match: Match
+    blocks: dict  # name -> {"ports": tuple, frequency key -> matrix}
+    buffer_noise: numpy.ndarray  # short-circuit noise current PSD at (drain, rfout), per frequency
+    buffer_gate: dict  # frequency key -> (gate voltage per port voltage, per internal current)
+    buffer_drive: dict  # frequency key -> short-circuit port currents per internal current
+    m1_series: PowerSeries
+    buffer_series: PowerSeries
+    extra: dict = field(default_factory=dict)  # frequency key -> frequency for difference and second
+
+
+def lumped_values(path, names):
+    """Plain numeric .param values of a lumped netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = PARAM.match(line.split(";")[0])
+        if match and match.group(1).lower() in names:
+            try:
+                values[match.group(1).lower()] = parse_value(match.group(2))
+            except TransformerError as error:
+                raise ModelError(f"{path}: {error}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def coils_from(path):
+    values = lumped_values(path, ("l1", "l2", "k", "q1", "q2", "fq", "c1", "c2", "cm"))
+    omega = 2 * math.pi * values["fq"]
+    return Coils(l1=values["l1"], l2=values["l2"], k=values["k"], r1=omega * values["l1"] / values["q1"],
+                 r2=omega * values["l2"] / values["q2"], c1=values["c1"], c2=values["c2"], cm=values["cm"])
+
+
+def match_from(path):
+    values = lumped_values(path, ("lg", "cp", "qg", "fq"))
+    return Match(lg=values["lg"], rg=2 * math.pi * values["fq"] * values["lg"] / values["qg"], cp=values["cp"])
+
+
+def finite(value, name):
+    array = numpy.asarray(value, dtype=float)
+    if array.size == 0 or not numpy.all(numpy.isfinite(array)):
+        raise ModelError(f"{name} is empty or not finite")
+    return array
+
+
+def power_series(sweep, name):
+    step = finite(sweep["vg"], f"{name} sweep")
+    current = finite(sweep["id"], f"{name} sweep")
+    if step.shape != current.shape or step.size < 20 or numpy.any(numpy.diff(step) <= 0):
+        raise ModelError(f"{name} sweep is garbled")
+    if not (step[0] < -FIT_SPAN and step[-1] > FIT_SPAN):
+        raise ModelError(f"{name} sweep does not span the fit")
+    near = numpy.abs(step) <= FIT_SPAN
+    coefficients = numpy.polynomial.polynomial.polyfit(step[near], current[near], 5)
+    return PowerSeries(g1=float(coefficients[1]), g2=float(coefficients[2]), g3=float(coefficients[3]),
+                       step=tuple(step), current=tuple(current))
+
+
+def read_parameters(path, root="."):
+    """The model of one corner from the parameter file that the model bench writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: {error}") from None
+    try:
+        return build(data, Path(root))
+    except (KeyError, TypeError, IndexError) as error:
+        raise ModelError(f"{path}: garbled or incomplete ({error!r})") from None
+
+
+def matrix(entry, name, size):
+    real = finite(entry["real"], name)
+    imaginary = finite(entry["imag"], name)
+    if real.shape != imaginary.shape or real.shape[1:] != (size, size):
+        raise ModelError(f"{name} has shape {real.shape}")
+    return real + 1j * imaginary
+
+
+def build(data, root):
+    frequency = finite(data["frequency_hz"], "frequency")
+    if numpy.any(numpy.diff(frequency) <= 0):
+        raise ModelError("frequencies do not rise")
+    m1 = {name: float(finite(data["m1"][name], f"m1 {name}")) for name in (
+        "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdg", "cdb", "csb", "cgsol", "cgdol", "cjs", "cjd", "sid", "ids")}
+    device = Device(gm=m1["gm"], gmb=m1["gmb"], gds=m1["gds"], cgs=m1["cgs"] + m1["cgsol"],
+                    cgd=m1["cgd"] + m1["cgdol"], cgb=m1["cgb"], cdb=m1["cdb"] + m1["cjd"],
+                    csb=m1["csb"] + m1["cjs"], cm=m1["cdg"] - m1["cgd"], sid=m1["sid"])
+
+    extra = {}
+    for key in EXTRA_FREQUENCIES:
+        extra[key] = float(finite(data["extra_frequency_hz"][key], key))
+    blocks = {}
+    for name in BLOCKS:
+        entry = data["blocks"][name]
+        ports = tuple(entry["ports"])
+        if not set(ports) <= set(NODES):
+            raise ModelError(f"block {name} has unknown ports {ports}")
+        blocks[name] = {"ports": ports}
+        for key in ("band",) + EXTRA_FREQUENCIES:
+            values = matrix(entry[key], f"block {name} {key}", len(ports))
+            expected = len(frequency) if key == "band" else 1
+            if values.shape[0] != expected:
+                raise ModelError(f"block {name} {key} has {values.shape[0]} points")
+            blocks[name][key] = values
+    if blocks["buffer"]["ports"] != BUFFER_PORTS:
+        raise ModelError(f"the buffer's ports must be {', '.join(BUFFER_PORTS)}")
+
+    noise = data["buffer_noise"]
+    output_v2 = finite(noise["output_v2"], "buffer output noise")
+    input_v2 = finite(noise["input_v2"], "buffer input noise")
+    if output_v2.shape != frequency.shape or input_v2.shape != frequency.shape:
+        raise ModelError("buffer noise does not match the frequencies")
+    # short-circuit noise currents from the noise voltages across the deck's terminations
+    buffer_y = blocks["buffer"]["band"]
+    buffer_noise = numpy.stack([input_v2 * abs(buffer_y[:, 0, 0] + 1 / NOISE_SOURCE) ** 2,
+                                output_v2 * abs(buffer_y[:, 1, 1] + 1 / Z0) ** 2], axis=1)
+
+    buffer_gate, buffer_drive = {}, {}
+    for key in ("band",) + EXTRA_FREQUENCIES:
+        entry = data["buffer_internal"][key]
+        gate_real = finite(entry["gate_real"], "buffer gate")
+        gate_imag = finite(entry["gate_imag"], "buffer gate")
+        drive_real = finite(entry["drive_real"], "buffer drive")
+        drive_imag = finite(entry["drive_imag"], "buffer drive")
+        if gate_real.shape != gate_imag.shape or gate_real.shape[1:] != (len(BUFFER_PORTS) + 1,):
+            raise ModelError(f"buffer gate {key} has shape {gate_real.shape}")
+        if drive_real.shape != drive_imag.shape or drive_real.shape[1:] != (len(BUFFER_PORTS),):
+            raise ModelError(f"buffer drive {key} has shape {drive_real.shape}")
+        buffer_gate[key] = gate_real + 1j * gate_imag
+        buffer_drive[key] = drive_real + 1j * drive_imag
+
+    return Amplifier(
+        frequency=frequency,
+        temperature=float(data["temperature_c"]) + 273.15,
+        m1=device,
+        coils=coils_from(root / "lumped" / "transformer.sp"),
+        match=match_from(root / "lumped" / "input_match.sp"),
+        blocks=blocks,
+        buffer_noise=buffer_noise,
+        buffer_gate=buffer_gate,
+        buffer_drive=buffer_drive,
+        m1_series=power_series(data["m1_sweep"], "M1"),
+        buffer_series=power_series(data["buffer_sweep"], "buffer device"),
+        extra=extra,
+    )
+
+
+# NETWORK
+
+class Network:
+    """Nodal admittance matrix; vss is the reference and is never a row."""
+
+    def __init__(self, nodes=NODES):
+        self.nodes = tuple(nodes)
+        self.index = {name: number for number, name in enumerate(self.nodes)}
+        self.y = numpy.zeros((len(self.nodes), len(self.nodes)), dtype=complex)
+
+    def row(self, node):
+        return None if node == "vss" else self.index[node]
+
+    def add(self, row, column, value):
+        i, j = self.row(row), self.row(column)
+        if i is not None and j is not None:
+            self.y[i, j] += value
+
+    def admittance(self, a, b, value):
+        self.add(a, a, value)
+        self.add(b, b, value)
+        self.add(a, b, -value)
+        self.add(b, a, -value)
+
+    def transconductance(self, drain, source, positive, negative, value):
+        """A current value (v(positive) - v(negative)) drawn from drain and returned at source."""
+        for node, sign in ((drain, 1), (source, -1)):
+            self.add(node, positive, sign * value)
+            self.add(node, negative, -sign * value)
+
+    def branches(self, pairs, admittance_matrix):
+        """Coupled branches, pairs[p] = (from, to), with their branch admittance matrix."""
+        for p, (a, b) in enumerate(pairs):
+            for q, (c, d) in enumerate(pairs):
+                value = admittance_matrix[p, q]
+                self.add(a, c, value)
+                self.add(a, d, -value)
+                self.add(b, c, -value)
+                self.add(b, d, value)
+
+    def block(self, ports, admittance_matrix):
+        for p, a in enumerate(ports):
+            for q, b in enumerate(ports):
+                self.add(a, b, admittance_matrix[p, q])
+
+    def vector(self, currents):
+        """Currents injected into nodes, as a vector."""
+        injected = numpy.zeros(len(self.nodes), dtype=complex)
+        for node, value in currents.items():
+            if node != "vss":
+                injected[self.index[node]] += value
+        return injected
+
+    def solve(self, currents):
+        return dict(zip(self.nodes, numpy.linalg.solve(self.y, self.vector(currents))))
+
+    def transfer_to(self, node):
+        """Voltage at `node` per unit current injected at each node (the adjoint solution)."""
+        unit = numpy.zeros(len(self.nodes), dtype=complex)
+        unit[self.index[node]] = 1
+        return numpy.linalg.solve(self.y.T, unit)
+
+
+# NEUTRALISED STAGE
+
+def coil_admittance(omega, coils):
+    """Branch admittances of the drain and source coils: the inverse of their impedance matrix."""
+    mutual = 1j * omega * coils.mutual
+    impedance = numpy.array([[coils.r1 + 1j * omega * coils.l1, mutual],
+                             [mutual, coils.r2 + 1j * omega * coils.l2]])
+    return numpy.linalg.inv(impedance)
+
+
+def stamp_stage(network, omega, device, coils, gm=None, supply="vdd"):
+    """M1 with its coupled coils: drain coil from drain to supply, source coil from source to vss."""
+    gm = device.gm if gm is None else gm
+
+    # M1
+    network.transconductance("drain", "source", "gate", "source", gm - 1j * omega * device.cm)
+    network.transconductance("drain", "source", "vss", "source", device.gmb)
+    network.admittance("drain", "source", device.gds)
+    network.admittance("gate", "source", 1j * omega * device.cgs)
+    network.admittance("gate", "drain", 1j * omega * device.cgd)
+    network.admittance("gate", "vss", 1j * omega * device.cgb)
+    network.admittance("drain", "vss", 1j * omega * device.cdb)
+    network.admittance("source", "vss", 1j * omega * device.csb)
+
+    # COUPLED COILS
+    network.branches((("drain", supply), ("source", "vss")), coil_admittance(omega, coils))
+    network.admittance("drain", "vss", 1j * omega * coils.c1)
+    network.admittance("source", "vss", 1j * omega * coils.c2)
+    network.admittance("drain", "source", 1j * omega * coils.cm)
+
+
+def stage_two_port(frequency, device, coils):
+    """Y parameters of the stage from gate to drain, the drain coil returned to ground."""
+    omega = 2 * math.pi * frequency
+    network = Network(("gate", "drain", "source"))
+    stamp_stage(network, omega, device, coils, supply="vss")
+    y = network.y
+    outer, inner = [0, 1], [2]
+    return y[numpy.ix_(outer, outer)] - y[numpy.ix_(outer, inner)] @ numpy.linalg.solve(
+        y[numpy.ix_(inner, inner)], y[numpy.ix_(inner, outer)])
+
+
+def y_to_s(y, impedance=Z0):
+    identity = numpy.eye(2)
+    scaled = impedance * y
+    return (identity - scaled) @ numpy.linalg.inv(identity + scaled)
+
+
+# WHOLE AMPLIFIER
+
+def frequency_of(amplifier, key, index):
+    return amplifier.frequency[index] if key == "band" else amplifier.extra[key]
+
+
+def network(amplifier, key="band", index=0, coils=None, gm=None, buffer_extra=0.0):
+    """The linear amplifier at one frequency. buffer_extra adds to the buffer device's gm."""
+    omega = 2 * math.pi * frequency_of(amplifier, key, index)
+    match = amplifier.match
+    net = Network()
+
+    # PORTS AND MATCH
+    net.admittance("port", "vss", 1 / Z0 + 1j * omega * match.cp)
+    net.admittance("port", "rfin", 1 / (match.rg + 1j * omega * match.lg))
+    net.admittance("rfout", "vss", 1 / Z0)
+
+    # STAGE AND BLOCKS
+    stamp_stage(net, omega, amplifier.m1, coils or amplifier.coils, gm=gm)
+    for name in BLOCKS:
+        block = amplifier.blocks[name]
+        net.block(block["ports"], block[key][index])
+
+    # SUPPLY PATH
+    net.admittance("vdd", "vss", 1 / (SUPPLY_RESISTANCE + 1j * omega * SUPPLY_INDUCTANCE))
+
+    # BUFFER DEVICE BEYOND ITS SMALL-SIGNAL GM
+    if buffer_extra:
+        gate = amplifier.buffer_gate[key][index]
+        drive = amplifier.buffer_drive[key][index]
+        effective = buffer_extra / (1 - buffer_extra * gate[-1])
+        for p, a in enumerate(BUFFER_PORTS):
+            for q, b in enumerate(BUFFER_PORTS):
+                net.add(a, b, -drive[p] * effective * gate[q])
+    return net
+
+
+def buffer_gate_voltage(amplifier, key, index, voltages, internal=0.0):
+    gate = amplifier.buffer_gate[key][index]
+    return sum(gate[p] * voltages[node] for p, node in enumerate(BUFFER_PORTS)) + gate[-1] * internal
+
+
+def buffer_injection(amplifier, key, index, current):
+    drive = amplifier.buffer_drive[key][index]
+    return {node: drive[p] * current for p, node in enumerate(BUFFER_PORTS)}
+
+
+def s_parameters(amplifier, coils=None):
+    s = numpy.empty((len(amplifier.frequency), 2, 2), dtype=complex)
+    for index in range(len(amplifier.frequency)):
+        net = network(amplifier, "band", index, coils=coils)
+        forward = net.solve({"port": 1 / Z0})
+        reverse = net.solve({"rfout": 1 / Z0})
+        s[index] = [[2 * forward["port"] - 1, 2 * reverse["port"]],
+                    [2 * forward["rfout"], 2 * reverse["rfout"] - 1]]
+    return s
+
+
+def supply_ratio(amplifier):
+    """Output from an EMF on the bench supply over the output from the same EMF at the RF source."""
+    ratio = numpy.empty(len(amplifier.frequency), dtype=complex)
+    for index, frequency in enumerate(amplifier.frequency):
+        net = network(amplifier, "band", index)
+        supply = 1 / (SUPPLY_RESISTANCE + 2j * math.pi * frequency * SUPPLY_INDUCTANCE)
+        ratio[index] = net.solve({"vdd": supply})["rfout"] / net.solve({"port": 1 / Z0})["rfout"]
+    return ratio
+
+
+def series_noise(temperature, resistance, impedance):
+    """Norton current PSD of the thermal noise of a series branch of impedance `impedance`."""
+    return 4 * BOLTZMANN * temperature * resistance / abs(impedance) ** 2
+
+
+def noise_factor(output_noise, gain):
+    """F from the output noise PSD and the output voltage per volt of source EMF behind Z0 at 290 K."""
+    return 1 + output_noise / (abs(gain) ** 2 * 4 * BOLTZMANN * T0 * Z0)
+
+
+def noise_sources(amplifier, index, net):
+    """(PSD, injection vector) of every noise source at one band frequency."""
+    omega = 2 * math.pi * amplifier.frequency[index]
+    thermal = 4 * BOLTZMANN * amplifier.temperature
+    sources = [(amplifier.m1.sid, net.vector({"drain": -1, "source": 1}))]
+
+    match = amplifier.match
+    sources.append((series_noise(amplifier.temperature, match.rg, match.rg + 1j * omega * match.lg),
+                    net.vector({"port": 1, "rfin": -1})))
+
+    coils = amplifier.coils
+    branch = coil_admittance(omega, coils)
+    for column, resistance in enumerate((coils.r1, coils.r2)):
+        sources.append((thermal * resistance, net.vector({"drain": branch[0, column], "vdd": -branch[0, column],
+                                                          "source": branch[1, column]})))
+
+    supply = SUPPLY_RESISTANCE + 1j * omega * SUPPLY_INDUCTANCE
+    sources.append((series_noise(amplifier.temperature, SUPPLY_RESISTANCE, supply), net.vector({"vdd": 1})))
+
+    for port, node in enumerate(("drain", "rfout")):
+        sources.append((amplifier.buffer_noise[index, port], net.vector({node: 1})))
+    return sources
+
+
+def passive_noise(amplifier, index, transfer, net):
+    """Output noise of the measured passive blocks at their own temperature (Twiss)."""
+    total = 0.0
+    for name in BLOCKS:
+        if name == "buffer":
+            continue
+        block = amplifier.blocks[name]
+        y = block["band"][index]
+        covariance = 2 * BOLTZMANN * amplifier.temperature * (y + y.conj().T)
+        rows = [net.index[port] for port in block["ports"]]
+        z = transfer[rows]
+        total += float(numpy.real(z @ covariance @ z.conj()))
+    return total
+
+
+def noise_figure(amplifier):
+    figure = numpy.empty(len(amplifier.frequency))
+    for index in range(len(amplifier.frequency)):
+        net = network(amplifier, "band", index)
+        gain = net.solve({"port": 1 / Z0})["rfout"]
+        transfer = net.transfer_to("rfout")
+        output = sum(psd * abs(transfer @ vector) ** 2 for psd, vector in noise_sources(amplifier, index, net))
+        output += passive_noise(amplifier, index, transfer, net)
+        figure[index] = 10 * math.log10(noise_factor(output, gain))
+    return figure
+
+
+# LINEARITY
+
+def centre_index(amplifier):
+    index = int(numpy.argmin(abs(amplifier.frequency - CENTRE)))
+    if abs(amplifier.frequency[index] - CENTRE) > 1e3:
+        raise ModelError("the band points do not hold 2.44 GHz")
+    return index
+
+
+def controls(amplifier, key, index, voltages, buffer_current=0.0):
+    """Gate-source voltage of M1 and gate voltage of the buffer device."""
+    return (voltages["gate"] - voltages["source"],
+            buffer_gate_voltage(amplifier, key, index, voltages, buffer_current))
+
+
+def nonlinear_currents(amplifier, key, index, m1_current, buffer_current):
+    currents = {"drain": -m1_current, "source": m1_current}
+    for node, value in buffer_injection(amplifier, key, index, buffer_current).items():
+        currents[node] = currents.get(node, 0) + value
+    return currents
+
+
+def iip3_dbm(amplifier):
+    """Two-tone input intercept, in dBm of available power per tone, by third-order Volterra terms.
+
+    Each device's drain current is g1 v + g2 v^2 + g3 v^3 in its own control voltage. The
+    second-order currents at the tone difference and at twice the tone are solved through the
+    whole network and mix again with the tones, so the interaction of g2 with the network is kept.
+    """
+    index = centre_index(amplifier)
+    m1, buffer = amplifier.m1_series, amplifier.buffer_series
+    centre = network(amplifier, "band", index)
+    linear = centre.solve({"port": 1 / Z0})
+    x_m1, x_buffer = controls(amplifier, "band", index, linear)
+
+    # second order: tone difference and twice the tone
+    second = {}
+    for key, m1_current, buffer_current in (
+            ("difference", m1.g2 * x_m1 * numpy.conj(x_m1), buffer.g2 * x_buffer * numpy.conj(x_buffer)),
+            ("second", m1.g2 * x_m1 ** 2 / 2, buffer.g2 * x_buffer ** 2 / 2)):
+        voltages = network(amplifier, key, 0).solve(nonlinear_currents(amplifier, key, 0, m1_current, buffer_current))
+        second[key] = controls(amplifier, key, 0, voltages, buffer_current)
+
+    # third order at 2 f1 - f2
+    currents = []
+    for number, (series, x) in enumerate(((m1, x_m1), (buffer, x_buffer))):
+        difference, twice = second["difference"][number], second["second"][number]
+        currents.append(0.75 * series.g3 * x ** 2 * numpy.conj(x)
+                        + series.g2 * (x * difference + twice * numpy.conj(x)))
+    intermodulation = centre.solve(nonlinear_currents(amplifier, "band", index, *currents))["rfout"]
+    if intermodulation == 0:
+        raise ModelError("no third-order product")
+    emf_squared = abs(linear["rfout"]) / abs(intermodulation)
+    return 10 * math.log10(emf_squared / (8 * Z0) / 1e-3)
+
+
+def describing_gm(series, amplitude, hold_mean):
+    """Fundamental transconductance of a device driven by amplitude about its bias.
+
+    With hold_mean the gate's DC shifts until the mean current equals the bias current, as in
+    the buffer, whose load and feedback fix its current. M1's gate and source hold their DC.
+    """
+    if amplitude < 1e-4:
+        return series.g1
+    step, current = numpy.array(series.step), numpy.array(series.current)
+    angle = numpy.linspace(0, 2 * math.pi, 256, endpoint=False)
+
+    def drain(shift):
+        voltage = shift + amplitude * numpy.cos(angle)
+        inside = numpy.interp(voltage, step, current)
+        slope_low = (current[1] - current[0]) / (step[1] - step[0])
+        slope_high = (current[-1] - current[-2]) / (step[-1] - step[-2])
+        below, above = voltage < step[0], voltage > step[-1]
+        inside[below] = numpy.maximum(current[0] + slope_low * (voltage[below] - step[0]), 0)
+        inside[above] = current[-1] + slope_high * (voltage[above] - step[-1])
+        return inside
+
+    shift = 0.0
+    if hold_mean:
+        low, high = step[0] - amplitude, step[-1]
+        for _ in range(80):
+            shift = (low + high) / 2
+            if numpy.mean(drain(shift)) > numpy.interp(0.0, step, current):
+                high = shift
+            else:
+                low = shift
+    return float(2 * numpy.mean(drain(shift) * numpy.cos(angle)) / amplitude)
+
+
+def compression(amplifier, input_dbm):
+    """Gain in dB at each available input power, from describing-function transconductances."""
+    index = centre_index(amplifier)
+    gains = []
+    for dbm in input_dbm:
+        emf = math.sqrt(8 * Z0 * 1e-3 * 10 ** (dbm / 10))
+        gm_m1, gm_buffer = amplifier.m1_series.g1, amplifier.buffer_series.g1
+        for _ in range(300):
+            net = network(amplifier, "band", index, gm=amplifier.m1.gm + gm_m1 - amplifier.m1_series.g1,
+                          buffer_extra=gm_buffer - amplifier.buffer_series.g1)
+            voltages = net.solve({"port": emf / Z0})
+            x_m1, x_buffer = controls(amplifier, "band", index, voltages)
+            if gm_buffer != amplifier.buffer_series.g1:
+                gate = amplifier.buffer_gate["band"][index]
+                extra = gm_buffer - amplifier.buffer_series.g1
+                x_buffer = x_buffer / (1 - extra * gate[-1])
+            new_m1 = describing_gm(amplifier.m1_series, abs(x_m1), hold_mean=False)
+            new_buffer = describing_gm(amplifier.buffer_series, abs(x_buffer), hold_mean=True)
+            change = max(abs(new_m1 - gm_m1) / abs(gm_m1), abs(new_buffer - gm_buffer) / abs(gm_buffer))
+            gm_m1 += 0.5 * (new_m1 - gm_m1)
+            gm_buffer += 0.5 * (new_buffer - gm_buffer)
+            if change < 1e-7:
+                break
+        else:
+            raise ModelError(f"compression at {dbm} dBm did not converge")
+        gains.append(20 * math.log10(2 * abs(voltages["rfout"]) / emf))
+    return numpy.array(gains)
+
+
+def output_compression_dbm(input_dbm, gains):
+    """Output power at which the gain has fallen 1 dB below its small-signal value, or None."""
+    drop = gains - gains[0]
+    below = numpy.flatnonzero(drop <= -1)
+    if below.size == 0:
+        return None
+    last = below[0]
+    if last == 0:
+        raise ModelError("the first input level is already compressed")
+    fraction = (-1 - drop[last - 1]) / (drop[last] - drop[last - 1])
+    input_point = input_dbm[last - 1] + fraction * (input_dbm[last] - input_dbm[last - 1])
+    return float(input_point + gains[0] - 1)
+
+
+# FIGURES
+
+COMPRESSION_DBM = numpy.arange(-45.0, 0.5, 1.0)
+
+
+def series_value(amplifier, name):
+    """Series capacitance or resistance of a named two-terminal part, at 2.44 GHz."""
+    index = centre_index(amplifier)
+    admittance = -amplifier.blocks[name]["band"][index][0, 1]
+    if name == "rd":
+        return 1 / admittance.real
+    return admittance.imag / (2 * math.pi * amplifier.frequency[index])
+
+
+def figures(amplifier):
+    index = centre_index(amplifier)
+    s = s_parameters(amplifier)
+    uncoupled = s_parameters(amplifier, coils=replace(amplifier.coils, k=0.0))
+    s12, s12_uncoupled = abs(s[:, 0, 1]), abs(uncoupled[:, 0, 1])
+    noise = noise_figure(amplifier)
+    gains = compression(amplifier, COMPRESSION_DBM)
+    large = int(numpy.flatnonzero(COMPRESSION_DBM == -25.0)[0])
+    device, coils = amplifier.m1, amplifier.coils
+    cex = series_value(amplifier, "cex")
+    result = {
+        "s21_db": 20 * math.log10(abs(s[index, 1, 0])),
+        "s11_db": 20 * math.log10(abs(s[index, 0, 0])),
+        "s12_db": 20 * math.log10(abs(s[index, 0, 1])),
+        "s12_drop_db": float(numpy.min(20 * numpy.log10(s12_uncoupled / s12))),
+        "nf_db": float(noise[index]),
+        "nf_max_db": float(noise.max()),
+        "tone_ratio_db": 20 * math.log10(abs(supply_ratio(amplifier)[index])),
+        "iip3_dbm": iip3_dbm(amplifier),
+        "gain_change_db": float(gains[large] - gains[0]),
+        "gm_ms": 1e3 * device.gm,
+        "cgs_ff": 1e15 * device.cgs,
+        "cgd_ff": 1e15 * device.cgd,
+        "cex_ff": 1e15 * cex,
+        "ct_pf": 1e12 * series_value(amplifier, "ct"),
+        "rd_ohm": series_value(amplifier, "rd"),
+        "cin_pf": 1e12 * series_value(amplifier, "cin"),
+        # n/|k| against (Cgs + Cex)/Cgd: equal at the neutralising point
+        "turns_over_coupling": math.sqrt(coils.l1 / coils.l2) / abs(coils.k) if coils.k else math.inf,
+        "capacitance_ratio": (device.cgs + cex) / device.cgd,
+    }
+    compressed = output_compression_dbm(COMPRESSION_DBM, gains)
+    if compressed is not None:
+        result["op1db_dbm"] = compressed
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the model from a parameter file of the model bench")
+    parser.add_argument("parameters", type=Path)
+    parser.add_argument("--root", type=Path, default=Path("."))
+    args = parser.parse_args(argv)
+    try:
+        amplifier = read_parameters(args.parameters, args.root)
+        for name, value in figures(amplifier).items():
+            print(f"{name} = {value:.6g}")
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,251 @@
+import copy
+import json
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy
+import pytest
+
+from spirx import model, model_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 2.44e9
+OMEGA = 2 * math.pi * FREQUENCY
+
+# a plain device: no bulk, junction or transcapacitance terms
+DEVICE = model.Device(gm=40e-3, gmb=0.0, gds=2e-3, cgs=400e-15, cgd=100e-15, cgb=0.0, cdb=0.0, csb=0.0)
+COILS = model.Coils(l1=1.5e-9, l2=0.24e-9, k=0.0, r1=2.3, r2=0.53)
+
+
+def closed_form_stage(device, coils):
+    """Grounded-source Y of the device, the source coil in series feedback, the drain coil in shunt."""
+    device_y = numpy.array([[1j * OMEGA * (device.cgs + device.cgd), -1j * OMEGA * device.cgd],
+                            [device.gm - 1j * OMEGA * device.cgd, device.gds + 1j * OMEGA * device.cgd]])
+    source = coils.r2 + 1j * OMEGA * coils.l2
+    stage_y = numpy.linalg.inv(numpy.linalg.inv(device_y) + source * numpy.ones((2, 2)))
+    stage_y[1, 1] += 1 / (coils.r1 + 1j * OMEGA * coils.l1)
+    return stage_y
+
+
+# STAGE
+
+def test_plain_common_source_matches_closed_form():
+    assert numpy.allclose(model.stage_two_port(FREQUENCY, DEVICE, COILS), closed_form_stage(DEVICE, COILS), rtol=1e-9)
+
+
+def test_grounded_source_gives_the_device_alone():
+    coils = replace(COILS, l2=1e-18, r2=0.0)
+    stage = model.stage_two_port(FREQUENCY, DEVICE, coils)
+    assert stage[1, 0] == pytest.approx(DEVICE.gm - 1j * OMEGA * DEVICE.cgd, rel=1e-6)
+    assert stage[0, 1] == pytest.approx(-1j * OMEGA * DEVICE.cgd, rel=1e-6)
+
+
+def stage_s12(k, device=DEVICE):
+    coils = replace(COILS, k=k, r1=0.0, r2=0.0)
+    return abs(model.y_to_s(model.stage_two_port(FREQUENCY, device, coils))[0, 1])
+
+
+def test_neutralisation_null_at_n_over_k():
+    # A small gm keeps the leakage rotation w Ls (1 - k^2) gm low, so the null is deep. The source
+    # coil with Cgs moves it from n/k = -Cgs/Cgd by the factor 1 - w^2 Ls (1 - k^2) Cgs.
+    device = replace(DEVICE, gm=2e-3)
+    n = math.sqrt(COILS.l1 / COILS.l2)
+    expected = -n * device.cgd / device.cgs
+    for _ in range(20):
+        expected = -n * device.cgd / device.cgs * (1 - OMEGA ** 2 * COILS.l2 * (1 - expected ** 2) * device.cgs)
+    assert expected == pytest.approx(-0.616, abs=0.002)
+    grid = numpy.linspace(-0.95, 0.95, 1901)
+    s12 = numpy.array([stage_s12(k, device) for k in grid])
+    assert grid[numpy.argmin(s12)] == pytest.approx(expected, abs=0.002)
+    floor = stage_s12(expected, device)
+    assert 20 * math.log10(stage_s12(0.0, device) / floor) > 30
+    assert stage_s12(expected - 0.1, device) > 3 * floor
+    assert stage_s12(expected + 0.1, device) > 3 * floor
+
+
+def test_positive_coupling_does_not_neutralise():
+    device = replace(DEVICE, gm=2e-3)
+    k = math.sqrt(COILS.l1 / COILS.l2) * device.cgd / device.cgs
+    assert stage_s12(k, device) > stage_s12(0.0, device) > stage_s12(-k, device)
+
+
+# NOISE
+
+@pytest.mark.parametrize("resistance", [5.0, 20.0])
+def test_noise_figure_of_a_lossy_coil(resistance):
+    inductance = 5e-9
+    series = resistance + 1j * OMEGA * inductance
+    network = model.Network(("port", "out"))
+    network.admittance("port", "vss", 1 / model.Z0)
+    network.admittance("port", "out", 1 / series)
+    network.admittance("out", "vss", 1 / model.Z0)
+    gain = network.solve({"port": 1 / model.Z0})["out"]
+    transfer = network.transfer_to("out")
+    output = model.series_noise(model.T0, resistance, series) * abs(transfer @ network.vector({"port": 1, "out": -1})) ** 2
+    assert model.noise_factor(output, gain) == pytest.approx(1 + resistance / model.Z0, rel=1e-9)
+
+
+# LINEARITY
+
+def cubic_series(g1, g2, g3):
+    step = numpy.linspace(-0.3, 0.3, 301)
+    current = 1e-3 + g1 * step + g2 * step ** 2 + g3 * step ** 3
+    return model.power_series({"vg": step.tolist(), "id": current.tolist()}, "test")
+
+
+def test_power_series_recovers_the_coefficients():
+    series = cubic_series(0.04, 0.2, -0.5)
+    assert (series.g1, series.g2, series.g3) == pytest.approx((0.04, 0.2, -0.5), rel=1e-6)
+
+
+@pytest.mark.parametrize("g3", [-0.5, 0.3])
+def test_describing_gm_of_a_cubic(g3):
+    series = cubic_series(0.04, 0.0, g3)
+    amplitude = 0.1
+    assert model.describing_gm(series, amplitude, hold_mean=False) == pytest.approx(0.04 + 0.75 * g3 * amplitude ** 2, rel=1e-4)
+
+
+def test_held_mean_current_shifts_the_bias():
+    # With the mean held, a square law moves the gate by a shift s that solves
+    # g2 s^2 + g1 s + g2 A^2 / 2 = 0, and the fundamental gm is then g1 + 2 g2 s.
+    g1, g2, amplitude = 0.04, 0.2, 0.05
+    shift = (-g1 + math.sqrt(g1 ** 2 - 2 * g2 ** 2 * amplitude ** 2)) / (2 * g2)
+    series = cubic_series(g1, g2, 0.0)
+    assert model.describing_gm(series, amplitude, hold_mean=True) == pytest.approx(g1 + 2 * g2 * shift, rel=1e-4)
+    assert model.describing_gm(series, amplitude, hold_mean=False) == pytest.approx(g1, rel=1e-4)
+
+
+def test_output_compression_point():
+    input_dbm = numpy.arange(-40.0, 1.0, 1.0)
+    gains = 15 - 2 * numpy.clip(input_dbm + 10, 0, None) / 10  # falls 0.2 dB a dB above -10 dBm
+    assert model.output_compression_dbm(input_dbm, gains) == pytest.approx(-5 + 15 - 1, abs=1e-9)
+    assert model.output_compression_dbm(input_dbm, numpy.full(input_dbm.shape, 15.0)) is None
+
+
+# PARAMETER FILE
+
+def synthetic_parameters():
+    """A parameter file whose blocks are small conductances, enough to solve the network."""
+    frequency = [2.40e9, 2.44e9, 2.48e9]
+    ports = {"wiring": ["rfin", "gate", "drain", "source", "vdd", "rfout"], "buffer": ["drain", "rfout", "vdd", "pbias"],
+             "feed": ["gate", "vdd", "pbias"], "bias": ["pbias", "vdd"], "decap": ["vdd"], "ct": ["drain", "vdd"],
+             "rd": ["drain", "vdd"], "cin": ["gate", "rfin"], "cex": ["gate", "source"]}
+
+    def entry(points, size, value):
+        matrix = numpy.zeros((points, size, size), dtype=complex)
+        matrix += value * numpy.eye(size) - value / 2 * (numpy.ones((size, size)) - numpy.eye(size))
+        return {"real": matrix.real.tolist(), "imag": matrix.imag.tolist()}
+
+    blocks = {name: {"ports": names, "band": entry(3, len(names), 1e-3 + 1e-3j),
+                     "difference": entry(1, len(names), 1e-3), "second": entry(1, len(names), 1e-3 + 2e-3j)}
+              for name, names in ports.items()}
+    internal = {key: {"gate_real": [[0.5, 0.1, 0.0, 0.0, -10.0]] * points, "gate_imag": [[0.0] * 5] * points,
+                      "drive_real": [[0.0, -0.5, 0.0, 0.0]] * points, "drive_imag": [[0.0] * 4] * points}
+                for key, points in (("band", 3), ("difference", 1), ("second", 1))}
+    step = numpy.linspace(-0.45, 0.6, 526)
+    sweep = {"vg": step.tolist(), "id": (3e-3 + 0.04 * step + 0.1 * step ** 2).tolist()}
+    m1 = dict(ids=3e-3, gm=0.04, gmb=4e-3, gds=2e-3, cgs=50e-15, cgd=0.0, cgb=15e-15, cdg=17e-15, cdb=2e-15,
+              csb=4e-15, cgsol=130e-15, cgdol=110e-15, cjs=99e-15, cjd=72e-15, sid=7e-22)
+    return {"corner": "tt", "temperature_c": 27.0, "vdd": 1.2, "frequency_hz": frequency,
+            "extra_frequency_hz": {"difference": 1e6, "second": 4.88e9}, "voltages": {}, "m1": m1,
+            "buffer_op": {"ids": 5e-3}, "blocks": blocks, "buffer_internal": internal,
+            "buffer_noise": {"output_v2": [1e-18] * 3, "input_v2": [1e-18] * 3},
+            "m1_sweep": sweep, "buffer_sweep": sweep}
+
+
+def write(path, data):
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_synthetic_parameters_solve(tmp_path):
+    amplifier = model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), ROOT)
+    assert amplifier.m1.cgs == pytest.approx(180e-15)
+    assert amplifier.coils.k == pytest.approx(-0.7)
+    assert numpy.all(numpy.isfinite(model.s_parameters(amplifier)))
+    assert numpy.all(numpy.isfinite(model.noise_figure(amplifier)))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="missing"):
+        model.read_parameters(tmp_path / "absent.json", ROOT)
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(synthetic_parameters())[:-40])
+    with pytest.raises(model.ModelError):
+        model.read_parameters(path, ROOT)
+
+
+@pytest.mark.parametrize("change", ["no_m1_gm", "nan_block", "short_sweep", "wrong_shape", "no_band_point"])
+def test_incomplete_parameter_file_fails(tmp_path, change):
+    data = copy.deepcopy(synthetic_parameters())
+    if change == "no_m1_gm":
+        del data["m1"]["gm"]
+    elif change == "nan_block":
+        data["blocks"]["ct"]["band"]["real"][0][0][0] = float("nan")
+    elif change == "short_sweep":
+        data["m1_sweep"] = {"vg": [0.0, 0.01], "id": [1e-3, 1.1e-3]}
+    elif change == "wrong_shape":
+        data["blocks"]["buffer"]["band"] = {"real": [[[0.0]]] * 3, "imag": [[[0.0]]] * 3}
+    elif change == "no_band_point":
+        data["frequency_hz"] = [2.40e9, 2.45e9, 2.48e9]
+    path = write(tmp_path / "parameters.json", data)
+    with pytest.raises(model.ModelError):
+        amplifier = model.read_parameters(path, ROOT)
+        model.figures(amplifier)
+
+
+def test_missing_lumped_value_fails(tmp_path):
+    (tmp_path / "lumped").mkdir()
+    text = (ROOT / "lumped" / "transformer.sp").read_text().replace(".param q2=7", "")
+    (tmp_path / "lumped" / "transformer.sp").write_text(text)
+    (tmp_path / "lumped" / "input_match.sp").write_text((ROOT / "lumped" / "input_match.sp").read_text())
+    with pytest.raises(model.ModelError, match="q2"):
+        model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), tmp_path)
+
+
+# MODEL BENCH
+
+def test_partition_of_a_flat_core():
+    devices = model_bench.read_core(ROOT / "tests/cases/flat_core.spice")
+    amplifier, buffer_device, blocks = model_bench.partition(devices)
+    assert amplifier.name == "Xmerged2" and buffer_device.name == "Xmerged12"
+    names = {name: sorted(device.name for device in members) for name, members in blocks.items()}
+    assert names["cex"] == ["Xmerged8"] and names["ct"] == ["X23"] and names["rd"] == ["X849"] and names["cin"] == ["X715"]
+    assert names["buffer"] == ["X1306", "X978", "Xmerged12", "Xmerged7"]
+    assert names["feed"] == ["X30"] and names["decap"] == ["X148"] and names["bias"] == ["X348"]
+    assert names["wiring"] == ["Cw0", "Cw5"] and names["floating"] == ["Cw1", "Rfloat2"]
+
+
+def test_block_cut_grounds_vss():
+    devices = model_bench.read_core(ROOT / "tests/cases/flat_core.spice")
+    _, _, blocks = model_bench.partition(devices)
+    text = model_bench.block_subcircuit("rd", blocks["rd"], ("drain", "vdd"), {})
+    assert "X849 drain vdd 0 rppd" in text and " vss" not in text
+
+
+def test_partition_without_the_amplifying_device_fails(tmp_path):
+    text = (ROOT / "tests/cases/flat_core.spice").read_text().replace("Xmerged2 source gate drain", "Xmerged2 source gate xother")
+    (tmp_path / "core.spice").write_text(text)
+    with pytest.raises(model_bench.BenchError, match="amplifying device"):
+        model_bench.partition(model_bench.read_core(tmp_path / "core.spice"))
+
+
+def test_device_of_no_block_fails(tmp_path):
+    text = (ROOT / "tests/cases/flat_core.spice").read_text().replace("Cw5 drain source", "Cw5 drain xstray")
+    (tmp_path / "core.spice").write_text(text)
+    with pytest.raises(model_bench.BenchError, match="no block"):
+        model_bench.partition(model_bench.read_core(tmp_path / "core.spice"))
+
+
+@pytest.mark.parametrize("log", ["m1_gm = 0.05\nm1_gm = 0.05\n", "m1_gm = fast\n", "", "m1_gm = nan\n"])
+def test_echoed_value_must_be_one_finite_number(log):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.echoed(log, ("gm",), "m1_")
+
+
+def test_echoed_values_are_read():
+    assert model_bench.echoed("x\nm1_gm = 0.0468\nm1_gds = 1.7E-3\n", ("gm", "gds"), "m1_") == {"gm": 0.0468, "gds": 1.7e-3}
