@@ -155,7 +155,10 @@ signoff/spirx_core.toml`` (KLayout DRC, Magic extraction and netgen LVS). Every 
 - **CI time.** ``.ci/run`` in a clean clone with an empty HOME took 11 min 7 s on 2026-12-23
   (8 threads): the drawing, Magic's extraction and the merge, pytest, ``signoff run
   signoff/spirx.toml`` on the extraction (about 9.5 min of benches and 1.5 min of faults)
-  and ``signoff run signoff/spirx_core.toml`` (about 1.5 min).
+  and ``signoff run signoff/spirx_core.toml`` (about 1.5 min). With the model bench and the
+  fault ``cex_short_of_fingers`` added it took 9 min 25 s later the same day, with a
+  recorded run sharing the cores for its first minutes: 6.7 min of benches and 1.2 min of
+  faults in ``signoff run signoff/spirx.toml``. The model bench costs about 30 s a corner.
 - **Large via fields broke V1.b1.** Via1 to Via4 fields larger than three by three need
   0.29 um of space, so ``via_array`` widens its pitch there.
 - **Drawings that ran side by side failed.** The kit's PCell library writes its
