@@ -82,6 +82,11 @@ Amplifying stage and match
 Benches
 -------
 
+- **make user-figures failed on a row that it does not judge.** It runs the power bench at
+  all four corners for the supply current, and ``signoff sim`` exits 1 there, because the
+  power row, bounded at tt alone, misses at ff_cold (13.1 mW) once it is forced to every
+  corner. The target now ignores that exit and fails only where a corner printed no current
+  (``make user-figures`` on 2026-12-23, rerun after the fix: exit 0).
 - **The amplify bench stopped at two corners.** With the clock running at full
   amplitude from t = 0 while the supply ramped from zero, ngspice stopped with
   'timestep too small' at 62.5 ns at ss_hot. The clock now starts at 1 us, once the
