@@ -1,0 +1,113 @@
+import gdstk
+
+from kit import METAL, Mos, add_ports, box, kit_device, place, snap, via_array, via_stack
+
+# SUPPLY DECOUPLING
+DECAP_WIDTH = 330.0
+DECAP_HEIGHT = 296.0
+PLATE = 75.0
+PLATE_PITCH = 79.2  # 3 um between the Metal5 bottom plates
+PLATE_X = 8.7
+PLATE_Y = 10.6
+
+
+def draw_decap(labels=False):
+    cell = gdstk.Cell("decap")
+
+    # MIM ARRAY
+    plate = kit_device("cmim", w=f"{PLATE}u", l=f"{PLATE}u")
+    columns, rows = 4, 3
+    for column in range(columns):
+        for row in range(rows):
+            place(cell, plate, PLATE_X + column * PLATE_PITCH, PLATE_Y + row * PLATE_PITCH)
+
+    # PLATE STRAPS
+    for column in range(columns):
+        for row in range(rows):
+            x = PLATE_X + column * PLATE_PITCH
+            y = PLATE_Y + row * PLATE_PITCH
+            if column + 1 < columns:
+                box(cell, METAL[6], x + 74.0, y + 27.5, x + PLATE_PITCH + 1.0, y + 47.5)
+                for offset in (8.0, 57.0):
+                    box(cell, METAL[5], x + 75.0, y + offset, x + PLATE_PITCH, y + offset + 10.0)
+            if row + 1 < rows:
+                box(cell, METAL[6], x + 27.5, y + 74.0, x + 47.5, y + PLATE_PITCH + 1.0)
+                for offset in (8.0, 57.0):
+                    box(cell, METAL[5], x + offset, y + 75.0, x + offset + 10.0, y + PLATE_PITCH)
+
+    # BOTTOM SUPPLY ENTRY
+    box(cell, METAL[6], 0.0, 0.0, 155.0, 8.0)
+    for column in (0, 1):
+        x = PLATE_X + column * PLATE_PITCH
+        box(cell, METAL[6], x + 10.0, 6.0, x + 65.0, PLATE_Y + 5.0)
+    via_array(cell, 5, 175.0, 0.0, DECAP_WIDTH, 8.0)
+    box(cell, METAL[5], 175.0, 0.0, DECAP_WIDTH, PLATE_Y)
+
+    array_top = PLATE_Y + (rows - 1) * PLATE_PITCH + PLATE
+
+    # DAMPING RESISTOR
+    resistor_x, resistor_y = 144.5, array_top + 6.0
+    place(cell, kit_device("rppd", w="41u", l="1u", b=0), resistor_x, resistor_y)
+    box(cell, METAL[1], resistor_x + 0.02, array_top + 2.6, resistor_x + 40.98, resistor_y - 0.13)
+    via_stack(cell, 1, 6, resistor_x + 0.02, array_top + 2.6, resistor_x + 40.98, resistor_y - 0.5)
+    box(cell, METAL[6], resistor_x + 0.02, array_top - 1.0, resistor_x + 40.98, resistor_y - 0.5)
+
+    # DAMPING BUS
+    mos = Mos("nmos", 215, 1.0, 43, gate="top")
+    mos.cell.name = "decap_nmos"
+    mos_columns, mos_rows = 4, 4
+    column_pitch = mos.width + 5.0
+    row_pitch = 8.2
+    strip_x0 = 35.8
+    strip_x1 = strip_x0 + mos_columns * column_pitch + 3.4
+    first_x = strip_x0 + 4.2
+    damp_y0, damp_y1 = resistor_y + 1.13, resistor_y + 6.0
+    first_y = damp_y1 + 3.1
+    via_stack(cell, 1, 4, strip_x0, damp_y0, strip_x1, damp_y1)
+
+    # MOS CAPACITOR ROWS
+    tie = kit_device("ptap1", w=f"{mos.width}u", l="1u")
+    riser_top = first_y + (mos_rows - 1) * row_pitch + mos.finger + 0.76
+    for column in range(mos_columns):
+        x = first_x + column * column_pitch
+        for row in range(mos_rows):
+            y = first_y + row * row_pitch
+            place(cell, mos.cell, x, y)
+            for x0, x1 in mos.strips:
+                box(cell, METAL[1], x + x0, y - 0.6, x + x1, y)
+            place(cell, tie, x, y - 2.0)
+            box(cell, METAL[1], x, y - 2.1, x + mos.width, y - 0.5)
+            via_array(cell, 1, x, y - 2.1, x + mos.width, y - 0.6)
+            box(cell, METAL[1], x - 4.2, y + mos.finger + 0.2, x + 0.9, y + mos.finger + 0.76)
+            box(cell, METAL[1], x + mos.width - 0.94, y + mos.finger + 0.2, x + mos.width + 4.2,
+                y + mos.finger + 0.76)
+
+        # VSS STRAPS OVER THE ROWS
+        for strap in range(8):
+            strap_x = x + 3.0 + strap * 7.5
+            box(cell, METAL[2], strap_x, first_y - 2.1, strap_x + 2.0, DECAP_HEIGHT)
+
+    # GATE RISERS
+    for riser in range(mos_columns + 1):
+        x1 = first_x + riser * column_pitch - 0.8
+        for level in (1, 2, 3):
+            box(cell, METAL[level], x1 - 3.4, damp_y1 - 0.5, x1, damp_y1 + 0.2)
+        via_stack(cell, 1, 3, x1 - 3.4, damp_y1 + 0.2, x1, riser_top)
+
+    # VSS COLLECTOR
+    collector_y = riser_top + 0.74
+    via_stack(cell, 2, 5, strip_x0, collector_y, strip_x1, DECAP_HEIGHT)
+    via_array(cell, 5, 60.0, collector_y, 270.0, DECAP_HEIGHT)
+    for x in (50.0, 100.0, 210.0, 260.0):
+        box(cell, METAL[5], x, array_top, x + 20.0, DECAP_HEIGHT)
+
+    # VDD TO THE TOP EDGE
+    for x in (4.0, 300.0):
+        box(cell, METAL[6], x, array_top - 1.0, x + 26.0, DECAP_HEIGHT)
+
+    top = snap(collector_y)
+    ports = {
+        "vdd": [(6, 0.0, 0.0, 155.0, 8.0), (6, 4.0, top, 30.0, DECAP_HEIGHT), (6, 300.0, top, 326.0, DECAP_HEIGHT)],
+        "vss": [(6, 175.0, 0.0, DECAP_WIDTH, 8.0), (6, 60.0, top, 270.0, DECAP_HEIGHT)],
+    }
+    return add_ports(cell, ports, labels)
