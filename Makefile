@@ -35,7 +35,7 @@ gds: build/gds/spirx_core.gds
 
 extracted: build/extracted/spirx_core_merged.spice
 
-build/gds/spirx_core.gds: layout/spirx_core.py | $(INSTALLED)
+build/gds/spirx_core.gds: $(wildcard layout/*.py) | $(INSTALLED)
 	$(PYTHON) layout/spirx_core.py
 
 build/extracted/spirx_core_merged.spice: build/gds/spirx_core.gds spirx/merge.py $(wildcard netlist/*.sp)
