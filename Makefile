@@ -5,13 +5,15 @@ CONFIG := signoff/spirx.toml
 BENCHES := sparam noise supply compression amplify startup power model
 CROSSING_BENCHES := sparam noise supply compression startup power
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
+SCHEMATIC_BENCHES := sparam noise supply compression startup power
+SCHEMATIC_CORNERS := tt ss_hot ss_cold ff_cold
 RUNS := build/runs
 JOBS ?= $(shell nproc)
 INSTALLED := build/.installed
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all install gmid gds extracted test signoff check characterise crossings aggressor-stopped plots layout-plot clean
+.PHONY: all install gmid gds extracted test signoff check characterise crossings schematic-view aggressor-stopped plots layout-plot clean
 
 all: gmid gds extracted
 
@@ -81,6 +83,21 @@ crossings: all build/crossings.toml
 	@mkdir -p $(RUNS)
 	signoff sim build/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 		--samples 0 -j $(JOBS) --out build/signoff/crossings | tee $(RUNS)/crossings.log
+
+# The schematic view is signoff/spirx.toml without the layout and extraction of its library.
+# The model bench is left out, because spirx/model_bench.py reads a flat netlist. Rows that
+# miss on the schematic are recorded, and only a run that gave no value fails the target.
+build/schematic.toml: spirx/views.py signoff/spirx.toml
+	@mkdir -p build
+	$(PYTHON) -m spirx.views > $@.part && mv $@.part $@
+
+schematic-view: build/schematic.toml | $(INSTALLED)
+	@mkdir -p $(RUNS)
+	-signoff sim build/schematic.toml $(SCHEMATIC_BENCHES) --corner $(subst $(space),$(comma),$(SCHEMATIC_CORNERS)) \
+		--samples 0 -j 2 --out build/signoff/schematic > $(RUNS)/schematic.log 2>&1
+	@cat $(RUNS)/schematic.log
+	@if grep -q "gave no value" $(RUNS)/schematic.log || ! grep -q "^Not a sign-off" $(RUNS)/schematic.log; then \
+		echo "schematic-view: a run gave no value or signoff sim did not finish"; exit 1; fi
 
 aggressor-stopped: all
 	@mkdir -p $(RUNS)

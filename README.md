@@ -81,6 +81,7 @@ Recorded runs are kept out of CI, and their logs go to `build/runs/`:
 | `make touchstone` | a Touchstone file of each corner from the extracted core, under `build/touchstone/` (not committed) |
 | `make datasheet-table` | `doc/datasheet_results.rst` from the last `signoff run` of each configuration |
 | `make crossings` | the benches at the crossings of the supply, temperature and process ranges that the locked corners do not hold (through `build/crossings.toml`, which `spirx/crossings.py` writes) |
+| `make schematic-view` | every bench but amplify and model at every corner on the schematic netlists in place of the extraction (through `build/schematic.toml`, which `spirx/views.py` writes) |
 | `make aggressor-stopped` | the amplify bench with the clock held |
 | `make plots`, `make layout-plot` | the S-parameters at tt with S12 at k = 0, and the drawn core |
 
