@@ -2,7 +2,10 @@ spirx startup bench
 .include lumped/input_match.sp
 .include lumped/transformer.sp
 .include netlist/spirx_core.sp
-.include netlist/spirx.sp
+
+* Each copy wires spirx_core, the match and the transformer as netlist/spirx.sp does, with the
+* core placed in the deck itself. signoff maps an inner net's schematic name (xcore_ramp.xbias.sense)
+* onto the extraction only below an instance of the cell in the deck, not below spirx.
 
 * RAMPED COPY
 * Supply from zero over 100 us, then held.
@@ -11,7 +14,9 @@ lramp bench_ramp ramp_r 1n
 rramp ramp_r vdd_ramp 0.5
 rport_ramp rf_in_ramp 0 50
 rload_ramp rf_out_ramp 0 50
-xramp rf_in_ramp rf_out_ramp vdd_ramp 0 spirx
+xmatch_ramp rf_in_ramp rfin_ramp input_match
+xcore_ramp rfin_ramp drain_ramp source_ramp rf_out_ramp vdd_ramp 0 spirx_core
+xtr_ramp drain_ramp vdd_ramp source_ramp 0 transformer
 
 * REFERENCE COPY
 * Full supply from t = 0, with the bias's nodes started in the running state.
@@ -20,19 +25,20 @@ lheld bench_held held_r 1n
 rheld held_r vdd_held 0.5
 rport_held rf_in_held 0 50
 rload_held rf_out_held 0 50
-xheld rf_in_held rf_out_held vdd_held 0 spirx
-.ic v(xheld.xcore.pbias)={vdd - 0.69} v(xheld.xcore.xbias_nbias)=0.26
+xmatch_held rf_in_held rfin_held input_match
+xcore_held rfin_held drain_held source_held rf_out_held vdd_held 0 spirx_core
+xtr_held drain_held vdd_held source_held 0 transformer
+.ic v(xcore_held.pbias)={vdd - 0.69} v(xcore_held.xbias.nbias)=0.26
 
 * CURRENT PROBES
-* Extraction renumbers the core's devices and flattens its nets (xbias/sense becomes
-* xbias_sense), so the currents of xmstart and xmpref are read from copies of the same
-* size whose terminals follow the ramped copy's nets.
-estart_gate start_gate 0 xramp.xcore.xbias_sense 0 1
-estart_drain start_drain 0 xramp.xcore.pbias 0 1
+* Extraction renumbers the core's devices, so the currents of xmstart and xmpref are read from
+* copies of the same size whose terminals follow the ramped copy's nets.
+estart_gate start_gate 0 xcore_ramp.xbias.sense 0 1
+estart_drain start_drain 0 xcore_ramp.pbias 0 1
 vstart start_drain start_sense 0
 xstart start_sense start_gate 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 ereference_supply reference_supply 0 vdd_ramp 0 1
-ereference_gate reference_gate 0 xramp.xcore.pbias 0 1
+ereference_gate reference_gate 0 xcore_ramp.pbias 0 1
 vreference reference_supply reference_sense 0
 xreference reference_gate reference_gate reference_sense reference_sense sg13_lv_pmos w=4u l=0.3u ng=2
 
