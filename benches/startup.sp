@@ -30,6 +30,18 @@ xcore_held rfin_held drain_held source_held rf_out_held vdd_held 0 spirx_core
 xtr_held drain_held vdd_held source_held 0 transformer
 .ic v(xcore_held.pbias)={vdd - 0.69} v(xcore_held.xbias.nbias)=0.26
 
+* ZERO-STATE COPY
+* Full supply from t = 0, with the bias's nodes started in the zero state.
+vzero bench_zero 0 dc {vdd}
+lzero bench_zero zero_r 1n
+rzero zero_r vdd_zero 0.5
+rport_zero rf_in_zero 0 50
+rload_zero rf_out_zero 0 50
+xmatch_zero rf_in_zero rfin_zero input_match
+xcore_zero rfin_zero drain_zero source_zero rf_out_zero vdd_zero 0 spirx_core
+xtr_zero drain_zero vdd_zero source_zero 0 transformer
+.ic v(xcore_zero.pbias)={vdd} v(xcore_zero.xbias.nbias)=0
+
 * CURRENT PROBES
 * Extraction renumbers the core's devices, so the currents of xmstart and xmpref are read from
 * copies of the same size whose terminals follow the ramped copy's nets.
@@ -44,10 +56,11 @@ xreference reference_gate reference_gate reference_sense reference_sense sg13_lv
 
 .control
 set num_threads=1
-save i(vramp) i(vheld) i(vstart) i(vreference)
+save i(vramp) i(vheld) i(vzero) i(vstart) i(vreference)
 tran 10n 120u
 let ramp_current = -i(vramp)
 let held_current = -i(vheld)
+let zero_current = -i(vzero)
 let start_current = abs(i(vstart))
 let reference_current = abs(i(vreference))
 meas tran ramp_avg avg ramp_current from=110u to=120u
@@ -59,11 +72,12 @@ let startup_share = start_avg / reference_avg
 echo "settled_ratio = $&settled_ratio"
 echo "startup_share = $&startup_share"
 
-* CURRENTS FOR THE RAMP PLOT
+* CURRENTS FOR THE RAMP PLOT AND THE ZERO-STATE START
 * Five digits are written after the figures are printed, since numdgt also rounds echo.
 set wr_singlescale
 set wr_vecnames
 set numdgt = 5
 wrdata startup_currents.txt ramp_current held_current
+wrdata startup_zero.txt held_current zero_current
 .endc
 .end

@@ -32,6 +32,10 @@ AMPLIFY_WINDOW = (2.875e-6, 3.0e-6)
 CLOCK_DELAY = 1e-6
 SETTLE_DB = 0.5
 
+# startup bench: the zero-state copy against the held copy over the whole run
+STARTUP_END = 120e-6
+ZERO_START_TOLERANCE = 0.02
+
 
 def sparam(folder):
     return {**scattering(folder), **match(folder)}
@@ -133,6 +137,11 @@ def amplify(folder):
     return figures
 
 
+def startup(folder):
+    time, (held, zero) = rf.read_real(folder / "startup_zero.txt", 2)
+    return {"zero_start_us": 1e6 * rf.time_within(time, held, zero, ZERO_START_TOLERANCE, STARTUP_END)}
+
+
 def tone_start():
     """The amplify bench's tone_start in seconds where the run sets it, or None for the deck's own."""
     text = os.environ.get("SIGNOFF_TONE_START", "").strip()
@@ -144,7 +153,7 @@ def tone_start():
         raise rf.MeasurementError(f"tone_start = {text} is not a number") from None
 
 
-BENCHES = {"sparam": sparam, "noise": noise, "compression": compression, "amplify": amplify}
+BENCHES = {"sparam": sparam, "noise": noise, "compression": compression, "amplify": amplify, "startup": startup}
 
 
 def main(argv=None):

@@ -272,6 +272,37 @@ def settling_time(time, values, frequency, final, step, tolerance_db, start=0.0)
     return float(centres[last] + share * (centres[last + 1] - centres[last]))
 
 
+def time_within(time, reference, values, tolerance, stop):
+    """Time after which `values` stays within `tolerance` (a fraction) of `reference`, sample by sample.
+
+    It is the first sample of the last stretch inside. Values that are outside at the last
+    sample have not got there within the run, and give the run's length. The run must reach
+    `stop`, so a file cut short fails instead of reading as a late start.
+    """
+    time = numpy.asarray(time, dtype=float)
+    reference = numpy.asarray(reference, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if not (time.shape == reference.shape == values.shape) or time.size < 2:
+        raise MeasurementError("time, reference and values must be of one length")
+    if not all(numpy.all(numpy.isfinite(vector)) for vector in (time, reference, values)):
+        raise MeasurementError("time, reference and values must be finite")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasurementError("time falls")
+    if time[-1] < stop * (1 - 1e-9):
+        raise MeasurementError(f"the run ends at {time[-1]:g} s, before {stop:g} s")
+    if not numpy.all(reference > 0):
+        raise MeasurementError("the reference is not positive throughout")
+    if not tolerance > 0:
+        raise MeasurementError("tolerance must be positive")
+
+    outside = numpy.flatnonzero(numpy.abs(values - reference) > tolerance * reference)
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        return float(time[-1])
+    return float(time[outside[-1] + 1])
+
+
 def peak_to_peak(time, values, start, stop):
     values = numpy.asarray(values, dtype=float)[window(numpy.asarray(time, dtype=float), start, stop)]
     return float(values.max() - values.min())

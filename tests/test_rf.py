@@ -268,6 +268,65 @@ def test_settling_time_rejects_garbled_input():
         rf.settling_time(time, values, 2.44e9, SETTLE_FINAL, 0.0, 0.5)
 
 
+# ZERO-STATE START
+
+def zero_start_file(path, zero, held=lambda time: numpy.full(time.shape, 9e-3), stop=120e-6, points=12001):
+    time = numpy.linspace(0, stop, points)
+    write(path / "startup_zero.txt", ["time", "held_current", "zero_current"], zip(time, held(time), zero(time)))
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 2e-6])
+def test_zero_start_of_exponential_rise(tmp_path, tau):
+    zero_start_file(tmp_path, lambda time: 9e-3 * (1 - numpy.exp(-time / tau)))
+    assert post.startup(tmp_path)["zero_start_us"] == pytest.approx(1e6 * tau * math.log(50), abs=0.011)
+
+
+def test_zero_start_follows_a_moving_reference(tmp_path):
+    held = lambda time: 9e-3 * (1 + 0.5 * (time > 20e-6))
+    zero_start_file(tmp_path, lambda time: 9e-3 * numpy.ones(time.shape), held=held)
+    assert post.startup(tmp_path)["zero_start_us"] == pytest.approx(120.0)
+    zero_start_file(tmp_path, held, held=held)
+    assert post.startup(tmp_path)["zero_start_us"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_zero_start_takes_the_last_excursion_either_way(tmp_path, sign):
+    # in the band from 2 us, out by 3 % from 30 to 31 us, in again
+    bump = lambda time: 1 + sign * 0.03 * ((time >= 30e-6) & (time < 31e-6))
+    zero_start_file(tmp_path, lambda time: 9e-3 * (time >= 2e-6) * bump(time))
+    assert post.startup(tmp_path)["zero_start_us"] == pytest.approx(31.0, abs=0.011)
+
+
+def test_zero_start_inside_the_band_is_not_late(tmp_path):
+    zero_start_file(tmp_path, lambda time: 9e-3 * (1 + 0.019 * (time >= 2e-6)) * (time >= 1e-6))
+    assert post.startup(tmp_path)["zero_start_us"] == pytest.approx(1.0, abs=0.011)
+
+
+def test_zero_start_that_never_settles_gives_the_run_length(tmp_path):
+    zero_start_file(tmp_path, lambda time: 9e-3 * time / 200e-6)
+    assert post.startup(tmp_path)["zero_start_us"] == pytest.approx(120.0)
+    zero_start_file(tmp_path, lambda time: numpy.zeros(time.shape))
+    assert post.startup(tmp_path)["zero_start_us"] == pytest.approx(120.0)
+
+
+def test_zero_start_rejects_missing_and_garbled_input(tmp_path, capsys):
+    assert post.main(["startup", "--folder", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+    zero_start_file(tmp_path, lambda time: numpy.full(time.shape, 9e-3), stop=60e-6)
+    with pytest.raises(rf.MeasurementError, match="before"):
+        post.startup(tmp_path)
+    zero_start_file(tmp_path, lambda time: numpy.full(time.shape, 9e-3), held=lambda time: numpy.zeros(time.shape))
+    with pytest.raises(rf.MeasurementError, match="not positive"):
+        post.startup(tmp_path)
+    path = tmp_path / "startup_zero.txt"
+    path.write_text("time held_current zero_current\n0 9e-3 nan\n1.2e-4 9e-3 9e-3\n")
+    with pytest.raises(rf.MeasurementError):
+        post.startup(tmp_path)
+    path.write_text("time held_current zero_current\n0 9e-3\n1.2e-4 9e-3 9e-3\n")
+    with pytest.raises(rf.MeasurementError):
+        post.startup(tmp_path)
+
+
 def edge_bursts(time, rising_sizes, falling_sizes, first_edge=2.875e-6, period=31.25e-9):
     """Two whole 400 MHz cycles from 1 ns after each edge, one size per edge in turn."""
     values = numpy.zeros(time.shape)
