@@ -3,13 +3,13 @@ spirx amplify bench
 .include lumped/transformer.sp
 .include netlist/spirx_core.sp
 .include netlist/spirx.sp
+.include lumped/package.sp
 .include benches/aggressor.sp
 
-* SUPPLY
+* SUPPLY AND PACKAGE
 * Ramp over 1 us from zero, so the bias starts by itself.
 vbench bench 0 pwl(0 0 1u {vdd})
-lbench bench bench_r 1n
-rbench bench_r vdd 0.5
+xpackage bench vdd vss_stage vss_stage vss_buf vss package
 
 * PORTS
 * -40 dBm available from tone_start. tone_start = 0 starts it with the supply ramp, for
@@ -19,18 +19,18 @@ btone source1 0 v = 6.325m * sin(2 * pi * 2.44e9 * (time - {tone_start})) * (tim
 rport1 source1 rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vdd 0 spirx
+xdut rf_in rf_out vdd vss vss_stage vss_buf spirx
 
 * DIGITAL AGGRESSOR
 * A 32 MHz clock with 100 ps edges from 50 ohm, started once the supply is up, drives
-* kit inverters that draw from the core's vdd behind the bench's 1 nH. vsense only
-* reads their current.
+* kit inverters that draw from the chip's vdd behind the supply pad and return through the
+* vss pad, as the chip's digital core does. vsense only reads their current.
 * clock_on = 0 holds the clock low, for the recorded run without the aggressor.
 .param clock_on=1
 vclock clock_source 0 pulse(0 {vdd * clock_on} 1u 100p 100p 15.525n 31.25n)
 rclock clock_source clock 50
 vsense vdd aggressor_vdd 0
-xaggressor clock aggressor_vdd 0 aggressor
+xaggressor clock aggressor_vdd vss aggressor
 
 .control
 set num_threads=1

@@ -3,11 +3,11 @@ spirx compression bench
 .include lumped/transformer.sp
 .include netlist/spirx_core.sp
 .include netlist/spirx.sp
+.include lumped/package.sp
 
-* SUPPLY
+* SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd}
-lbench bench bench_r 1n
-rbench bench_r vdd 0.5
+xpackage bench vdd vss_stage vss_stage vss_buf vss package
 
 * PORTS
 * Peak EMF behind 50 ohm for -45 dBm of available power; the second run is -25 dBm.
@@ -17,7 +17,7 @@ btone source1 0 v = {amplitude} * sin(2 * pi * 2.44e9 * time) * (time < 40.1639e
 rport1 source1 rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vdd 0 spirx
+xdut rf_in rf_out vdd vss vss_stage vss_buf spirx
 
 .control
 set num_threads=1

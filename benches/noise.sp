@@ -3,11 +3,11 @@ spirx noise bench
 .include lumped/transformer.sp
 .include netlist/spirx_core.sp
 .include netlist/spirx.sp
+.include lumped/package.sp
 
-* SUPPLY
+* SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd}
-lbench bench bench_r 1n
-rbench bench_r vdd 0.5
+xpackage bench vdd vss_stage vss_stage vss_buf vss package
 
 * PORTS
 * Both port resistors are noiseless. The source's noise is counted at 290 K in the
@@ -16,7 +16,7 @@ vport1 source1 0 dc 0 ac 1
 rport1 source1 rf_in 50 noisy=0
 rload rf_out 0 50 noisy=0
 
-xdut rf_in rf_out vdd 0 spirx
+xdut rf_in rf_out vdd vss vss_stage vss_buf spirx
 
 .control
 set num_threads=1

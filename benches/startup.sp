@@ -2,6 +2,7 @@ spirx startup bench
 .include lumped/input_match.sp
 .include lumped/transformer.sp
 .include netlist/spirx_core.sp
+.include lumped/package.sp
 
 * Each copy wires spirx_core, the match and the transformer as netlist/spirx.sp does, with the
 * core placed in the deck itself. signoff maps an inner net's schematic name (xcore_ramp.xbias.sense)
@@ -10,43 +11,40 @@ spirx startup bench
 * RAMPED COPY
 * Supply from zero over 100 us, then held.
 vramp bench_ramp 0 pwl(0 0 100u {vdd})
-lramp bench_ramp ramp_r 1n
-rramp ramp_r vdd_ramp 0.5
+xpackage_ramp bench_ramp vdd_ramp vss_stage_ramp vss_stage_ramp vss_buf_ramp vss_ramp package
 rport_ramp rf_in_ramp 0 50
 rload_ramp rf_out_ramp 0 50
 xmatch_ramp rf_in_ramp rfin_ramp input_match
-xcore_ramp rfin_ramp drain_ramp source_ramp rf_out_ramp vdd_ramp 0 spirx_core
-xtr_ramp drain_ramp vdd_ramp source_ramp 0 transformer
+xcore_ramp rfin_ramp drain_ramp source_ramp rf_out_ramp vdd_ramp vdd_stage_ramp vss_ramp vss_stage_ramp vss_buf_ramp spirx_core
+xtr_ramp drain_ramp vdd_stage_ramp source_ramp vss_stage_ramp transformer
 
 * REFERENCE COPY
 * Full supply from t = 0, with the bias's nodes started in the running state.
 vheld bench_held 0 dc {vdd}
-lheld bench_held held_r 1n
-rheld held_r vdd_held 0.5
+xpackage_held bench_held vdd_held vss_stage_held vss_stage_held vss_buf_held vss_held package
 rport_held rf_in_held 0 50
 rload_held rf_out_held 0 50
 xmatch_held rf_in_held rfin_held input_match
-xcore_held rfin_held drain_held source_held rf_out_held vdd_held 0 spirx_core
-xtr_held drain_held vdd_held source_held 0 transformer
+xcore_held rfin_held drain_held source_held rf_out_held vdd_held vdd_stage_held vss_held vss_stage_held vss_buf_held spirx_core
+xtr_held drain_held vdd_stage_held source_held vss_stage_held transformer
 .ic v(xcore_held.pbias)={vdd - 0.69} v(xcore_held.xbias.nbias)=0.26
 
 * ZERO-STATE COPY
 * Full supply from t = 0, with the bias's nodes started in the zero state.
 vzero bench_zero 0 dc {vdd}
-lzero bench_zero zero_r 1n
-rzero zero_r vdd_zero 0.5
+xpackage_zero bench_zero vdd_zero vss_stage_zero vss_stage_zero vss_buf_zero vss_zero package
 rport_zero rf_in_zero 0 50
 rload_zero rf_out_zero 0 50
 xmatch_zero rf_in_zero rfin_zero input_match
-xcore_zero rfin_zero drain_zero source_zero rf_out_zero vdd_zero 0 spirx_core
-xtr_zero drain_zero vdd_zero source_zero 0 transformer
+xcore_zero rfin_zero drain_zero source_zero rf_out_zero vdd_zero vdd_stage_zero vss_zero vss_stage_zero vss_buf_zero spirx_core
+xtr_zero drain_zero vdd_stage_zero source_zero vss_stage_zero transformer
 .ic v(xcore_zero.pbias)={vdd} v(xcore_zero.xbias.nbias)=0
 
 * CURRENT PROBES
 * Extraction renumbers the core's devices, so the currents of xmstart and xmpref are read from
-* copies of the same size whose terminals follow the ramped copy's nets.
-estart_gate start_gate 0 xcore_ramp.xbias.sense 0 1
-estart_drain start_drain 0 xcore_ramp.pbias 0 1
+* copies of the same size whose terminals follow the ramped copy's nets, taken from its vss.
+estart_gate start_gate 0 xcore_ramp.xbias.sense vss_ramp 1
+estart_drain start_drain 0 xcore_ramp.pbias vss_ramp 1
 vstart start_drain start_sense 0
 xstart start_sense start_gate 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
 ereference_supply reference_supply 0 vdd_ramp 0 1

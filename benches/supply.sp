@@ -3,18 +3,18 @@ spirx supply bench
 .include lumped/transformer.sp
 .include netlist/spirx_core.sp
 .include netlist/spirx.sp
+.include lumped/package.sp
 
-* SUPPLY
+* SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd} ac 1
-lbench bench bench_r 1n
-rbench bench_r vdd 0.5
+xpackage bench vdd vss_stage vss_stage vss_buf vss package
 
 * PORTS
 vport1 source1 0 dc 0 ac 0
 rport1 source1 rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vdd 0 spirx
+xdut rf_in rf_out vdd vss vss_stage vss_buf spirx
 
 .control
 set num_threads=1

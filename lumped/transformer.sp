@@ -9,7 +9,7 @@
 * Each dot is on the inductor's first node, so d1 (drain) and s1 (source) carry the dots and k < 0
 * is the neutralising sign. Reversing either port order with the same k gives the unstable sign.
 .param l1=1.5n
-.param l2=0.24n
+.param l2=0.45n
 .param k=-0.7
 .param q1=10
 .param q2=7
@@ -23,15 +23,14 @@
 * with 2.8 um between TopMetal1 and TopMetal2. e0 er = 36.3 aF/um.
 * c1: the primary's 13 um ring of 348 um mean length at 11.63 um gives 14 fF of plate and
 * 30 fF of edge fringe (Sakurai-Tamaru, 2.39 e0 er per um for both edges).
-* c2: the secondary at 6.83 um, 2 um wide and 2 um thick, gives 2.42 e0 er per um, or 30 fF over
-* 340 um, less the upper fringe that the primary shields.
+* c2: the secondary at 6.83 um, 2 um wide and 2 um thick, gives 2.42 e0 er per um, or 44 fF over
+* 500 um, less the upper fringe that the primary shields.
 * cm: the secondary under the primary's turns is a line 2.8 um below a near plane, 3.35 e0 er per
-* um, 41 fF over 340 um, less the gaps between primary turns. Self-resonance with k = -0.7 is
-* 12.6 GHz (14.3 GHz with k = 0, 16.0 GHz with k = +0.7), above the 10 GHz floor that needs cm
-* of 80 fF or less.
+* um, 61 fF over 500 um, less the gaps between primary turns.
+* Self-resonance with k = -0.7 is 10.3 GHz (python3 -m spirx.transformer), above the 10 GHz floor.
 .param c1=45f
-.param c2=25f
-.param cm=35f
+.param c2=37f
+.param cm=51f
 
 l1 d1 n1 {l1}
 r1 n1 d2 {r1}

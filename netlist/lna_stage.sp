@@ -1,24 +1,32 @@
-.subckt lna_stage gate drain source vdd vss
+.subckt lna_stage gate drain source vdd vdd_stage vss vss_stage
 
 * AMPLIFYING DEVICE
-* gm/ID 13.4, 7.9 uA/um at L 0.13, Vds 1.2 (cgs_cgd 1.69, ft 15.6 GHz)
-* kit op at 3.5 mA: gm 47.8 mS, Cgs = cgs + cgsol = 83 + 189 = 272 fF, Cgd = cgd + cgdol = 158 fF
-xm1 drain gate source vss sg13_lv_nmos w=440u l=0.13u ng=176
+* gm/ID 14, 7 uA/um at L 0.13 and Vds 1.0. Its gm of 20 mS sets how hard the transformer's voltage
+* feedback loads the drain (about gm M/L1). At the 48 mS of a 3.5 mA device the drain fell to
+* 34 ohm, and the bounce of the stage's own ground bond then masked the neutralisation.
+xm1 drain gate source vss sg13_lv_nmos w=200u l=0.13u ng=80 ; 1.4 mA
 
 * NEUTRALISING CAPACITANCE
-* n = |k| (Cgs + Cex) / Cgd. The bare device gives 0.7 * 272 / 158 = 1.2, so Cex brings n to
-* about 2.5. It is a channel biased at M1's own Vgs rather than a MIM, so it follows tox and Vth
-* together with Cgs and keeps Cgs/Cgd and the input resonance centred over corners.
-* Sized on the extracted core, where the kit's models drop their pre-layout overlap and the fingers
-* add gate-source and drain-source wiring, so the S12 null needs a little less than the schematic's 40.
-xcex source gate source vss sg13_lv_nmos w=90u l=0.3u ng=36
+* n = |k| (Cgs + Cex) / Cgd. It is a channel biased at M1's own Vgs rather than a MIM, so it
+* follows tox and Vth together with Cgs and keeps Cgs/Cgd and the input resonance centred.
+xcex source gate source vss sg13_lv_nmos w=57.5u l=0.3u ng=23
 
 * DRAIN TANK
-* Ld 1.5 nH needs 2.84 pF at 2.44 GHz. Extraction adds the drain's wiring and the drain-source
-* coupling of the fingers, so Ct is smaller than the schematic's 2.40 pF.
-* Ct returns to vdd because a tank capacitor to vss would lift supply ripple by the tank's Q.
-xct drain vdd cap_cmim w=39u l=39u ; 2.28 pF
-* Holds the stage gain to keep the buffer's swing within budget at the cold corners.
-* Its noise is suppressed by the stage gain.
-xrd drain vdd vss rppd w=4u l=4.5u b=0 ; 310 ohm
+* Ct and xrd return to vdd_stage, the tank's own supply, because a tank capacitor to a ground
+* would lift supply ripple by the tank's Q.
+xct drain vdd_stage cap_cmim w=25.8u l=25.8u ; 1.0 pF with L1 of 1.5 nH
+xrd drain vdd_stage vss rppd w=4u l=23.7u b=0 ; 1.56 kohm
+
+* STAGE SUPPLY
+* M1's drain current leaves vdd_stage through L1 and returns through L2 into vss_stage, so this
+* MIM closes its loop on chip and no bond carries it. xrfilt keeps the supply's tone and the
+* digital core's current, which return through the vss pad, out of vss_stage: its 190 mV drop is
+* the price of 8 dB on the supply row.
+xrfilt vdd vdd_stage vss rppd w=8u l=3.9u ; 137 ohm
+xcstage1 vdd_stage vss_stage cap_cmim w=75u l=75u
+xcstage2 vdd_stage vss_stage cap_cmim w=75u l=75u
+xcstage3 vdd_stage vss_stage cap_cmim w=75u l=75u
+xcstage4 vdd_stage vss_stage cap_cmim w=75u l=75u
+xcstage5 vdd_stage vss_stage cap_cmim w=75u l=75u
+xcstage6 vdd_stage vss_stage cap_cmim w=75u l=75u
 .ends

@@ -1,11 +1,11 @@
-.subckt spirx_core rfin drain source rfout vdd vss
+.subckt spirx_core rfin drain source rfout vdd vdd_stage vss vss_stage vss_buf
 
 * INPUT
-xcin gate rfin cap_cmim w=73u l=73u                ; 8.0 pF, halves S11's pull from the MIM corner against 4 pF; bottom plate on rfin
+xcin gate rfin cap_cmim w=90u l=90u                ; 12 pF; bottom plate on rfin
 
 * AMPLIFIER
-xstage gate drain source vdd vss lna_stage
-xbuf drain rfout vdd vss pbias out_buffer
+xstage gate drain source vdd vdd_stage vss vss_stage lna_stage
+xbuf drain rfout vdd vss vss_buf pbias out_buffer
 
 * BIAS
 xbias vdd vss pbias cgm_bias

@@ -1,10 +1,9 @@
 spirx model bench, whole amplifier
 .include setup.spice
 
-* SUPPLY
+* SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd} ac 0
-lbench bench bench_r 1n
-rbench bench_r vdd 0.5
+xpackage bench vdd vss_stage vss_stage vss_buf vss package
 
 * PORTS
 * Noiseless port resistors, as in the noise bench: the source's noise is counted at 290 K.
@@ -13,7 +12,7 @@ rport1 source1 rf_in 50 noisy=0
 vport2 source2 0 dc 0 ac 0
 rport2 source2 rf_out 50 noisy=0
 
-xdut rf_in rf_out vdd 0 spirx
+xdut rf_in rf_out vdd vss vss_stage vss_buf spirx
 
 .control
 set num_threads=1
