@@ -192,7 +192,7 @@ user-figures: all
 
 datasheet-table:
 	$(PYTHON) -m spirx.datasheet signoff/spirx.toml=build/signoff/spirx/spec/values.csv \
-		signoff/spirx_core.toml=build/signoff/spirx_core/spec/values.csv --output doc/datasheet_results.rst \
+		signoff/spirx_core.toml=build/signoff/spirx_core/spec/values.csv --output doc/datasheet_results.rst --readme README.md \
 		--run "the values of signoff run on signoff/spirx.toml and signoff/spirx_core.toml of $$(date -r build/signoff/spirx/report.json +%F)"
 
 layout-plot: gds

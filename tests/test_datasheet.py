@@ -86,3 +86,25 @@ def test_agreement_table_needs_every_figure(tmp_path):
     (tmp_path / "tt" / "command.log").write_text("s21_db = 17.61\ntransistor_s21_db = 17.58\n")
     with pytest.raises(rf.MeasurementError, match="s12_db"):
         records.agreement_table(tmp_path, ["tt"])
+
+
+@pytest.mark.parametrize("order", [("17.6", "15.9"), ("15.9", "17.6")])
+def test_summary_names_the_worst_corner_in_either_order(tmp_path, order):
+    rows = [f"gain,{corner},{value},dB,configured" for corner, value in zip(("tt", "ss_cold"), order)]
+    rows += ["window,tt,-0.37,dB,configured", "window,ss_cold,1.2,dB,configured", "agreement,tt,0.03,dB,configured"]
+    text = datasheet.summary(write_case(tmp_path, rows), "a test run")
+    worst_corner = "ss_cold" if order[1] == "15.9" else "tt"
+    assert f"| `gain` | >= 11 dB | 15.90 dB | {worst_corner} |" in text
+    assert "| `window` | -1 to 1 dB | 1.2 dB (not met) | ss_cold |" in text
+    assert text.startswith("From a test run.")
+
+
+def test_readme_section_is_replaced_between_its_markers():
+    text = f"intro\n{datasheet.README_START}\nold\n{datasheet.README_END}\nrest\n"
+    assert datasheet.replace_between(text, "new\n") == f"intro\n{datasheet.README_START}\nnew\n{datasheet.README_END}\nrest\n"
+
+
+@pytest.mark.parametrize("text", ["no markers", f"{datasheet.README_END}\n{datasheet.README_START}\n"])
+def test_readme_without_its_markers_fails(text):
+    with pytest.raises(datasheet.DatasheetError, match="markers"):
+        datasheet.replace_between(text, "new\n")
