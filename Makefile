@@ -5,7 +5,7 @@ CONFIG := signoff/spirx.toml
 BENCHES := sparam noise supply compression amplify startup power model
 CROSSING_BENCHES := sparam noise supply compression startup power
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
-SCHEMATIC_BENCHES := sparam noise supply compression startup power
+SCHEMATIC_BENCHES := sparam noise supply compression startup power model
 SCHEMATIC_CORNERS := tt ss_hot ss_cold ff_cold
 RUNS := build/runs
 JOBS ?= $(shell nproc)
@@ -85,8 +85,8 @@ crossings: all build/crossings.toml
 		--samples 0 -j $(JOBS) --out build/signoff/crossings | tee $(RUNS)/crossings.log
 
 # The schematic view is signoff/spirx.toml without the layout and extraction of its library.
-# The model bench is left out, because spirx/model_bench.py reads a flat netlist. Rows that
-# miss on the schematic are recorded, and only a run that gave no value fails the target.
+# The model bench flattens the schematic's cells itself. Rows that miss on the schematic are
+# recorded, and only a run that gave no value fails the target.
 build/schematic.toml: spirx/views.py signoff/spirx.toml
 	@mkdir -p build
 	$(PYTHON) -m spirx.views > $@.part && mv $@.part $@

@@ -302,17 +302,61 @@ Model
 -----
 
 The model (``spirx/model.py``) solves the amplifier as a nodal network at each frequency.
-M1 (gm, gmb, gds and its capacitances from the kit's operating point) and the coupled
-coils are written from their equations. Every other part enters as the admittance matrix
-that the model bench (``spirx/model_bench.py``) measures at its ports, cut from the
-extracted netlist and held at the whole amplifier's operating point at the same corner.
-The nonlinearity of M1 and of the buffer's device comes from DC sweeps of each device
-alone at its bias.
+Its reference is the board's ground, so vss, vss_stage, vss_buf, vdd and vdd_stage are
+nodes, and the supply bond and the four pad bonds are branches with the values of
+``lumped/package.sp``. M1 (gm, gmb, gds and its capacitances from the kit's operating
+point, bulk on vss) and the coupled coils (drain to vdd_stage, source to vss_stage) are
+written from their equations. Every other part enters as the admittance matrix that the
+model bench (``spirx/model_bench.py``) measures at its ports, cut from the core's netlist
+and held at the whole amplifier's operating point at the same corner. Each block keeps
+every core net that it touches as a port, ground nets included, and the bench fails a
+block whose port currents do not sum to zero. The nonlinearity of M1 and of the buffer's
+device comes from DC sweeps of each device alone at its bias.
+
+The model and the transistors agree as follows on the schematic view, each cell giving the
+model's figure and then the transistors' at 2.44 GHz (``signoff sim build/schematic.toml
+model --corner tt,ss_hot,ss_cold,ff_cold --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S21 (dB)
+     - 14.032 / 14.006
+     - 13.052 / 13.027
+     - 12.102 / 12.075
+     - 14.396 / 14.369
+   * - S21 error (dB)
+     - 0.026
+     - 0.025
+     - 0.027
+     - 0.027
+   * - S12 (dB)
+     - -54.81 / -54.85
+     - -55.11 / -55.15
+     - -55.54 / -55.59
+     - -54.86 / -54.90
+   * - Noise figure (dB)
+     - 3.009 / 3.048
+     - 3.583 / 3.638
+     - 3.011 / 3.042
+     - 2.634 / 2.662
+   * - Supply tone against RF tone (dB)
+     - -28.76 / -28.73
+     - -28.66 / -28.63
+     - -28.41 / -28.38
+     - -28.59 / -28.56
+
+The extracted view was not run, because the extraction still has the core's old ports.
 
 - **The first block cuts floated vss.** A block cut from the flat extraction kept the
   core's vss as a net of its own, so the buffer's source and the decap floated, and the
   model gave -1.1 dB of S21 against 17.58 dB in transistors (``signoff sim`` model at tt).
-  Each cut now ties vss to the global ground.
+  Each cut then tied vss to the global ground, which held until the grounds were split.
 - **pbias held to vdd put the model 0.3 dB high.** The first cut drove the buffer's and
   the gate feed's pbias from vdd, on the grounds that the 2.4 pF of xcdec shorts it at
   2.44 GHz. The model read S21 0.25 to 0.34 dB above the transistors at the four corners
@@ -334,12 +378,30 @@ alone at its bias.
   ``model_s12_neutralised`` (10 dB), while S21 moves by 0.8 dB at most and the model still
   agrees with the transistors within 0.035 dB. Run: ``signoff sim`` model at the four
   corners on a patched copy after ``make extracted``.
+- **The package and the split grounds broke the model.** Once every bench put the
+  amplifier in its package, the model bench stopped at the core's nine ports, and the
+  model still joined vss to an ideal ground and took the supply's 1 nH and 0.5 ohm from
+  constants. The model now stamps the bonds between its ground and supply nodes and the
+  board, every cut keeps its ground nets as ports, and the stage's supply filter (xrfilt
+  and its six plates) is a block of its own. The package is not a small correction. With
+  ideal grounds the model's S21 moves by -0.27 dB, S11 by +1.3 dB, S12 by +2.4 dB and the
+  supply ratio by -21 dB at tt. The bonds' resistances add 0.02 dB of noise figure.
+- **The model bench could not read the schematic.** On the schematic view signoff hands a
+  command bench the hierarchical cells, and the partition expected the flat extraction.
+  The bench now expands the project's subcircuits itself and keeps the kit's devices. It
+  names an inner net as Magic does (xbias_sense for the net sense of xbias), so the same
+  partition serves both views. The flattened core gives the same S21 (14.006 dB), noise
+  figure (3.048 dB) and supply ratio (-28.73 dB) at tt as the sparam, noise and supply
+  benches on the schematic.
 - **What the model leaves out.** The buffer's two short-circuit noise currents are taken
-  as uncorrelated, the gate feed, bias and decap make the thermal noise of their real
-  part (4kT Re Y at the circuit's temperature), and M1's induced gate noise is left out.
-  The model's noise figure reads 0.04 to 0.08 dB under the transistors'. Compression uses
-  the describing function of each device's DC sweep at one tone. M1 keeps its gate and
-  source DC, and the buffer keeps its mean current, which its pMOS load fixes.
+  as uncorrelated and return to the board's ground, the gate feed, bias and decap make the
+  thermal noise of their real part (4kT Re Y at the circuit's temperature), and M1's
+  induced gate noise is left out. The buffer sets about 1 dB of the noise figure at tt, so
+  the return matters. Through vss_buf the model would read 0.09 dB lower, and through vdd
+  0.06 dB higher. The model's noise figure reads 0.03 to 0.06 dB under the transistors'
+  on the schematic. Compression uses the describing function of each device's DC sweep at
+  one tone. M1 keeps its gate and source DC, and the buffer keeps its mean current, which
+  its pMOS load fixes.
 - **The buffer sets the intercept.** With M1's nonlinearity alone the model gives an
   IIP3 of +3.8 dBm at tt, and with the buffer's alone -11.0 dBm. With the g2 of both
   devices set to zero the IIP3 is +2.6 dBm, so the product comes from the buffer's second

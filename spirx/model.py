@@ -2,9 +2,10 @@
 
 The amplifier is solved as a nodal network of admittances. M1 and the coupled coils are
 written out from their equations; every other block enters as the admittance matrix that
-the model bench measured at its ports, at the same corner. The coils follow "Monolithic
-Transformers for High Frequency Bulk CMOS Circuits" (Section II, Fig. 1) with the series
-resistances of their Q added.
+the model bench measured at its ports, at the same corner. The reference node is the
+board's ground, so the chip's grounds and supplies are nodes and the package's bonds are
+branches. The coils follow "Monolithic Transformers for High Frequency Bulk CMOS Circuits"
+(Section II, Fig. 1) with the series resistances of their Q added.
 """
 
 import argparse
@@ -22,11 +23,12 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 Z0 = 50.0
 CENTRE = 2.44e9
-SUPPLY_INDUCTANCE = 1e-9
-SUPPLY_RESISTANCE = 0.5
-NODES = ("port", "rfin", "gate", "source", "drain", "vdd", "rfout", "pbias")
-BLOCKS = ("wiring", "buffer", "feed", "bias", "decap", "ct", "rd", "cin", "cex")
-BUFFER_PORTS = ("drain", "rfout", "vdd", "pbias")
+GROUND = "ground"  # the board's ground, node 0 of the benches
+NODES = ("port", "rfin", "gate", "source", "drain", "rfout", "pbias", "vdd", "vdd_stage", "vss", "vss_stage", "vss_buf")
+BLOCKS = ("wiring", "buffer", "feed", "bias", "decap", "stage_supply", "ct", "rd", "cin", "cex")
+BUFFER_PORTS = ("drain", "rfout", "vdd", "pbias", "vss", "vss_buf")
+BENCH_SUPPLY = "bench"  # the net of the model bench's supply source
+PACKAGE_DECK = Path("benches/model/amplifier.sp")
 EXTRA_FREQUENCIES = ("difference", "second")
 FIT_SPAN = 0.06  # volts either side of the bias for the power series
 NOISE_SOURCE = 1e3  # the block deck's source resistance for the buffer's input noise
@@ -40,7 +42,7 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class Device:
-    """Small-signal M1 in saturation, source-referred, bulk on vss."""
+    """Small-signal M1 in saturation, source-referred, bulk on the substrate."""
     gm: float
     gmb: float
     gds: float
@@ -55,8 +57,8 @@ class Device:
 
 @dataclass(frozen=True)
 class Coils:
-    l1: float  # drain coil, drain to vdd
-    l2: float  # source coil, source to vss
+    l1: float  # drain coil, drain to vdd_stage
+    l2: float  # source coil, source to vss_stage
     k: float
     r1: float
     r2: float
@@ -77,6 +79,19 @@ class Match:
 
 
 @dataclass(frozen=True)
+class Bond:
+    """A bond of the package, in series from a chip node to the board."""
+    name: str
+    chip: str
+    board: str  # GROUND, or BENCH_SUPPLY for the supply's bond
+    inductance: float
+    resistance: float
+
+    def impedance(self, omega):
+        return self.resistance + 1j * omega * self.inductance
+
+
+@dataclass(frozen=True)
 class PowerSeries:
     """Drain current about the bias against the gate step: g1 v + g2 v^2 + g3 v^3."""
     g1: float
@@ -93,6 +108,7 @@ class Amplifier:
     m1: Device
     coils: Coils
     match: Match
+    package: tuple  # Bond
     blocks: dict  # name -> {"ports": tuple, frequency key -> matrix}
     buffer_noise: numpy.ndarray  # short-circuit noise current PSD at (drain, rfout), per frequency
     buffer_gate: dict  # frequency key -> (gate voltage per port voltage, per internal current)
@@ -131,6 +147,105 @@ def coils_from(path):
 def match_from(path):
     values = lumped_values(path, ("lg", "cp", "qg", "fq"))
     return Match(lg=values["lg"], rg=2 * math.pi * values["fq"] * values["lg"] / values["qg"], cp=values["cp"])
+
+
+def subcircuit_lines(path, name):
+    """Ports and element lines of one subcircuit of a SPICE file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    ports, lines, inside = None, [], False
+    for line in path.read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
+            ports, inside = [field.lower() for field in fields[2:]], True
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside:
+            lines.append(fields)
+    if ports is None or not lines:
+        raise ModelError(f"{path}: no subcircuit {name}")
+    return ports, lines
+
+
+def instance_nets(path, name):
+    """The nets of the one instance of subcircuit `name` in a deck, in the order of its ports."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    found = [line.split() for line in path.read_text().splitlines()
+             if line.split() and line.split()[0].lower().startswith("x") and line.split()[-1].lower() == name]
+    if len(found) != 1:
+        raise ModelError(f"{path}: {len(found)} instances of {name}")
+    return [net.lower() for net in found[0][1:-1]]
+
+
+def package_from(path, deck):
+    """The bonds of the package subcircuit in `path`, placed as its instance in `deck` places them.
+
+    Every bond is a chain of inductors and resistors in series between two terminals, each
+    a port of the subcircuit or node 0. A chain that branches or ends on an inner node fails.
+    """
+    ports, lines = subcircuit_lines(path, "package")
+    nets = instance_nets(deck, "package")
+    if len(nets) != len(ports):
+        raise ModelError(f"{deck}: the package has {len(ports)} ports, its instance {len(nets)} nets")
+    placed = {**dict(zip(ports, nets)), "0": "0"}
+
+    elements = []
+    for fields in lines:
+        if len(fields) != 4 or fields[0][0].lower() not in "lr":
+            raise ModelError(f"{path}: {' '.join(fields)} is not a bond's inductor or resistor")
+        try:
+            value = parse_value(fields[3])
+        except TransformerError as error:
+            raise ModelError(f"{path}: {error}") from None
+        elements.append((fields[0].lower(), fields[1].lower(), fields[2].lower(), value))
+    at = {}
+    for number, (_, a, b, _) in enumerate(elements):
+        at.setdefault(a, []).append(number)
+        at.setdefault(b, []).append(number)
+
+    bonds, used = [], set()
+    for start in ports:
+        if start not in at:
+            raise ModelError(f"{path}: no bond at {start}")
+        for first in at[start]:
+            if first in used:
+                continue
+            node, number, values = start, first, {"l": 0.0, "r": 0.0}
+            while True:
+                used.add(number)
+                name, a, b, value = elements[number]
+                values[name[0]] += value
+                node = b if node == a else a
+                if node in placed:
+                    break
+                onward = [other for other in at[node] if other != number]
+                if len(onward) != 1:
+                    raise ModelError(f"{path}: the bond from {start} ends or branches at {node}")
+                number = onward[0]
+            bonds.append(package_bond(path, start, node, placed, values))
+    if len(used) != len(elements):
+        raise ModelError(f"{path}: elements outside any bond")
+    if sum(bond.board == BENCH_SUPPLY for bond in bonds) != 1:
+        raise ModelError(f"{path}: no single bond to the bench supply")
+    return tuple(bonds)
+
+
+def package_bond(path, start, end, placed, values):
+    ends = [placed[start], placed[end]]
+    board = [net for net in ends if net in ("0", BENCH_SUPPLY)]
+    chip = [net for net in ends if net in NODES and net != "port"]
+    if len(board) != 1 or len(chip) != 1:
+        raise ModelError(f"{path}: the bond from {start} to {end} joins {ends[0]} and {ends[1]}")
+    if values["l"] <= 0 or values["r"] <= 0:
+        raise ModelError(f"{path}: the bond from {start} has no inductance or no resistance")
+    return Bond(name=start, chip=chip[0], board=GROUND if board[0] == "0" else BENCH_SUPPLY,
+                inductance=values["l"], resistance=values["r"])
 
 
 def finite(value, name):
@@ -235,6 +350,7 @@ def build(data, root):
         m1=device,
         coils=coils_from(root / "lumped" / "transformer.sp"),
         match=match_from(root / "lumped" / "input_match.sp"),
+        package=package_from(root / "lumped" / "package.sp", root / PACKAGE_DECK),
         blocks=blocks,
         buffer_noise=buffer_noise,
         buffer_gate=buffer_gate,
@@ -248,7 +364,7 @@ def build(data, root):
 # NETWORK
 
 class Network:
-    """Nodal admittance matrix; vss is the reference and is never a row."""
+    """Nodal admittance matrix; GROUND is the reference and is never a row."""
 
     def __init__(self, nodes=NODES):
         self.nodes = tuple(nodes)
@@ -256,7 +372,7 @@ class Network:
         self.y = numpy.zeros((len(self.nodes), len(self.nodes)), dtype=complex)
 
     def row(self, node):
-        return None if node == "vss" else self.index[node]
+        return None if node == GROUND else self.index[node]
 
     def add(self, row, column, value):
         i, j = self.row(row), self.row(column)
@@ -294,7 +410,7 @@ class Network:
         """Currents injected into nodes, as a vector."""
         injected = numpy.zeros(len(self.nodes), dtype=complex)
         for node, value in currents.items():
-            if node != "vss":
+            if node != GROUND:
                 injected[self.index[node]] += value
         return injected
 
@@ -318,32 +434,34 @@ def coil_admittance(omega, coils):
     return numpy.linalg.inv(impedance)
 
 
-def stamp_stage(network, omega, device, coils, gm=None, supply="vdd"):
-    """M1 with its coupled coils: drain coil from drain to supply, source coil from source to vss."""
+def stamp_stage(network, omega, device, coils, gm=None, supply="vdd_stage", ground="vss_stage", bulk="vss"):
+    """M1 with its bulk on `bulk`, the drain coil from drain to `supply` and the source coil
+    from source to `ground`. C1 and C2 return to the source coil's cold end, as in the
+    transformer's subcircuit."""
     gm = device.gm if gm is None else gm
 
     # M1
     network.transconductance("drain", "source", "gate", "source", gm - 1j * omega * device.cm)
-    network.transconductance("drain", "source", "vss", "source", device.gmb)
+    network.transconductance("drain", "source", bulk, "source", device.gmb)
     network.admittance("drain", "source", device.gds)
     network.admittance("gate", "source", 1j * omega * device.cgs)
     network.admittance("gate", "drain", 1j * omega * device.cgd)
-    network.admittance("gate", "vss", 1j * omega * device.cgb)
-    network.admittance("drain", "vss", 1j * omega * device.cdb)
-    network.admittance("source", "vss", 1j * omega * device.csb)
+    network.admittance("gate", bulk, 1j * omega * device.cgb)
+    network.admittance("drain", bulk, 1j * omega * device.cdb)
+    network.admittance("source", bulk, 1j * omega * device.csb)
 
     # COUPLED COILS
-    network.branches((("drain", supply), ("source", "vss")), coil_admittance(omega, coils))
-    network.admittance("drain", "vss", 1j * omega * coils.c1)
-    network.admittance("source", "vss", 1j * omega * coils.c2)
+    network.branches((("drain", supply), ("source", ground)), coil_admittance(omega, coils))
+    network.admittance("drain", ground, 1j * omega * coils.c1)
+    network.admittance("source", ground, 1j * omega * coils.c2)
     network.admittance("drain", "source", 1j * omega * coils.cm)
 
 
 def stage_two_port(frequency, device, coils):
-    """Y parameters of the stage from gate to drain, the drain coil returned to ground."""
+    """Y parameters of the stage from gate to drain, with both coils and the bulk grounded."""
     omega = 2 * math.pi * frequency
     network = Network(("gate", "drain", "source"))
-    stamp_stage(network, omega, device, coils, supply="vss")
+    stamp_stage(network, omega, device, coils, supply=GROUND, ground=GROUND, bulk=GROUND)
     y = network.y
     outer, inner = [0, 1], [2]
     return y[numpy.ix_(outer, outer)] - y[numpy.ix_(outer, inner)] @ numpy.linalg.solve(
@@ -369,9 +487,9 @@ def network(amplifier, key="band", index=0, coils=None, gm=None, buffer_extra=0.
     net = Network()
 
     # PORTS AND MATCH
-    net.admittance("port", "vss", 1 / Z0 + 1j * omega * match.cp)
+    net.admittance("port", GROUND, 1 / Z0 + 1j * omega * match.cp)
     net.admittance("port", "rfin", 1 / (match.rg + 1j * omega * match.lg))
-    net.admittance("rfout", "vss", 1 / Z0)
+    net.admittance("rfout", GROUND, 1 / Z0)
 
     # STAGE AND BLOCKS
     stamp_stage(net, omega, amplifier.m1, coils or amplifier.coils, gm=gm)
@@ -379,8 +497,10 @@ def network(amplifier, key="band", index=0, coils=None, gm=None, buffer_extra=0.
         block = amplifier.blocks[name]
         net.block(block["ports"], block[key][index])
 
-    # SUPPLY PATH
-    net.admittance("vdd", "vss", 1 / (SUPPLY_RESISTANCE + 1j * omega * SUPPLY_INDUCTANCE))
+    # PACKAGE
+    # The bench supply is an ideal source, so its bond returns to the reference too.
+    for bond in amplifier.package:
+        net.admittance(bond.chip, GROUND, 1 / bond.impedance(omega))
 
     # BUFFER DEVICE BEYOND ITS SMALL-SIGNAL GM
     if buffer_extra:
@@ -416,11 +536,12 @@ def s_parameters(amplifier, coils=None):
 
 def supply_ratio(amplifier):
     """Output from an EMF on the bench supply over the output from the same EMF at the RF source."""
+    bond = next(bond for bond in amplifier.package if bond.board == BENCH_SUPPLY)
     ratio = numpy.empty(len(amplifier.frequency), dtype=complex)
     for index, frequency in enumerate(amplifier.frequency):
         net = network(amplifier, "band", index)
-        supply = 1 / (SUPPLY_RESISTANCE + 2j * math.pi * frequency * SUPPLY_INDUCTANCE)
-        ratio[index] = net.solve({"vdd": supply})["rfout"] / net.solve({"port": 1 / Z0})["rfout"]
+        supply = 1 / bond.impedance(2 * math.pi * frequency)
+        ratio[index] = net.solve({bond.chip: supply})["rfout"] / net.solve({"port": 1 / Z0})["rfout"]
     return ratio
 
 
@@ -444,14 +565,16 @@ def noise_sources(amplifier, index, net):
     sources.append((series_noise(amplifier.temperature, match.rg, match.rg + 1j * omega * match.lg),
                     net.vector({"port": 1, "rfin": -1})))
 
+    # a coil's series noise voltage drives both coils' branches through their admittance matrix
     coils = amplifier.coils
     branch = coil_admittance(omega, coils)
     for column, resistance in enumerate((coils.r1, coils.r2)):
-        sources.append((thermal * resistance, net.vector({"drain": branch[0, column], "vdd": -branch[0, column],
-                                                          "source": branch[1, column]})))
+        sources.append((thermal * resistance, net.vector({"drain": branch[0, column], "vdd_stage": -branch[0, column],
+                                                          "source": branch[1, column], "vss_stage": -branch[1, column]})))
 
-    supply = SUPPLY_RESISTANCE + 1j * omega * SUPPLY_INDUCTANCE
-    sources.append((series_noise(amplifier.temperature, SUPPLY_RESISTANCE, supply), net.vector({"vdd": 1})))
+    for bond in amplifier.package:
+        sources.append((series_noise(amplifier.temperature, bond.resistance, bond.impedance(omega)),
+                        net.vector({bond.chip: 1})))
 
     for port, node in enumerate(("drain", "rfout")):
         sources.append((amplifier.buffer_noise[index, port], net.vector({node: 1})))

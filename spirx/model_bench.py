@@ -1,7 +1,8 @@
-"""Model bench: block simulations of the extracted core at one corner, the model, and the
-whole amplifier in transistors for comparison.
+"""Model bench: block simulations of the core at one corner, the model, and the whole
+amplifier in transistors for comparison.
 
 signoff runs it once for each corner and sample with $SIGNOFF_HEADER and $SIGNOFF_NETLIST set.
+The netlist is the flat extraction or the hierarchical schematic, which is flattened here.
 Every simulation runs in $SIGNOFF_DIR, and any failure ends the bench with a non-zero status.
 """
 
@@ -23,25 +24,32 @@ from .transformer import parse_value
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 BAND_POINTS = 9
-MODEL_NODES = ("rfin", "gate", "drain", "source", "vdd", "rfout", "pbias")
-GROUND = ("vss", "0")
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CORE_PORTS = ("rfin", "drain", "source", "rfout", "vdd", "vdd_stage", "vss", "vss_stage", "vss_buf")
+MODEL_NODES = CORE_PORTS + ("gate", "pbias")
+STAGE_SUPPLY = ("vdd", "vdd_stage", "vss", "vss_stage")
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rhigh", "rsil")
+INNER_PREFIXES = {"buffer": "xbuf_", "feed": "xfeed_", "decap": "xdecap_", "bias": "xbias_"}
 
 # ports of each block, in the order in which the block deck drives them
 BLOCK_PORTS = {
-    "wiring": ("rfin", "gate", "drain", "source", "vdd", "rfout"),
-    "buffer": ("drain", "rfout", "vdd", "pbias"),
-    "feed": ("gate", "vdd", "pbias"),
-    "bias": ("pbias", "vdd"),
-    "decap": ("vdd",),
-    "ct": ("drain", "vdd"),
-    "rd": ("drain", "vdd"),
+    "wiring": ("rfin", "gate", "drain", "source", "rfout", "pbias", "vdd", "vdd_stage", "vss", "vss_stage", "vss_buf"),
+    "buffer": ("drain", "rfout", "vdd", "pbias", "vss", "vss_buf"),
+    "feed": ("gate", "vdd", "pbias", "vss"),
+    "bias": ("pbias", "vdd", "vss"),
+    "decap": ("vdd", "vss"),
+    "stage_supply": STAGE_SUPPLY,
+    "ct": ("drain", "vdd_stage"),
+    "rd": ("drain", "vdd_stage", "vss"),
     "cin": ("gate", "rfin"),
-    "cex": ("gate", "source"),
+    "cex": ("gate", "source", "vss"),
 }
 OP_VARIABLES = ("ids", "vgs", "vds", "vsb", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdg", "cdb", "csb",
                 "cgsol", "cgdol", "cjs", "cjd", "sid")
-NODE_VOLTAGES = ("gate", "drain", "source", "vdd", "pbias", "xbuf_gate", "xbuf_drain")
+NODE_VOLTAGES = MODEL_NODES + ("xbuf_gate", "xbuf_drain")
+
+# Each block run covers the band, the 1 MHz tone difference and the second harmonic.
+SWEEPS = {"band": f"ac lin {BAND_POINTS} 2.40g 2.48g", "difference": "ac lin 1 1meg 1meg", "second": "ac lin 1 4.88g 4.88g"}
+RUNS = max(len(ports) for ports in BLOCK_PORTS.values()) + 1  # then the buffer's probe current
 
 
 class BenchError(RuntimeError):
@@ -51,61 +59,139 @@ class BenchError(RuntimeError):
 # NETLIST
 
 class Element:
-    def __init__(self, line):
-        self.line = line
-        fields = line.split()
-        self.name = fields[0]
-        kind = self.name[0].lower()
+    """A device line: name, nets, model (c or r for a bare capacitor or resistor) and the rest."""
+
+    def __init__(self, name, nets, model, tail):
+        self.name, self.nets, self.model, self.tail = name, list(nets), model, list(tail)
+
+    @classmethod
+    def parse(cls, fields):
+        name, kind = fields[0], fields[0][0].lower()
+        if "=" in fields:
+            raise BenchError(f"{name}: write parameters as name=value")
         if kind == "x":
-            positional = [field for field in fields[1:] if "=" not in field]
-            self.model = positional[-1]
-            self.nets = positional[:-1]
-        elif kind in "cr":
-            self.model = kind
-            self.nets = fields[1:3]
-        else:
-            raise BenchError(f"cannot place {self.name} in a block")
+            count = next((number for number, field in enumerate(fields) if "=" in field), len(fields))
+            positional = fields[:count]
+            if len(positional) < 3 or any("=" not in field for field in fields[count:]):
+                raise BenchError(f"{name}: garbled instance {' '.join(fields)}")
+            return cls(name, [net.lower() for net in positional[1:-1]], positional[-1].lower(),
+                       fields[len(positional):])
+        if kind in "cr":
+            if len(fields) < 4:
+                raise BenchError(f"{name}: garbled {' '.join(fields)}")
+            return cls(name, [net.lower() for net in fields[1:3]], kind, fields[3:])
+        raise BenchError(f"cannot place {name} in a block")
+
+    @property
+    def line(self):
+        model = [self.model] if self.name[0].lower() == "x" else []
+        return " ".join([self.name] + self.nets + model + self.tail)
 
     def renamed(self, name):
-        return " ".join([name] + self.line.split()[1:])
+        return Element(name, self.nets, self.model, self.tail)
 
-    def grounded(self):
-        """The line with vss made the global ground, for a block cut out of the core."""
-        fields = self.line.split()
-        count = len(self.nets)
-        return " ".join(fields[:1] + ["0" if net == "vss" else net for net in fields[1:1 + count]] + fields[1 + count:])
+
+def read_subcircuits(path):
+    """Every subcircuit of a netlist file: name -> (ports, element fields)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split(";")[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise BenchError(f"{path}:{number}: continuation of nothing")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
+        else:
+            lines.append((number, text))
+
+    subcircuits, name = {}, None
+    for number, text in lines:
+        fields = text.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise BenchError(f"{path}:{number}: .subckt inside {name}")
+            if len(fields) < 2 or any("=" in field or field.lower() == "params:" for field in fields):
+                raise BenchError(f"{path}:{number}: garbled or parameterised .subckt")
+            name = fields[1].lower()
+            if name in subcircuits:
+                raise BenchError(f"{path}:{number}: {name} is defined twice")
+            subcircuits[name] = ([port.lower() for port in fields[2:]], [])
+        elif keyword == ".global":
+            raise BenchError(f"{path}:{number}: global nets are not flattened")
+        elif keyword.startswith(".ends"):
+            if name is None:
+                raise BenchError(f"{path}:{number}: .ends outside a subcircuit")
+            name = None
+        elif name is not None:
+            if keyword.startswith("."):
+                raise BenchError(f"{path}:{number}: {fields[0]} inside {name}")
+            subcircuits[name][1].append(fields)
+        elif not keyword.startswith("."):
+            raise BenchError(f"{path}:{number}: {fields[0]} outside any subcircuit")
+    if name is not None:
+        raise BenchError(f"{path}: {name} has no .ends")
+    return subcircuits
+
+
+def flatten(subcircuits, top, parents=()):
+    """The devices of `top` with the project's subcircuits expanded and kit devices kept.
+
+    An inner net of instance xbias is named xbias_NET, as Magic's extraction names it, and
+    the instance's devices take its name as a prefix.
+    """
+    devices = []
+    for fields in subcircuits[top][1]:
+        element = Element.parse(fields)
+        if element.name[0].lower() != "x" or element.model in KIT_DEVICES:
+            devices.append(element)
+            continue
+        if element.model not in subcircuits:
+            raise BenchError(f"{element.name} in {top}: no subcircuit {element.model}, and not a kit device")
+        if element.model in parents + (top,):
+            raise BenchError(f"{element.name} in {top}: {element.model} instantiates itself")
+        if element.tail:
+            raise BenchError(f"{element.name} in {top}: parameters of {element.model} are not flattened")
+        inner_ports = subcircuits[element.model][0]
+        if len(element.nets) != len(inner_ports):
+            raise BenchError(f"{element.name} in {top}: {len(element.nets)} nets for the "
+                             f"{len(inner_ports)} ports of {element.model}")
+        outer = dict(zip(inner_ports, element.nets))
+        prefix = element.name.lower()
+        for device in flatten(subcircuits, element.model, parents + (top,)):
+            nets = [outer.get(net, net if net == "0" else f"{prefix}_{net}") for net in device.nets]
+            name = f"{prefix}_{device.name}"
+            if name[0] != device.name[0].lower():
+                name = device.name[0] + name
+            devices.append(Element(name, nets, device.model, device.tail))
+    return devices
 
 
 def read_core(path):
-    text = Path(path).read_text()
-    lines, inside = [], False
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].startswith("+"):
-            raise BenchError(f"{path}: continuation lines are not read")
-        if fields[0].lower() == ".subckt" and fields[1] == "spirx_core":
-            inside = True
-            ports = fields[2:]
-            continue
-        if fields[0].lower().startswith(".ends"):
-            inside = False
-            continue
-        if inside:
-            lines.append(line)
-    if not lines:
+    """The flat device list of spirx_core, from a flat or a hierarchical netlist."""
+    subcircuits = read_subcircuits(path)
+    if "spirx_core" not in subcircuits:
         raise BenchError(f"{path}: no spirx_core subcircuit")
-    if tuple(ports) != ("rfin", "drain", "source", "rfout", "vdd", "vss"):
+    ports = subcircuits["spirx_core"][0]
+    if tuple(ports) != CORE_PORTS:
         raise BenchError(f"{path}: spirx_core ports are {ports}")
-    return [Element(line) for line in lines]
+    devices = flatten(subcircuits, "spirx_core")
+    if not devices:
+        raise BenchError(f"{path}: spirx_core is empty")
+    names = [device.name.lower() for device in devices]
+    if len(set(names)) != len(names):
+        raise BenchError(f"{path}: device names repeat once flattened")
+    return devices
 
 
 def one(devices, description, test):
     found = [device for device in devices if test(device)]
     if len(found) != 1:
-        raise BenchError(f"expected one {description} in the core, found {len(found)}; "
-                         "the model bench reads the flat extracted netlist")
+        raise BenchError(f"expected one {description} in the core, found {len(found)}")
     return found[0]
 
 
@@ -116,12 +202,14 @@ def partition(devices):
     buffer_device = one(devices, "buffer device", lambda d: d.model == "sg13_lv_nmos" and d.nets[1] == "xbuf_gate")
     named = {
         "cex": one(devices, "Cex", lambda d: d.model == "sg13_lv_nmos" and d.nets[1] == "gate" and d.nets[0] == d.nets[2] == "source"),
-        "ct": one(devices, "tank capacitor", lambda d: d.model == "cap_cmim" and set(d.nets) == {"drain", "vdd"}),
-        "rd": one(devices, "tank resistor", lambda d: d.model == "rppd" and set(d.nets[:2]) == {"drain", "vdd"}),
+        "ct": one(devices, "tank capacitor", lambda d: d.model == "cap_cmim" and set(d.nets) == {"drain", "vdd_stage"}),
+        "rd": one(devices, "tank resistor", lambda d: d.model == "rppd" and set(d.nets[:2]) == {"drain", "vdd_stage"}),
         "cin": one(devices, "input capacitor", lambda d: d.model == "cap_cmim" and set(d.nets) == {"gate", "rfin"}),
     }
+    if set(amplifier.nets) != {"drain", "gate", "source", "vss"}:
+        raise BenchError(f"the amplifying device {amplifier.name} is on {amplifier.nets}, not on vss")
     blocks = {name: [device] for name, device in named.items()}
-    for name in ("wiring", "buffer", "feed", "decap", "bias", "floating"):
+    for name in ("wiring", "buffer", "feed", "decap", "bias", "stage_supply", "floating"):
         blocks[name] = []
     taken = {id(amplifier), id(buffer_device)} | {id(device) for device in named.values()}
     for device in devices:
@@ -130,6 +218,8 @@ def partition(devices):
         nets = set(device.nets)
         if any(net.startswith("net_") for net in nets):
             blocks["floating"].append(device)
+        elif device.model in "cr" and nets <= set(MODEL_NODES):
+            blocks["wiring"].append(device)
         elif any(net.startswith("xbuf_") for net in nets):
             blocks["buffer"].append(device)
         elif any(net.startswith("xfeed_") for net in nets):
@@ -138,39 +228,78 @@ def partition(devices):
             blocks["decap"].append(device)
         elif any(net.startswith("xbias_") for net in nets) or "pbias" in nets:
             blocks["bias"].append(device)
-        elif nets <= set(MODEL_NODES) | set(GROUND):
+        elif nets <= set(STAGE_SUPPLY):
+            blocks["stage_supply"].append(device)
+        elif nets <= set(MODEL_NODES):
             blocks["wiring"].append(device)
         else:
             raise BenchError(f"{device.name} on {sorted(nets)} belongs to no block")
     blocks["buffer"].append(buffer_device)
+
+    # An inner net shared by two blocks would be cut in two.
+    owner = {}
+    for name, members in blocks.items():
+        if name == "floating":
+            continue
+        for net in {net for device in members for net in device.nets} - set(MODEL_NODES):
+            if owner.setdefault(net, name) != name:
+                raise BenchError(f"{net} lies in blocks {owner[net]} and {name}")
     return amplifier, buffer_device, blocks
 
 
 # GENERATED NETLISTS
 
-def block_subcircuit(name, devices, ports, voltages):
-    """A block cut from the core, with every outside net it touches held at its operating point."""
-    inner = {net for device in devices for net in device.nets}
+def block_subcircuit(name, devices, ports):
+    """A block cut from the core, with every model node it touches as a port."""
+    for net in sorted({net for device in devices for net in device.nets}):
+        if net == "0":
+            raise BenchError(f"block {name} touches the global ground")
+        if net in MODEL_NODES and net not in ports:
+            raise BenchError(f"block {name} touches {net}, which is not one of its ports")
     extra = " xbuf_drain xbuf_gate" if name == "buffer" else ""
     lines = [f".subckt block_{name} {' '.join(ports)}{extra}"]
-    for net in sorted(inner):
-        if net in ports or net in GROUND or net.startswith(("xbuf_", "xfeed_", "xdecap_", "xbias_")):
-            continue
-        if net not in voltages:
-            raise BenchError(f"block {name} touches {net}, whose operating point is not known")
-        lines.append(f"vhold_{net} {net} 0 dc {voltages[net]:.9g}")
-    lines += [device.grounded() for device in devices]
+    lines += [device.line for device in devices]
     lines.append(f".ends block_{name}")
     return "\n".join(lines)
 
 
+def block_run_deck():
+    """Port sources, block instances and one .ac run a port, for the block deck.
+
+    Every port sits at its operating point. Run n drives the n-th port of every block
+    that has one, and the last run drives the buffer's probe current, from its device's
+    drain to its source.
+    """
+    vectors = " ".join(block_vectors())
+    lines = ["* PORT SOURCES AND BLOCKS"]
+    for name, ports in BLOCK_PORTS.items():
+        for port in ports:
+            lines.append(f"v{name}_{port} {name}_{port} 0 dc {{v_{port}}} ac 0")
+        extra = " buffer_probe buffer_gate" if name == "buffer" else ""
+        lines.append(f"x{name} {' '.join(f'{name}_{port}' for port in ports)}{extra} block_{name}")
+    lines.append("ibuffer_probe buffer_probe buffer_vss_buf dc 0 ac 0")
+    lines += ["", ".control"]
+    previous = []
+    for run in range(RUNS):
+        lines += [f"alter {source}[acmag]=0" for source in previous]
+        if run < RUNS - 1:
+            previous = [f"@v{name}_{ports[run]}" for name, ports in BLOCK_PORTS.items() if run < len(ports)]
+        else:
+            previous = ["@ibuffer_probe"]
+        lines += [f"alter {source}[acmag]=1" for source in previous]
+        for sweep, analysis in SWEEPS.items():
+            lines += [analysis, f"wrdata blocks_{run + 1}_{sweep}.txt {vectors}"]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
 def write_core(devices, amplifier, buffer_device, path):
-    lines = [".subckt spirx_core rfin drain source rfout vdd vss"]
+    lines = [f".subckt spirx_core {' '.join(CORE_PORTS)}"]
     for device in devices:
         if device is amplifier:
-            lines.append(device.renamed("xm1"))
+            lines.append(device.renamed("xm1").line)
         elif device is buffer_device:
-            lines.append(device.renamed("xmbuf"))
+            lines.append(device.renamed("xmbuf").line)
         else:
             lines.append(device.line)
     lines.append(".ends spirx_core")
@@ -218,10 +347,6 @@ def echoed(log, names, prefix=""):
 
 # BLOCK MEASUREMENTS
 
-SWEEPS = ("band", "difference", "second")
-RUNS = 7  # the most ports of any block, then the buffer's probe current
-
-
 def block_vectors():
     return [f"i(v{name}_{port})" for name, ports in BLOCK_PORTS.items() for port in ports] + ["v(buffer_gate)"]
 
@@ -242,6 +367,13 @@ def complex_entry(array):
     return {"real": array.real.tolist(), "imag": array.imag.tolist()}
 
 
+def closed_on_ports(name, sweep, matrix):
+    """Fails unless every current that a port drives returns through the block's own ports."""
+    leak = numpy.abs(matrix.sum(axis=1)).max(initial=0.0)
+    if leak > 1e-6 * numpy.abs(matrix).max(initial=0.0):
+        raise BenchError(f"block {name} returns {leak:.3g} A/V to the global ground at the {sweep} sweep")
+
+
 def blocks_and_buffer(folder):
     """Y matrices of the blocks, and the buffer device's gate and drive, at each sweep."""
     blocks = {name: {"ports": list(ports)} for name, ports in BLOCK_PORTS.items()}
@@ -255,6 +387,7 @@ def blocks_and_buffer(folder):
                 for row, port in enumerate(ports):
                     # the current into a block is minus the current through its port's source
                     matrix[:, row, column] = -runs[column][f"i(v{name}_{port})"]
+            closed_on_ports(name, sweep, matrix)
             blocks[name][sweep] = complex_entry(matrix)
         buffer_ports = BLOCK_PORTS["buffer"]
         gate = numpy.stack([runs[column]["v(buffer_gate)"] for column in range(len(buffer_ports))]
@@ -279,23 +412,23 @@ def measure(folder):
     header = os.environ["SIGNOFF_HEADER"]
     (folder / "setup.spice").write_text("".join(f".include {path}\n" for path in (
         header, folder / "core.spice", ROOT / "lumped/input_match.sp", ROOT / "lumped/transformer.sp",
-        ROOT / "netlist/spirx.sp")))
+        ROOT / "lumped/package.sp", ROOT / "netlist/spirx.sp")))
 
     # whole amplifier: operating point, transistor figures
     log = run_deck(folder, DECKS / "amplifier.sp", ["amplifier_forward.txt", "amplifier_reverse.txt",
                                                     "amplifier_supply.txt", "amplifier_noise.txt"])
-    voltages = {"rfin": 0.0, "rfout": 0.0, **echoed(log, NODE_VOLTAGES, "v_")}
+    voltages = echoed(log, NODE_VOLTAGES, "v_")
     m1 = echoed(log, OP_VARIABLES, "m1_")
     buffer_op = echoed(log, ("ids", "vgs", "vds", "gm"), "mbuf_")
 
     # blocks at the same operating point
-    subcircuits = [block_subcircuit(name, blocks[name], BLOCK_PORTS[name], voltages) for name in BLOCK_PORTS]
+    subcircuits = [block_subcircuit(name, blocks[name], BLOCK_PORTS[name]) for name in BLOCK_PORTS]
     subcircuits.append(f".subckt m1_alone drain gate source vss\n{amplifier.line}\n.ends m1_alone")
-    subcircuits.append(f".subckt mbuf_alone xbuf_drain xbuf_gate vss\n{buffer_device.line}\n.ends mbuf_alone")
+    subcircuits.append(f".subckt mbuf_alone xbuf_drain xbuf_gate vss_buf vss\n{buffer_device.line}\n.ends mbuf_alone")
     (folder / "blocks.spice").write_text("\n".join(subcircuits) + "\n")
-    bias = {f"v_{name}": value for name, value in voltages.items() if name not in ("rfin", "rfout")}
-    (folder / "bias.spice").write_text("".join(f".param {name}={value:.9g}\n" for name, value in bias.items()))
+    (folder / "bias.spice").write_text("".join(f".param v_{name}={value:.9g}\n" for name, value in voltages.items()))
     (folder / "setup_blocks.spice").write_text(f".include {header}\n.include blocks.spice\n.include bias.spice\n")
+    (folder / "block_runs.spice").write_text(block_run_deck())
     run_deck(folder, DECKS / "blocks.sp", [f"blocks_{run + 1}_{sweep}.txt" for run in range(RUNS) for sweep in SWEEPS]
              + ["buffer_noise_output.txt", "buffer_noise_input.txt", "m1_sweep.txt", "mbuf_sweep.txt"])
 
@@ -311,15 +444,15 @@ def measure(folder):
     wires = {}
     for device in blocks["wiring"]:
         if device.model == "c":
-            pair = "_".join(sorted(net if net not in GROUND else "vss" for net in device.nets))
-            wires[pair] = wires.get(pair, 0.0) + parse_value(device.line.split()[3])
+            pair = "_".join(sorted(device.nets))
+            wires[pair] = wires.get(pair, 0.0) + parse_value(device.tail[0])
 
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "temperature_c": float(os.environ["SIGNOFF_TEMP"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "frequency_hz": frequency.tolist(),
-        "extra_frequency_hz": {sweep: float(frequencies[sweep][0]) for sweep in SWEEPS[1:]},
+        "extra_frequency_hz": {sweep: float(frequencies[sweep][0]) for sweep in list(SWEEPS)[1:]},
         "voltages": voltages,
         "m1": m1,
         "buffer_op": buffer_op,

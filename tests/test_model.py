@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -77,9 +78,9 @@ def test_noise_figure_of_a_lossy_coil(resistance):
     inductance = 5e-9
     series = resistance + 1j * OMEGA * inductance
     network = model.Network(("port", "out"))
-    network.admittance("port", "vss", 1 / model.Z0)
+    network.admittance("port", model.GROUND, 1 / model.Z0)
     network.admittance("port", "out", 1 / series)
-    network.admittance("out", "vss", 1 / model.Z0)
+    network.admittance("out", model.GROUND, 1 / model.Z0)
     gain = network.solve({"port": 1 / model.Z0})["out"]
     transfer = network.transfer_to("out")
     output = model.series_noise(model.T0, resistance, series) * abs(transfer @ network.vector({"port": 1, "out": -1})) ** 2
@@ -123,14 +124,64 @@ def test_output_compression_point():
     assert model.output_compression_dbm(input_dbm, numpy.full(input_dbm.shape, 15.0)) is None
 
 
+# PACKAGE
+
+def package():
+    return model.package_from(ROOT / "lumped" / "package.sp", ROOT / model.PACKAGE_DECK)
+
+
+def test_package_bonds_from_the_netlist():
+    bonds = {bond.name: bond for bond in package()}
+    assert bonds["supply"] == model.Bond("supply", "vdd", model.BENCH_SUPPLY, 1e-9, 0.5)
+    for name, chip in (("pad1", "vss_stage"), ("pad2", "vss_stage"), ("pad3", "vss_buf"), ("pad4", "vss")):
+        assert bonds[name] == model.Bond(name, chip, model.GROUND, 0.5e-9, 0.1)
+
+
+def test_two_ground_bonds_in_parallel():
+    # 0.5 nH is j7.665 ohm at 2.44 GHz, so the two bonds of vss_stage give 1 / (0.05 + j3.833).
+    network = model.Network(("vss_stage",))
+    for bond in package():
+        if bond.chip == "vss_stage":
+            network.admittance(bond.chip, model.GROUND, 1 / bond.impedance(OMEGA))
+    assert 1 / network.y[0, 0] == pytest.approx(0.05 + 3.8327j, abs=1e-4)
+
+
+def test_source_returned_through_the_bonds():
+    # With k = 0, a source coil that returns to vss_stage and two bonds from there to the board
+    # act as one series impedance in the source: L2 plus half a bond, R2 plus half a bond.
+    bonds = [bond for bond in package() if bond.chip == "vss_stage"]
+    network = model.Network(("gate", "drain", "source", "vss_stage"))
+    model.stamp_stage(network, OMEGA, DEVICE, COILS, supply=model.GROUND, ground="vss_stage", bulk=model.GROUND)
+    for bond in bonds:
+        network.admittance("vss_stage", model.GROUND, 1 / bond.impedance(OMEGA))
+    y = network.y
+    outer, inner = [0, 1], [2, 3]
+    stage = y[numpy.ix_(outer, outer)] - y[numpy.ix_(outer, inner)] @ numpy.linalg.solve(
+        y[numpy.ix_(inner, inner)], y[numpy.ix_(inner, outer)])
+    coils = replace(COILS, l2=COILS.l2 + 0.25e-9, r2=COILS.r2 + 0.05)
+    assert numpy.allclose(stage, closed_form_stage(DEVICE, coils), rtol=1e-9)
+    assert not numpy.allclose(stage, closed_form_stage(DEVICE, COILS), rtol=1e-2)
+
+
+def test_noise_of_a_shunt_bond():
+    # A bond from the port to the board, with a noiseless load: F = 1 + Z0 Re(1/Z).
+    bond = model.Bond("pad", "port", model.GROUND, 0.5e-9, 0.1)
+    network = model.Network(("port",))
+    network.admittance("port", model.GROUND, 2 / model.Z0 + 1 / bond.impedance(OMEGA))
+    gain = network.solve({"port": 1 / model.Z0})["port"]
+    transfer = network.transfer_to("port")
+    output = model.series_noise(model.T0, bond.resistance, bond.impedance(OMEGA)) * abs(transfer @ network.vector({"port": 1})) ** 2
+    expected = 1 + model.Z0 * 0.1 / (0.1 ** 2 + (OMEGA * 0.5e-9) ** 2)
+    assert expected == pytest.approx(1.0851, abs=1e-4)
+    assert model.noise_factor(output, gain) == pytest.approx(expected, rel=1e-9)
+
+
 # PARAMETER FILE
 
 def synthetic_parameters():
     """A parameter file whose blocks are small conductances, enough to solve the network."""
     frequency = [2.40e9, 2.44e9, 2.48e9]
-    ports = {"wiring": ["rfin", "gate", "drain", "source", "vdd", "rfout"], "buffer": ["drain", "rfout", "vdd", "pbias"],
-             "feed": ["gate", "vdd", "pbias"], "bias": ["pbias", "vdd"], "decap": ["vdd"], "ct": ["drain", "vdd"],
-             "rd": ["drain", "vdd"], "cin": ["gate", "rfin"], "cex": ["gate", "source"]}
+    ports = {name: list(names) for name, names in model_bench.BLOCK_PORTS.items()}
 
     def entry(points, size, value):
         matrix = numpy.zeros((points, size, size), dtype=complex)
@@ -140,8 +191,8 @@ def synthetic_parameters():
     blocks = {name: {"ports": names, "band": entry(3, len(names), 1e-3 + 1e-3j),
                      "difference": entry(1, len(names), 1e-3), "second": entry(1, len(names), 1e-3 + 2e-3j)}
               for name, names in ports.items()}
-    internal = {key: {"gate_real": [[0.5, 0.1, 0.0, 0.0, -10.0]] * points, "gate_imag": [[0.0] * 5] * points,
-                      "drive_real": [[0.0, -0.5, 0.0, 0.0]] * points, "drive_imag": [[0.0] * 4] * points}
+    internal = {key: {"gate_real": [[0.5, 0.1, 0.0, 0.0, 0.0, 0.0, -10.0]] * points, "gate_imag": [[0.0] * 7] * points,
+                      "drive_real": [[0.0, -0.5, 0.0, 0.0, 0.0, 0.5]] * points, "drive_imag": [[0.0] * 6] * points}
                 for key, points in (("band", 3), ("difference", 1), ("second", 1))}
     step = numpy.linspace(-0.45, 0.6, 526)
     sweep = {"vg": step.tolist(), "id": (3e-3 + 0.04 * step + 0.1 * step ** 2).tolist()}
@@ -163,6 +214,7 @@ def test_synthetic_parameters_solve(tmp_path):
     amplifier = model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), ROOT)
     assert amplifier.m1.cgs == pytest.approx(180e-15)
     assert amplifier.coils.k == pytest.approx(-0.7)
+    assert [bond.chip for bond in amplifier.package] == ["vdd", "vss_stage", "vss_stage", "vss_buf", "vss"]
     assert numpy.all(numpy.isfinite(model.s_parameters(amplifier)))
     assert numpy.all(numpy.isfinite(model.noise_figure(amplifier)))
 
@@ -198,6 +250,44 @@ def test_incomplete_parameter_file_fails(tmp_path, change):
         model.figures(amplifier)
 
 
+def copy_root(tmp_path):
+    for name in ("lumped/transformer.sp", "lumped/input_match.sp", "lumped/package.sp", "benches/model/amplifier.sp"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text((ROOT / name).read_text())
+    return tmp_path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("rpad3 pad3_bond 0 0.1", "", "ends or branches at pad3_bond"),
+    ("lpad2 pad2 pad2_bond 0.5n", "lpad2 pad2 pad2_bond half", "not a number"),
+    ("lpad4 pad4 pad4_bond 0.5n", "lpad4 pad4 pad4_bond", "not a bond's inductor"),
+    ("rsupply supply_bond vdd 0.5", "rsupply supply_bond 0 0.5", "supply"),
+    ("lpad4 pad4 pad4_bond 0.5n\nrpad4 pad4_bond 0 0.1", "", "no bond at pad4"),
+])
+def test_garbled_package_fails(tmp_path, old, new, message):
+    root = copy_root(tmp_path)
+    path = root / "lumped" / "package.sp"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(model.ModelError, match=message):
+        model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), root)
+
+
+def test_missing_package_fails(tmp_path):
+    root = copy_root(tmp_path)
+    (root / "lumped" / "package.sp").unlink()
+    with pytest.raises(model.ModelError, match="package.sp: missing"):
+        model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), root)
+
+
+def test_package_instance_must_be_in_the_bench(tmp_path):
+    root = copy_root(tmp_path)
+    deck = root / "benches" / "model" / "amplifier.sp"
+    deck.write_text(deck.read_text().replace("xpackage bench vdd vss_stage vss_stage vss_buf vss package", ""))
+    with pytest.raises(model.ModelError, match="0 instances of package"):
+        model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), root)
+
+
 def test_missing_lumped_value_fails(tmp_path):
     (tmp_path / "lumped").mkdir()
     text = (ROOT / "lumped" / "transformer.sp").read_text().replace(".param q2=7", "")
@@ -217,28 +307,132 @@ def test_partition_of_a_flat_core():
     assert names["cex"] == ["Xmerged8"] and names["ct"] == ["X23"] and names["rd"] == ["X849"] and names["cin"] == ["X715"]
     assert names["buffer"] == ["X1306", "X978", "Xmerged12", "Xmerged7"]
     assert names["feed"] == ["X30"] and names["decap"] == ["X148"] and names["bias"] == ["X348"]
-    assert names["wiring"] == ["Cw0", "Cw5"] and names["floating"] == ["Cw1", "Rfloat2"]
+    assert names["stage_supply"] == ["X402", "X403"]
+    assert names["wiring"] == ["Cw0", "Cw5", "Cw6", "Cw7"] and names["floating"] == ["Cw1", "Rfloat2"]
 
 
-def test_block_cut_grounds_vss():
+def test_block_cut_keeps_the_grounds_as_ports():
     devices = model_bench.read_core(ROOT / "tests/cases/flat_core.spice")
     _, _, blocks = model_bench.partition(devices)
-    text = model_bench.block_subcircuit("rd", blocks["rd"], ("drain", "vdd"), {})
-    assert "X849 drain vdd 0 rppd" in text and " vss" not in text
+    text = model_bench.block_subcircuit("rd", blocks["rd"], model_bench.BLOCK_PORTS["rd"])
+    assert text.splitlines() == [".subckt block_rd drain vdd_stage vss", "X849 drain vdd_stage vss rppd l=23.7u w=4u",
+                                 ".ends block_rd"]
+    buffer = model_bench.block_subcircuit("buffer", blocks["buffer"], model_bench.BLOCK_PORTS["buffer"])
+    assert buffer.startswith(".subckt block_buffer drain rfout vdd pbias vss vss_buf xbuf_drain xbuf_gate\n")
+    with pytest.raises(model_bench.BenchError, match="touches vss,"):
+        model_bench.block_subcircuit("rd", blocks["rd"], ("drain", "vdd_stage"))
+
+
+def replaced_core(tmp_path, old, new):
+    text = (ROOT / "tests/cases/flat_core.spice").read_text()
+    assert old in text
+    (tmp_path / "core.spice").write_text(text.replace(old, new))
+    return tmp_path / "core.spice"
 
 
 def test_partition_without_the_amplifying_device_fails(tmp_path):
-    text = (ROOT / "tests/cases/flat_core.spice").read_text().replace("Xmerged2 source gate drain", "Xmerged2 source gate xother")
-    (tmp_path / "core.spice").write_text(text)
+    path = replaced_core(tmp_path, "Xmerged2 source gate drain", "Xmerged2 source gate xother")
     with pytest.raises(model_bench.BenchError, match="amplifying device"):
-        model_bench.partition(model_bench.read_core(tmp_path / "core.spice"))
+        model_bench.partition(model_bench.read_core(path))
 
 
 def test_device_of_no_block_fails(tmp_path):
-    text = (ROOT / "tests/cases/flat_core.spice").read_text().replace("Cw5 drain source", "Cw5 drain xstray")
-    (tmp_path / "core.spice").write_text(text)
+    path = replaced_core(tmp_path, "Cw5 drain source", "Cw5 drain xstray")
     with pytest.raises(model_bench.BenchError, match="no block"):
-        model_bench.partition(model_bench.read_core(tmp_path / "core.spice"))
+        model_bench.partition(model_bench.read_core(path))
+
+
+def test_inner_net_in_two_blocks_fails(tmp_path):
+    path = replaced_core(tmp_path, "X148 vdd vss", "X148 xbuf_gate xfeed_filter")
+    with pytest.raises(model_bench.BenchError, match="xfeed_filter lies in blocks"):
+        model_bench.partition(model_bench.read_core(path))
+
+
+def test_core_with_the_old_ports_fails(tmp_path):
+    path = replaced_core(tmp_path, "rfout vdd vdd_stage vss vss_stage vss_buf", "rfout vdd vss")
+    with pytest.raises(model_bench.BenchError, match="ports"):
+        model_bench.read_core(path)
+
+
+def test_block_runs_drive_one_port_of_each_block():
+    text = model_bench.block_run_deck()
+    runs = text.split(".control")[1].split("ac lin 9 2.40g 2.48g")[:-1]
+    assert len(runs) == model_bench.RUNS == 12
+    driven = [re.findall(r"alter @(\w+)\[acmag\]=1", run) for run in runs]
+    assert driven[0] == [f"v{name}_{ports[0]}" for name, ports in model_bench.BLOCK_PORTS.items()]
+    assert driven[5] == ["vwiring_pbias", "vbuffer_vss_buf"]
+    assert driven[10] == ["vwiring_vss_buf"] and driven[11] == ["ibuffer_probe"]
+    assert "ibuffer_probe buffer_probe buffer_vss_buf dc 0 ac 0" in text
+    assert "vstage_supply_vdd_stage stage_supply_vdd_stage 0 dc {v_vdd_stage} ac 0" in text
+
+
+def test_block_closed_on_its_ports():
+    series = 1j * OMEGA * 1e-12 * numpy.array([[[1, -1], [-1, 1]]])
+    model_bench.closed_on_ports("ct", "band", series)
+    model_bench.closed_on_ports("wiring", "band", numpy.zeros((1, 2, 2)))
+    grounded = series + numpy.array([[[0, 0], [0, 1e-3]]])
+    with pytest.raises(model_bench.BenchError, match="global ground"):
+        model_bench.closed_on_ports("ct", "band", grounded)
+
+
+# FLATTENING
+
+def test_flattening_of_a_hierarchical_core():
+    devices = model_bench.read_core(ROOT / "tests/cases/hierarchical_core.spice")
+    assert [device.line for device in devices] == [
+        "xa_xr rfin xa_mid vss rppd w=1u l=2u",
+        "xa_xc xa_mid drain cap_cmim w=10u l=10u",
+        "xb_xinner_xr rfout xb_xinner_mid vss rppd w=1u l=2u",
+        "xb_xinner_xc xb_xinner_mid vdd cap_cmim w=10u l=10u",
+        "cxb_c1 rfout 0 1f",
+        "xm1 drain gate source vss sg13_lv_nmos w=1u l=0.13u ng=1",
+    ]
+
+
+def test_flat_core_reads_unchanged():
+    text = (ROOT / "tests/cases/flat_core.spice").read_text().splitlines()
+    devices = model_bench.read_core(ROOT / "tests/cases/flat_core.spice")
+    assert [device.line for device in devices] == text[2:-1]
+
+
+def test_schematic_of_the_project_partitions(tmp_path):
+    # the cells that signoff hands a command bench on the schematic view
+    cells = ["lna_stage", "cgm_bias", "gate_feed", "out_buffer", "decap", "spirx_core"]
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join((ROOT / "netlist" / f"{cell}.sp").read_text() for cell in cells))
+    amplifier, buffer_device, blocks = model_bench.partition(model_bench.read_core(path))
+    assert amplifier.line == "xstage_xm1 drain gate source vss sg13_lv_nmos w=200u l=0.13u ng=80"
+    assert buffer_device.line == "xbuf_xmn xbuf_drain xbuf_gate vss_buf vss sg13_lv_nmos w=125u l=0.13u ng=50"
+    names = {name: sorted(device.name for device in members) for name, members in blocks.items()}
+    assert names["stage_supply"] == ["xstage_xcstage1", "xstage_xcstage2", "xstage_xcstage3", "xstage_xcstage4",
+                                     "xstage_xcstage5", "xstage_xcstage6", "xstage_xrfilt"]
+    assert len(names["decap"]) == 14 and len(names["bias"]) == 9 and len(names["feed"]) == 5
+    assert "xbias_sense" in {net for device in blocks["bias"] for net in device.nets}
+    assert names["wiring"] == [] and names["floating"] == []
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt pair a b vss", ".subckt couple a b vss", "no subcircuit pair"),
+    ("xa rfin drain vss pair", "xa rfin drain pair", "2 nets for the 3 ports"),
+    (".ends wrap", "", "nested|inside wrap"),
+    (".ends spirx_core", "", "no .ends"),
+    ("xinner in out vss pair", "xinner in out vss wrap", "instantiates itself"),
+    ("xa rfin drain vss pair", "xa rfin drain vss pair m=2", "parameters of pair"),
+    ("c1 in 0 1f", "c1 in 0 1f\n.param x=1", ".param inside wrap"),
+    ("xm1 drain gate", "xm1 drain gate source vss sg13_lv_nmos w = 1u\nxm2 drain gate", "name=value"),
+    (".subckt pair a b vss", "rstray a b 1\n.subckt pair a b vss", "outside any subcircuit"),
+])
+def test_garbled_hierarchy_fails(tmp_path, old, new, message):
+    text = (ROOT / "tests/cases/hierarchical_core.spice").read_text()
+    assert old in text
+    (tmp_path / "core.spice").write_text(text.replace(old, new, 1))
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.read_core(tmp_path / "core.spice")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="missing"):
+        model_bench.read_core(tmp_path / "absent.spice")
 
 
 @pytest.mark.parametrize("log", ["m1_gm = 0.05\nm1_gm = 0.05\n", "m1_gm = fast\n", "", "m1_gm = nan\n"])

@@ -21,16 +21,28 @@ set wr_vecnames
 
 * OPERATING POINT
 op
+let v_rfin = v(xdut.rfin)
+echo "v_rfin = $&v_rfin"
 let v_gate = v(xdut.xcore.gate)
 echo "v_gate = $&v_gate"
 let v_drain = v(xdut.drain)
 echo "v_drain = $&v_drain"
 let v_source = v(xdut.source)
 echo "v_source = $&v_source"
-let v_vdd = v(vdd)
-echo "v_vdd = $&v_vdd"
+let v_rfout = v(rf_out)
+echo "v_rfout = $&v_rfout"
 let v_pbias = v(xdut.xcore.pbias)
 echo "v_pbias = $&v_pbias"
+let v_vdd = v(vdd)
+echo "v_vdd = $&v_vdd"
+let v_vdd_stage = v(xdut.vdd_stage)
+echo "v_vdd_stage = $&v_vdd_stage"
+let v_vss = v(vss)
+echo "v_vss = $&v_vss"
+let v_vss_stage = v(vss_stage)
+echo "v_vss_stage = $&v_vss_stage"
+let v_vss_buf = v(vss_buf)
+echo "v_vss_buf = $&v_vss_buf"
 let v_xbuf_gate = v(xdut.xcore.xbuf_gate)
 echo "v_xbuf_gate = $&v_xbuf_gate"
 let v_xbuf_drain = v(xdut.xcore.xbuf_drain)

@@ -1,13 +1,15 @@
 * a flat core for the model bench's partition, in the form of the merged extraction
-.subckt spirx_core rfin drain source rfout vdd vss
-Xmerged2 source gate drain vss sg13_lv_nmos w=0.00044 ng=176 l=0.13u pre_layout=0
-Xmerged8 source gate source vss sg13_lv_nmos w=9e-05 ng=36 l=0.3u pre_layout=0
-X23 drain vdd cap_cmim l=39u w=39u
-X849 drain vdd vss rppd l=4.5u w=4u
-X715 gate rfin cap_cmim l=72.99999u w=72.99999u
-Xmerged12 vss xbuf_gate xbuf_drain vss sg13_lv_nmos w=0.000125 ng=50 l=0.13u pre_layout=0
+.subckt spirx_core rfin drain source rfout vdd vdd_stage vss vss_stage vss_buf
+Xmerged2 source gate drain vss sg13_lv_nmos w=0.0002 ng=80 l=0.13u pre_layout=0
+Xmerged8 source gate source vss sg13_lv_nmos w=5.75e-05 ng=23 l=0.3u pre_layout=0
+X23 drain vdd_stage cap_cmim l=25.8u w=25.8u
+X849 drain vdd_stage vss rppd l=23.7u w=4u
+X715 gate rfin cap_cmim l=90u w=90u
+X402 vdd vdd_stage vss rppd l=3.9u w=8u
+X403 vdd_stage vss_stage cap_cmim l=75u w=75u
+Xmerged12 vss_buf xbuf_gate xbuf_drain vss sg13_lv_nmos w=0.000125 ng=50 l=0.13u pre_layout=0
 Xmerged7 xbuf_drain pbias vdd vdd sg13_lv_pmos w=0.0004 ng=200 l=0.3u pre_layout=0
-X978 drain xbuf_gate cap_cmim l=16u w=16u
+X978 drain xbuf_gate cap_cmim l=29.3u w=29.3u
 X1306 xbuf_drain rfout cap_cmim l=60u w=60u
 X30 gate xfeed_filter vss rhigh l=14.4u w=1u
 X148 vdd vss cap_cmim l=75u w=75u
@@ -15,5 +17,7 @@ X348 pbias vdd cap_cmim l=40u w=40u
 Cw0 drain gate 6.81742e-15
 Cw1 drain net_114_58_428_9 4.9422e-16
 Cw5 drain source 7.20206e-14
+Cw6 vss_stage vss_buf 2.3e-15
+Cw7 pbias rfout 1.1e-16
 Rfloat2 net_114_58_428_9 0 1e15
 .ends spirx_core
