@@ -66,9 +66,10 @@ def bench_lines(name, keep):
 
 def test_power_bench_current_and_power(ngspice):
     bench = bench_lines("power.sp", lambda line: not line.lower().startswith(".include"))
-    ngspice("resistive_amplifier.sp", {"@BENCH@": bench})
+    package = (ROOT / "lumped" / "package.sp").read_text()
+    ngspice("resistive_amplifier.sp", {"@BENCH@": bench, "@PACKAGE@": package})
     printed = dict(line.split(" = ") for line in ngspice.stdout.splitlines() if line.startswith(("current_ma", "power_mw")))
-    current = 1.2 / 100.5
+    current = 1.2 / (0.5 + 100 + 0.1)  # supply bond, stand-in, vss bond
     assert float(printed["current_ma"]) == pytest.approx(1e3 * current, rel=1e-3)
     assert float(printed["power_mw"]) == pytest.approx(1e3 * 1.2 * current, rel=1e-3)
 

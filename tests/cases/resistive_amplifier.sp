@@ -1,8 +1,9 @@
 resistive stand-in for the amplifier under a bench
-.subckt spirx rf_in rf_out vdd vss
+.subckt spirx rf_in rf_out vdd vss vss_stage vss_buf
 rsupply vdd vss 100
-rinput rf_in vss 50
-routput rf_out vss 50
+rinput rf_in vss_stage 50
+routput rf_out vss_buf 50
 .ends spirx
+@PACKAGE@
 .param vdd=1.2
 @BENCH@
