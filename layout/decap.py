@@ -1,6 +1,6 @@
 import gdstk
 
-from kit import METAL, Mos, add_ports, box, kit_device, place, snap, via_array, via_stack
+from kit import METAL, Mos, add_ports, box, kit_device, mim_array, place, snap, via_array, via_stack
 
 # SUPPLY DECOUPLING
 DECAP_WIDTH = 330.0
@@ -15,25 +15,8 @@ def draw_decap(labels=False):
     cell = gdstk.Cell("decap")
 
     # MIM ARRAY
-    plate = kit_device("cmim", w=f"{PLATE}u", l=f"{PLATE}u")
     columns, rows = 4, 3
-    for column in range(columns):
-        for row in range(rows):
-            place(cell, plate, PLATE_X + column * PLATE_PITCH, PLATE_Y + row * PLATE_PITCH)
-
-    # PLATE STRAPS
-    for column in range(columns):
-        for row in range(rows):
-            x = PLATE_X + column * PLATE_PITCH
-            y = PLATE_Y + row * PLATE_PITCH
-            if column + 1 < columns:
-                box(cell, METAL[6], x + 74.0, y + 27.5, x + PLATE_PITCH + 1.0, y + 47.5)
-                for offset in (8.0, 57.0):
-                    box(cell, METAL[5], x + 75.0, y + offset, x + PLATE_PITCH, y + offset + 10.0)
-            if row + 1 < rows:
-                box(cell, METAL[6], x + 27.5, y + 74.0, x + 47.5, y + PLATE_PITCH + 1.0)
-                for offset in (8.0, 57.0):
-                    box(cell, METAL[5], x + offset, y + 75.0, x + offset + 10.0, y + PLATE_PITCH)
+    mim_array(cell, PLATE_X, PLATE_Y, columns, rows, PLATE, PLATE_PITCH)
 
     # BOTTOM SUPPLY ENTRY
     box(cell, METAL[6], 0.0, 0.0, 155.0, 8.0)
@@ -108,6 +91,7 @@ def draw_decap(labels=False):
     top = snap(collector_y)
     ports = {
         "vdd": [(6, 0.0, 0.0, 155.0, 8.0), (6, 4.0, top, 30.0, DECAP_HEIGHT), (6, 300.0, top, 326.0, DECAP_HEIGHT)],
-        "vss": [(6, 175.0, 0.0, DECAP_WIDTH, 8.0), (6, 60.0, top, 270.0, DECAP_HEIGHT)],
+        "vss": [(6, 175.0, 0.0, DECAP_WIDTH, 8.0), (6, 60.0, top, 270.0, DECAP_HEIGHT),
+                (2, strip_x0, top, strip_x1, DECAP_HEIGHT)],
     }
     return add_ports(cell, ports, labels)

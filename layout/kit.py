@@ -1,4 +1,5 @@
 import hashlib
+import math
 import os
 import sys
 import tempfile
@@ -135,6 +136,44 @@ def add_ports(cell, ports, labels):
             for level, x0, y0, x1, y1 in rectangles:
                 pin(cell, level, net, x0, y0, x1, y1)
     return cell, ports
+
+
+def mim_array(cell, x, y, columns, rows, side=75.0, pitch=79.2):
+    """Square MIM plates in columns and rows from (x, y), their top plates joined on TopMetal1 and
+    their bottom plates on Metal5 across each gap."""
+    plate = kit_device("cmim", w=f"{side}u", l=f"{side}u")
+    for column in range(columns):
+        for row in range(rows):
+            place(cell, plate, x + column * pitch, y + row * pitch)
+    middle = (side / 2 - 10.0, side / 2 + 10.0)
+    for column in range(columns):
+        for row in range(rows):
+            px, py = x + column * pitch, y + row * pitch
+            if column + 1 < columns:
+                box(cell, METAL[6], px + side - 1.0, py + middle[0], px + pitch + 1.0, py + middle[1])
+                for offset in (8.0, side - 18.0):
+                    box(cell, METAL[5], px + side, py + offset, px + pitch, py + offset + 10.0)
+            if row + 1 < rows:
+                box(cell, METAL[6], px + middle[0], py + side - 1.0, px + middle[1], py + pitch + 1.0)
+                for offset in (8.0, side - 18.0):
+                    box(cell, METAL[5], px + offset, py + side, px + offset + 10.0, py + pitch)
+
+
+def shield(cell, x0, y0, x1, y1, bar, strip=20.0, gap=0.8):
+    """A Metal1 shield over a rectangle: strips along y, joined by a 2 um bar on the top or bottom edge.
+
+    Metal1 30 um wide needs slits (Slt.c), so the shield is a comb of narrow strips; being a comb it
+    also closes no loop.
+    """
+    count = max(1, math.ceil((x1 - x0 + gap) / (strip + gap)))
+    width = (x1 - x0 - (count - 1) * gap) / count
+    for index in range(count):
+        left = x0 + index * (width + gap)
+        box(cell, METAL[1], left, y0, left + width, y1)
+    if bar == "top":
+        box(cell, METAL[1], x0, y1 - 2.0, x1, y1)
+    else:
+        box(cell, METAL[1], x0, y0, x1, y0 + 2.0)
 
 
 def ptap(cell, x0, y0, x1, y1):

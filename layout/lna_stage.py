@@ -2,13 +2,25 @@ import math
 
 import gdstk
 
-from kit import CONT, GATPOLY, METAL, box, kit_device, pin, ptap, snap, via_array, via_stack
+from kit import CONT, GATPOLY, METAL, box, kit_device, mim_array, pin, ptap, shield, snap, via_array, via_stack
 
 FINGER = 2.5
-CEX_FINGERS = 36  # xcex
+M1_FINGERS = 80  # xm1, in M1_ROWS rows of an even count each
+M1_ROWS = 2
+REPLICA_FINGERS = 31  # xmrep of the gate feed, drawn beside M1 with its finger width, length and orientation
+CEX_FINGERS = 23  # xcex
 CEX_LENGTH = 0.3
-CT_SIDE = 39.0  # xct
-RD_LENGTH = 4.5  # xrd, 4 um wide
+CT_SIDE = 25.8  # xct
+RD_LENGTH = 23.7  # xrd, 4 um wide
+RFILT = (8.0, 3.9)  # xrfilt, width and length
+CIN_SIDE = 90.0  # xcin of spirx_core, drawn here beside the gate
+MIM_MAX_AREA = 5625.0  # um2 of one MIM device (MIM.g)
+# xcin is one device in the schematic, but a side over 75 um breaks MIM.g, so it is drawn as the
+# fewest parallel plates of CIN_SIDE by CIN_SIDE / CIN_PLATES that keep within it. LVS adds
+# parallel MIM areas; the model's sidewall term of 0.04 fF/um adds 7 fF to 12 pF for two plates.
+CIN_PLATES = math.ceil(CIN_SIDE ** 2 / MIM_MAX_AREA - 1e-9)
+PLATE = 75.0  # xcstage1 to xcstage6, in three columns and two rows
+PLATE_PITCH = 79.2  # 3 um between the Metal5 bottom plates
 DRAIN_BUS = 1.6  # shared by the two rows of a pair
 SOURCE_BUS = 2.0  # wide enough for one TopVia1 row
 REPLICA_BUS = 0.8
@@ -119,37 +131,45 @@ def rotated_rect(x, y, rect):
 
 # BLOCK
 def draw_stage(labels=False):
+    """The stage with Cin beside its gate and its six supply plates beside its drain.
+
+    y = 0 is the bottom of the band that Cin sets; the plates hang below it.
+    """
     cell = gdstk.Cell("stage")
     ports = {}
 
-    m1_fingers = 44
-    m1_rows = 4
-    replica_fingers = 31
+    m1_fingers = M1_FINGERS // M1_ROWS
+    if M1_ROWS % 2 or M1_FINGERS % M1_ROWS or m1_fingers % 2:
+        raise ValueError("M1 needs an even count of rows, each with an even count of fingers")
     cex_fingers = CEX_FINGERS
 
     m1_width = row_width(0.13, m1_fingers)
-    replica_width = row_width(0.13, replica_fingers)
+    replica_width = row_width(0.13, REPLICA_FINGERS)
     cex_width = row_width(CEX_LENGTH, cex_fingers, dummies=False)
-    array_width = max(m1_width, cex_width)
+    array_width = max(m1_width, cex_width, replica_width)
 
     # OUTLINE
-    cin_side = 73.0
-    cin_origin = (2.6, 2.6)
-    height = snap(cin_origin[1] + cin_side + 0.6 + 2.3)
+    cin_side = CIN_SIDE
+    cin_length = snap(cin_side / CIN_PLATES)
+    cin_pitch = snap(cin_length + 1.2)  # the Metal5 bottom plates touch
+    cin_height = snap(cin_side + (CIN_PLATES - 1) * 1.2)
+    cin_origin = (2.6, 5.0)
+    height = snap(cin_origin[1] + cin_height + 3.6)
+    shield_strap = (height - 2.0, height - 0.5)
 
-    x0 = snap(cin_origin[0] + cin_side + 0.6 + 2.3 + 3.6)  # left ring outside the Cin plate
+    x0 = snap(cin_origin[0] + cin_side + 8.8)
+    gate_column = (x0 - 6.4, x0 - 4.6)  # outside the vss ring, over the shield
     ring_left = (x0 - 3.6, x0 - 3.0)
     ring_right = (x0 + array_width + 0.9, x0 + array_width + 1.5)
     collector = (x0 + array_width + 2.3, x0 + array_width + 5.3)
-    gate_column = (x0 - 2.4, x0 - 0.6)
     plate = (x0 + 1.2, x0 + m1_width - 0.3)
 
     # ROW HEIGHTS
-    top_ring = height - 2.0
+    top_ring = snap(height - 3.0)
     cex_y = snap(top_ring - 0.6 - 3.0)
     row_y = []
     y = cex_y - (DOWN_GAP + SOURCE_BUS + DOWN_GAP)
-    for _ in range(m1_rows // 2):
+    for _ in range(M1_ROWS // 2):
         upper = y
         lower = snap(upper - (2 * UP_GAP + DRAIN_BUS))
         row_y = [lower, upper] + row_y
@@ -160,10 +180,13 @@ def draw_stage(labels=False):
     # M1 ROWS
     source_buses = {}
     drain_buses = []
+    gate_pads = []
     roles = alternate(m1_fingers + 3, "down", "up")
     for index, y in enumerate(row_y):
         flip = index % 2 == 1
-        stage_row(Place(cell, x0, y, flip), 0.13, m1_fingers, roles)
+        place = Place(cell, x0, y, flip)
+        stage_row(place, 0.13, m1_fingers, roles)
+        gate_pads.append(place.rect(GATE_PAD[0], -0.54 - BAR_DROP, GATE_PAD[1], -0.12 - BAR_DROP))
         if flip:
             source_buses[snap(y + DOWN_GAP)] = m1_width
         else:
@@ -171,15 +194,17 @@ def draw_stage(labels=False):
             drain_buses.append((y + UP_GAP, y + UP_GAP + DRAIN_BUS))
 
     # CEX ROW
-    stage_row(Place(cell, x0, cex_y), CEX_LENGTH, cex_fingers, ["down"] * (cex_fingers + 1), dummies=False)
+    place = Place(cell, x0, cex_y)
+    stage_row(place, CEX_LENGTH, cex_fingers, ["down"] * (cex_fingers + 1), dummies=False)
+    gate_pads.append(place.rect(GATE_PAD[0], -0.54 - BAR_DROP, GATE_PAD[1], -0.12 - BAR_DROP))
     source_buses[snap(cex_y - DOWN_GAP - SOURCE_BUS)] = array_width
     source_buses = [(y0, snap(y0 + SOURCE_BUS), width) for y0, width in sorted(source_buses.items())]
 
     # REPLICA ROW
-    replica_roles = alternate(replica_fingers + 3, "down", "up")
+    replica_roles = alternate(REPLICA_FINGERS + 3, "down", "up")
     jog = (x0 + replica_width + 0.22, x0 + replica_width + 0.52)
-    stage_row(Place(cell, x0, replica_y), 0.13, replica_fingers, replica_roles, gate_pad=False,
-               gate_reach=jog[1] - x0)
+    stage_row(Place(cell, x0, replica_y), 0.13, REPLICA_FINGERS, replica_roles, gate_pad=False,
+              gate_reach=jog[1] - x0)
     replica_bus = (replica_y + UP_GAP, replica_y + UP_GAP + REPLICA_BUS)
     box(cell, METAL[1], x0 + 0.9, replica_bus[0], jog[1], replica_bus[1])
     box(cell, METAL[1], jog[0], replica_y - 0.46 - BAR_DROP, jog[1], replica_bus[1])
@@ -208,30 +233,47 @@ def draw_stage(labels=False):
         box(cell, METAL[2], x0, y0, x0 + width, y1)
         via_stack(cell, 2, 6, plate[0], y0, plate[1], y1)
     box(cell, METAL[6], plate[0], source_buses[0][0], plate[1], height)
-    ports["source"] = [(6, plate[0], height - 1.0, plate[1], height)]
+    ports["source"] = [(6, plate[0], height - 3.0, plate[1], height)]
 
     # GATE COLLECTOR
-    gate_low = min(y - 0.54 - BAR_DROP if index % 2 == 0 else y + 0.12 + BAR_DROP for index, y in enumerate(row_y))
-    gate_high = cex_y - 0.12 - BAR_DROP
+    # Metal2 stubs from each row's pad cross the vss ring to a column outside it.
+    for px0, py0, px1, py1 in gate_pads:
+        box(cell, METAL[2], gate_column[0], py0, px1, py1)
+    gate_low = min(rect[1] for rect in gate_pads)
+    gate_high = max(rect[3] for rect in gate_pads)
     via_array(cell, 2, gate_column[0], gate_low, gate_column[1], gate_high)
-    gate_tap = snap((row_y[1] + row_y[2]) / 2)
+    gate_tap = snap((gate_low + gate_high) / 2)
     gate_tap = (snap(gate_tap - 1.5), snap(gate_tap + 1.5))
     via_stack(cell, 3, 6, gate_column[0], gate_tap[0], gate_column[1], gate_tap[1])
-    gate_run = (x0 - 2.0, x0 - 1.0)
-    box(cell, METAL[2], gate_run[0], 0, gate_run[1], gate_low + 0.5)
-    ports["gate"] = [(2, gate_run[0], 0, gate_run[1], 1.0)]
 
     # INPUT CAPACITOR
-    cell.add(gdstk.Reference(kit_device("cmim", w=f"{cin_side}u", l=f"{cin_side}u"), cin_origin))
-    cin_plate = cin_side - 0.47
-    box(cell, METAL[6], cin_origin[0] + cin_plate - 3.0, gate_tap[0], gate_column[1], gate_tap[1])
-    rfin_port = (snap(cin_origin[1] + cin_side / 2 - 4.0), snap(cin_origin[1] + cin_side / 2 + 4.0))
+    cin_plate = kit_device("cmim", w=f"{cin_side}u", l=f"{cin_length}u")
+    for index in range(CIN_PLATES):
+        y = cin_origin[1] + index * cin_pitch
+        cell.add(gdstk.Reference(cin_plate, (cin_origin[0], y)))
+        if index + 1 < CIN_PLATES:
+            for x in (0.2, 0.5, 0.8):
+                x = cin_origin[0] + x * cin_side
+                box(cell, METAL[6], x - 5.0, y + cin_length - 1.0, x + 5.0, y + cin_pitch + 1.0)
+    box(cell, METAL[6], cin_origin[0] + cin_side - 3.47, gate_tap[0], gate_column[1], gate_tap[1])
+    rfin_port = (snap(cin_origin[1] + cin_height / 2 - 4.0), snap(cin_origin[1] + cin_height / 2 + 4.0))
     box(cell, METAL[5], 0, rfin_port[0], cin_origin[0], rfin_port[1])
     ports["rfin"] = [(5, 0, rfin_port[0], 1.0, rfin_port[1])]
+    # The gate feed reaches Cin's top plate along its lower edge, where the core drops a tab to it.
+    ports["gate"] = [(6, cin_origin[0] + 1.0, cin_origin[1] + 0.5, cin_origin[0] + cin_side - 1.0, cin_origin[1] + 2.0)]
+
+    # VSS_STAGE SHIELD
+    # Magic puts every wire's capacitance to the substrate on vss, whose pad bounces with the supply
+    # and the digital core. This Metal1 comb under Cin's bottom plate (rfin), the gate strap and the
+    # gate collector takes that capacitance to vss_stage, the quiet return of M1's own loop; the
+    # strap along the top edge joins it to the plates' bottom plates. It touches no substrate tie.
+    shield_right = snap(x0 - 4.6)
+    shield(cell, 0, 0, shield_right, shield_strap[1], "top")
+    ports["shield"] = [(1, 0, 0, shield_right, 1.0)]
 
     # DRAIN COLLECTOR
-    drain_low = drain_buses[0][0]
-    drain_high = drain_buses[-1][1]
+    drain_low = snap(min(y0 for y0, _ in drain_buses) - 2.0)
+    drain_high = snap(max(y1 for _, y1 in drain_buses) + 2.0)
     for y0, y1 in drain_buses:
         via_array(cell, 1, x0 + 0.9, y0, x0 + m1_width, y1)
         via_array(cell, 2, x0 + 0.9, y0, collector[0], y1)
@@ -240,34 +282,85 @@ def draw_stage(labels=False):
 
     # TANK
     ct_side = CT_SIDE
-    rd_x = collector[1] + 2.4 + RD_LENGTH  # body runs along x from rd_x - RD_LENGTH to rd_x
-    rd_y = snap((drain_low + drain_high) / 2 - 2.0)
+    ct_origin = (snap(collector[1] + 3.0), snap(height - 5.0 - ct_side))
+    cell.add(gdstk.Reference(kit_device("cmim", w=f"{ct_side}u", l=f"{ct_side}u"), ct_origin))
+    box(cell, METAL[6], collector[0], drain_low, ct_origin[0] + 3.0, drain_high)
+    ports["drain_tap"] = [(6, collector[0], drain_low, ct_origin[0] + 3.0, drain_high)]
+    stub = min(5.0, ct_side / 2 - 1.0)
+    drain_stub = (snap(ct_origin[0] + ct_side / 2 - stub), snap(ct_origin[0] + ct_side / 2 + stub))
+    box(cell, METAL[6], drain_stub[0], ct_origin[1] + ct_side - 3.0, drain_stub[1], height)
+    ports["drain"] = [(6, drain_stub[0], height - 3.0, drain_stub[1], height)]
+
+    # Rd lies under Ct, its body along x; the drain head faces the collector.
+    rd_y = snap(ct_origin[1] - 0.6 - 1.5 - 4.0)
+    rd_x = snap(ct_origin[0] + RD_LENGTH)
     cell.add(gdstk.Reference(kit_device("rppd", w="4u", l=f"{RD_LENGTH}u", b=0), (rd_x, rd_y), rotation=math.pi / 2))
     drain_head = rotated_rect(rd_x, rd_y, (0.02, RD_LENGTH + 0.13, 3.98, RD_LENGTH + 0.43))
-    vdd_head = rotated_rect(rd_x, rd_y, (0.02, -0.43, 3.98, -0.13))
+    stage_head = rotated_rect(rd_x, rd_y, (0.02, -0.43, 3.98, -0.13))
     via_array(cell, 1, *drain_head)
     box(cell, METAL[2], collector[0], drain_head[1], drain_head[2], drain_head[3])
-    via_array(cell, 1, *vdd_head)
-    vdd_pad = (vdd_head[0], vdd_head[1], vdd_head[0] + 1.6, vdd_head[3])
+    box(cell, METAL[2], collector[0], drain_head[1], collector[1], drain_low)
+    via_array(cell, 1, *stage_head)
+
+    # VDD_STAGE SPINE
+    # TopMetal1 down the plates' left edge; Ct's bottom plate, Rd, xrfilt and the top plates meet on it.
+    spine_x = snap(max(ct_origin[0] + ct_side + 0.6, stage_head[2]) + 2.5)
+    spine = (spine_x, snap(spine_x + 6.0))
+    block_x = snap(spine[1] + 3.0)
+    plate_top = snap(height - 5.0)
+    block_y = snap(plate_top - PLATE - PLATE_PITCH)
+    spine_low = snap(block_y + PLATE / 2 - 10.0)
+    box(cell, METAL[6], spine[0], spine_low, spine[1], height)
+    ports["vdd_stage"] = [(6, spine[0], height - 3.0, spine[1], height)]
+
+    ct_tab = (snap(ct_origin[1] + ct_side / 2 - 2.0), snap(ct_origin[1] + ct_side / 2 + 2.0))
+    box(cell, METAL[5], ct_origin[0] + ct_side, ct_tab[0], spine[1], ct_tab[1])
+    via_array(cell, 5, spine[0], ct_tab[0], spine[1], ct_tab[1])
+    box(cell, METAL[2], stage_head[0], stage_head[1], spine[1], stage_head[3])
+    via_stack(cell, 2, 6, spine[0], stage_head[1], spine[1], stage_head[3])
+
+    # STAGE SUPPLY PLATES
+    # The plates close M1's loop (vdd_stage, drain coil, M1, source coil, vss_stage) on chip, so
+    # they sit against the drain, source and vdd_stage ports.
+    mim_array(cell, block_x, block_y, 3, 2, PLATE, PLATE_PITCH)
+    for row in range(2):
+        y = block_y + row * PLATE_PITCH
+        box(cell, METAL[6], spine[0], y + PLATE / 2 - 10.0, block_x + 1.0, y + PLATE / 2 + 10.0)
+    band = (snap(height - 3.5), snap(height - 0.5))
+    block_right = snap(block_x + 2 * PLATE_PITCH + PLATE + 0.6)
+    band_left = snap(spine[0] - 4.0)
+    box(cell, METAL[5], band_left, band[0], block_right, band[1])
+    for column in range(3):
+        x = block_x + column * PLATE_PITCH
+        box(cell, METAL[5], x + 8.0, plate_top, x + PLATE - 8.0, band[0])
+    via_stack(cell, 1, 5, band_left, shield_strap[0], band_left + 3.0, shield_strap[1])
+    box(cell, METAL[1], shield_right - 1.0, shield_strap[0], band_left + 3.0, shield_strap[1])
+    pad = (snap(block_x + 10.0), snap(block_x + 22.0))
+    via_array(cell, 5, pad[0], band[0], pad[1], band[1])
+    ports["vss_stage"] = [(6, pad[0], band[0], pad[1], band[1])]
+
+    # SUPPLY FILTER
+    # xrfilt stands at the foot of the spine, its vdd head towards the bias below.
+    rfilt_w, rfilt_l = RFILT
+    rf_x = snap(spine[0] - 2.0 - rfilt_w)
+    rf_y = snap(block_y + PLATE / 2 - 5.0)
+    cell.add(gdstk.Reference(kit_device("rppd", w=f"{rfilt_w}u", l=f"{rfilt_l}u", b=0), (rf_x, rf_y)))
+    top_head = (rf_x + 0.02, rf_y + rfilt_l + 0.13, rf_x + rfilt_w - 0.02, rf_y + rfilt_l + 0.43)
+    foot_head = (rf_x + 0.02, rf_y - 0.43, rf_x + rfilt_w - 0.02, rf_y - 0.13)
+    via_array(cell, 1, *top_head)
+    box(cell, METAL[2], top_head[0], top_head[1], spine[1], top_head[1] + 2.0)
+    via_stack(cell, 2, 6, spine[0], top_head[1], spine[1], top_head[1] + 2.0)
+    via_array(cell, 1, *foot_head)
+    vdd_pad = (foot_head[0], snap(foot_head[3] - 2.6), foot_head[2], foot_head[3])
     box(cell, METAL[2], *vdd_pad)
-    via_stack(cell, 2, 5, *vdd_pad)
-
-    ct_origin = (snap(vdd_pad[2] + 2.6), snap(height - 3.1 - ct_side))
-    cell.add(gdstk.Reference(kit_device("cmim", w=f"{ct_side}u", l=f"{ct_side}u"), ct_origin))
-    box(cell, METAL[5], vdd_pad[0], vdd_pad[1], ct_origin[0], vdd_pad[3])
-    box(cell, METAL[6], collector[0], drain_low, ct_origin[0] + 3.0, drain_high)
-    drain_stub = (ct_origin[0] + ct_side / 2 - 5.0, ct_origin[0] + ct_side / 2 + 5.0)
-    box(cell, METAL[6], drain_stub[0], ct_origin[1] + ct_side - 3.0, drain_stub[1], height)
-    ports["drain"] = [(6, drain_stub[0], height - 1.0, drain_stub[1], height)]
-
-    width = snap(ct_origin[0] + ct_side + 0.6 + 2.0)
-    vdd_span = (snap(ct_origin[1] + ct_side / 2 - 5.0), snap(ct_origin[1] + ct_side / 2 + 5.0))
-    box(cell, METAL[5], ct_origin[0] + ct_side, vdd_span[0], width, vdd_span[1])
-    ports["vdd"] = [(5, width - 1.0, vdd_span[0], width, vdd_span[1])]
+    via_stack(cell, 2, 6, vdd_pad[0], vdd_pad[1], vdd_pad[2], snap(foot_head[1] - 0.05))
+    ports["vdd"] = [(6, vdd_pad[0], vdd_pad[1], vdd_pad[2], snap(foot_head[1] - 0.05))]
+    ports["outline"] = [(0, 0, block_y - 0.6, block_right, height)]
 
     ports = {net: [(level, *(snap(value) for value in rect)) for level, *rect in rects] for net, rects in ports.items()}
     if labels:
         for net, rects in ports.items():
             for level, *rect in rects:
-                pin(cell, level, net, *rect)
+                if level:
+                    pin(cell, level, net, *rect)
     return cell, ports

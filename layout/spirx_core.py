@@ -4,23 +4,23 @@ import gdstk
 
 from cgm_bias import draw_bias
 from decap import draw_decap
-from kit import METAL, OUT, box, pin, place, via_array, via_stack
+from kit import METAL, OUT, box, pin, place, snap, via_array, via_stack
 from lna_stage import draw_stage
 from out_buffer import draw_buffer
 
 
 # CORE
-# Block origins. The bias sits under the stage with a channel on its left for the gate, replica
-# and vss runs that rise into the stage's bottom edge; the buffer sits right of the stage so the
-# drain run between them is short.
+# The stage runs along the top edge: Cin at the left with rfin on the left edge, M1 and its tank,
+# then the six plates of the stage supply, so that source, drain, vdd_stage and vss_stage leave the
+# top edge side by side for the transformer. The bias and the buffer sit under the plates, the
+# buffer against the right edge with rfout and vss_buf; the decoupling array fills the bottom,
+# where vdd and vss enter.
 DECAP_AT = (30.0, 0.0)
-BIAS_AT = (106.0, 302.0)
-STAGE_AT = (0.0, 372.0)
-BUFFER_GAP = 8.0  # stage to buffer, room for the stage's vdd riser
-BUFFER_Y = 426.0
-CORE_TOP = 500.0
+BIAS_Y = 302.0  # the buffer shares this baseline, so the bias's Metal5 vdd rail runs on into it
+BUFFER_GAP = 6.0  # bias to buffer, room for the load's drain
+PLATES_CLEAR = 376.0  # lowest edge of the stage's plates, above the bias and the buffer
 CORE_LEFT = -8.0
-CORE_RIGHT = 380.0
+EDGE = 4.0  # plates to the right edge
 
 
 def port_at(ports, net, origin, index=0):
@@ -32,9 +32,17 @@ def draw_core():
     core = gdstk.Cell("spirx_core")
     cells = {name: draw() for name, draw in (("decap", draw_decap), ("bias", draw_bias),
                                                ("stage", draw_stage), ("buffer", draw_buffer))}
-    stage_width = cells["stage"][1]["vdd"][0][3]
-    origins = {"decap": DECAP_AT, "bias": BIAS_AT, "stage": STAGE_AT,
-               "buffer": (STAGE_AT[0] + stage_width + BUFFER_GAP, BUFFER_Y)}
+
+    # ORIGINS
+    _, _, outline_y0, outline_x1, outline_y1 = cells["stage"][1]["outline"][0]
+    stage_at = (0.0, snap(PLATES_CLEAR - outline_y0))
+    core_top = snap(stage_at[1] + outline_y1)
+    core_right = snap(outline_x1 + EDGE)
+    buffer_width = cells["buffer"][0].bounding_box()[1][0]
+    bias_width = cells["bias"][0].bounding_box()[1][0]
+    buffer_at = (snap(core_right - buffer_width), BIAS_Y)
+    bias_at = (snap(buffer_at[0] - BUFFER_GAP - bias_width), BIAS_Y)
+    origins = {"decap": DECAP_AT, "bias": bias_at, "stage": stage_at, "buffer": buffer_at}
     blocks = {}
     for name, (cell, ports) in cells.items():
         place(core, cell, *origins[name])
@@ -44,88 +52,107 @@ def draw_core():
         ports, origin = blocks[block]
         return port_at(ports, net, origin, index)
 
-    # GATE FEED TO M1
-    _, gx0, _, gx1, gy1 = at("stage", "gate")
-    _, bx0, by0, _, by1 = at("bias", "gate")
-    box(core, METAL[1], gx0, by0, bx0 + 0.5, by1)
-    via_array(core, 1, gx0, by0 - 0.35, gx1, by1 + 0.35)
-    box(core, METAL[2], gx0, by0 - 0.35, gx1, gy1)
+    bx = bias_at[0]
+    stage_y = stage_at[1]
+
+    # GATE FEED TO CIN
+    # A TopMetal1 tab drops from Cin's top plate; the feed runs straight down to the bias's gate
+    # line, over a vss_stage shield joined to the stage's.
+    _, _, gy0, _, gy1 = at("bias", "gate")
+    _, ex0, _, ex1, ey1 = at("stage", "gate")
+    tab = (snap(bx - 7.0), snap(bx - 3.0))
+    if tab[0] < ex0 or tab[1] > ex1:
+        raise ValueError("the gate feed misses Cin's lower edge")
+    run = (snap(bx - 5.5), snap(bx - 4.5))
+    box(core, METAL[6], tab[0], stage_y + 0.4, tab[1], ey1)
+    via_stack(core, 2, 6, tab[0], stage_y + 0.4, tab[1], stage_y + 3.4)
+    gate_middle = snap((gy0 + gy1) / 2)
+    box(core, METAL[2], run[0], gate_middle - 0.5, run[1], stage_y + 3.4)
+    via_array(core, 1, run[0], gate_middle - 0.5, run[1], gate_middle + 0.5)
+    box(core, METAL[1], run[1], gy0, bx + 0.5, gy1)
+    # vss_stage under the gate feed, for the reason given at the stage's shield
+    box(core, METAL[1], snap(bx - 7.5), gate_middle + 1.5, snap(bx - 2.5), stage_y + 1.0)
 
     # REPLICA
-    _, rx0, _, rx1, ry1 = at("stage", "replica")
-    _, bx0, by0, _, by1 = at("bias", "replica")
-    box(core, METAL[3], rx0, by0, bx0 + 0.5, by1)
-    box(core, METAL[3], rx0, by0, rx1, ry1)
+    _, rx0, _, rx1, _ = at("stage", "replica")
+    _, _, ry0, _, ry1 = at("bias", "replica")
+    channel = snap(stage_y - 8.0)
+    box(core, METAL[3], rx0, channel - 1.0, rx1, stage_y + 1.0)
+    box(core, METAL[3], bx - 1.8, channel - 1.0, rx1, channel)
+    box(core, METAL[3], bx - 1.8, ry0, bx - 0.8, channel)
+    box(core, METAL[3], bx - 1.8, ry0, bx + 0.5, ry1)
 
     # VSS OF THE STAGE AND THE BIAS
-    _, sx0, _, sx1, sy1 = at("stage", "vss")
-    _, bx0, by0, _, by1 = at("bias", "vss")
-    decap_vss = at("decap", "vss", 1)
-    box(core, METAL[2], sx0, 310.0, sx1, sy1)
-    box(core, METAL[2], sx0, by0, bx0 + 0.5, by1)
-    via_stack(core, 2, 6, sx0 - 2.0, 310.0, sx0 + 6.0, 318.0)
-    box(core, METAL[6], decap_vss[1], decap_vss[2], sx0 + 6.0, 318.0)
+    # The ring of M1 and the bias's left tie join on Metal2 and drop to the decoupling array's
+    # Metal2 collector under the bias.
+    _, sx0, _, sx1, _ = at("stage", "vss")
+    _, _, vy0, _, vy1 = at("bias", "vss")
+    collector = at("decap", "vss", 2)
+    channel = snap(stage_y - 12.0)
+    box(core, METAL[2], sx0, channel - 1.5, sx1, stage_y + 1.0)
+    box(core, METAL[2], bx - 3.0, channel - 1.5, sx1, channel)
+    box(core, METAL[2], bx - 3.0, collector[4] - 1.0, bx - 2.0, channel)
+    box(core, METAL[2], bx - 3.0, vy0, bx + 0.5, vy1)
+    box(core, METAL[2], bx - 3.0, collector[4] - 1.0, max(bx - 2.0, collector[1] + 6.0), BIAS_Y - 2.5)
 
-    # VSS OF THE BUFFER
-    # It drops over the bias, where Metal3 to TopMetal1 are free, and taps the bias's vss track.
-    _, fx0, fy0, fx1, _ = at("buffer", "vss")
-    box(core, METAL[6], fx0, decap_vss[2], fx1, fy0 + 1.0)
-    track = BIAS_AT[1] + 20.2
-    via_array(core, 2, fx0 + 4.0, track, fx1 - 4.0, track + 1.0)
-    via_stack(core, 3, 6, fx0 + 4.0, track - 3.0, fx1 - 4.0, track + 4.0)
+    # VDD OF THE BIAS
+    _, ux0, uy0, ux1, _ = at("decap", "vdd", 1)
+    _, _, ry0, _, ry1 = at("bias", "vdd")
+    reach = max(ux1, bx + 8.5)
+    box(core, METAL[6], ux0, uy0, ux1, ry1 - 0.2)
+    box(core, METAL[6], ux0, ry0 + 0.2, reach, ry1 - 0.2)
+    via_array(core, 5, bx + 0.5, ry0 + 0.2, reach, ry1 - 0.2)
 
-    # VDD OF THE BIAS AND THE STAGE
-    _, vx0, vy0, vx1, vy1 = at("bias", "vdd")
-    decap_vdd = at("decap", "vdd", 2)
-    via_array(core, 5, 320.0, vy0, 336.0, vy1)
-    box(core, METAL[6], 320.0, decap_vdd[2], 336.0, vy1)
-    _, px0, py0, px1, py1 = at("stage", "vdd")
-    riser = (px1 + 2.0, px1 + 6.0)
-    box(core, METAL[5], px0, py0, riser[1], py1)
-    via_stack(core, 5, 7, riser[0], py0, riser[1], py1)
-    via_stack(core, 5, 7, riser[0], vy0, riser[1], vy1)
-    box(core, METAL[7], riser[0], vy0, riser[1], 498.0)
+    # VDD OF THE STAGE
+    # A TopMetal2 riser from the bias's rail to xrfilt's foot.
+    _, fx0, fy0, fx1, fy1 = at("stage", "vdd")
+    via_array(core, 5, fx0, ry0 + 0.2, fx1, ry1 - 0.2)
+    via_array(core, 6, fx0, ry0 + 0.2, fx1, ry1 - 0.2)
+    via_array(core, 6, fx0, fy0, fx1, fy1)
+    box(core, METAL[7], fx0, ry0 + 0.2, fx1, fy1)
 
-    # VDD OF THE BUFFER
-    _, ux0, uy0, ux1, uy1 = at("buffer", "vdd")
-    via_array(core, 6, ux0, uy0, ux1, uy1)
-    box(core, METAL[7], ux0, uy0, ux1, 498.0)
-    box(core, METAL[7], riser[0], 494.0, ux1, 498.0)
+    # BUFFER SUPPLY AND LOAD
+    _, lx0, ly0, lx1, ly1 = at("bias", "bufdrain")
+    _, dx0, dy0, dx1, dy1 = at("buffer", "bufdrain")
+    gap = (snap(lx1 + 1.0), snap(lx1 + 3.0))
+    box(core, METAL[3], lx0, ly0, gap[1], ly1)
+    box(core, METAL[3], gap[0], ly0, dx1, dy1)
+    _, px0, py0, _, py1 = at("bias", "vdd")
+    _, qx0, _, qx1, _ = at("buffer", "vdd")
+    box(core, METAL[5], lx1 - 1.0, py0, qx1, py1)
+    _, wx0, wy0, wx1, wy1 = at("buffer", "vss")
+    box(core, METAL[2], wx0, collector[4] - 1.0, wx1, wy1)
+    if wx1 > collector[3]:
+        raise ValueError("the buffer's substrate tie misses the decoupling array's collector")
 
     # DRAIN TO THE BUFFER
-    _, dx0, dy0, dx1, dy1 = at("stage", "drain")
-    _, ix0, iy0, ix1, iy1 = at("buffer", "drain")
-    box(core, METAL[6], dx0, dy0, ix1, iy1)
-    via_array(core, 6, dx0, dy1, dx1, iy1)
-    box(core, METAL[7], dx0, dy1, dx1, CORE_TOP)
-    pin(core, 7, "drain", dx0, CORE_TOP - 4.0, dx1, CORE_TOP)
+    # TopMetal2 from the collector over the vdd_stage plates, then down onto Cc's top plate.
+    _, tx0, ty0, tx1, ty1 = at("stage", "drain_tap")
+    _, cx0, cy0, cx1, cy1 = at("buffer", "drain")
+    via_array(core, 6, tx0, ty0, tx1, ty1)
+    via_array(core, 6, cx0, cy0, cx1, cy1)
+    box(core, METAL[7], tx0, ty0, cx1, ty1)
+    box(core, METAL[7], cx0, cy0, cx1, ty1)
 
-    # SOURCE
-    _, ox0, oy0, ox1, oy1 = at("stage", "source")
-    box(core, METAL[6], ox0, oy0, ox1, oy1 + 6.0)
-    via_array(core, 6, ox0, oy1, ox1, oy1 + 6.0)
-    box(core, METAL[7], ox0, oy1, ox1, CORE_TOP)
-    pin(core, 7, "source", ox0, CORE_TOP - 4.0, ox1, CORE_TOP)
-
-    # BUFFER LOAD
-    _, lx0, ly0, lx1, ly1 = at("buffer", "bufdrain")
-    _, mx0, my0, mx1, my1 = at("bias", "bufdrain")
-    box(core, METAL[6], lx0, ly0, lx1, 498.0)
-    box(core, METAL[6], lx0, 492.0, 375.0, 498.0)
-    box(core, METAL[6], 369.0, my0, 375.0, 498.0)
-    box(core, METAL[3], mx0, my0, 350.0, my1)
-    via_stack(core, 3, 6, mx1 + 0.5, my0, 350.0, my1)
-    box(core, METAL[6], mx1 + 0.5, my0, 375.0, my1)
+    # TOP EDGE: SOURCE, DRAIN, VDD_STAGE, VSS_STAGE
+    for net in ("source", "drain", "vdd_stage", "vss_stage"):
+        _, x0, y0, x1, y1 = at("stage", net)
+        via_array(core, 6, x0, y0, x1, y1)
+        pin(core, 7, net, x0, y0, x1, core_top)
 
     # INPUT AND OUTPUT PORTS
     _, ax0, ay0, ax1, ay1 = at("stage", "rfin")
     box(core, METAL[5], CORE_LEFT, ay0, ax1, ay1)
     via_stack(core, 5, 7, CORE_LEFT, ay0, ax0 - 1.0, ay1)
     pin(core, 7, "rfin", CORE_LEFT, ay0, ax0 - 1.0, ay1)
-    _, qx0, qy0, qx1, qy1 = at("buffer", "rfout")
-    via_array(core, 6, qx0, qy0 + 7.0, qx1, qy1 - 7.0)
-    box(core, METAL[7], qx0, qy0 + 7.0, CORE_RIGHT, qy1 - 7.0)
-    pin(core, 7, "rfout", CORE_RIGHT - 4.0, qy0 + 7.0, CORE_RIGHT, qy1 - 7.0)
+    # vss_stage under the rfin lead, joined to the stage's shield
+    box(core, METAL[1], CORE_LEFT, ay0 - 2.0, ax0 + 0.5, ay1 + 2.0)
+    _, ox0, oy0, ox1, oy1 = at("buffer", "rfout")
+    via_stack(core, 5, 7, ox0, oy0, ox1, oy1)
+    pin(core, 7, "rfout", ox0, oy0, ox1, oy1)
+    _, ox0, oy0, ox1, oy1 = at("buffer", "vss_buf")
+    via_array(core, 6, ox0, oy0, ox1, oy1)
+    pin(core, 7, "vss_buf", ox0, oy0, ox1, oy1)
 
     # SUPPLY ENTRY
     for net in ("vdd", "vss"):
