@@ -120,10 +120,12 @@ def draw_core():
     _, px0, py0, _, py1 = at("bias", "vdd")
     _, qx0, _, qx1, _ = at("buffer", "vdd")
     box(core, METAL[5], lx1 - 1.0, py0, qx1, py1)
+    # The buffer's substrate tie drops to the collector's right end, along the gap above the array.
     _, wx0, wy0, wx1, wy1 = at("buffer", "vss")
-    box(core, METAL[2], wx0, collector[4] - 1.0, wx1, wy1)
-    if wx1 > collector[3]:
-        raise ValueError("the buffer's substrate tie misses the decoupling array's collector")
+    landing = min(wx0, snap(collector[3] - 6.0))
+    box(core, METAL[2], wx0, collector[4] + 0.6, wx1, wy1)
+    box(core, METAL[2], landing, collector[4] + 0.6, wx1, BIAS_Y - 3.0)
+    box(core, METAL[2], landing, collector[4] - 1.0, landing + 4.0, BIAS_Y - 3.0)
 
     # DRAIN TO THE BUFFER
     # TopMetal2 from the collector over the vdd_stage plates, then down onto Cc's top plate.
