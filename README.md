@@ -19,16 +19,19 @@ lumped models outside the core, which is drawn and extracted.
         vss                           |             [gate_feed] replica, cap_cmim  [cgm_bias] -- pbias --> gate_feed, buffer
                                       |   vdd --[decap]                                                          |
                                       +======== vdd, vss ports at the bottom edge ===============================+
- supply --1 nH--0.5 ohm-- vdd           drain and source ports at the top edge: transformer (lumped), d1 = drain, d2 = vdd,
- digital aggressor (testbench) on vdd   s1 = source, s2 = vss, k = -0.7, Cm d1-s1
+ supply --1 nH--0.5 ohm-- vdd           source, drain, vdd_stage, vss_stage at the top edge: transformer (lumped), d1 = drain,
+ digital aggressor (testbench) on vdd   d2 = vdd_stage, s1 = source, s2 = vss_stage, k = -0.7, Cm d1-s1; rfout, vss_buf right
 ```
 
 The core is drawn by one gdstk script, `layout/spirx_core.py`, from the kit's PCells:
-M1 in four rows of 44 fingers with its replica in a row of its own below them (same
-finger width, length and orientation, dummies at the ends), the bias's nMOS pair
-interdigitated 1:4 with a common centroid, and the pMOS mirror devices (xmpref, xmpmir,
-the gate feed's mirror and the buffer's load) in one row. The ports are labelled on
-TopMetal2 at the core's edge. `make layout-plot` draws the picture below.
+M1 in two rows of 40 fingers with its replica in a row of its own below them (same
+finger width, length and orientation, dummies at the ends), the stage's six supply plates
+beside its drain so that M1's loop closes next to the transformer's ports, the bias's nMOS
+pair interdigitated 1:4 with a common centroid, and the pMOS mirror devices (xmpref, xmpmir,
+the gate feed's mirror and the buffer's load) in one row. vss_stage and vss_buf touch no
+substrate tie; Metal1 shields on them lie under Cin and the gate feed (vss_stage) and under
+Co and the buffer's drain and output (vss_buf). The ports are labelled on TopMetal2 at the
+core's edge. `make layout-plot` draws the picture below.
 
 ![The drawn core](doc/spirx_core_layout.png)
 
