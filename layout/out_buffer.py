@@ -6,7 +6,8 @@ from kit import METAL, Mos, add_ports, box, kit_device, place, shield, snap, via
 
 CC_SIDE = 29.3  # xcc
 RF_LENGTH = 28.0  # xrf, 1 um wide
-RUP_LENGTH = 50.0  # xrup, 1 um wide
+RUP_LENGTH = 45.0  # xrup
+RUP_WIDTH = 0.5
 CO_SIDE = 60.0  # xco
 HEIGHT = 70.0
 
@@ -19,7 +20,7 @@ def draw_buffer(labels=False):
     # LEVEL SHIFT RESISTOR
     # xrup stands at the left edge: vdd at its foot on the rail, the gate at its head beside Cc.
     rup_x, rup_y = 1.0, 4.6
-    place(cell, kit_device("rppd", w="1u", l=f"{RUP_LENGTH}u", b=0), rup_x, rup_y)
+    place(cell, kit_device("rppd", w=f"{RUP_WIDTH}u", l=f"{RUP_LENGTH}u", b=0), rup_x, rup_y)
     box(cell, METAL[5], 0, 0, rup_x + 1.5, 3.4)
     box(cell, METAL[1], rup_x + 0.02, 0.3, rup_x + 0.98, rup_y - 0.13)
     via_stack(cell, 1, 5, rup_x + 0.02, 0.3, rup_x + 0.98, 3.1)

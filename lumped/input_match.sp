@@ -7,8 +7,8 @@
 * stays under -10 dB over 13 % or more of 2.44 GHz at every corner.
 * Tuned on the whole amplifier in its package, for the best worst case over tt, ss_hot, ss_cold
 * and ff_cold.
-.param lg=11.5n
-.param cp=0.91p
+.param lg=10.8n
+.param cp=1.03p
 .param qg=15
 .param fq=2.44g
 .param rg={2*3.14159265*fq*lg/qg}

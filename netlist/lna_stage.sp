@@ -9,17 +9,17 @@ xm1 drain gate source vss sg13_lv_nmos w=200u l=0.13u ng=80 ; 1.4 mA
 * NEUTRALISING CAPACITANCE
 * n = |k| (Cgs + Cex) / Cgd. It is a channel biased at M1's own Vgs rather than a MIM, so it
 * follows tox and Vth together with Cgs and keeps Cgs/Cgd and the input resonance centred.
-xcex source gate source vss sg13_lv_nmos w=57.5u l=0.3u ng=23
+xcex source gate source vss sg13_lv_nmos w=70u l=0.3u ng=28
 
 * DRAIN TANK
 * Ct and xrd return to vdd_stage, the tank's own supply, because a tank capacitor to a ground
 * would lift supply ripple by the tank's Q.
-xct drain vdd_stage cap_cmim w=25.8u l=25.8u ; 1.0 pF with L1 of 1.5 nH
-xrd drain vdd_stage vss rppd w=4u l=23.7u b=0 ; 1.56 kohm
+xct drain vdd_stage cap_cmim w=27.1u l=27.1u ; 1.1 pF
+xrd drain vdd_stage vss rppd w=4u l=23u b=0 ; 1.5 kohm
 
 * STAGE SUPPLY
-* M1's drain current leaves vdd_stage through L1 and returns through L2 into vss_stage, so this
-* MIM closes its loop on chip and no bond carries it. xrfilt keeps the supply's tone and the
+* M1's drain current leaves vdd_stage through L1 and returns through L2 into vss_stage, so these
+* plates close its loop on chip and no bond carries it. xrfilt keeps the supply's tone and the
 * digital core's current, which return through the vss pad, out of vss_stage: its 190 mV drop is
 * the price of 8 dB on the supply row.
 xrfilt vdd vdd_stage vss rppd w=8u l=3.9u ; 137 ohm

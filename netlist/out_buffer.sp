@@ -15,7 +15,7 @@ xrf drain gate vss rppd w=1u l=28u ; 7.3 kohm
 * The current of xrup flows through xrf, so the drain sits about 0.2 V below the
 * gate. Without it the drain equals vgs and the load has under 0.1 V of headroom
 * at ss_cold.
-xrup vdd gate vss rppd w=1u l=90u ; 23 kohm, Rf/Rup 0.31
+xrup vdd gate vss rppd w=0.5u l=45u ; 23 kohm, Rf/Rup 0.31
 
 * LOAD
 xmp drain pbias vdd vdd sg13_lv_pmos w=400u l=0.3u ng=200 ; 200 units of 25 uA, gm/ID 6.35, 12.4 uA/um at L 0.3, Vds 0.6
