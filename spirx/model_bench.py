@@ -195,6 +195,21 @@ def one(devices, description, test):
     return found[0]
 
 
+INNER_PREFIXES = {"xbuf": "buffer", "xfeed": "feed", "xdecap": "decap", "xbias": "bias"}
+
+
+def crosses_blocks(nets):
+    """Whether a wire joins the inner nets of two blocks, or a block's inner net to a node that is not its port."""
+    inner = [net for net in nets if net not in MODEL_NODES]
+    owners = {INNER_PREFIXES.get(net.split("_")[0]) for net in inner}
+    if not inner or None in owners:
+        return False
+    if len(owners) > 1:
+        return True
+    block = owners.pop()
+    return any(net not in BLOCK_PORTS[block] for net in nets if net in MODEL_NODES)
+
+
 def partition(devices):
     """The core's devices sorted into the model's parts and blocks."""
     amplifier = one(devices, "amplifying device", lambda d: d.model == "sg13_lv_nmos" and d.nets[1] == "gate"
@@ -204,20 +219,29 @@ def partition(devices):
         "cex": one(devices, "Cex", lambda d: d.model == "sg13_lv_nmos" and d.nets[1] == "gate" and d.nets[0] == d.nets[2] == "source"),
         "ct": one(devices, "tank capacitor", lambda d: d.model == "cap_cmim" and set(d.nets) == {"drain", "vdd_stage"}),
         "rd": one(devices, "tank resistor", lambda d: d.model == "rppd" and set(d.nets[:2]) == {"drain", "vdd_stage"}),
-        "cin": one(devices, "input capacitor", lambda d: d.model == "cap_cmim" and set(d.nets) == {"gate", "rfin"}),
     }
+    # Cin is drawn as parallel plates, because one MIM may not exceed 75 um square.
+    plates = [device for device in devices if device.model == "cap_cmim" and set(device.nets) == {"gate", "rfin"}]
+    if not plates:
+        raise BenchError("expected the input capacitor's plates in the core, found none")
     if set(amplifier.nets) != {"drain", "gate", "source", "vss"}:
         raise BenchError(f"the amplifying device {amplifier.name} is on {amplifier.nets}, not on vss")
     blocks = {name: [device] for name, device in named.items()}
-    for name in ("wiring", "buffer", "feed", "decap", "bias", "stage_supply", "floating"):
+    blocks["cin"] = plates
+    for name in ("wiring", "buffer", "feed", "decap", "bias", "stage_supply", "floating", "crossing"):
         blocks[name] = []
-    taken = {id(amplifier), id(buffer_device)} | {id(device) for device in named.values()}
+    taken = {id(amplifier), id(buffer_device)} | {id(device) for device in [*named.values(), *plates]}
     for device in devices:
         if id(device) in taken:
             continue
         nets = set(device.nets)
         if any(net.startswith("net_") for net in nets):
             blocks["floating"].append(device)
+        elif device.model == "c" and crosses_blocks(nets):
+            # Wiring between a block's inner net and another block (2 fF at most each, on the
+            # bias's and the buffer's inner nets) would cut a block in two or need another port, so
+            # it is left out and its total recorded.
+            blocks["crossing"].append(device)
         elif device.model in "cr" and nets <= set(MODEL_NODES):
             blocks["wiring"].append(device)
         elif any(net.startswith("xbuf_") for net in nets):
@@ -239,7 +263,7 @@ def partition(devices):
     # An inner net shared by two blocks would be cut in two.
     owner = {}
     for name, members in blocks.items():
-        if name == "floating":
+        if name in ("floating", "crossing"):
             continue
         for net in {net for device in members for net in device.nets} - set(MODEL_NODES):
             if owner.setdefault(net, name) != name:
@@ -463,6 +487,7 @@ def measure(folder):
         "m1_sweep": {"vg": m1_gate.tolist(), "id": m1_current.tolist()},
         "buffer_sweep": {"vg": buffer_gate.tolist(), "id": buffer_current.tolist()},
         "floating_elements_dropped": len(blocks["floating"]),
+        "crossing_wiring_dropped_f": sum(parse_value(device.line.split()[3]) for device in blocks["crossing"]),
     }
 
 

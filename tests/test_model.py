@@ -133,22 +133,22 @@ def package():
 def test_package_bonds_from_the_netlist():
     bonds = {bond.name: bond for bond in package()}
     assert bonds["supply"] == model.Bond("supply", "vdd", model.BENCH_SUPPLY, 1e-9, 0.5)
-    for name, chip in (("pad1", "vss_stage"), ("pad2", "vss_stage"), ("pad3", "vss_buf"), ("pad4", "vss")):
+    for name, chip in (("pad1", "vss_stage"), ("pad2", "vss"), ("pad3", "vss_buf"), ("pad4", "vss")):
         assert bonds[name] == model.Bond(name, chip, model.GROUND, 0.5e-9, 0.1)
 
 
 def test_two_ground_bonds_in_parallel():
-    # 0.5 nH is j7.665 ohm at 2.44 GHz, so the two bonds of vss_stage give 1 / (0.05 + j3.833).
-    network = model.Network(("vss_stage",))
+    # 0.5 nH is j7.665 ohm at 2.44 GHz, so the two bonds of vss give 1 / (0.05 + j3.833).
+    network = model.Network(("vss",))
     for bond in package():
-        if bond.chip == "vss_stage":
+        if bond.chip == "vss":
             network.admittance(bond.chip, model.GROUND, 1 / bond.impedance(OMEGA))
     assert 1 / network.y[0, 0] == pytest.approx(0.05 + 3.8327j, abs=1e-4)
 
 
 def test_source_returned_through_the_bonds():
-    # With k = 0, a source coil that returns to vss_stage and two bonds from there to the board
-    # act as one series impedance in the source: L2 plus half a bond, R2 plus half a bond.
+    # With k = 0, a source coil that returns to vss_stage and its bond from there to the board
+    # act as one series impedance in the source: L2 plus the bond, R2 plus the bond.
     bonds = [bond for bond in package() if bond.chip == "vss_stage"]
     network = model.Network(("gate", "drain", "source", "vss_stage"))
     model.stamp_stage(network, OMEGA, DEVICE, COILS, supply=model.GROUND, ground="vss_stage", bulk=model.GROUND)
@@ -158,7 +158,8 @@ def test_source_returned_through_the_bonds():
     outer, inner = [0, 1], [2, 3]
     stage = y[numpy.ix_(outer, outer)] - y[numpy.ix_(outer, inner)] @ numpy.linalg.solve(
         y[numpy.ix_(inner, inner)], y[numpy.ix_(inner, outer)])
-    coils = replace(COILS, l2=COILS.l2 + 0.25e-9, r2=COILS.r2 + 0.05)
+    assert len(bonds) == 1
+    coils = replace(COILS, l2=COILS.l2 + 0.5e-9, r2=COILS.r2 + 0.1)
     assert numpy.allclose(stage, closed_form_stage(DEVICE, coils), rtol=1e-9)
     assert not numpy.allclose(stage, closed_form_stage(DEVICE, COILS), rtol=1e-2)
 
@@ -214,7 +215,7 @@ def test_synthetic_parameters_solve(tmp_path):
     amplifier = model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), ROOT)
     assert amplifier.m1.cgs == pytest.approx(180e-15)
     assert amplifier.coils.k == pytest.approx(-0.7)
-    assert [bond.chip for bond in amplifier.package] == ["vdd", "vss_stage", "vss_stage", "vss_buf", "vss"]
+    assert [bond.chip for bond in amplifier.package] == ["vdd", "vss_stage", "vss", "vss_buf", "vss"]
     assert numpy.all(numpy.isfinite(model.s_parameters(amplifier)))
     assert numpy.all(numpy.isfinite(model.noise_figure(amplifier)))
 
@@ -283,7 +284,7 @@ def test_missing_package_fails(tmp_path):
 def test_package_instance_must_be_in_the_bench(tmp_path):
     root = copy_root(tmp_path)
     deck = root / "benches" / "model" / "amplifier.sp"
-    deck.write_text(deck.read_text().replace("xpackage bench vdd vss_stage vss_stage vss_buf vss package", ""))
+    deck.write_text(deck.read_text().replace("xpackage bench vdd vss_stage vss vss_buf vss package", ""))
     with pytest.raises(model.ModelError, match="0 instances of package"):
         model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), root)
 
