@@ -13,6 +13,11 @@ INSTALLED := build/.installed
 comma := ,
 space := $(empty) $(empty)
 
+# signoff sim exits 1 where a row misses, as two rows of signoff/pending do. A recorded run fails
+# only where a run gave no value or signoff sim did not finish; $(1) is its log.
+gave_values = grep -q "^Not a sign-off" $(1) && ! grep -q "gave no value\|not measured" $(1) || \
+	{ cat $(1); echo "$(1): a run gave no value or signoff sim did not finish"; exit 1; }
+
 .PHONY: all install gmid gds extracted test signoff check characterise crossings schematic-view aggressor-stopped plots layout-plot clean
 
 all: gmid gds extracted
@@ -96,8 +101,7 @@ schematic-view: build/schematic.toml | $(INSTALLED)
 	-signoff sim build/schematic.toml $(SCHEMATIC_BENCHES) --corner $(subst $(space),$(comma),$(SCHEMATIC_CORNERS)) \
 		--samples 0 -j 2 --out build/signoff/schematic > $(RUNS)/schematic.log 2>&1
 	@cat $(RUNS)/schematic.log
-	@if grep -q "gave no value" $(RUNS)/schematic.log || ! grep -q "^Not a sign-off" $(RUNS)/schematic.log; then \
-		echo "schematic-view: a run gave no value or signoff sim did not finish"; exit 1; fi
+	@$(call gave_values,$(RUNS)/schematic.log)
 
 aggressor-stopped: all
 	@mkdir -p $(RUNS)
@@ -122,8 +126,9 @@ DATASHEET_PLOTS := $(PYTHON) -m spirx.plots --made-by "make datasheet-plots" --c
 
 $(DATASHEET_RUNS).%/finished: benches/%.sp $(CONFIG) signoff/spirx.limits.toml build/extracted/spirx_core_merged.spice | $(INSTALLED)
 	@mkdir -p $(RUNS)
-	signoff sim $(CONFIG) $* --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
-		--out $(DATASHEET_RUNS).$* > $(RUNS)/$*.datasheet.log 2>&1 || { cat $(RUNS)/$*.datasheet.log; exit 1; }
+	-signoff sim $(CONFIG) $* --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
+		--out $(DATASHEET_RUNS).$* > $(RUNS)/$*.datasheet.log 2>&1
+	@$(call gave_values,$(RUNS)/$*.datasheet.log)
 	touch $@
 
 touchstone: $(DATASHEET_RUNS).sparam/finished spirx/touchstone.py
@@ -159,10 +164,12 @@ RECORDS := build/signoff/records
 
 records: all
 	@mkdir -p $(RUNS)
-	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
-		--out $(RECORDS).model > $(RUNS)/records.model.log 2>&1 || { cat $(RUNS)/records.model.log; exit 1; }
-	signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
-		--out $(RECORDS).compression > $(RUNS)/records.compression.log 2>&1 || { cat $(RUNS)/records.compression.log; exit 1; }
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
+		--out $(RECORDS).model > $(RUNS)/records.model.log 2>&1
+	@$(call gave_values,$(RUNS)/records.model.log)
+	-signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
+		--out $(RECORDS).compression > $(RUNS)/records.compression.log 2>&1
+	@$(call gave_values,$(RUNS)/records.compression.log)
 	$(PYTHON) -m spirx.records $(RECORDS).model/spec/model $(RECORDS).compression/spec/compression \
 		--corners $(DATASHEET_CORNERS) --plots doc > $(RUNS)/records.log
 	@cat $(RUNS)/records.log

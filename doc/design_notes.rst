@@ -32,15 +32,20 @@ Bias and gate feed
   nMOS diode. A second topology moved its nMOS mirror by 15 % for 10 % of supply. The
   classic loop (resistor under the wide nMOS, pMOS mirror on top, both nMOS in weak
   inversion at a ratio of 4) fixed both, and moves about 7 % for 10 % of supply.
-- **The bias starts without its start-up device.** With xmstart's gate tied to vss, the
-  bias still leaves the zero state on the 100 us ramp at tt, ss_hot, ss_cold and
-  ff_cold at -20 and 85 C, because xmndeg (400 um at L 1) conducts about 0.2 nA/um at
-  zero gate voltage and the loop's gain of 4 runs up from there. The start-up device
-  stays in, because nothing else guarantees the running state. The planted fault that
-  disables it is not caught and is listed in ``signoff/pending``. We added no bleed
-  path to hold the zero state, because that would make the bias depend on xmstart only
-  so that the fault is caught. A second fault, the start-up device left conducting, is
-  caught by the project row ``startup_device_off``.
+- **The bias starts without its start-up device on a slow ramp.** With xmstart's gate tied
+  to vss, the bias still leaves the zero state on the 100 us ramp at tt, ss_hot, ss_cold and
+  ff_cold at -20 and 85 C, because xmndeg (400 um at L 1) conducts about 0.2 nA/um at zero
+  gate voltage and the loop's gain of 4 runs up from there. We added no bleed path to hold
+  the zero state, because that would make the bias depend on xmstart only so that a fault
+  is caught. The start-up bench now also starts a third copy from the zero state (pbias at
+  vdd and nbias at vss by .ic, supply already up), judged by the project row
+  ``startup_zero_state``. It reaches its running current in 0.7 to 2.1 us with xmstart
+  (``signoff run``, extracted, 2026-12-23). With xmstart disabled it takes 64.7 us at tt and
+  never starts within 120 us at ss_hot and ss_cold at -20 C, so the planted fault
+  ``startup_disabled`` is caught there. At 85 C the leakage of xmndeg still starts it in
+  0.8 to 3.6 us, and at ff_cold and -20 C it takes 12.2 us, only 2.2 us past the row
+  (``signoff run --only faults`` before the package was added). A second fault, the
+  start-up device left conducting, is caught by the project row ``startup_device_off``.
 - **The gate settles slowly at the slow corners.** The gate node carries Cin (8 pF) and
   M1 with Cex behind xrgate (21.4 kohm at tt, about 30 kohm at wcs and -20 C), a time
   constant of 190 to 270 ns, and at ss_cold the bias only comes up once vdd passes about
@@ -194,6 +199,97 @@ Input match bandwidth
   (8.5 to 9.0 at the four corners on the extraction), and the corners still hold S11 under
   -14.5 dB because Cex is a MOS capacitance that tracks Cgs.
 
+- **A wider match came from the package.** The project row ``s11_bandwidth`` asks for S11
+  under -10 dB over 12 % of 2.44 GHz at every corner. With the grounds split (next section),
+  a smaller M1 and an L-section of 10.8 nH and 1.03 pF, the band is 13.1 to 14.7 % wide and
+  the loaded Q 4.5 to 5.1 (``signoff run``, extracted, in the package). Two things widened
+  it. The bond in the source coil's return adds real part at the gate, and Cex, which is no
+  longer sized for the textbook null, lowers the gate's reactance: the model's
+  (Cgs + Cex)/Cgd is 4.9 to 5.5 against n/abs(k) of 2.6. The price is gain, 12.5 dB at
+  ss_cold against 15.9 dB before.
+
+Package and grounds
+-------------------
+
+The chip sits in a package (``lumped/package.sp``). The supply pad's bond is 1 nH and
+0.5 ohm, and each ground pad reaches the board's ground through 0.5 nH and 0.1 ohm, with
+four ground pads at most. ``netlist/spirx.sp`` assigns them: one to vss_stage (the source
+coil's return and the stage's six supply plates), one to vss_buf (the buffer's source) and
+two to vss (the substrate, the bias, the gate feed, the main decoupling and the digital
+core). The stage's tank returns to vdd_stage, which xrfilt (137 ohm) feeds from vdd.
+
+The exploration below used decks built from the sparam, supply and noise benches with the
+package, at tt unless a corner is named, outside signoff. "Schematic" runs used the
+netlists of ``netlist/`` with the pads assigned by a script; "old extraction" runs used the
+merged extraction of the design drawn before the package.
+
+- **One ground pad broke the amplifier.** With the old extraction on one ground of 0.2 nH and
+  50 mohm, S11 was -3.0 dB, the S12 drop against k = 0 was -8.0 dB, mu 0.56 and the supply
+  tone ratio -9.7 dB. The buffer's output current and the source coil's return shared the
+  bond, which closed a loop from the output to the input.
+- **No split of the old circuit over four pads held the neutralisation.** Every assignment of
+  the source coil's return, the stage's decoupling, the buffer, the main decoupling and the
+  substrate to at most four pads (131 assignments, Cex of 28 and 40 fingers, schematic) left
+  the S12 drop at 1.1 dB at best, against 16.7 dB on one ideal ground. Even with the stage's
+  supply fed through an ideal choke it stayed under 4.2 dB. A bounce b on the net that the
+  stage is referenced to reaches the gate through Cgs + Cex + Cgd, while the path that the
+  transformer cancels is Cgd vd alone. The interstage current through Cc returns through that
+  bond, and the transformer's voltage feedback holds the drain at about 34 ohm (about
+  1/(gm M/L1) with the 48 mS device), so b/vd was near ωLb/34 ohm.
+- **The decap's MOS damping coupled a bouncing pad into the substrate.** With the main
+  decoupling on a pad of its own, its damping MOS (channel on that pad, bulk on the
+  substrate) put about 5 pF of junction between that pad and the substrate's net, and the
+  supply tone ratio was -6 dB (schematic). The main decoupling now shares vss with the
+  substrate.
+- **The supply's tone reached the stage through its supply.** With the tank on vdd, the
+  stage's current loop ran through the decap's pad. A local loop (the six plates from
+  vdd_stage to vss_stage) needs the tank's supply filtered from vdd, and xrfilt sets the
+  supply row: 20, 40 and 80 ohm gave -20.9, -26.9 and -32.8 dB (schematic). At 137 ohm it
+  drops 190 mV at tt, and M1 keeps 0.95 V of Vds at ss_cold.
+- **A smaller M1 raised the drain's impedance.** A differential-evolution search over M1's
+  fingers, Cex, L1, L2, Cc, Rd, Ct, Lg, Cp, xrfilt, the plates, Cin and Rf, at the four
+  corners on a schematic with pre_layout=0 and the old extraction's wiring, settled on M1 of
+  80 fingers (1.4 mA, 20 mS at tt), L2 of 0.45 nH, Cc of 1.3 pF and Rf of 7.3 kohm, with an
+  S12 drop of 10.7 to 11.7 dB and an S11 band of 13.5 to 15.0 % at the four corners in that
+  estimate. M1's lower gm loads the drain less through the transformer, so the same bounce
+  is a smaller share of the drain voltage. The longer xrf moved the buffer's drain to 0.30 V
+  at ff_cold, 64 mV above its saturation, so xrup was lengthened to 23 kohm (drain at 0.44 V).
+- **Wiring to the substrate lands on vss.** Magic puts every wire's capacitance to the
+  substrate on the net that taps it. With the old extraction's wiring added to the schematic
+  on vss, the S12 drop fell from 13.4 to 2.2 dB and the tone ratio to -14.9 dB. The drawing
+  therefore has Metal1 shields on vss_stage under Cin, the rfin lead and the gate feed, and on
+  vss_buf under Co and the buffer's drain and output. In the extraction rfin's capacitance
+  to vss fell from 72.9 to 11.5 fF and rfout's from 34.8 to 6.1 fF, but the gate keeps 41 fF
+  to vss (``make extracted`` with and without the shields). Magic's report of the gate's node
+  puts its area mostly on TopMetal1 (Cin's top plate) and Metal2, and 6.9 fF of it went with
+  the substrate ties between M1's rows (attempt 3 below).
+- **The S12 drop is out of reach in the package.** Three recorded attempts on the drawn core:
+
+  1. The split grounds as first drawn, with vss_stage on two pads and vss on one: the S12
+     drop was 5.6 to 6.9 dB at the four corners and the supply tone ratio -20.9 to -21.5 dB
+     (``signoff run signoff/spirx_core.toml``, row core_s21, and the sparam and supply decks
+     on its extraction).
+  2. vss on two pads and vss_stage on one, then Cex, Ct, Rd, Lg and Cp retuned by a
+     Nelder-Mead search at the four corners on the extraction: the tone ratio is -32.6 dB
+     at worst, but the S12 drop is 6.5 to 8.0 dB. This is the design now.
+  3. The substrate ties between M1's rows taken out, which cut the gate's wiring to vss from
+     41 to 35 fF: 6.35 dB against 5.92 dB at tt (redrawn and extracted, vss_stage on two pads).
+
+  The analysis: removing every capacitance from the gate to vss in the extraction and
+  retuning Cex, Lg and Cp over a grid gives at best 9.4 dB at the worst corner, with the S11
+  band down to 9.6 %. S12 itself stays at -47.5 dB or lower, 22 dB inside its row. The rows
+  ``s12_neutralised`` and ``model_s12_neutralised`` stand in ``signoff/pending`` with these
+  figures.
+- **A longer xrup did not fit the buffer.** At 1 um wide and 90 um long xrup ran into
+  vss_stage's band above the buffer, and LVS found the short. It is now 0.5 um wide and
+  45 um long, for the same 23 kohm.
+- **One MIM may not exceed 75 um square (MIM.g).** Cin of 12 pF is two plates of 90 by
+  45 um, written as two devices in the schematic, and the model bench takes every plate of Cin.
+- **Metal1 wider than 30 um needs slits (Slt.c.M1).** Each shield is a comb of 20 um strips
+  joined by a 2 um bar, which also closes no loop.
+- **The buffer's current first ran in its shield.** With only the shield joining xmn's sources
+  to the vss_buf port, the comb's bar would have carried 5 mA. A strap of its own now does.
+
 What extraction moves
 ---------------------
 
@@ -313,9 +409,10 @@ every core net that it touches as a port, ground nets included, and the bench fa
 block whose port currents do not sum to zero. The nonlinearity of M1 and of the buffer's
 device comes from DC sweeps of each device alone at its bias.
 
-The model and the transistors agree as follows on the schematic view, each cell giving the
-model's figure and then the transistors' at 2.44 GHz (``signoff sim build/schematic.toml
-model --corner tt,ss_hot,ss_cold,ff_cold --samples 0``).
+The model and the transistors agree as follows on the extraction of the drawn core in its
+package, each cell giving the model's figure and then the transistors' at 2.44 GHz
+(``signoff sim signoff/spirx.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0``,
+2026-12-23). On the schematic view the S21 error was 0.025 to 0.027 dB before the retune.
 
 .. list-table::
    :header-rows: 1
@@ -326,32 +423,30 @@ model --corner tt,ss_hot,ss_cold,ff_cold --samples 0``).
      - ss_cold
      - ff_cold
    * - S21 (dB)
-     - 14.032 / 14.006
-     - 13.052 / 13.027
-     - 12.102 / 12.075
-     - 14.396 / 14.369
+     - 14.43 / 14.41
+     - 13.74 / 13.72
+     - 12.50 / 12.47
+     - 14.62 / 14.60
    * - S21 error (dB)
-     - 0.026
      - 0.025
-     - 0.027
-     - 0.027
+     - 0.024
+     - 0.024
+     - 0.026
    * - S12 (dB)
-     - -54.81 / -54.85
-     - -55.11 / -55.15
-     - -55.54 / -55.59
-     - -54.86 / -54.90
-   * - Noise figure (dB)
-     - 3.009 / 3.048
-     - 3.583 / 3.638
-     - 3.011 / 3.042
-     - 2.634 / 2.662
+     - -48.12 / -47.88
+     - -48.04 / -47.79
+     - -48.64 / -48.37
+     - -48.31 / -48.07
+   * - Noise figure at 2.44 GHz (dB)
+     - 3.06 / 3.06
+     - 3.50 / 3.52
+     - 3.03 / 3.03
+     - 2.76 / 2.75
    * - Supply tone against RF tone (dB)
-     - -28.76 / -28.73
-     - -28.66 / -28.63
-     - -28.41 / -28.38
-     - -28.59 / -28.56
-
-The extracted view was not run, because the extraction still has the core's old ports.
+     - -33.64 / -33.63
+     - -33.08 / -33.05
+     - -32.63 / -32.58
+     - -33.70 / -33.70
 
 - **The first block cuts floated vss.** A block cut from the flat extraction kept the
   core's vss as a net of its own, so the buffer's source and the decap floated, and the
@@ -370,14 +465,21 @@ The extracted view was not run, because the extraction still has the core's old 
   (fill and unconnected metal), each with 1e15 ohm to ground. Their capacitors, under
   1 fF on any node of the model, are left out, and the bench counts them in its
   parameter file.
-- **The planted fault cex_short_of_fingers reaches the model through the Cex block.** The
-  patch draws Cex, and writes it in the schematic, with 12 of its 36 fingers. The model
-  bench cuts the smaller Cex out of the extraction and measures it, so (Cgs + Cex)/Cgd
-  falls from 3.8 to about 2.4 against n/abs(k) = 3.57. The model's S12 drop then reads 8.1,
-  7.2, 7.4 and 9.8 dB at tt, ss_hot, ss_cold and ff_cold, under the project row
-  ``model_s12_neutralised`` (10 dB), while S21 moves by 0.8 dB at most and the model still
-  agrees with the transistors within 0.035 dB. Run: ``signoff sim`` model at the four
-  corners on a patched copy after ``make extracted``.
+- **The planted fault cex_short_of_fingers no longer showed in S12.** In the package the
+  clean design's S12 drop is already under 10 dB, so the fault could not turn the row
+  ``model_s12_neutralised`` from met to missed. Cex is also no longer sized for the
+  textbook null (the model's (Cgs + Cex)/Cgd is 4.9 to 5.5 against n/abs(k) of 2.6), so a
+  Cex of a third of its fingers moves the input's resonance instead: S11 at 2.44 GHz rises to
+  -4.0 to -5.9 dB at the four corners (sparam deck on the extraction with Cex edited). The
+  fault, now 9 of 28 fingers, is judged by the project row ``model_s11``, the model's S11 at
+  2.44 GHz, which the model bench measures from the patched extraction. The fault
+  ``coupling_sign_flipped`` moved from the S12 drop to ``mu``, which it drives to -1.1 to
+  -1.3 at the four corners (S11 +1.0 to +1.9 dB).
+- **Cin's two plates and wiring between blocks stopped the bench.** The partition expected
+  one input capacitor, and a few wires of 2 fF or less join the bias's inner nets to the
+  buffer's or to a node that is not the block's port, which would cut a block in two. The
+  bench now takes every plate of Cin, and leaves such wires out, recording their total in
+  the parameter file.
 - **The package and the split grounds broke the model.** Once every bench put the
   amplifier in its package, the model bench stopped at the core's nine ports, and the
   model still joined vss to an ideal ground and took the supply's 1 nH and 0.5 ohm from

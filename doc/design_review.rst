@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading the specification, the locked
 limits and the plan, and by working concrete cases through it by hand and with small
-nodal solutions. A second reading of the plan added case A1. Each finding below names
+nodal solutions. A second reading of the plan added case A1, and a review of the built
+design added cases P1 to P3. Each finding below names
 the test or run that now covers it; rows of the specification are named as in
 ``signoff/spirx.limits.toml`` and project rows as in ``signoff/spirx.toml``.
 
@@ -198,3 +199,36 @@ the test or run that now covers it; rows of the specification are named as in
      - project row ``model_s12_neutralised`` and fault ``cex_short_of_fingers``;
        ``tests/test_model.py::test_neutralisation_null_at_n_over_k`` and
        ``test_positive_coupling_does_not_neutralise``
+   * - P1
+     - Every bench put the whole chip on one ideal ground. With 0.2 nH and 50 mohm between the
+       chip's vss and the board (sparam at tt, extraction of the design drawn before the
+       package), S11 is -3.0 dB, the S12 drop -8 dB and mu 0.56, because the buffer's return
+       and the source coil's return share the bond.
+     - serious
+     - A package in every bench (``lumped/package.sp``: 1 nH and 0.5 ohm to the supply, four
+       ground pads of 0.5 nH and 0.1 ohm). Three grounds: vss_stage (one pad) for the source
+       coil and the stage's own supply plates, so M1's current circulates on chip; vss_buf (one
+       pad) for the buffer; vss (two pads) for the substrate, bias, main decoupling and digital
+       core. The tank's supply is filtered from vdd by 137 ohm, M1 is 80 fingers, and Metal1
+       shields keep the input's and the output's wiring off the substrate. The S12 drop is
+       still 6.5 to 8.0 dB in the package, and is listed as out of reach.
+     - every row, on the extraction in the package; ``tests/test_model.py`` (bonds read from
+       the netlist, a source returned through a bond against its closed form); row ``mu``
+       and fault ``coupling_sign_flipped``; rows ``s12_neutralised`` and
+       ``model_s12_neutralised`` in ``signoff/pending``
+   * - P2
+     - The match was centred on the extraction, where the kit's cards drop the pre-layout
+       overlap. On the schematic view S11 at tt was -8.7 dB, with a loaded Q of 8.5 to 9.
+     - serious
+     - A loaded Q of 5.5 or less: S11 under -10 dB over 12 % or more of 2.44 GHz at every
+       corner, from the bond in the source's return and a larger Cex. The band is 13.1 to
+       14.7 % on the extraction in the package.
+     - project row ``s11_bandwidth``; ``make schematic-view`` (every bench but amplify on the
+       schematic view, recorded in ``doc/design_notes.rst``)
+   * - P3
+     - The slow ramp starts the bias through the off current of xmndeg, so a dead start-up
+       device passed row ``startup``.
+     - serious
+     - A third copy in the start-up bench starts from the zero state (pbias at vdd, nbias at
+       vss, supply up) and must reach its running current within 10 us at -20 and 85 C.
+     - project row ``startup_zero_state``; fault ``startup_disabled``, caught at -20 C

@@ -7,9 +7,11 @@
 xm1 drain gate source vss sg13_lv_nmos w=200u l=0.13u ng=80 ; 1.4 mA
 
 * NEUTRALISING CAPACITANCE
-* n = |k| (Cgs + Cex) / Cgd. It is a channel biased at M1's own Vgs rather than a MIM, so it
-* follows tox and Vth together with Cgs and keeps Cgs/Cgd and the input resonance centred.
-xcex source gate source vss sg13_lv_nmos w=70u l=0.3u ng=28
+* A channel biased at M1's own Vgs rather than a MIM, so it follows tox and Vth together with
+* Cgs and keeps the input resonance centred over corners. It is about twice the size that
+* n/|k| = (Cgs + Cex)/Cgd asks for, because in the package the bonds, not Cgd, set S12, and
+* the larger gate capacitance widens the match.
+xcex source gate source vss sg13_lv_nmos w=80u l=0.3u ng=32
 
 * DRAIN TANK
 * Ct and xrd return to vdd_stage, the tank's own supply, because a tank capacitor to a ground
