@@ -110,7 +110,8 @@ aggressor-stopped: all
 # DOCUMENT PLOTS (committed, with these targets as their generators)
 plots: all
 	@mkdir -p $(RUNS)
-	signoff sim $(CONFIG) sparam --corner tt > $(RUNS)/sparam.plot.log
+	-signoff sim $(CONFIG) sparam --corner tt > $(RUNS)/sparam.plot.log 2>&1
+	@$(call gave_values,$(RUNS)/sparam.plot.log)
 	$(PYTHON) -m spirx.plots build/signoff/spirx.sim.sparam/spec/sparam/tt doc/sparam_tt.png \
 		--label "spirx S-parameters at tt, extracted core (signoff sim sparam --corner tt)"
 

@@ -100,6 +100,14 @@ Benches
   current at ss_hot against the project row's 20 mA. Sixteen inv_16 loads of 1.9 pF
   behind four inv_16 pre-drivers give 31 mA at ss_hot and 54 mA at tt, for the same
   switched capacitance.
+- **A configuration without the layout key still asked for the layout.** The schematic view
+  (``spirx/views.py``) first dropped only ``layout`` from ``signoff/spirx.toml``, and signoff
+  answered that spirx_core has no layout, because ``extracted`` also asks for it. Both keys
+  are dropped now.
+- **signoff sim exits 1 where a row misses.** With the S12 drop pending, ``make records``,
+  ``make datasheet-plots`` and ``make plots`` stopped before drawing anything. A recorded run
+  now fails only where a run gave no value or signoff sim did not finish, as ``make
+  schematic-view`` did from the start.
 - **The ringdown figure looked unitless to the sign-off.** Below 1 uV it was taken for a
   value printed without its prefix, so the compression bench lists ``ringdown_mv`` as
   printed.
@@ -181,7 +189,8 @@ signoff/spirx_core.toml`` (KLayout DRC, Magic extraction and netgen LVS). Every 
   every start-up run stopped at its operating point. The bench now reads the currents of
   xmstart and xmpref from copies of the same size whose terminals follow the extracted nets
   through voltage followers. At tt the ratio is 1.00 at both temperatures and the start-up
-  device's share 4.1e-5 at 85 C (``signoff sim`` startup at tt, extracted).
+  device's share 4.1e-5 at 85 C (``signoff sim`` startup at tt, extracted). The probes now
+  use schematic names below a spirx_core placed in the deck, which serve both views.
 
 Input match bandwidth
 ---------------------
@@ -201,12 +210,18 @@ Input match bandwidth
 
 - **A wider match came from the package.** The project row ``s11_bandwidth`` asks for S11
   under -10 dB over 12 % of 2.44 GHz at every corner. With the grounds split (next section),
-  a smaller M1 and an L-section of 10.8 nH and 1.03 pF, the band is 13.1 to 14.7 % wide and
-  the loaded Q 4.5 to 5.1 (``signoff run``, extracted, in the package). Two things widened
-  it. The bond in the source coil's return adds real part at the gate, and Cex, which is no
-  longer sized for the textbook null, lowers the gate's reactance: the model's
-  (Cgs + Cex)/Cgd is 4.9 to 5.5 against n/abs(k) of 2.6. The price is gain, 12.5 dB at
-  ss_cold against 15.9 dB before.
+  a smaller M1 and a larger Cex, the band is 13.4 to 16.5 % wide on the extraction and 20 %
+  or more on the schematic (``signoff sim`` sparam at the four corners, 2026-12-23). Two
+  things widened it. The bond in the source coil's return adds real part at the gate, and
+  Cex, which is no longer sized for the textbook null, lowers the gate's reactance. The price
+  is gain, 11.8 dB at ss_cold against 15.9 dB before.
+- **The match centred on the extraction missed on the schematic view.** Tuned on the
+  extraction alone (Cex 28 fingers, Lg 10.8 nH, Cp 1.03 pF), S11 on the schematic reached
+  -7.5 dB at ss_hot, where its -10 dB band closed (``make schematic-view``, 2026-12-23). The
+  extraction's wiring on the gate and on rfin (the shields' 87 fF among it) puts its centre
+  near 2.33 GHz and the schematic's near 2.56 GHz. A grid over Cex, Lg and Cp on both views at
+  the four corners chose Cex of 32 fingers, Lg of 10.45 nH and Cp of 0.7 pF, which holds S11
+  under -10.7 dB on the extraction and under -11.1 dB on the schematic.
 
 Package and grounds
 -------------------
@@ -271,7 +286,8 @@ merged extraction of the design drawn before the package.
      on its extraction).
   2. vss on two pads and vss_stage on one, then Cex, Ct, Rd, Lg and Cp retuned by a
      Nelder-Mead search at the four corners on the extraction: the tone ratio is -32.6 dB
-     at worst, but the S12 drop is 6.5 to 8.0 dB. This is the design now.
+     at worst, but the S12 drop is 6.5 to 8.0 dB. With the match then centred for both device
+     views (Cex of 32 fingers), the design now, it is 6.3 to 7.6 dB.
   3. The substrate ties between M1's rows taken out, which cut the gate's wiring to vss from
      41 to 35 fF: 6.35 dB against 5.92 dB at tt (redrawn and extracted, vss_stage on two pads).
 
@@ -293,11 +309,12 @@ merged extraction of the design drawn before the package.
 What extraction moves
 ---------------------
 
-The same design (the one now drawn) simulated on the schematic and on the merged
-extraction, at the same corner: ``signoff sim`` of every bench at tt, ss_hot, ss_cold and
-ff_cold on a copy of ``signoff/spirx.toml`` without its layout key (schematic, no
-mismatch samples), against ``signoff run signoff/spirx.toml`` (extracted), both on
-2026-12-23. Each row is shown at tt and at the corner where the extracted figure is worst.
+The design now drawn, in its package, simulated on the schematic (``make schematic-view``:
+every bench but amplify at tt, ss_hot, ss_cold and ff_cold through ``build/schematic.toml``,
+no mismatch samples) and on the merged extraction (``signoff run signoff/spirx.toml``), both
+on 2026-12-23. Each row is shown at tt and at the corner where the extracted figure is worst.
+Every row is met on the schematic. On the extraction the S12 drop is not, and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -309,90 +326,81 @@ mismatch samples), against ``signoff run signoff/spirx.toml`` (extracted), both 
      - Moved
    * - S21 at 2.44 GHz (dB)
      - tt / ss_cold
-     - 15.94 / 14.35
-     - 17.58 / 15.90
-     - +1.64 / +1.56
+     - 13.84 / 11.97
+     - 13.81 / 11.82
+     - -0.03 / -0.15
    * - S21 in band, least (dB)
      - tt / ss_cold
-     - 15.48 / 13.78
-     - 17.40 / 15.59
-     - +1.92 / +1.81
-   * - Gain from power-up, aggressor on (dB)
-     - tt / ss_cold
-     - 15.62 / 13.98
-     - 17.38 / 15.63
-     - +1.76 / +1.66
+     - 13.55 / 11.64
+     - 13.66 / 11.63
+     - +0.12 / -0.00
    * - S11 in band, greatest (dB)
-     - tt / ss_hot
-     - -8.66 / -9.98
-     - -16.44 / -14.78
-     - -7.78 / -4.80
+     - tt / ss_cold
+     - -14.05 / -14.21
+     - -11.76 / -10.69
+     - +2.29 / +3.52
+   * - S11 under -10 dB, width (%)
+     - tt / ss_cold
+     - 20.75 / 20.26
+     - 15.22 / 13.44
+     - -5.52 / -6.82
    * - S12 in band, greatest (dB)
-     - tt / ff_cold
-     - -64.79 / -64.21
-     - -64.87 / -63.31
-     - -0.08 / +0.90
+     - tt / ss_hot
+     - -49.79 / -49.83
+     - -47.98 / -47.86
+     - +1.81 / +1.97
    * - S12 below S12 at k = 0 (dB)
      - tt / ff_cold
-     - 16.74 / 15.36
-     - 14.58 / 12.04
-     - -2.16 / -3.32
+     - 13.93 / 13.20
+     - 6.63 / 6.31
+     - -7.30 / -6.90
    * - Mu, least
-     - tt / ff_cold
-     - 1.043 / 1.029
-     - 1.043 / 1.029
-     - 0 / 0
+     - tt / ss_cold
+     - 1.03 / 1.00
+     - 1.03 / 1.02
+     - -0.00 / +0.02
    * - Noise figure in band, greatest (dB)
      - tt / ss_hot
-     - 3.29 / 3.75
-     - 3.03 / 3.49
-     - -0.26 / -0.27
+     - 3.04 / 3.58
+     - 3.10 / 3.55
+     - +0.06 / -0.03
    * - Supply tone against RF tone (dB)
-     - tt / ff_cold
-     - -33.45 / -32.20
-     - -34.60 / -33.38
-     - -1.15 / -1.18
+     - tt / ss_cold
+     - -34.77 / -34.90
+     - -32.66 / -31.46
+     - +2.11 / +3.44
    * - Gain change at -25 dBm (dB)
+     - tt / ss_hot
+     - -0.0774 / -0.0897
+     - -0.0844 / -0.0961
+     - -0.01 / -0.01
+   * - Ringdown (mV)
      - tt / ss_cold
-     - -0.23 / -0.32
-     - -0.37 / -0.51
-     - -0.14 / -0.19
-   * - Ringdown (uV)
-     - tt / ss_cold
-     - 0.19 / 0.26
-     - 0.22 / 0.32
-     - +0.03 / +0.06
-   * - Power at tt (mW)
-     - tt
-     - 10.74
-     - 10.74
-     - 0
-   * - Output burst from the aggressor (mV peak to peak)
+     - 0.0271 / 0.0531
+     - 0.0234 / 0.0451
+     - -0.00 / -0.01
+   * - Model S21 error (dB)
      - tt / ff_cold
-     - 142 / 200
-     - 155 / 216
-     - +13 / +16
-   * - Match Q seen from the port
-     - tt / ss_cold
-     - 8.34 / 8.27
-     - 8.81 / 8.97
-     - +0.47 / +0.70
+     - 0.0243 / 0.0251
+     - 0.0228 / 0.024
+     - -0.00 / -0.00
+   * - Start from the zero state, slowest (us)
+     - tt / ss_hot
+     - 1.46 / 2.04
+     - 1.47 / 2.05
+     - +0.00 / +0.01
 
-The start-up rows ran on the extraction only: the bench's probes follow the extracted net
-names, so on the schematic every start-up run stopped at its operating point. On the
-extraction the ramped current equals the held one at every corner and both temperatures,
-and the start-up device's share is 1.5e-4 at worst (ff_cold, 85 C).
-
-- **Extraction raises the match's centre and the gain.** On the schematic this design's
-  S11 is under -10 dB from 2.267 to 2.462 GHz at tt, and on the extraction from 2.343 to
-  2.528 GHz: about 75 MHz higher, because the extracted devices' shorter overlap
-  (``pre_layout=0``) takes more from M1's Cgs than the wiring adds to the gate. The same
-  fall of the device's capacitance gives 1.6 dB more gain, and the noise figure falls with
-  the match centred in the band.
-- **Extraction costs the neutralisation 2 to 3 dB.** The S12 drop falls by 2.2 dB at tt
-  and 3.3 dB at ff_cold, where it keeps 2.0 dB above its row. The wiring adds 6.8 fF from
-  gate to drain and 72 fF from drain to source between M1's finger strips, and the
-  overlap Cgd falls with Cgs, so Cex was resized on the extraction.
+- **The extraction lowers the match's centre by about 10 %.** The S11 band runs from 2.31 to
+  2.81 GHz on the schematic at tt and from 2.16 to 2.50 GHz on the extraction, so the match
+  sits between them and the extracted S11 keeps 0.7 dB of margin at ss_cold.
+- **The extraction costs the neutralisation about 7 dB.** On the schematic the S12 drop is
+  13.2 to 15.3 dB. The extraction adds the gate's 41 fF to vss, the wiring of the buffer's
+  output to vdd and vss, and the shields' capacitance to vss, so the bonds' bounce reaches the
+  gate (see "Package and grounds").
+- **The start-up rows run on both views.** The bench places spirx_core itself in each copy,
+  because signoff maps a schematic name such as ``xcore_ramp.xbias.sense`` onto the
+  extraction only below a cell placed in the deck. Extracted names in ``.ic`` are only a
+  warning on the schematic and are ignored, and an E-source on one makes a floating node.
 
 Model
 -----
@@ -511,7 +519,9 @@ package, each cell giving the model's figure and then the transistors' at 2.44 G
   row's -10 dBm would need about 1.0 dB less drive into the buffer at tt, 0.3 dB at
   ff_cold and 2.8 dB at ss_cold, by a smaller Cc or a lower Rd, at the cost of as much
   gain. The design was not changed for a stretch row. Figures from the parameter files of
-  ``make records``, with the named coefficients zeroed in ``spirx.model``.
+  ``make records``, with the named coefficients zeroed in ``spirx.model``, before the package.
+  In the package the row is met, with -0.1 to 6.8 dBm (``make records``, 2026-12-23), because
+  the whole gain is 3.8 dB lower at tt.
 
 Recorded runs outside CI
 ------------------------
@@ -530,53 +540,58 @@ specification's ranges (every bench but amplify, no mismatch samples). Slow and 
      - slow_fast_passives (ss, 1.08 V, 85 C, passives bcs)
      - fast_slow_passives (ff, 1.32 V, -20 C, passives wcs)
    * - S21 at 2.44 GHz (dB)
-     - 14.92 / 17.10
-     - 14.47 / 16.57
-     - 15.54 / 17.86
+     - 14.92 / 17.10 / 13.64
+     - 14.47 / 16.57 / 12.64
+     - 15.54 / 17.86 / 14.26
    * - S11 in band, greatest (dB)
-     - -15.95 / -14.48
-     - -11.84 / -13.25
-     - -12.07 / -12.57
+     - -15.95 / -14.48 / -11.18
+     - -11.84 / -13.25 / -12.37
+     - -12.07 / -12.57 / -11.22
    * - S12 below S12 at k = 0 (dB)
-     - 14.94 / 12.71
-     - 14.18 / 12.28
-     - 16.63 / 14.65
+     - 14.94 / 12.71 / 5.95
+     - 14.18 / 12.28 / 6.12
+     - 16.63 / 14.65 / 6.80
    * - Noise figure in band, greatest (dB)
-     - 3.75 / 3.52
-     - 3.78 / 3.53
-     - 2.92 / 2.68
+     - 3.75 / 3.52 / 3.54
+     - 3.78 / 3.53 / 3.68
+     - 2.92 / 2.68 / 2.72
    * - Supply tone against RF tone (dB)
-     - -32.0 / -33.3
-     - -31.6 / -33.0
-     - -35.1 / -36.2
+     - -32.0 / -33.3 / -32.2
+     - -31.6 / -33.0 / -32.3
+     - -35.1 / -36.2 / -32.4
    * - Gain change at -25 dBm (dB)
-     - -0.16 / -0.28
-     - -0.15 / -0.26
-     - -0.29 / -0.52
+     - -0.16 / -0.28 / -0.07
+     - -0.15 / -0.26 / -0.05
+     - -0.29 / -0.52 / -0.15
    * - Power (mW)
-     - 12.56 / 12.56
-     - 10.45 / 10.45
-     - 10.42 / 10.43
+     - 12.56 / 12.56 / 9.79
+     - 10.45 / 10.45 / 8.25
+     - 10.42 / 10.43 / 7.76
    * - Ramped over held current; start-up share at 85 C
-     - not kept / 1.00; 1.3e-4
-     - 1.00; 6.9e-6 / 1.00; 6.9e-6
-     - 1.00; 2.0e-4 / 1.00; 2.0e-4
+     - not kept / 1.00; 1.3e-4 / 1.00; 1.3e-4
+     - 1.00; 6.9e-6 / 1.00; 6.9e-6 / 1.00; 6.9e-6
+     - 1.00; 2.0e-4 / 1.00; 2.0e-4 / 1.00; 2.0e-4
 
-Each cell gives the schematic figure, from the first ``make crossings`` on 2026-12-23
-with the estimated wire loads and before the core was drawn, then the extracted figure,
-from ``make crossings`` on the merged extraction of the design now drawn, on the same day.
-The start-up figures of fast_hot_low on the schematic were not kept. Mu stays at 1.029 or
-more and the ringdown under 0.4 uV in the extracted run.
+Each cell gives three figures: the schematic, from the first ``make crossings`` on
+2026-12-23 with the estimated wire loads and before the core was drawn; the extraction of
+the design drawn before the package, from ``make crossings`` the same day; and the
+extraction of the design now drawn, in its package, from ``make crossings`` after the last
+retune. The start-up figures of fast_hot_low on the schematic were not kept. In the package
+mu stays at 1.027 or more, the S11 band at 14.6 % or more and the start from the zero state
+under 2.0 us at the crossings.
 
-- **Every block works at the crossings, and every row holds there.** The tightest figures
-  are S11 at fast_slow_passives (-12.6 dB, where Cp and the MIM Cin are at their largest)
-  and the S12 drop at slow_fast_passives (12.3 dB). No case became a project row, because
-  none missed.
-- **Power at fast and hot exceeds 12 mW.** The constant-gm bias holds gm, so the current
-  rises as the mobility falls: 12.56 mW at ff, 1.08 V and 85 C. The specification bounds
-  power at tt only, where it is 10.74 mW.
+- **Every block works at the crossings in the package, and every row but the S12 drop holds
+  there.** The tightest figures are S11 at fast_hot_low (-11.2 dB) and S21 at
+  slow_fast_passives (12.6 dB). The S12 drop is 5.9 to 6.8 dB, as at the locked corners.
+  No case became a project row.
+- **Power at fast and hot exceeded 12 mW before the package.** The constant-gm bias holds gm,
+  so the current rises as the mobility falls: 12.56 mW at ff, 1.08 V and 85 C with the
+  3.5 mA stage. With the smaller M1 it is 9.8 mW there.
 - **The aggressor stopped.** amplify at tt on the extraction with the clock held low reads
   17.41 dB with 0.31 mV of ripple on the core's vdd and 0.67 mV of output burst, against
   17.38 dB with 198 mV of ripple and 155 mV of burst when the aggressor runs, so the
-  aggressor costs 0.03 dB at tt. The project rows on the aggressor's switched capacitance
+  aggressor cost 0.03 dB at tt before the package. In the package (``make
+  aggressor-stopped`` after the last retune) the stopped run reads 13.80 dB with 0.56 mV of
+  ripple and 0.55 mV of burst, against 13.80 dB with 172 mV of ripple and 42 mV of burst in
+  ``signoff run``. The project rows on the aggressor's switched capacitance
   and peak current both fail in this run, as they must.

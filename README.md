@@ -2,7 +2,7 @@
 
 spirx is a 2.4 GHz low-noise amplifier for the Bluetooth Low Energy receiver of a
 wearable chip, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 C). It takes the antenna's
-signal at 50 ohm and gives 12.5 dB or more of gain into 50 ohm at every corner, with a noise
+signal at 50 ohm and gives 11.8 dB or more of gain into 50 ohm at every corner, with a noise
 figure of 3.5 dB at most, while a digital core switches on the same supply pad. It draws
 8.2 mW at the typical corner.
 
@@ -61,32 +61,32 @@ From the values of signoff run on signoff/spirx.toml and signoff/spirx_core.toml
 
 | Row | Limit | Worst figure | At | From |
 |---|---|---|---|---|
-| `function_typical` | >= 11 dB | 14.39 dB | tt | extracted core, schematic aggressor |
-| `function` | >= 11 dB | 12.27 dB | ss_cold | extracted core, schematic aggressor |
-| `s21` | >= 11 dB | 12.47 dB | ss_cold | extracted |
-| `s21_mismatch` | >= 11 dB | 13.97 dB | tt sample 10 | extracted |
-| `s21_band` | >= 11 dB | 12.28 dB | ss_cold | extracted |
+| `function_typical` | >= 11 dB | 13.80 dB | tt | extracted core, schematic aggressor |
+| `function` | >= 11 dB | 11.62 dB | ss_cold | extracted core, schematic aggressor |
+| `s21` | >= 11 dB | 11.82 dB | ss_cold | extracted |
+| `s21_mismatch` | >= 11 dB | 13.57 dB | tt sample 20 | extracted |
+| `s21_band` | >= 11 dB | 11.63 dB | ss_cold | extracted |
 | `nf` | <= 4.5 dB | 3.55 dB | ss_hot | extracted |
-| `s11` | <= -10 dB | -12.36 dB | ff_cold | extracted |
-| `s12` | <= -25 dB | -47.46 dB | ss_hot | extracted |
-| `s12_neutralised` | >= 10 dB | 6.53 dB (not met) | ff_cold | extracted |
+| `s11` | <= -10 dB | -10.69 dB | ss_cold | extracted |
+| `s12` | <= -25 dB | -47.86 dB | ss_hot | extracted |
+| `s12_neutralised` | >= 10 dB | 6.31 dB (not met) | ff_cold | extracted |
 | `mu` | >= 1 | 1.02 | ss_cold | extracted |
-| `supply_tone` | <= -20 dB | -32.58 dB | ss_cold | extracted |
-| `compression` | -1 to 1 dB | -0.11 dB | ss_hot | extracted |
-| `power` | <= 12 mW | 8.22 mW | tt | extracted |
-| `ringdown` | <= 1 mV | 0.0531 mV | ss_cold | extracted |
+| `supply_tone` | <= -20 dB | -31.46 dB | ss_cold | extracted |
+| `compression` | -1 to 1 dB | -0.0961 dB | ss_hot | extracted |
+| `power` | <= 12 mW | 8.21 mW | tt | extracted |
+| `ringdown` | <= 1 mV | 0.0451 mV | ss_cold | extracted |
 | `startup` | 0.98 to 1.02 | 1 | tt temp=-20 | extracted |
-| `model_s21` | <= 0.5 dB | 0.0259 dB | ff_cold | model against extracted |
-| `nf_typical (stretch)` | <= 3.5 dB | 3.11 dB | tt | extracted |
-| `iip3 (stretch)` | >= -10 dBm | 0.0321 dBm | ss_cold | model |
-| `s11_bandwidth` | >= 12 % | 13.15 % | ss_cold | extracted |
+| `model_s21` | <= 0.5 dB | 0.024 dB | ff_cold | model against extracted |
+| `nf_typical (stretch)` | <= 3.5 dB | 3.1 dB | tt | extracted |
+| `iip3 (stretch)` | >= -10 dBm | -0.0966 dBm | ss_cold | model |
+| `s11_bandwidth` | >= 12 % | 13.44 % | ss_cold | extracted |
 | `startup_device_off` | <= 0.01 | 0.00015 | ff_cold temp=85 | extracted |
 | `startup_zero_state` | <= 10 us | 2.05 us | ss_hot temp=-20 | extracted |
 | `aggressor_charge` | >= 26 pF | 29.26 pF | ff_cold | extracted core, schematic aggressor |
 | `aggressor_edge` | >= 20 mA | 31.20 mA | ss_hot | extracted core, schematic aggressor |
-| `model_s11` | <= -10 dB | -15.26 dB | ff_cold | model |
-| `model_s12_neutralised` | >= 10 dB | 6.65 dB (not met) | ff_cold | model |
-| `core_s21` | >= 11 dB | 12.47 dB | ss_cold | extracted |
+| `model_s11` | <= -10 dB | -12.01 dB | ss_cold | model |
+| `model_s12_neutralised` | >= 10 dB | 6.42 dB (not met) | ff_cold | model |
+| `core_s21` | >= 11 dB | 11.82 dB | ss_cold | extracted |
 <!-- end of results -->
 
 ![S-parameters at every corner](doc/sparam_corners.png)
