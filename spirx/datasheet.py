@@ -77,32 +77,41 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 10 else f"{value:.2f}"
 
 
-def table(configurations):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
-    lines += [f"     - {corner}" for corner in CORNERS]
-    lines += ["     - Least margin", "     - From"]
+def rows_with_values(configurations):
+    """Each row of each configuration with its (where, value, netlist) records; a row without one fails."""
     for configuration, values_path in configurations:
         values = read_values(values_path)
         for row in rows_of(configuration):
             if row["name"] not in values:
                 raise DatasheetError(f"{values_path}: no value of row {row['name']}")
-            found = values[row["name"]]
-            cells = []
-            for corner in CORNERS:
-                at = [value for where, value, _ in found if where == corner or where.startswith(corner + " ")]
-                if not at:
-                    cells.append("")
-                elif len(at) == 1:
-                    cells.append(number(at[0]))
-                else:
-                    worst = min(at, key=lambda value: margin(row, value))
-                    cells.append(f"{number(worst)} (worst of {len(at)})")
-            worst = min((value for _, value, _ in found), key=lambda value: margin(row, value))
-            unit = f" {row['unit']}" if row.get("unit") else ""
-            title = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            lines += [f"   * - ``{title}``", f"     - {limit_text(row)}{unit}"]
-            lines += [f"     - {cell}".rstrip() for cell in cells]
-            lines += [f"     - {number(margin(row, worst))}{unit}", f"     - {source(row, {n for _, _, n in found})}"]
+            yield row, values[row["name"]]
+
+
+def title_and_unit(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    return row["name"] + (" (stretch)" if row.get("stretch") else ""), unit
+
+
+def table(configurations):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    lines += ["     - Least margin", "     - From"]
+    for row, found in rows_with_values(configurations):
+        cells = []
+        for corner in CORNERS:
+            at = [value for where, value, _ in found if where == corner or where.startswith(corner + " ")]
+            if not at:
+                cells.append("")
+            elif len(at) == 1:
+                cells.append(number(at[0]))
+            else:
+                worst = min(at, key=lambda value: margin(row, value))
+                cells.append(f"{number(worst)} (worst of {len(at)})")
+        worst = min((value for _, value, _ in found), key=lambda value: margin(row, value))
+        title, unit = title_and_unit(row)
+        lines += [f"   * - ``{title}``", f"     - {limit_text(row)}{unit}"]
+        lines += [f"     - {cell}".rstrip() for cell in cells]
+        lines += [f"     - {number(margin(row, worst))}{unit}", f"     - {source(row, {n for _, _, n in found})}"]
     return "\n".join(lines) + "\n"
 
 
@@ -113,18 +122,12 @@ README_END = "<!-- end of results -->"
 def summary(configurations, run):
     """One line a row for the README: the limit, the worst figure and where it was found."""
     lines = [f"From {run}.", "", "| Row | Limit | Worst figure | At | From |", "|---|---|---|---|---|"]
-    for configuration, values_path in configurations:
-        values = read_values(values_path)
-        for row in rows_of(configuration):
-            if row["name"] not in values:
-                raise DatasheetError(f"{values_path}: no value of row {row['name']}")
-            found = values[row["name"]]
-            where, worst, _ = min(found, key=lambda record: margin(row, record[1]))
-            unit = f" {row['unit']}" if row.get("unit") else ""
-            title = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            met = "" if margin(row, worst) >= 0 else " (not met)"
-            lines.append(f"| `{title}` | {limit_text(row)}{unit} | {number(worst)}{unit}{met} | {where} | "
-                         f"{source(row, {netlist for _, _, netlist in found})} |")
+    for row, found in rows_with_values(configurations):
+        where, worst, _ = min(found, key=lambda record: margin(row, record[1]))
+        title, unit = title_and_unit(row)
+        met = "" if margin(row, worst) >= 0 else " (not met)"
+        lines.append(f"| `{title}` | {limit_text(row)}{unit} | {number(worst)}{unit}{met} | {where} | "
+                     f"{source(row, {netlist for _, _, netlist in found})} |")
     return "\n".join(lines) + "\n"
 
 
