@@ -120,9 +120,9 @@ Recorded runs are kept out of CI, and their logs go to `build/runs/`:
 | `make user-figures` | settling from supply-up (amplify with the tone on from t = 0) at tt and ss_cold, and the supply current at every corner |
 | `make datasheet-plots` | the S-parameter, noise, supply-ratio and start-up plots of the datasheet, at every corner |
 | `make touchstone` | a Touchstone file of each corner from the extracted core, under `build/touchstone/` (not committed) |
-| `make datasheet-table` | `doc/datasheet_results.rst` from the last `signoff run` of each configuration |
+| `make datasheet-table` | `doc/datasheet_results.rst` and the README's results table from the last `signoff run` of each configuration |
 | `make crossings` | the benches at the crossings of the supply, temperature and process ranges that the locked corners do not hold (through `build/crossings.toml`, which `spirx/crossings.py` writes) |
-| `make schematic-view` | every bench but amplify and model at every corner on the schematic netlists in place of the extraction (through `build/schematic.toml`, which `spirx/views.py` writes) |
+| `make schematic-view` | every bench but amplify at every corner on the schematic netlists in place of the extraction, in the package (through `build/schematic.toml`, which `spirx/views.py` writes) |
 | `make aggressor-stopped` | the amplify bench with the clock held |
 | `make plots`, `make layout-plot` | the S-parameters at tt with S12 at k = 0, and the drawn core |
 
@@ -131,10 +131,10 @@ Recorded runs are kept out of CI, and their logs go to `build/runs/`:
 | Folder | Content |
 |---|---|
 | `netlist/` | the drawn core's blocks (lna_stage, cgm_bias, gate_feed, out_buffer, decap), spirx_core and the top level spirx |
-| `layout/` | the gdstk script that draws spirx_core into `build/gds/spirx_core.gds` |
-| `lumped/` | transformer and input match |
+| `layout/` | the gdstk scripts that draw spirx_core into `build/gds/spirx_core.gds`: the kit's layers and helpers (`kit.py`), one file for each block, and `spirx_core.py`, which places them |
+| `lumped/` | transformer, input match and the package's bonds |
 | `benches/` | ngspice testbenches, one for each bench of the sign-off, the digital aggressor, and the model bench's decks in `benches/model/` |
-| `spirx/` | gm/ID tables (`python3 -m spirx.gmid`), RF measurements and the benches' post scripts, the transformer's input impedance and self-resonance, the model (`model.py`) and its bench (`model_bench.py`), the long records, the datasheet's table and plots, Touchstone export, the crossings configuration, the layout picture |
+| `spirx/` | gm/ID tables (`python3 -m spirx.gmid`), RF measurements and the benches' post scripts, the transformer's input impedance and self-resonance, the model (`model.py`) and its bench (`model_bench.py`), the long records, the datasheet's and README's tables and the plots, Touchstone export, the crossings and schematic-view configurations, the layout picture |
 | `signoff/` | the configurations of the whole amplifier and of the drawn core, the locked limits and the pending list |
 | `tests/` | pytest tests, their decks in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and their PNG plots |
