@@ -70,8 +70,8 @@ characterise: all
 	@mkdir -p $(RUNS)
 	@echo "running $(BENCHES) at tt, $(JOBS) at a time; logs in $(RUNS)"
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
-		'echo "started {}"; if signoff sim $(CONFIG) {} --corner tt > $(RUNS)/{}.tt.log 2>&1; \
-		then echo "finished {}"; else echo "FAILED {}"; cat $(RUNS)/{}.tt.log; exit 1; fi'
+		'echo "started {}"; signoff sim $(CONFIG) {} --corner tt > $(RUNS)/{}.tt.log 2>&1; \
+		$(call gave_values,$(RUNS)/{}.tt.log); echo "finished {}"'
 	@for bench in $(BENCHES); do \
 		echo; echo "$$bench, extracted core, tt"; cat build/signoff/spirx.sim.$$bench/spec/table.md; \
 	done
