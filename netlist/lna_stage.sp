@@ -22,8 +22,8 @@ xrd drain vdd_stage vss rppd w=4u l=23u b=0 ; 1.5 kohm
 * STAGE SUPPLY
 * M1's drain current leaves vdd_stage through L1 and returns through L2 into vss_stage, so these
 * plates close its loop on chip and no bond carries it. xrfilt keeps the supply's tone and the
-* digital core's current, which return through the vss pad, out of vss_stage: its 190 mV drop is
-* the price of 8 dB on the supply row.
+* digital core's current, which return through the vss pads, out of vss_stage. Its 190 mV drop is
+* the price of the supply row's margin.
 xrfilt vdd vdd_stage vss rppd w=8u l=3.9u ; 137 ohm
 xcstage1 vdd_stage vss_stage cap_cmim w=75u l=75u
 xcstage2 vdd_stage vss_stage cap_cmim w=75u l=75u

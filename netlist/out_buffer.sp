@@ -6,8 +6,8 @@
 xcc in gate cap_cmim w=29.3u l=29.3u ; 1.3 pF, bottom plate on the gate
 
 * COMMON SOURCE
-* The source returns through its own pad (vss_buf), because the output current flows there;
-* the bulk is the substrate.
+* The source returns through a pad of its own (vss_buf), because the output current flows
+* there. The bulk is the substrate.
 xmn drain gate vss_buf vss sg13_lv_nmos w=125u l=0.13u ng=50 ; gm/ID 7.9, 39.7 uA/um at L 0.13, Vds 0.4, 5 mA
 xrf drain gate vss rppd w=1u l=28u ; 7.3 kohm
 
