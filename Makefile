@@ -18,7 +18,7 @@ space := $(empty) $(empty)
 gave_values = grep -q "^Not a sign-off" $(1) && ! grep -q "gave no value\|not measured" $(1) || \
 	{ cat $(1); echo "$(1): a run gave no value or signoff sim did not finish"; exit 1; }
 
-.PHONY: all install gmid gds extracted test signoff check characterise crossings schematic-view aggressor-stopped plots layout-plot clean
+.PHONY: all install gmid gds extracted test signoff check characterise crossings schematic-view aggressor-stopped wiring-groups plots layout-plot clean
 
 all: gmid gds extracted
 
@@ -106,6 +106,13 @@ schematic-view: build/schematic.toml | $(INSTALLED)
 aggressor-stopped: all
 	@mkdir -p $(RUNS)
 	signoff sim $(CONFIG) amplify --corner tt --at clock_on=0 | tee $(RUNS)/amplify.stopped.log
+
+# The sparam bench at tt on copies of the extraction, each without one group of its wiring
+# capacitance, two runs at a time. Copies and runs in build/wiring_groups, the table in $(RUNS).
+wiring-groups: all | $(INSTALLED)
+	@mkdir -p $(RUNS)
+	$(PYTHON) -m spirx.wiring_groups build/extracted/spirx_core_merged.spice --config $(CONFIG) \
+		--out build/wiring_groups --table $(RUNS)/wiring_groups.rst --jobs 2
 
 # DOCUMENT PLOTS (committed, with these targets as their generators)
 plots: all

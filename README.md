@@ -124,6 +124,7 @@ Recorded runs are kept out of CI, and their logs go to `build/runs/`:
 | `make crossings` | the benches at the crossings of the supply, temperature and process ranges that the locked corners do not hold (through `build/crossings.toml`, which `spirx/crossings.py` writes) |
 | `make schematic-view` | every bench but amplify at every corner on the schematic netlists in place of the extraction, in the package (through `build/schematic.toml`, which `spirx/views.py` writes) |
 | `make aggressor-stopped` | the amplify bench with the clock held |
+| `make wiring-groups` | the sparam bench at tt on copies of the extraction, each without one group of its wiring capacitance (a pair of nets, or an aggregate such as every signal wire to vss), with the S12 drop of each in `build/runs/wiring_groups.rst` and `.csv` |
 | `make plots`, `make layout-plot` | the S-parameters at tt with S12 at k = 0, and the drawn core |
 
 ## Contents
