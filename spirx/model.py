@@ -31,6 +31,15 @@ BENCH_SUPPLY = "bench"  # the net of the model bench's supply source
 PACKAGE_DECK = Path("benches/model/amplifier.sp")
 EXTRA_FREQUENCIES = ("difference", "second")
 FIT_SPAN = 0.06  # volts either side of the bias for the power series
+DEVICES = ("m1", "buffer", "load")  # M1, the buffer's nMOS and its pMOS load
+GRIDS = {"m1": "m1", "buffer": "mbuf", "load": "mload"}  # device -> its grid in the parameter file
+# The grids reach the peak swing of two tones of -30 dBm each, about 60 mV of vgs and 100 mV
+# of vds, so the fitted series holds over the voltages that the intercept is measured at.
+GATE_SPAN = 0.06  # volts of vgs either side of the bias on the grids
+DRAIN_SPAN = 0.1  # volts of vds
+GRID_DEGREE = 7
+GRID_RESIDUAL = 1e-5  # rms misfit of a grid over the range of its current
+SLOPE_TOLERANCE = 0.02  # the grid's g1 and gds against the operating point's gm and gds
 NOISE_SOURCE = 1e3  # the block deck's source resistance for the buffer's input noise
 
 
@@ -93,12 +102,52 @@ class Bond:
 
 @dataclass(frozen=True)
 class PowerSeries:
-    """Drain current about the bias against the gate step: g1 v + g2 v^2 + g3 v^3."""
+    """Drain current about the bias against the gate step alone, for the describing functions."""
     g1: float
     g2: float
     g3: float
     step: tuple = ()
     current: tuple = ()
+
+
+@dataclass(frozen=True)
+class DrainSeries:
+    """Drain current about the bias in vgs (u) and vds (w), to third order.
+
+    For two equal tones at f1 and f2, the methods give the current's phasor at f1 - f2, at
+    2 f1 and at 2 f1 - f2 from the phasors of vgs and vds at the tone and at those frequencies.
+    """
+    g1: float
+    gds: float
+    g2: float = 0.0
+    x11: float = 0.0
+    gd2: float = 0.0
+    g3: float = 0.0
+    x21: float = 0.0
+    x12: float = 0.0
+    gd3: float = 0.0
+
+    def difference(self, u, w):
+        return (self.g2 * u * numpy.conj(u) + self.x11 * (u * numpy.conj(w) + numpy.conj(u) * w) / 2
+                + self.gd2 * w * numpy.conj(w))
+
+    def second(self, u, w):
+        return (self.g2 * u ** 2 + self.x11 * u * w + self.gd2 * w ** 2) / 2
+
+    def third(self, u, w, u_difference, w_difference, u_second, w_second):
+        """Current at 2 f1 - f2: the cubic terms, then the square terms mixing the tone again."""
+        cubic = (0.75 * self.g3 * u ** 2 * numpy.conj(u)
+                 + self.x21 * (u ** 2 * numpy.conj(w) + 2 * u * numpy.conj(u) * w) / 4
+                 + self.x12 * (2 * u * w * numpy.conj(w) + numpy.conj(u) * w ** 2) / 4
+                 + 0.75 * self.gd3 * w ** 2 * numpy.conj(w))
+        mixed = (self.g2 * (u * u_difference + numpy.conj(u) * u_second)
+                 + self.x11 * (u * w_difference + numpy.conj(u) * w_second + w * u_difference + numpy.conj(w) * u_second) / 2
+                 + self.gd2 * (w * w_difference + numpy.conj(w) * w_second))
+        return cubic + mixed
+
+
+SERIES_TERMS = {"g1": (1, 0), "gds": (0, 1), "g2": (2, 0), "x11": (1, 1), "gd2": (0, 2),
+                "g3": (3, 0), "x21": (2, 1), "x12": (1, 2), "gd3": (0, 3)}  # name -> powers of vgs, vds
 
 
 @dataclass
@@ -112,9 +161,11 @@ class Amplifier:
     blocks: dict  # name -> {"ports": tuple, frequency key -> matrix}
     buffer_noise: numpy.ndarray  # short-circuit noise current PSD at (drain, rfout), per frequency
     buffer_gate: dict  # frequency key -> (gate voltage per port voltage, per internal current)
+    buffer_drain: dict  # frequency key -> the same for the device's drain
     buffer_drive: dict  # frequency key -> short-circuit port currents per internal current
     m1_series: PowerSeries
     buffer_series: PowerSeries
+    drain_series: dict  # DEVICES -> DrainSeries
     extra: dict = field(default_factory=dict)  # frequency key -> frequency for difference and second
 
 
@@ -268,6 +319,47 @@ def power_series(sweep, name):
                        step=tuple(step), current=tuple(current))
 
 
+def drain_series(grid, name):
+    """Least-squares fit of a grid of drain current against steps of vgs and vds from the bias.
+
+    The polynomial holds every term up to GRID_DEGREE in all, so that the orders above the
+    third over the grid's span do not leak into the third-order coefficients.
+    """
+    u = finite(grid["vgs"], f"{name} grid")
+    w = finite(grid["vds"], f"{name} grid")
+    current = finite(grid["id"], f"{name} grid")
+    if u.ndim != 1 or u.shape != w.shape or u.shape != current.shape:
+        raise ModelError(f"{name} grid is garbled")
+    gate_steps, drain_steps = numpy.unique(u.round(6)), numpy.unique(w.round(6))
+    if len(gate_steps) < 2 * GRID_DEGREE or len(drain_steps) < 2 * GRID_DEGREE \
+            or len(gate_steps) * len(drain_steps) != u.size:
+        raise ModelError(f"{name} grid is garbled or not a full grid")
+    if not (gate_steps[0] <= -GATE_SPAN + 1e-6 and gate_steps[-1] >= GATE_SPAN - 1e-6
+            and drain_steps[0] <= -DRAIN_SPAN + 1e-6 and drain_steps[-1] >= DRAIN_SPAN - 1e-6):
+        raise ModelError(f"{name} grid does not span {GATE_SPAN} V of vgs and {DRAIN_SPAN} V of vds")
+
+    near = (numpy.abs(u) <= GATE_SPAN + 1e-6) & (numpy.abs(w) <= DRAIN_SPAN + 1e-6)
+    powers = [(i, j) for i in range(GRID_DEGREE + 1) for j in range(GRID_DEGREE + 1 - i)]
+    terms = numpy.stack([u[near] ** i * w[near] ** j for i, j in powers], axis=1)
+    coefficients, _, rank, _ = numpy.linalg.lstsq(terms, current[near], rcond=None)
+    if rank < len(powers):
+        raise ModelError(f"{name} grid leaves the fit short of rank")
+    misfit = math.sqrt(numpy.mean((terms @ coefficients - current[near]) ** 2))
+    span = numpy.ptp(current[near])
+    if not span > 0 or misfit > GRID_RESIDUAL * span:
+        raise ModelError(f"{name} grid misfit {misfit:.3g} A over a range of {span:.3g} A")
+    fitted = dict(zip(powers, coefficients))
+    return DrainSeries(**{term: float(fitted[power]) for term, power in SERIES_TERMS.items()})
+
+
+def checked_slopes(series, gm, gds, name):
+    """Fails unless the fit's g1 and gds agree with the operating point's, so the grid sat at the bias."""
+    for fitted, expected, label in ((series.g1, gm, "gm"), (series.gds, gds, "gds")):
+        if abs(fitted - expected) > SLOPE_TOLERANCE * abs(expected):
+            raise ModelError(f"{name} grid gives {label} {fitted:.4g}, the operating point {expected:.4g}")
+    return series
+
+
 def read_parameters(path, root="."):
     """The model of one corner from the parameter file that the model bench writes."""
     path = Path(path)
@@ -330,19 +422,23 @@ def build(data, root):
     buffer_noise = numpy.stack([input_v2 * abs(buffer_y[:, 0, 0] + 1 / NOISE_SOURCE) ** 2,
                                 output_v2 * abs(buffer_y[:, 1, 1] + 1 / Z0) ** 2], axis=1)
 
-    buffer_gate, buffer_drive = {}, {}
+    buffer_gate, buffer_drain, buffer_drive = {}, {}, {}
     for key in ("band",) + EXTRA_FREQUENCIES:
         entry = data["buffer_internal"][key]
-        gate_real = finite(entry["gate_real"], "buffer gate")
-        gate_imag = finite(entry["gate_imag"], "buffer gate")
-        drive_real = finite(entry["drive_real"], "buffer drive")
-        drive_imag = finite(entry["drive_imag"], "buffer drive")
-        if gate_real.shape != gate_imag.shape or gate_real.shape[1:] != (len(BUFFER_PORTS) + 1,):
-            raise ModelError(f"buffer gate {key} has shape {gate_real.shape}")
-        if drive_real.shape != drive_imag.shape or drive_real.shape[1:] != (len(BUFFER_PORTS),):
-            raise ModelError(f"buffer drive {key} has shape {drive_real.shape}")
-        buffer_gate[key] = gate_real + 1j * gate_imag
-        buffer_drive[key] = drive_real + 1j * drive_imag
+        for name, store, size in (("gate", buffer_gate, len(BUFFER_PORTS) + 1),
+                                  ("drain", buffer_drain, len(BUFFER_PORTS) + 1),
+                                  ("drive", buffer_drive, len(BUFFER_PORTS))):
+            real = finite(entry[f"{name}_real"], f"buffer {name}")
+            imaginary = finite(entry[f"{name}_imag"], f"buffer {name}")
+            expected = len(frequency) if key == "band" else 1
+            if real.shape != imaginary.shape or real.shape != (expected, size):
+                raise ModelError(f"buffer {name} {key} has shape {real.shape}")
+            store[key] = real + 1j * imaginary
+
+    grids = data["grids"]
+    slopes = {"m1": (m1["gm"], m1["gds"]), "buffer": (data["buffer_op"]["gm"], data["buffer_op"]["gds"]),
+              "load": (data["load_op"]["gm"], data["load_op"]["gds"])}
+    series = {name: checked_slopes(drain_series(grids[GRIDS[name]], name), *slopes[name], name) for name in DEVICES}
 
     return Amplifier(
         frequency=frequency,
@@ -354,9 +450,11 @@ def build(data, root):
         blocks=blocks,
         buffer_noise=buffer_noise,
         buffer_gate=buffer_gate,
+        buffer_drain=buffer_drain,
         buffer_drive=buffer_drive,
         m1_series=power_series(data["m1_sweep"], "M1"),
         buffer_series=power_series(data["buffer_sweep"], "buffer device"),
+        drain_series=series,
         extra=extra,
     )
 
@@ -504,18 +602,26 @@ def network(amplifier, key="band", index=0, coils=None, gm=None, buffer_extra=0.
 
     # BUFFER DEVICE BEYOND ITS SMALL-SIGNAL GM
     if buffer_extra:
-        gate = amplifier.buffer_gate[key][index]
+        vgs = buffer_vgs_row(amplifier, key, index)
         drive = amplifier.buffer_drive[key][index]
-        effective = buffer_extra / (1 - buffer_extra * gate[-1])
+        effective = buffer_extra / (1 - buffer_extra * vgs[-1])
         for p, a in enumerate(BUFFER_PORTS):
             for q, b in enumerate(BUFFER_PORTS):
-                net.add(a, b, -drive[p] * effective * gate[q])
+                net.add(a, b, -drive[p] * effective * vgs[q])
     return net
 
 
-def buffer_gate_voltage(amplifier, key, index, voltages, internal=0.0):
-    gate = amplifier.buffer_gate[key][index]
-    return sum(gate[p] * voltages[node] for p, node in enumerate(BUFFER_PORTS)) + gate[-1] * internal
+def buffer_vgs_row(amplifier, key, index):
+    """The buffer device's vgs per voltage of each port of the buffer and per current drawn at its drain."""
+    row = amplifier.buffer_gate[key][index].copy()
+    row[BUFFER_PORTS.index("vss_buf")] -= 1
+    return row
+
+
+def buffer_inner(amplifier, key, index, voltages, probe=0.0):
+    """Voltages of the buffer device's gate and drain, from its ports and the current drawn at its drain."""
+    ports = numpy.array([voltages[node] for node in BUFFER_PORTS] + [probe])
+    return amplifier.buffer_gate[key][index] @ ports, amplifier.buffer_drain[key][index] @ ports
 
 
 def buffer_injection(amplifier, key, index, current):
@@ -617,50 +723,66 @@ def centre_index(amplifier):
     return index
 
 
-def controls(amplifier, key, index, voltages, buffer_current=0.0):
-    """Gate-source voltage of M1 and gate voltage of the buffer device."""
-    return (voltages["gate"] - voltages["source"],
-            buffer_gate_voltage(amplifier, key, index, voltages, buffer_current))
+def controls(amplifier, key, index, voltages, probe=0.0):
+    """(vgs, vds) of each device, from the node voltages and the current drawn at the buffer's drain."""
+    gate, drain = buffer_inner(amplifier, key, index, voltages, probe)
+    return {
+        "m1": (voltages["gate"] - voltages["source"], voltages["drain"] - voltages["source"]),
+        "buffer": (gate - voltages["vss_buf"], drain - voltages["vss_buf"]),
+        "load": (voltages["pbias"] - voltages["vdd"], drain - voltages["vdd"]),
+    }
 
 
-def nonlinear_currents(amplifier, key, index, m1_current, buffer_current):
-    currents = {"drain": -m1_current, "source": m1_current}
-    for node, value in buffer_injection(amplifier, key, index, buffer_current).items():
-        currents[node] = currents.get(node, 0) + value
-    return currents
+def nonlinear_currents(amplifier, key, index, currents):
+    """Node currents of each device's drain current, drawn at its drain and returned at its source,
+    and the current drawn at the buffer's drain.
+
+    The buffer block was measured with a probe from the drain to vss_buf, so the load's current
+    is that probe and a current from vss_buf to vdd outside the block.
+    """
+    m1, buffer, load = (currents[name] for name in DEVICES)
+    probe = buffer + load
+    injected = {"drain": -m1, "source": m1, "vss_buf": -load, "vdd": load}
+    for node, value in buffer_injection(amplifier, key, index, probe).items():
+        injected[node] = injected.get(node, 0) + value
+    return injected, probe
+
+
+def intermodulation(series, first, second_order):
+    """Third-order current of each device at 2 f1 - f2, by Volterra terms.
+
+    series and first map each device to its DrainSeries and its (vgs, vds) at the tone.
+    second_order(key, currents) gives each device's (vgs, vds) at the tone difference or at twice
+    the tone, from the second-order drain currents at that frequency.
+    """
+    second = {}
+    for key, order in (("difference", DrainSeries.difference), ("second", DrainSeries.second)):
+        second[key] = second_order(key, {name: order(series[name], *first[name]) for name in series})
+    return {name: series[name].third(*first[name], *second["difference"][name], *second["second"][name])
+            for name in series}
 
 
 def iip3_dbm(amplifier):
-    """Two-tone input intercept, in dBm of available power per tone, by third-order Volterra terms.
+    """Two-tone input intercept, in dBm of available power per tone.
 
-    Each device's drain current is g1 v + g2 v^2 + g3 v^3 in its own control voltage. The
-    second-order currents at the tone difference and at twice the tone are solved through the
-    whole network and mix again with the tones, so the interaction of g2 with the network is kept.
+    Each device's drain current is a power series in its own vgs and vds. The second-order
+    currents at the tone difference and at twice the tone are solved through the whole network
+    and mix again with the tones, so the interaction of the square terms with the network is kept.
     """
     index = centre_index(amplifier)
-    m1, buffer = amplifier.m1_series, amplifier.buffer_series
     centre = network(amplifier, "band", index)
     linear = centre.solve({"port": 1 / Z0})
-    x_m1, x_buffer = controls(amplifier, "band", index, linear)
 
-    # second order: tone difference and twice the tone
-    second = {}
-    for key, m1_current, buffer_current in (
-            ("difference", m1.g2 * x_m1 * numpy.conj(x_m1), buffer.g2 * x_buffer * numpy.conj(x_buffer)),
-            ("second", m1.g2 * x_m1 ** 2 / 2, buffer.g2 * x_buffer ** 2 / 2)):
-        voltages = network(amplifier, key, 0).solve(nonlinear_currents(amplifier, key, 0, m1_current, buffer_current))
-        second[key] = controls(amplifier, key, 0, voltages, buffer_current)
+    def second_order(key, currents):
+        injected, probe = nonlinear_currents(amplifier, key, 0, currents)
+        return controls(amplifier, key, 0, network(amplifier, key, 0).solve(injected), probe)
 
-    # third order at 2 f1 - f2
-    currents = []
-    for number, (series, x) in enumerate(((m1, x_m1), (buffer, x_buffer))):
-        difference, twice = second["difference"][number], second["second"][number]
-        currents.append(0.75 * series.g3 * x ** 2 * numpy.conj(x)
-                        + series.g2 * (x * difference + twice * numpy.conj(x)))
-    intermodulation = centre.solve(nonlinear_currents(amplifier, "band", index, *currents))["rfout"]
-    if intermodulation == 0:
+    currents = intermodulation(amplifier.drain_series, controls(amplifier, "band", index, linear), second_order)
+    injected, _ = nonlinear_currents(amplifier, "band", index, currents)
+    product = centre.solve(injected)["rfout"]
+    if product == 0:
         raise ModelError("no third-order product")
-    emf_squared = abs(linear["rfout"]) / abs(intermodulation)
+    emf_squared = abs(linear["rfout"]) / abs(product)
     return 10 * math.log10(emf_squared / (8 * Z0) / 1e-3)
 
 
@@ -708,11 +830,11 @@ def compression(amplifier, input_dbm):
             net = network(amplifier, "band", index, gm=amplifier.m1.gm + gm_m1 - amplifier.m1_series.g1,
                           buffer_extra=gm_buffer - amplifier.buffer_series.g1)
             voltages = net.solve({"port": emf / Z0})
-            x_m1, x_buffer = controls(amplifier, "band", index, voltages)
-            if gm_buffer != amplifier.buffer_series.g1:
-                gate = amplifier.buffer_gate["band"][index]
-                extra = gm_buffer - amplifier.buffer_series.g1
-                x_buffer = x_buffer / (1 - extra * gate[-1])
+            ports = numpy.array([voltages[node] for node in BUFFER_PORTS])
+            vgs = buffer_vgs_row(amplifier, "band", index)
+            extra = gm_buffer - amplifier.buffer_series.g1
+            x_m1 = voltages["gate"] - voltages["source"]
+            x_buffer = vgs[:-1] @ ports / (1 - extra * vgs[-1])
             new_m1 = describing_gm(amplifier.m1_series, abs(x_m1), hold_mean=False)
             new_buffer = describing_gm(amplifier.buffer_series, abs(x_buffer), hold_mean=True)
             change = max(abs(new_m1 - gm_m1) / abs(gm_m1), abs(new_buffer - gm_buffer) / abs(gm_buffer))

@@ -46,6 +46,7 @@ BLOCK_PORTS = {
 OP_VARIABLES = ("ids", "vgs", "vds", "vsb", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdg", "cdb", "csb",
                 "cgsol", "cgdol", "cjs", "cjd", "sid")
 NODE_VOLTAGES = MODEL_NODES + ("xbuf_gate", "xbuf_drain")
+GRIDS = tuple(model.GRIDS.values())
 
 # Each block run covers the band, the 1 MHz tone difference and the second harmonic.
 SWEEPS = {"band": f"ac lin {BAND_POINTS} 2.40g 2.48g", "difference": "ac lin 1 1meg 1meg", "second": "ac lin 1 4.88g 4.88g"}
@@ -271,6 +272,15 @@ def partition(devices):
     return amplifier, buffer_device, blocks
 
 
+def buffer_load(blocks):
+    """The buffer's pMOS load, from pbias to its drain, with its source and bulk on vdd."""
+    load = one(blocks["buffer"], "buffer load", lambda d: d.model == "sg13_lv_pmos" and d.nets[1] == "pbias"
+               and {d.nets[0], d.nets[2]} == {"xbuf_drain", "vdd"})
+    if set(load.nets) != {"xbuf_drain", "pbias", "vdd"}:
+        raise BenchError(f"the buffer load {load.name} is on {load.nets}, not with its bulk on vdd")
+    return load
+
+
 # GENERATED NETLISTS
 
 def block_subcircuit(name, devices, ports):
@@ -317,13 +327,12 @@ def block_run_deck():
     return "\n".join(lines) + "\n"
 
 
-def write_core(devices, amplifier, buffer_device, path):
+def write_core(devices, amplifier, buffer_device, load, path):
+    renamed = {id(amplifier): "xm1", id(buffer_device): "xmbuf", id(load): "xmload"}
     lines = [f".subckt spirx_core {' '.join(CORE_PORTS)}"]
     for device in devices:
-        if device is amplifier:
-            lines.append(device.renamed("xm1").line)
-        elif device is buffer_device:
-            lines.append(device.renamed("xmbuf").line)
+        if id(device) in renamed:
+            lines.append(device.renamed(renamed[id(device)]).line)
         else:
             lines.append(device.line)
     lines.append(".ends spirx_core")
@@ -372,7 +381,8 @@ def echoed(log, names, prefix=""):
 # BLOCK MEASUREMENTS
 
 def block_vectors():
-    return [f"i(v{name}_{port})" for name, ports in BLOCK_PORTS.items() for port in ports] + ["v(buffer_gate)"]
+    return ([f"i(v{name}_{port})" for name, ports in BLOCK_PORTS.items() for port in ports]
+            + ["v(buffer_gate)", "v(buffer_probe)"])
 
 
 def block_runs(folder, sweep):
@@ -399,7 +409,7 @@ def closed_on_ports(name, sweep, matrix):
 
 
 def blocks_and_buffer(folder):
-    """Y matrices of the blocks, and the buffer device's gate and drive, at each sweep."""
+    """Y matrices of the blocks, and the buffer device's gate, drain and drive, at each sweep."""
     blocks = {name: {"ports": list(ports)} for name, ports in BLOCK_PORTS.items()}
     internal, frequencies = {}, {}
     for sweep in SWEEPS:
@@ -414,10 +424,13 @@ def blocks_and_buffer(folder):
             closed_on_ports(name, sweep, matrix)
             blocks[name][sweep] = complex_entry(matrix)
         buffer_ports = BLOCK_PORTS["buffer"]
-        gate = numpy.stack([runs[column]["v(buffer_gate)"] for column in range(len(buffer_ports))]
-                           + [runs[RUNS - 1]["v(buffer_gate)"]], axis=1)
+        inner = {}
+        for node in ("gate", "probe"):
+            inner[node] = numpy.stack([runs[column][f"v(buffer_{node})"] for column in range(len(buffer_ports))]
+                                      + [runs[RUNS - 1][f"v(buffer_{node})"]], axis=1)
         drive = numpy.stack([runs[RUNS - 1][f"i(vbuffer_{port})"] for port in buffer_ports], axis=1)
-        internal[sweep] = {"gate_real": gate.real.tolist(), "gate_imag": gate.imag.tolist(),
+        internal[sweep] = {"gate_real": inner["gate"].real.tolist(), "gate_imag": inner["gate"].imag.tolist(),
+                           "drain_real": inner["probe"].real.tolist(), "drain_imag": inner["probe"].imag.tolist(),
                            "drive_real": drive.real.tolist(), "drive_imag": drive.imag.tolist()}
     return frequencies, blocks, internal
 
@@ -427,12 +440,22 @@ def drain_sweep(folder, filename):
     return voltage, -current
 
 
+def drain_grid(folder, filename):
+    """Steps of vgs and vds from the bias and the current into the drain, from a nested DC sweep."""
+    try:
+        _, data = rf.read_wrdata(folder / filename, 4)
+    except rf.MeasurementError as error:
+        raise BenchError(str(error)) from None
+    return {"vgs": data[:, 1].tolist(), "vds": data[:, 2].tolist(), "id": (-data[:, 3]).tolist()}
+
+
 def measure(folder):
     """Every parameter of the model at this corner, from simulations in `folder`."""
     osdi_init(folder)
     devices = read_core(os.environ["SIGNOFF_NETLIST"])
     amplifier, buffer_device, blocks = partition(devices)
-    write_core(devices, amplifier, buffer_device, folder / "core.spice")
+    load = buffer_load(blocks)
+    write_core(devices, amplifier, buffer_device, load, folder / "core.spice")
     header = os.environ["SIGNOFF_HEADER"]
     (folder / "setup.spice").write_text("".join(f".include {path}\n" for path in (
         header, folder / "core.spice", ROOT / "lumped/input_match.sp", ROOT / "lumped/transformer.sp",
@@ -443,18 +466,21 @@ def measure(folder):
                                                     "amplifier_supply.txt", "amplifier_noise.txt"])
     voltages = echoed(log, NODE_VOLTAGES, "v_")
     m1 = echoed(log, OP_VARIABLES, "m1_")
-    buffer_op = echoed(log, ("ids", "vgs", "vds", "gm"), "mbuf_")
+    buffer_op = echoed(log, ("ids", "vgs", "vds", "gm", "gds"), "mbuf_")
+    load_op = echoed(log, ("ids", "vgs", "vds", "gm", "gds"), "mload_")
 
     # blocks at the same operating point
     subcircuits = [block_subcircuit(name, blocks[name], BLOCK_PORTS[name]) for name in BLOCK_PORTS]
     subcircuits.append(f".subckt m1_alone drain gate source vss\n{amplifier.line}\n.ends m1_alone")
     subcircuits.append(f".subckt mbuf_alone xbuf_drain xbuf_gate vss_buf vss\n{buffer_device.line}\n.ends mbuf_alone")
+    subcircuits.append(f".subckt mload_alone xbuf_drain pbias vdd\n{load.line}\n.ends mload_alone")
     (folder / "blocks.spice").write_text("\n".join(subcircuits) + "\n")
     (folder / "bias.spice").write_text("".join(f".param v_{name}={value:.9g}\n" for name, value in voltages.items()))
     (folder / "setup_blocks.spice").write_text(f".include {header}\n.include blocks.spice\n.include bias.spice\n")
     (folder / "block_runs.spice").write_text(block_run_deck())
     run_deck(folder, DECKS / "blocks.sp", [f"blocks_{run + 1}_{sweep}.txt" for run in range(RUNS) for sweep in SWEEPS]
-             + ["buffer_noise_output.txt", "buffer_noise_input.txt", "m1_sweep.txt", "mbuf_sweep.txt"])
+             + ["buffer_noise_output.txt", "buffer_noise_input.txt", "m1_sweep.txt", "mbuf_sweep.txt"]
+             + [f"{name}_grid.txt" for name in GRIDS])
 
     frequency, _ = rf.read_complex(folder / "amplifier_forward.txt", 2)
     frequencies, blocks_y, internal = blocks_and_buffer(folder)
@@ -486,6 +512,8 @@ def measure(folder):
         "buffer_noise": {"output_v2": (buffer_output_noise ** 2).tolist(), "input_v2": (buffer_input_noise ** 2).tolist()},
         "m1_sweep": {"vg": m1_gate.tolist(), "id": m1_current.tolist()},
         "buffer_sweep": {"vg": buffer_gate.tolist(), "id": buffer_current.tolist()},
+        "load_op": load_op,
+        "grids": {name: drain_grid(folder, f"{name}_grid.txt") for name in GRIDS},
         "floating_elements_dropped": len(blocks["floating"]),
         "crossing_wiring_dropped_f": sum(parse_value(device.line.split()[3]) for device in blocks["crossing"]),
     }

@@ -117,6 +117,147 @@ def test_held_mean_current_shifts_the_bias():
     assert model.describing_gm(series, amplitude, hold_mean=False) == pytest.approx(g1, rel=1e-4)
 
 
+# the model bench's grid: 60 mV of vgs and 100 mV of vds either side of the bias, 5 mV steps
+GRID_VGS, GRID_VDS = (step.ravel() for step in numpy.meshgrid(numpy.linspace(-0.06, 0.06, 25), numpy.linspace(-0.1, 0.1, 41)))
+KNOWN = dict(g1=0.04, gds=2.5e-3, g2=0.1, x11=0.0136, gd2=-1.2e-3, g3=0.0066, x21=0.025, x12=-0.012, gd3=1.5e-3)
+
+
+def grid(coefficients, higher=0.0, bias=5e-3):
+    """Drain current on the bench's grid from known coefficients, plus terms of orders 4 to 7."""
+    u, w = GRID_VGS, GRID_VDS
+    current = bias + sum(value * u ** model.SERIES_TERMS[name][0] * w ** model.SERIES_TERMS[name][1]
+                         for name, value in coefficients.items())
+    current = current + higher * (0.5 * u ** 4 - 0.3 * u ** 2 * w ** 2 + 0.2 * u ** 5 + 0.05 * w ** 5 - 0.4 * u ** 3 * w ** 4)
+    return {"vgs": u.tolist(), "vds": w.tolist(), "id": current.tolist()}
+
+
+def test_drain_series_recovers_known_coefficients():
+    series = model.drain_series(grid(KNOWN, higher=1.0), "test")
+    for name, value in KNOWN.items():
+        assert getattr(series, name) == pytest.approx(value, rel=1e-6), name
+
+
+def test_drain_series_of_an_exponential_gate_and_a_linear_drain():
+    # I0 exp(a u) (1 + lambda w): g1 = I0 a, g2 = I0 a^2 / 2, g3 = I0 a^3 / 6, gds = I0 lambda,
+    # x11 = I0 a lambda, x21 = I0 a^2 lambda / 2, and no terms in w^2 or w^3.
+    bias, slope, modulation = 2e-3, 10.0, 0.3
+    current = bias * numpy.exp(slope * GRID_VGS) * (1 + modulation * GRID_VDS)
+    series = model.drain_series({"vgs": GRID_VGS.tolist(), "vds": GRID_VDS.tolist(), "id": current.tolist()}, "test")
+    assert series.g1 == pytest.approx(bias * slope, rel=1e-6)
+    assert series.g2 == pytest.approx(bias * slope ** 2 / 2, rel=1e-5)
+    assert series.g3 == pytest.approx(bias * slope ** 3 / 6, rel=1e-4)
+    assert series.gds == pytest.approx(bias * modulation, rel=1e-6)
+    assert series.x11 == pytest.approx(bias * slope * modulation, rel=1e-5)
+    assert series.x21 == pytest.approx(bias * slope ** 2 * modulation / 2, rel=1e-4)
+    assert abs(series.gd2) < 1e-9 and abs(series.x12) < 1e-8 and abs(series.gd3) < 1e-8
+
+
+@pytest.mark.parametrize("change, message", [
+    ("cut_short", "not a full grid"),
+    ("narrow", "does not span"),
+    ("noisy", "misfit"),
+    ("not_a_number", "not finite"),
+    ("lengths", "garbled"),
+    ("flat", "misfit .* range of 0"),
+])
+def test_garbled_grid_fails(change, message):
+    data = grid(KNOWN)
+    if change == "cut_short":
+        data = {name: values[:-3] for name, values in data.items()}
+    elif change == "narrow":
+        keep = [abs(u) <= 0.045 for u in data["vgs"]]
+        data = {name: [value for value, kept in zip(values, keep) if kept] for name, values in data.items()}
+    elif change == "noisy":
+        noise = numpy.random.default_rng(1).normal(0, 1e-6, len(data["id"]))
+        data["id"] = (numpy.array(data["id"]) + noise).tolist()
+    elif change == "not_a_number":
+        data["id"][7] = float("nan")
+    elif change == "lengths":
+        data["vds"] = data["vds"][:-1]
+    elif change == "flat":
+        data["id"] = [1e-3] * len(data["id"])
+    with pytest.raises(model.ModelError, match=message):
+        model.drain_series(data, "test")
+
+
+def test_grid_away_from_the_bias_fails():
+    series = model.drain_series(grid(KNOWN), "test")
+    assert model.checked_slopes(series, 0.0401, 2.49e-3, "test") is series
+    with pytest.raises(model.ModelError, match="gm"):
+        model.checked_slopes(series, 0.05, 2.5e-3, "test")
+    with pytest.raises(model.ModelError, match="gds"):
+        model.checked_slopes(series, 0.04, 2.0e-3, "test")
+
+
+def resistive_stage(series, load):
+    """One device with its gate driven by 1 V and its drain on a conductance `load`, by Volterra terms.
+
+    Returns the drain's voltage at the tone and at 2 f1 - f2.
+    """
+    total = load + series.gds
+    first = {"device": (1.0, -series.g1 / total)}
+
+    def second_order(key, currents):
+        return {"device": (0.0, -currents["device"] / total)}
+
+    product = model.intermodulation({"device": series}, first, second_order)["device"]
+    return first["device"][1], -product / total
+
+
+def test_drain_cross_term_sets_the_intercept():
+    # With x11 alone the drain's own swing mixes with the gate: the products at f1 - f2 and at
+    # 2 f1 sum to 3/2 of a x11 u^2 / G, so the intercept's gate amplitude is u^2 = 4 G^2 / (3 x11^2).
+    series = model.DrainSeries(g1=0.04, gds=2.5e-3, x11=0.0136)
+    load = 1 / 300
+    tone, product = resistive_stage(series, load)
+    total = load + series.gds
+    assert abs(tone / product) == pytest.approx(4 * total ** 2 / (3 * series.x11 ** 2), rel=1e-9)
+    assert abs(tone / product) == pytest.approx(0.24530, rel=1e-4)
+
+
+def test_cubic_term_sets_the_intercept():
+    series = model.DrainSeries(g1=0.04, gds=2.5e-3, g3=0.0066)
+    tone, product = resistive_stage(series, 1 / 300)
+    assert abs(tone / product) == pytest.approx(4 * series.g1 / (3 * series.g3), rel=1e-9)
+
+
+@pytest.mark.parametrize("sign, factor", [(-1, 0.0), (1, 2.0)])
+def test_cross_term_adds_to_the_cubic_with_its_sign(sign, factor):
+    # x11 alone gives a product equal to a cubic term g3 = g1 x11^2 / G^2, so the two cancel
+    # or add depending on the sign of g3.
+    load, cross = 1 / 300, 0.0136
+    total = load + 2.5e-3
+    equivalent = 0.04 * cross ** 2 / total ** 2
+    _, alone = resistive_stage(model.DrainSeries(g1=0.04, gds=2.5e-3, x11=cross), load)
+    _, both = resistive_stage(model.DrainSeries(g1=0.04, gds=2.5e-3, x11=cross, g3=sign * equivalent), load)
+    assert abs(both) == pytest.approx(factor * abs(alone), abs=1e-12 * abs(alone))
+
+
+def test_product_turns_with_the_phase_of_the_tones():
+    # Delaying both tones by a phase p delays 2 f1 - f2 by p as well, so a misplaced conjugate shows.
+    series = model.DrainSeries(**KNOWN)
+    gate = {"difference": 20.0, "second": 5.0 - 8.0j}  # ohms from the second-order drain current
+    drain = {"difference": -150.0, "second": -40.0 + 60.0j}
+
+    def product(phase):
+        turn = numpy.exp(1j * phase)
+        first = {"device": (0.02 * turn, (-0.15 + 0.05j) * turn)}
+        return model.intermodulation({"device": series}, first, lambda key, currents: {
+            "device": (gate[key] * currents["device"], drain[key] * currents["device"])})["device"]
+
+    assert abs(product(0.0)) > 1e-7
+    assert product(0.7) == pytest.approx(product(0.0) * numpy.exp(0.7j), rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["g3", "x21", "x12", "gd3"])
+def test_cubic_terms_with_the_drain_in_step_with_the_gate(name):
+    # With w = c u and both real, every cubic term acts as a g3 of value coefficient c^j.
+    ratio, amplitude = -2.5, 0.02
+    series = model.DrainSeries(g1=0.04, gds=2.5e-3, **{name: 0.01})
+    current = series.third(amplitude, ratio * amplitude, 0.0, 0.0, 0.0, 0.0)
+    assert current == pytest.approx(0.75 * 0.01 * ratio ** model.SERIES_TERMS[name][1] * amplitude ** 3, rel=1e-12)
+
+
 def test_output_compression_point():
     input_dbm = numpy.arange(-40.0, 1.0, 1.0)
     gains = 15 - 2 * numpy.clip(input_dbm + 10, 0, None) / 10  # falls 0.2 dB a dB above -10 dBm
@@ -193,6 +334,7 @@ def synthetic_parameters():
                      "difference": entry(1, len(names), 1e-3), "second": entry(1, len(names), 1e-3 + 2e-3j)}
               for name, names in ports.items()}
     internal = {key: {"gate_real": [[0.5, 0.1, 0.0, 0.0, 0.0, 0.0, -10.0]] * points, "gate_imag": [[0.0] * 7] * points,
+                      "drain_real": [[0.1, 0.6, 0.0, 0.0, 0.0, 0.0, -40.0]] * points, "drain_imag": [[0.0] * 7] * points,
                       "drive_real": [[0.0, -0.5, 0.0, 0.0, 0.0, 0.5]] * points, "drive_imag": [[0.0] * 6] * points}
                 for key, points in (("band", 3), ("difference", 1), ("second", 1))}
     step = numpy.linspace(-0.45, 0.6, 526)
@@ -201,9 +343,11 @@ def synthetic_parameters():
               csb=4e-15, cgsol=130e-15, cgdol=110e-15, cjs=99e-15, cjd=72e-15, sid=7e-22)
     return {"corner": "tt", "temperature_c": 27.0, "vdd": 1.2, "frequency_hz": frequency,
             "extra_frequency_hz": {"difference": 1e6, "second": 4.88e9}, "voltages": {}, "m1": m1,
-            "buffer_op": {"ids": 5e-3}, "blocks": blocks, "buffer_internal": internal,
+            "buffer_op": {"ids": 5e-3, "gm": 0.04, "gds": 2.5e-3}, "load_op": {"ids": 5e-3, "gm": 0.04, "gds": 2.5e-3},
+            "blocks": blocks, "buffer_internal": internal,
             "buffer_noise": {"output_v2": [1e-18] * 3, "input_v2": [1e-18] * 3},
-            "m1_sweep": sweep, "buffer_sweep": sweep}
+            "m1_sweep": sweep, "buffer_sweep": sweep,
+            "grids": {"m1": grid({**KNOWN, "gds": 2e-3}), "mbuf": grid(KNOWN), "mload": grid(KNOWN)}}
 
 
 def write(path, data):
@@ -218,6 +362,8 @@ def test_synthetic_parameters_solve(tmp_path):
     assert [bond.chip for bond in amplifier.package] == ["vdd", "vss_stage", "vss", "vss_buf", "vss"]
     assert numpy.all(numpy.isfinite(model.s_parameters(amplifier)))
     assert numpy.all(numpy.isfinite(model.noise_figure(amplifier)))
+    assert math.isfinite(model.iip3_dbm(amplifier))
+    assert amplifier.drain_series["buffer"].x11 == pytest.approx(KNOWN["x11"], rel=1e-6)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -232,7 +378,8 @@ def test_garbled_parameter_file_fails(tmp_path):
         model.read_parameters(path, ROOT)
 
 
-@pytest.mark.parametrize("change", ["no_m1_gm", "nan_block", "short_sweep", "wrong_shape", "no_band_point"])
+@pytest.mark.parametrize("change", ["no_m1_gm", "nan_block", "short_sweep", "wrong_shape", "no_band_point",
+                                    "no_load_grid", "load_grid_off_bias", "no_buffer_drain", "buffer_drain_short"])
 def test_incomplete_parameter_file_fails(tmp_path, change):
     data = copy.deepcopy(synthetic_parameters())
     if change == "no_m1_gm":
@@ -245,6 +392,14 @@ def test_incomplete_parameter_file_fails(tmp_path, change):
         data["blocks"]["buffer"]["band"] = {"real": [[[0.0]]] * 3, "imag": [[[0.0]]] * 3}
     elif change == "no_band_point":
         data["frequency_hz"] = [2.40e9, 2.45e9, 2.48e9]
+    elif change == "no_load_grid":
+        del data["grids"]["mload"]
+    elif change == "load_grid_off_bias":
+        data["load_op"]["gm"] = 0.03
+    elif change == "no_buffer_drain":
+        del data["buffer_internal"]["second"]["drain_real"]
+    elif change == "buffer_drain_short":
+        data["buffer_internal"]["band"]["drain_real"] = [[0.1] * 6] * 3
     path = write(tmp_path / "parameters.json", data)
     with pytest.raises(model.ModelError):
         amplifier = model.read_parameters(path, ROOT)
@@ -440,6 +595,34 @@ def test_missing_netlist_fails(tmp_path):
 def test_echoed_value_must_be_one_finite_number(log):
     with pytest.raises(model_bench.BenchError):
         model_bench.echoed(log, ("gm",), "m1_")
+
+
+def test_drain_grid_is_read(tmp_path):
+    (tmp_path / "mbuf_grid.txt").write_text(" v-sweep v(g,b) v(d,b) i(vd)\n"
+                                            "-0.06 -0.06 -0.1 -1.5e-3\n0.06 0.06 -0.1 -6.0e-3\n")
+    grid_read = model_bench.drain_grid(tmp_path, "mbuf_grid.txt")
+    assert grid_read == {"vgs": [-0.06, 0.06], "vds": [-0.1, -0.1], "id": [1.5e-3, 6.0e-3]}
+
+
+@pytest.mark.parametrize("text", [None, "", " v-sweep v(g,b) v(d,b)\n-0.06 -0.06 -0.1\n",
+                                  " v-sweep v(g,b) v(d,b) i(vd)\n-0.06 -0.06 -0.1 nan\n"])
+def test_missing_or_garbled_drain_grid_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "mbuf_grid.txt").write_text(text)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.drain_grid(tmp_path, "mbuf_grid.txt")
+
+
+def test_buffer_load_is_found():
+    _, _, blocks = model_bench.partition(model_bench.read_core(ROOT / "tests/cases/flat_core.spice"))
+    assert model_bench.buffer_load(blocks).name == "Xmerged7"
+
+
+def test_buffer_load_off_vdd_fails(tmp_path):
+    path = replaced_core(tmp_path, "Xmerged7 xbuf_drain pbias vdd vdd", "Xmerged7 xbuf_drain pbias vdd xbuf_well")
+    _, _, blocks = model_bench.partition(model_bench.read_core(path))
+    with pytest.raises(model_bench.BenchError, match="bulk on vdd"):
+        model_bench.buffer_load(blocks)
 
 
 def test_echoed_values_are_read():

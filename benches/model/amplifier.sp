@@ -91,6 +91,18 @@ let mbuf_vds = @n.xdut.xcore.xmbuf.nsg13_lv_nmos[vds]
 echo "mbuf_vds = $&mbuf_vds"
 let mbuf_gm = @n.xdut.xcore.xmbuf.nsg13_lv_nmos[gm]
 echo "mbuf_gm = $&mbuf_gm"
+let mbuf_gds = @n.xdut.xcore.xmbuf.nsg13_lv_nmos[gds]
+echo "mbuf_gds = $&mbuf_gds"
+let mload_ids = @n.xdut.xcore.xmload.nsg13_lv_pmos[ids]
+echo "mload_ids = $&mload_ids"
+let mload_vgs = @n.xdut.xcore.xmload.nsg13_lv_pmos[vgs]
+echo "mload_vgs = $&mload_vgs"
+let mload_vds = @n.xdut.xcore.xmload.nsg13_lv_pmos[vds]
+echo "mload_vds = $&mload_vds"
+let mload_gm = @n.xdut.xcore.xmload.nsg13_lv_pmos[gm]
+echo "mload_gm = $&mload_gm"
+let mload_gds = @n.xdut.xcore.xmload.nsg13_lv_pmos[gds]
+echo "mload_gds = $&mload_gds"
 
 * S-PARAMETERS
 ac lin 9 2.40g 2.48g

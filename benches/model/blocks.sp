@@ -23,18 +23,28 @@ xnoise_in noise_in_in noise_in_out noise_in_vdd noise_in_pbias noise_in_vss nois
 + noise_in_probe noise_in_gate block_buffer
 
 * DC SWEEPS ABOUT THE OPERATING POINT
-vm1_drain m1_drain 0 dc {v_drain}
+* Each device sits alone with every terminal at its operating point. vNAME_step moves the
+* gate and vNAME_drain_step the drain, and the source and bulk stay put.
+vm1_drain m1_drain_bias 0 dc {v_drain}
+vm1_drain_step m1_drain m1_drain_bias dc 0
 vm1_source m1_source 0 dc {v_source}
 vm1_bulk m1_bulk 0 dc {v_vss}
 vm1_bias m1_bias 0 dc {v_gate}
 vm1_step m1_gate m1_bias dc 0
 xm1 m1_drain m1_gate m1_source m1_bulk m1_alone
-vmbuf_drain mbuf_drain 0 dc {v_xbuf_drain}
+vmbuf_drain mbuf_drain_bias 0 dc {v_xbuf_drain}
+vmbuf_drain_step mbuf_drain mbuf_drain_bias dc 0
 vmbuf_source mbuf_source 0 dc {v_vss_buf}
 vmbuf_bulk mbuf_bulk 0 dc {v_vss}
 vmbuf_bias mbuf_bias 0 dc {v_xbuf_gate}
 vmbuf_step mbuf_gate mbuf_bias dc 0
 xmbuf mbuf_drain mbuf_gate mbuf_source mbuf_bulk mbuf_alone
+vmload_drain mload_drain_bias 0 dc {v_xbuf_drain}
+vmload_drain_step mload_drain mload_drain_bias dc 0
+vmload_source mload_source 0 dc {v_vdd}
+vmload_bias mload_bias 0 dc {v_pbias}
+vmload_step mload_gate mload_bias dc 0
+xmload mload_drain mload_gate mload_source mload_alone
 
 .control
 set num_threads=1
@@ -54,6 +64,16 @@ dc vm1_step -0.45 0.6 0.002
 wrdata m1_sweep.txt i(vm1_drain)
 dc vmbuf_step -0.5 0.6 0.002
 wrdata mbuf_sweep.txt i(vmbuf_drain)
+
+* DRAIN CURRENT ON A GRID OF GATE AND DRAIN STEPS
+* 60 mV of gate and 100 mV of drain either side of the bias, in 5 mV steps, for the
+* power series in vgs and vds. The gate step is the inner sweep.
+dc vm1_step -0.06 0.06 0.005 vm1_drain_step -0.1 0.1 0.005
+wrdata m1_grid.txt v(m1_gate,m1_bias) v(m1_drain,m1_drain_bias) i(vm1_drain)
+dc vmbuf_step -0.06 0.06 0.005 vmbuf_drain_step -0.1 0.1 0.005
+wrdata mbuf_grid.txt v(mbuf_gate,mbuf_bias) v(mbuf_drain,mbuf_drain_bias) i(vmbuf_drain)
+dc vmload_step -0.06 0.06 0.005 vmload_drain_step -0.1 0.1 0.005
+wrdata mload_grid.txt v(mload_gate,mload_bias) v(mload_drain,mload_drain_bias) i(vmload_drain)
 .endc
 
 * BLOCKS FOR Y PARAMETERS
