@@ -28,7 +28,7 @@ ac lin 81 2.40g 2.48g
 wrdata sparam_band_forward.txt v(rf_in) v(rf_out)
 ac dec 40 0.1g 20g
 wrdata sparam_wide_forward.txt v(rf_in) v(rf_out)
-ac lin 361 1.9g 3.0g
+ac lin 441 1.9g 3.0g
 wrdata sparam_match_forward.txt v(rf_in) v(rf_out)
 alter @vport1[acmag]=0
 alter @vport2[acmag]=1

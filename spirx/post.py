@@ -12,6 +12,7 @@ from . import rf
 from .transformer import TransformerError, parse_value
 
 BAND = (2.40e9, 2.48e9)
+GUARD = (2.36e9, 2.52e9)  # the band with 40 MHz on each side for the match's parts and wiring
 CENTRE = 2.44e9
 TONE_PERIOD = 1 / CENTRE
 CLOCK_PERIOD = 1 / 32e6
@@ -75,8 +76,10 @@ def scattering(folder):
 
 def match(folder):
     frequency, (v1, _) = rf.read_complex(folder / "sparam_match_forward.txt", 2)
-    low, high = rf.crossing_band(frequency, rf.db20(2 * v1 - 1), -10.0, CENTRE)
+    s11 = rf.db20(2 * v1 - 1)
+    low, high = rf.crossing_band(frequency, s11, -10.0, CENTRE)
     figures = {
+        "s11_guard_max_db": rf.worst_high(s11[rf.band(frequency, *GUARD)]),
         "s11_band_low_ghz": low / 1e9,
         "s11_band_high_ghz": high / 1e9,
         "s11_bandwidth_pct": 100 * (high - low) / CENTRE,

@@ -88,7 +88,7 @@ def test_sparam_picks_worst_s11_in_either_order(tmp_path, rising):
 
 def series_resonance(path, q, centre=2.44e9):
     """Forward sweep of a series RLC of 50 ohm at the port, Q = w L / 50."""
-    frequency = numpy.linspace(1.9e9, 3.0e9, 361)
+    frequency = numpy.linspace(1.9e9, 3.0e9, 441)
     inductance = q * 50 / (2 * math.pi * centre)
     capacitance = 1 / ((2 * math.pi * centre) ** 2 * inductance)
     impedance = 50 + 1j * (2 * math.pi * frequency * inductance - 1 / (2 * math.pi * frequency * capacitance))
@@ -104,6 +104,25 @@ def test_match_bandwidth_of_series_resonance(tmp_path, q):
     assert figures["loaded_q"] == pytest.approx(q, rel=2e-3)
     assert figures["s11_bandwidth_pct"] == pytest.approx(100 * 2 / 3 / q, rel=2e-3)
     assert figures["s11_band_low_ghz"] < 2.44 < figures["s11_band_high_ghz"]
+
+
+@pytest.mark.parametrize("centre, worst_edge", [(2.40e9, 2.52e9), (2.48e9, 2.36e9), (2.44e9, 2.36e9)])
+def test_match_guard_takes_the_worse_edge(tmp_path, centre, worst_edge):
+    q = 3.0
+    series_resonance(tmp_path, q, centre)
+    reactance = 50 * q * (worst_edge / centre - centre / worst_edge)
+    expected = 20 * math.log10(abs(reactance) / math.hypot(reactance, 100))
+    assert post.match(tmp_path)["s11_guard_max_db"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_match_guard_needs_its_edges(tmp_path):
+    series_resonance(tmp_path, 3.0)
+    path = tmp_path / "sparam_match_forward.txt"
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) < 2.5e9 or float(line.split()[0]) > 2.53e9]
+    path.write_text("\n".join(lines[:1] + kept) + "\n")
+    with pytest.raises(rf.MeasurementError, match="do not reach"):
+        post.match(tmp_path)
 
 
 def test_match_bandwidth_needs_a_band(tmp_path):
