@@ -2,7 +2,7 @@ PYTHON ?= python3
 # sign-off configurations; each includes its locked limits file
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/spirx.toml
-BENCHES := sparam noise supply compression amplify startup power model
+BENCHES := sparam noise supply compression amplify startup power two_tone model
 CROSSING_BENCHES := sparam noise supply compression startup power
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
 SCHEMATIC_BENCHES := sparam noise supply compression startup power model
@@ -158,7 +158,8 @@ doc/startup_ramp.png: $(DATASHEET_RUNS).startup/finished spirx/plots.py spirx/rf
 
 # LONG RECORDS FROM THE MODEL
 # The compression curve and the two-tone products at every corner, each model beside the transient
-# compression bench of its corner at -25 dBm. The table goes to build/runs/records.log.
+# compression bench of its corner at -25 dBm and the two-tone bench's intercept at -30 dBm. The
+# table goes to build/runs/records.log.
 RECORDS := build/signoff/records
 
 .PHONY: records
@@ -171,9 +172,28 @@ records: all
 	-signoff sim $(CONFIG) compression --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
 		--out $(RECORDS).compression > $(RUNS)/records.compression.log 2>&1
 	@$(call gave_values,$(RUNS)/records.compression.log)
+	-signoff sim $(CONFIG) two_tone --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
+		--out $(RECORDS).two_tone > $(RUNS)/records.two_tone.log 2>&1
+	@$(call gave_values,$(RUNS)/records.two_tone.log)
 	$(PYTHON) -m spirx.records $(RECORDS).model/spec/model $(RECORDS).compression/spec/compression \
-		--corners $(DATASHEET_CORNERS) --plots doc > $(RUNS)/records.log
+		$(RECORDS).two_tone/spec/two_tone --corners $(DATASHEET_CORNERS) --plots doc > $(RUNS)/records.log
 	@cat $(RUNS)/records.log
+
+# TWO-TONE LEVELS
+# The two-tone bench at two levels at every corner. Third-order products give the same intercept
+# at both and rise 3 dB for each dB of input.
+TWO_TONE_LEVELS := build/signoff/two_tone_levels
+
+.PHONY: two-tone-check
+
+two-tone-check: all
+	@mkdir -p $(RUNS)
+	-signoff sim $(CONFIG) two_tone --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 \
+		--at tone_dbm=-30,-40 -j $(JOBS) --out $(TWO_TONE_LEVELS) > $(RUNS)/two_tone_levels.log 2>&1
+	@$(call gave_values,$(RUNS)/two_tone_levels.log)
+	$(PYTHON) -m spirx.intercept $(TWO_TONE_LEVELS)/spec/two_tone --corners $(DATASHEET_CORNERS) \
+		--levels -30 -40 > $(RUNS)/two_tone_levels.table
+	@cat $(RUNS)/two_tone_levels.table
 
 # USER FIGURES
 # Settling from supply-up with the tone on from t = 0, at tt and at the slowest corner, and the

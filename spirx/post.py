@@ -36,6 +36,10 @@ SETTLE_DB = 0.5
 STARTUP_END = 120e-6
 ZERO_START_TOLERANCE = 0.02
 
+# two-tone bench: tones 20 MHz apart, products over 100 ns from 50 ns
+TWO_TONES = (2.43e9, 2.45e9)
+TWO_TONE_WINDOW = (50e-9, 150e-9)
+
 
 def sparam(folder):
     return {**scattering(folder), **match(folder)}
@@ -142,6 +146,20 @@ def startup(folder):
     return {"zero_start_us": 1e6 * rf.time_within(time, held, zero, ZERO_START_TOLERANCE, STARTUP_END)}
 
 
+def two_tone(folder):
+    time, (output,) = rf.read_real(folder / "two_tone.txt", 1)
+    return rf.two_tone_intercept(time, output, TWO_TONES, *TWO_TONE_WINDOW, two_tone_level(folder))
+
+
+def two_tone_level(folder):
+    """Available power of each tone in dBm, as the deck wrote it."""
+    path = folder / "two_tone_level.txt"
+    header, data = rf.read_wrdata(path, 1)
+    if header != ["tone_dbm"] or data.shape != (1, 1):
+        raise rf.MeasurementError(f"{path}: expected the line tone_dbm and one value")
+    return float(data[0, 0])
+
+
 def tone_start():
     """The amplify bench's tone_start in seconds where the run sets it, or None for the deck's own."""
     text = os.environ.get("SIGNOFF_TONE_START", "").strip()
@@ -153,7 +171,8 @@ def tone_start():
         raise rf.MeasurementError(f"tone_start = {text} is not a number") from None
 
 
-BENCHES = {"sparam": sparam, "noise": noise, "compression": compression, "amplify": amplify, "startup": startup}
+BENCHES = {"sparam": sparam, "noise": noise, "compression": compression, "amplify": amplify, "startup": startup,
+           "two_tone": two_tone}
 
 
 def main(argv=None):

@@ -1,7 +1,8 @@
 """Long records from the model at every corner: the compression curve and the two-tone products.
 
-Each corner's model is read from the parameter file that its model bench left, and the gain at
--25 dBm is set beside the transient compression bench of the same corner.
+Each corner's model is read from the parameter file that its model bench left. The gain at
+-25 dBm is set beside the transient compression bench of the same corner, and the intercept
+beside the two-tone bench's.
 """
 
 import argparse
@@ -16,12 +17,13 @@ INPUT_DBM = numpy.arange(-45.0, 0.5, 1.0)
 COMPARED_DBM = -25.0
 
 
-def corner_record(model_folder, compression_folder):
+def corner_record(model_folder, compression_folder, two_tone_folder):
     amplifier = model.read_parameters(Path(model_folder) / "model_parameters.json", Path(__file__).resolve().parent.parent)
     gains = model.compression(amplifier, INPUT_DBM)
     compared = int(numpy.flatnonzero(INPUT_DBM == COMPARED_DBM)[0])
     transient = post.compression(Path(compression_folder))
     transient_large = transient["gain_small_db"] + transient["gain_change_db"]
+    two_tone = post.two_tone(Path(two_tone_folder))
     return {
         "gains": gains,
         "small_signal_db": float(gains[0]),
@@ -31,6 +33,8 @@ def corner_record(model_folder, compression_folder):
         "model_change_25_db": float(gains[compared] - gains[0]),
         "transient_gain_25_db": float(transient_large),
         "transient_change_25_db": float(transient["gain_change_db"]),
+        "two_tone_dbm": post.two_tone_level(Path(two_tone_folder)),
+        "two_tone": two_tone,
     }
 
 
@@ -66,13 +70,16 @@ def agreement_table(model_runs, corners):
 
 
 def table(records):
-    lines = ["| Corner | Small-signal gain (dB) | Output P1dB (dBm) | IIP3 (dBm) | OIP3 (dBm) "
+    lines = ["| Corner | Small-signal gain (dB) | Output P1dB (dBm) | IIP3, model (dBm) | OIP3, model (dBm) "
+             "| IIP3, transistors (dBm) | Model less transistors (dB) "
              "| Gain at -25 dBm, model (dB) | Same, transient (dB) | Model less transient (dB) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, record in records.items():
         compressed = "not reached" if record["op1db_dbm"] is None else f"{record['op1db_dbm']:.1f}"
+        transistors = record["two_tone"]["iip3_dbm"]
         lines.append(f"| {corner} | {record['small_signal_db']:.2f} | {compressed} | {record['iip3_dbm']:.1f} "
-                     f"| {record['iip3_dbm'] + record['small_signal_db']:.1f} | {record['model_gain_25_db']:.2f} "
+                     f"| {record['iip3_dbm'] + record['small_signal_db']:.1f} | {transistors:.1f} "
+                     f"| {record['iip3_dbm'] - transistors:+.1f} | {record['model_gain_25_db']:.2f} "
                      f"| {record['transient_gain_25_db']:.2f} "
                      f"| {record['model_gain_25_db'] - record['transient_gain_25_db']:+.2f} |")
     return "\n".join(lines)
@@ -103,11 +110,16 @@ def figures(records, output_folder, description):
         line, = axis.plot(INPUT_DBM, fundamental, label=f"{corner} tone")
         axis.plot(INPUT_DBM, third, "--", color=line.get_color(), label=f"{corner} 2f1 - f2")
         axis.plot(INPUT_DBM, INPUT_DBM + record["small_signal_db"], ":", color=line.get_color(), linewidth=0.8)
+        measured = record["two_tone"]
+        axis.plot([record["two_tone_dbm"]] * 2,
+                  [(measured["fundamental_low_dbm"] + measured["fundamental_high_dbm"]) / 2,
+                   max(measured["im3_low_dbm"], measured["im3_high_dbm"])],
+                  "o", color=line.get_color(), markersize=4)
     axis.set_ylim(-120, 20)
     axis.set_xlabel("available input power per tone (dBm)")
     axis.set_ylabel("output power per tone (dBm)")
     axis.set_title("spirx two-tone products at 2.44 GHz, tones 1 MHz apart, model\n"
-                   "(dotted: tone at small-signal gain)", fontsize=9)
+                   "(dotted: tone at small-signal gain; dots: transistors, tones 20 MHz apart)", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     save(figure, output_folder / "two_tone.png", description)
@@ -117,12 +129,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("model_runs", type=Path, help="folder of the model bench's corner folders")
     parser.add_argument("compression_runs", type=Path, help="folder of the compression bench's corner folders")
+    parser.add_argument("two_tone_runs", type=Path, help="folder of the two-tone bench's corner folders")
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--plots", type=Path, help="folder for compression.png and two_tone.png")
     parser.add_argument("--made-by", default="make records")
     args = parser.parse_args(argv)
     try:
-        records = {corner: corner_record(args.model_runs / corner, args.compression_runs / corner)
+        records = {corner: corner_record(args.model_runs / corner, args.compression_runs / corner,
+                                         args.two_tone_runs / corner)
                    for corner in args.corners}
     except (model.ModelError, rf.MeasurementError) as error:
         print(f"records: {error}", file=sys.stderr)
@@ -137,7 +151,7 @@ def main(argv=None):
     print(agreement)
     if args.plots:
         figures(records, args.plots, f"generated by {args.made_by} (python3 -m spirx.records) from "
-                                     f"{args.model_runs} and {args.compression_runs}")
+                                     f"{args.model_runs}, {args.compression_runs} and {args.two_tone_runs}")
     return 0
 
 

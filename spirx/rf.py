@@ -318,3 +318,69 @@ def mean_over(time, values, start, stop):
 def available_power_emf(dbm, resistance=Z0):
     """Peak EMF of a source behind `resistance` that delivers `dbm` into a matched load."""
     return math.sqrt(8 * resistance * 1e-3 * 10 ** (dbm / 10))
+
+
+# TWO TONES
+
+def whole_periods(frequencies, start, stop, tolerance=1e-6):
+    """Fails unless [start, stop] holds a whole number of periods of every frequency.
+
+    A window of whole periods keeps each tone's leakage out of the others' Fourier components,
+    which matters where a product lies 50 dB or more under its tones.
+    """
+    length = stop - start
+    if not length > 0:
+        raise MeasurementError("window ends before it starts")
+    for frequency in frequencies:
+        cycles = frequency * length
+        if round(cycles) < 1 or abs(cycles - round(cycles)) > tolerance:
+            raise MeasurementError(f"{start:g} to {stop:g} s holds {cycles:.6g} periods of {frequency:g} Hz, not a whole number")
+
+
+def power_dbm(amplitude, resistance=Z0):
+    """Power in dBm that a tone of peak `amplitude` delivers into `resistance`."""
+    return 10 * math.log10(max(abs(amplitude), 1e-30) ** 2 / (2 * resistance) / 1e-3)
+
+
+def third_order_products(low, high):
+    return 2 * low - high, 2 * high - low
+
+
+def hann_tone_amplitude(time, values, frequency, start, stop):
+    """Peak amplitude of one Fourier component over [start, stop] under a Hann window.
+
+    Over whole periods a steady tone leaks only into the components one window period
+    away. The leakage of a slow drift of its amplitude falls with the cube of the distance,
+    against the distance itself under tone_amplitude.
+    """
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    grid = numpy.union1d(time[window(time, start, stop)], [start, stop])
+    weight = 1 - numpy.cos(2 * math.pi * (grid - start) / (stop - start))
+    phasor = weight * numpy.interp(grid, time, values) * numpy.exp(-2j * math.pi * frequency * grid)
+    return float(abs(2 * numpy.trapezoid(phasor, grid) / numpy.trapezoid(weight, grid)))
+
+
+def two_tone_intercept(time, values, tones, start, stop, input_dbm, resistance=Z0):
+    """Output levels of both tones and both third-order products, and the input intercept.
+
+    input_dbm is the available power of each tone. The intercept is taken from the larger
+    product against the mean of the two tones' levels in dB, so it is the lower of the two.
+    The window must hold whole periods of all four, and the tones must lie two window
+    periods apart or more, so that no tone leaks into a product under the Hann window.
+    """
+    low, high = sorted(tones)
+    products = third_order_products(low, high)
+    whole_periods((low, high, *products), start, stop)
+    if (high - low) * (stop - start) < 2 - 1e-6:
+        raise MeasurementError(f"tones {high - low:g} Hz apart need a window of {2 / (high - low):g} s or more")
+    levels = [power_dbm(hann_tone_amplitude(time, values, frequency, start, stop), resistance)
+              for frequency in (low, high, *products)]
+    fundamental = (levels[0] + levels[1]) / 2
+    return {
+        "fundamental_low_dbm": levels[0],
+        "fundamental_high_dbm": levels[1],
+        "im3_low_dbm": levels[2],
+        "im3_high_dbm": levels[3],
+        "iip3_dbm": input_dbm + (fundamental - max(levels[2:])) / 2,
+    }

@@ -116,7 +116,8 @@ Recorded runs are kept out of CI, and their logs go to `build/runs/`:
 
 | Target | Run |
 |---|---|
-| `make records` | the model's compression curve and two-tone products at every corner, beside the transient compression bench at -25 dBm; writes `doc/compression.png` and `doc/two_tone.png` |
+| `make records` | the model's compression curve and two-tone products at every corner, beside the transient compression bench at -25 dBm and the two-tone bench's intercept at -30 dBm a tone; writes `doc/compression.png` and `doc/two_tone.png` |
+| `make two-tone-check` | the two-tone bench at -30 and -40 dBm a tone at every corner, with both intercepts and the slope of the larger product |
 | `make user-figures` | settling from supply-up (amplify with the tone on from t = 0) at tt and ss_cold, and the supply current at every corner |
 | `make datasheet-plots` | the S-parameter, noise, supply-ratio and start-up plots of the datasheet, at every corner |
 | `make touchstone` | a Touchstone file of each corner from the extracted core, under `build/touchstone/` (not committed) |
@@ -134,7 +135,7 @@ Recorded runs are kept out of CI, and their logs go to `build/runs/`:
 | `layout/` | the gdstk scripts that draw spirx_core into `build/gds/spirx_core.gds`: the kit's layers and helpers (`kit.py`), one file for each block, and `spirx_core.py`, which places them |
 | `lumped/` | transformer, input match and the package's bonds |
 | `benches/` | ngspice testbenches, one for each bench of the sign-off, the digital aggressor, and the model bench's decks in `benches/model/` |
-| `spirx/` | gm/ID tables (`python3 -m spirx.gmid`), RF measurements and the benches' post scripts, the transformer's input impedance and self-resonance, the model (`model.py`) and its bench (`model_bench.py`), the long records, the datasheet's and README's tables and the plots, Touchstone export, the crossings and schematic-view configurations, the layout picture |
+| `spirx/` | gm/ID tables (`python3 -m spirx.gmid`), RF measurements and the benches' post scripts, the transformer's input impedance and self-resonance, the model (`model.py`) and its bench (`model_bench.py`), the long records and the two-tone levels (`intercept.py`), the datasheet's and README's tables and the plots, Touchstone export, the crossings and schematic-view configurations, the layout picture |
 | `signoff/` | the configurations of the whole amplifier and of the drawn core, the locked limits and the pending list |
 | `tests/` | pytest tests, their decks in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and their PNG plots |
