@@ -254,7 +254,9 @@ def draw_bias(labels=False):
     box(cell, METAL[3], nbias_strip[0], track[0], nbias_strip[1], nmos_bar[0])
 
     # BUFFER LOAD DRAIN
-    bus = (drain_strips[0][0], track[0], width, pmos_y + 7.2)
+    # Only as tall as the drain's track, because over the gate bar and the vdd strips it couples the
+    # output's swing into pbias and vdd, whose bounce reaches the input through the substrate.
+    bus = (drain_strips[0][0], track[0], width, track[1])
     box(cell, METAL[3], *bus)
     ports["bufdrain"] = [(3, width - 1.0, bus[1], width, bus[3])]
 

@@ -13,7 +13,8 @@ CEX_LENGTH = 0.3
 CT_SIDE = 27.1  # xct
 RD_LENGTH = 23.0  # xrd, 4 um wide
 RFILT = (8.0, 3.9)  # xrfilt, width and length
-CIN_SIDE = 90.0  # xcin of spirx_core, drawn here beside the gate
+CIN_SIDE = 50.0  # xcin of spirx_core, drawn here beside the gate
+CIN_MARGIN = 10.0  # shield beyond Cin's edges, which takes its top plate's fringe
 MIM_MAX_AREA = 5625.0  # um2 of one MIM device (MIM.g)
 # xcin is one device in the schematic, but a side over 75 um breaks MIM.g, so it is drawn as the
 # fewest parallel plates of CIN_SIDE by CIN_SIDE / CIN_PLATES that keep within it. LVS adds
@@ -153,11 +154,11 @@ def draw_stage(labels=False):
     cin_length = snap(cin_side / CIN_PLATES)
     cin_pitch = snap(cin_length + 1.2)  # the Metal5 bottom plates touch
     cin_height = snap(cin_side + (CIN_PLATES - 1) * 1.2)
-    cin_origin = (2.6, 5.0)
-    height = snap(cin_origin[1] + cin_height + 3.6)
+    cin_origin = (CIN_MARGIN, CIN_MARGIN)
+    height = snap(cin_origin[1] + cin_height + CIN_MARGIN)
     shield_strap = (height - 2.0, height - 0.5)
 
-    x0 = snap(cin_origin[0] + cin_side + 8.8)
+    x0 = snap(cin_origin[0] + cin_side + CIN_MARGIN + 4.6)
     gate_column = (x0 - 6.4, x0 - 4.6)  # outside the vss ring, over the shield
     ring_left = (x0 - 3.6, x0 - 3.0)
     ring_right = (x0 + array_width + 0.9, x0 + array_width + 1.5)
@@ -222,8 +223,6 @@ def draw_stage(labels=False):
     ptap(cell, ring_left[0], top_ring - 0.6, ring_right[1], top_ring)
     ptap(cell, ring_left[0], bottom_ring[1], ring_left[1], top_ring - 0.6)
     ptap(cell, ring_right[0], bottom_ring[1], ring_right[1], top_ring - 0.6)
-    for y0, y1, _ in source_buses:
-        ptap(cell, ring_left[1], y0 + 0.05, ring_right[0], y1 - 0.05)
     vss_strap = (x0 + 6.0, x0 + 8.0)
     box(cell, METAL[2], vss_strap[0], 0, vss_strap[1], bottom_ring[1])
     ports["vss"] = [(2, vss_strap[0], 0, vss_strap[1], 1.0)]

@@ -1,9 +1,7 @@
 .subckt spirx_core rfin drain source rfout vdd vdd_stage vss vss_stage vss_buf
 
 * INPUT
-* One MIM may not exceed 75 um square, so the 12 pF are two plates. Their bottom plates are rfin.
-xcin1 gate rfin cap_cmim w=90u l=45u
-xcin2 gate rfin cap_cmim w=90u l=45u
+xcin gate rfin cap_cmim w=50u l=50u
 
 * AMPLIFIER
 xstage gate drain source vdd vdd_stage vss vss_stage lna_stage
