@@ -1,15 +1,17 @@
 .subckt transformer d1 d2 s1 s2
 
 * WINDINGS
-* Primary (drain coil) is 3 turns of TopMetal2, 3 um wide at 2 um spacing and 100 um outside, about
-* 1000 um of track. Secondary (source coil) is one turn of TopMetal1, 2 um wide and about 340 um long,
-* under the primary's middle turn.
-* n = sqrt(l1 / l2) = 2.5, matched to |k| (Cgs + Cex) / Cgd of the stage. theta = w l2 (1 - k^2) gm
-* = 1.53e10 * 0.24n * 0.51 * 47.8 mS = 0.09, under the 0.2 that limits the depth of cancellation.
+* Not drawn yet. The primary (drain coil) is meant for TopMetal2 over a secondary (source coil) on
+* TopMetal1, and the capacitances below were estimated for such a pair of about 1.5 nH and 0.45 nH.
+* n = sqrt(l1 / l2) = 2.6. The source coil returns through vss_stage's 0.5 nH bond, which is not
+* coupled, so Cex is set with the bond in place rather than by n = |k| (Cgs + Cex) / Cgd.
+* theta = w l2 (1 - k^2) gm = 1.53e10 * 0.26n * 0.51 * 20 mS = 0.04, well under the 0.2 that limits
+* the depth of cancellation. l2 was lowered from 0.45 nH and l1 raised from 1.5 nH in the retune for
+* the S12 drop on the extraction; l1 stops at 1.77 nH to keep the self-resonance above 10 GHz.
 * Each dot is on the inductor's first node, so d1 (drain) and s1 (source) carry the dots and k < 0
 * is the neutralising sign. Reversing either port order with the same k gives the unstable sign.
-.param l1=1.5n
-.param l2=0.45n
+.param l1=1.77n
+.param l2=0.26n
 .param k=-0.7
 .param q1=10
 .param q2=7
@@ -27,7 +29,7 @@
 * 500 um, less the upper fringe that the primary shields.
 * cm: the secondary under the primary's turns is a line 2.8 um below a near plane, 3.35 e0 er per
 * um, 61 fF over 500 um, less the gaps between primary turns.
-* Self-resonance with k = -0.7 is 10.3 GHz (python3 -m spirx.transformer), above the 10 GHz floor.
+* Self-resonance with k = -0.7 is 10.4 GHz (python3 -m spirx.transformer), above the 10 GHz floor.
 .param c1=45f
 .param c2=37f
 .param cm=51f

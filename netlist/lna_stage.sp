@@ -8,15 +8,16 @@ xm1 drain gate source vss sg13_lv_nmos w=200u l=0.13u ng=80 ; 1.4 mA
 
 * NEUTRALISING CAPACITANCE
 * A channel biased at M1's own Vgs rather than a MIM, so it follows tox and Vth together with
-* Cgs and keeps the input resonance centred over corners. It is about twice the size that
-* n/|k| = (Cgs + Cex)/Cgd asks for, because in the package the bonds, not Cgd, set S12, and
-* the larger gate capacitance widens the match.
-xcex source gate source vss sg13_lv_nmos w=80u l=0.3u ng=32
+* Cgs and keeps the input resonance centred over corners. (Cgs + Cex)/Cgd is about 7 against an
+* n/|k| of 3.7, because the source coil returns through an uncoupled bond and the bounce of the
+* grounds reaches the gate beside Cgd. Searched with L1, L2, Ct and the match for the deepest S12
+* drop at the worst corner on the extraction.
+xcex source gate source vss sg13_lv_nmos w=120u l=0.3u ng=48
 
 * DRAIN TANK
 * Ct and xrd return to vdd_stage, the tank's own supply, because a tank capacitor to a ground
 * would lift supply ripple by the tank's Q.
-xct drain vdd_stage cap_cmim w=27.1u l=27.1u ; 1.1 pF
+xct drain vdd_stage cap_cmim w=24.7u l=24.7u ; 0.92 pF
 xrd drain vdd_stage vss rppd w=4u l=23u b=0 ; 1.5 kohm
 
 * STAGE SUPPLY

@@ -1,6 +1,8 @@
 .subckt spirx_core rfin drain source rfout vdd vdd_stage vss vss_stage vss_buf
 
 * INPUT
+* 3.75 pF is enough to block DC. Its bottom plate (rfin) lies over a shield on vss_stage, so a
+* larger plate puts more of the stage's ground bounce onto the input.
 xcin gate rfin cap_cmim w=50u l=50u
 
 * AMPLIFIER
