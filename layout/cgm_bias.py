@@ -22,13 +22,14 @@ ISLAND_NETS = {"degen": ("degen", "pbias"), "mirror": ("vss", "nbias"), "sense":
 
 
 # FINGER ROW
-def bias_row(cell, kind, finger, length, strip_nets, dummy, x, y, gate_side="top", bar_width=0.26):
+def bias_row(cell, kind, finger, length, strip_nets, dummy, x, y, gate_side="top", bar_width=0.26, narrow=()):
     """One kit MOS with one poly bar per run of active fingers and a shorted pad on each dummy.
 
     strip_nets names the net of every source/drain strip, left to right. A dummy finger gets its
     gate contacted on the side away from the bar and joined on Metal1 to its two strips, which
-    must carry one net. The Metal1 of the bar may be widened away from the channel. Returns the
-    strips (x0, x1) and the gate bar's Metal1 extent.
+    must carry one net. The Metal1 of the bar may be widened away from the channel. Strips of the
+    nets in narrow keep the PCell's 0.16 um Metal1. Returns the strips (x0, x1), as drawn, and the
+    gate bar's Metal1 extent.
     """
     count = len(dummy)
     pitch = length + 0.38
@@ -38,6 +39,9 @@ def bias_row(cell, kind, finger, length, strip_nets, dummy, x, y, gate_side="top
     strips = []
     for index in range(count + 1):
         x0 = x + index * pitch
+        if strip_nets[index] in narrow:
+            strips.append((snap(x0 + 0.07), snap(x0 + 0.23)))
+            continue
         box(cell, METAL[1], x0, y, x0 + 0.30, y + finger)
         strips.append((snap(x0), snap(x0 + 0.30)))
 
@@ -127,9 +131,12 @@ def draw_bias(labels=False):
             pmos_dummy += [False, False]
     pmos_nets += ["vdd"] * PMOS_DUMMIES
     pmos_dummy += [True] * PMOS_DUMMIES
+    # The vdd strips need no Via1, so they keep the PCell's narrow Metal1, which takes a fifth off
+    # their sidewall capacitance to the load's drain strips between them.
     pmos_strips, pmos_bar = bias_row(
-        cell, "pmos", PMOS_FINGER, PMOS_LENGTH, pmos_nets, pmos_dummy, pmos_x, pmos_y, "top", bar_width=1.0)
-    pmos_end = pmos_strips[-1][1]
+        cell, "pmos", PMOS_FINGER, PMOS_LENGTH, pmos_nets, pmos_dummy, pmos_x, pmos_y, "top", bar_width=1.0,
+        narrow=("vdd",))
+    pmos_end = snap(pmos_x + len(pmos_dummy) * (PMOS_LENGTH + 0.38) + 0.30)
     track = (pmos_y + 0.3, pmos_y + PMOS_FINGER - 0.3)
 
     for (x0, x1), net in zip(pmos_strips, pmos_nets):
@@ -239,8 +246,10 @@ def draw_bias(labels=False):
     box(cell, METAL[2], pbias_strip[0] - 0.4, pbias_track[0], start_drain[1] + 0.05, pbias_track[1])
 
     # RAILS
+    # The stack from Metal1 to Metal5 keeps to the lower half of the rail, 2.4 um below the load's
+    # drain track, because its Metal2 and Metal3 couple the track to vdd along the whole row.
     box(cell, METAL[1], 0, 0, width, rail_top)
-    via_stack(cell, 1, 5, 0.3, 0.2, width - 4.0, rail_top - 0.2)
+    via_stack(cell, 1, 5, 0.3, 0.2, width - 4.0, 1.7)
     box(cell, METAL[5], 0, 0, width, rail_top)
     box(cell, METAL[1], 0, tap_y, width, tap_y + 1.0)
     via_array(cell, 1, 0, tap_y, width, tap_y + 1.0)

@@ -266,7 +266,7 @@ def draw_stage(labels=False):
     # and the digital core. This Metal1 comb under Cin's bottom plate (rfin), the gate strap and the
     # gate collector takes that capacitance to vss_stage, the quiet return of M1's own loop; the
     # strap along the top edge joins it to the plates' bottom plates. It touches no substrate tie.
-    shield_right = snap(x0 - 4.6)
+    shield_right = snap(x0 - 4.2)  # 0.6 um short of the vss ring (M1.f), under the gate column and stubs
     shield(cell, 0, 0, shield_right, shield_strap[1], "top")
     ports["shield"] = [(1, 0, 0, shield_right, 1.0)]
 

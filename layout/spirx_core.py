@@ -56,22 +56,23 @@ def draw_core():
     stage_y = stage_at[1]
 
     # GATE FEED TO CIN
-    # A TopMetal1 tab drops from Cin's top plate; the feed runs straight down to the bias's gate
-    # line, over a vss_stage shield joined to the stage's.
-    _, _, gy0, _, gy1 = at("bias", "gate")
-    _, ex0, _, ex1, ey1 = at("stage", "gate")
-    tab = (snap(bx - 7.0), snap(bx - 3.0))
-    if tab[0] < ex0 or tab[1] > ex1:
-        raise ValueError("the gate feed misses Cin's lower edge")
-    run = (snap(bx - 5.5), snap(bx - 4.5))
-    box(core, METAL[6], tab[0], stage_y + 0.4, tab[1], ey1)
-    via_stack(core, 2, 6, tab[0], stage_y + 0.4, tab[1], stage_y + 3.4)
-    gate_middle = snap((gy0 + gy1) / 2)
-    box(core, METAL[2], run[0], gate_middle - 0.5, run[1], stage_y + 3.4)
-    via_array(core, 1, run[0], gate_middle - 0.5, run[1], gate_middle + 0.5)
-    box(core, METAL[1], run[1], gy0, bx + 0.5, gy1)
-    # vss_stage under the gate feed, for the reason given at the stage's shield
-    box(core, METAL[1], snap(bx - 7.5), gate_middle + 1.5, snap(bx - 2.5), stage_y + 1.0)
+    # A TopMetal1 tab drops from the left end of Cin's lower edge; the feed runs down on Metal2 and
+    # crosses to the bias's gate head on Metal4, over the vss M2 drop and the replica's Metal3.
+    _, _, gy0, _, _ = at("bias", "gate")
+    _, ex0, _, _, ey1 = at("stage", "gate")
+    run = (ex0, snap(ex0 + 1.0))
+    head = (snap(bx + 0.1), gy0, snap(bx + 1.1), snap(gy0 + 1.0))
+    box(core, METAL[6], run[0], stage_y + 0.4, run[1] + 1.0, ey1)
+    via_stack(core, 2, 6, run[0], stage_y + 0.4, run[1] + 1.0, stage_y + 3.4)
+    box(core, METAL[2], run[0], head[1], run[1], stage_y + 3.4)
+    via_stack(core, 2, 4, run[0], head[1], run[1], head[3])
+    box(core, METAL[4], run[0], head[1], head[2], head[3])
+    via_stack(core, 1, 4, *head)
+    # vss_stage under the feed, for the reason given at the stage's shield. The feed keeps 3.5 um or
+    # more of shield on each side and stays well clear of the vss drop, because the fringe past a
+    # narrow shield and the sidewall to the drop both land on vss.
+    box(core, METAL[1], CORE_LEFT + 8.0, gy0 - 3.0, run[1] + 4.5, stage_y + 1.0)
+    box(core, METAL[1], CORE_LEFT + 8.0, gy0 - 3.0, bx - 1.0, head[3] + 3.0)
 
     # REPLICA
     _, rx0, _, rx1, _ = at("stage", "replica")
