@@ -28,8 +28,8 @@ def bias_row(cell, kind, finger, length, strip_nets, dummy, x, y, gate_side="top
     strip_nets names the net of every source/drain strip, left to right. A dummy finger gets its
     gate contacted on the side away from the bar and joined on Metal1 to its two strips, which
     must carry one net. The Metal1 of the bar may be widened away from the channel. Strips of the
-    nets in narrow keep the PCell's 0.16 um Metal1. Returns the strips (x0, x1), as drawn, and the
-    gate bar's Metal1 extent.
+    nets in narrow keep the PCell's 0.16 um Metal1, the others are widened to 0.30 um. Returns the
+    0.30 um slot (x0, x1) of every strip and the gate bar's Metal1 extent.
     """
     count = len(dummy)
     pitch = length + 0.38
@@ -39,10 +39,8 @@ def bias_row(cell, kind, finger, length, strip_nets, dummy, x, y, gate_side="top
     strips = []
     for index in range(count + 1):
         x0 = x + index * pitch
-        if strip_nets[index] in narrow:
-            strips.append((snap(x0 + 0.07), snap(x0 + 0.23)))
-            continue
-        box(cell, METAL[1], x0, y, x0 + 0.30, y + finger)
+        if strip_nets[index] not in narrow:
+            box(cell, METAL[1], x0, y, x0 + 0.30, y + finger)
         strips.append((snap(x0), snap(x0 + 0.30)))
 
     if gate_side == "top":
@@ -115,7 +113,7 @@ def draw_bias(labels=False):
     ports = {}
 
     # VERTICAL PLAN
-    rail_top = 3.4
+    rail_top = 2.9  # 0.9 um below the pMOS row, away from the drain strip ends
     pmos_y = 3.8
     nmos_y = 14.0
     tap_y = 20.2
@@ -131,17 +129,19 @@ def draw_bias(labels=False):
             pmos_dummy += [False, False]
     pmos_nets += ["vdd"] * PMOS_DUMMIES
     pmos_dummy += [True] * PMOS_DUMMIES
-    # The vdd strips need no Via1, so they keep the PCell's narrow Metal1, which takes a fifth off
-    # their sidewall capacitance to the load's drain strips between them.
+    # The strips of vdd and of the load's drain keep the PCell's narrow Metal1, and the drain strips
+    # widen only under their two rows of Via1, because every drain strip stands between two vdd
+    # strips and their sidewall capacitance is most of the drain's to vdd.
     pmos_strips, pmos_bar = bias_row(
         cell, "pmos", PMOS_FINGER, PMOS_LENGTH, pmos_nets, pmos_dummy, pmos_x, pmos_y, "top", bar_width=1.0,
-        narrow=("vdd",))
-    pmos_end = snap(pmos_x + len(pmos_dummy) * (PMOS_LENGTH + 0.38) + 0.30)
+        narrow=("vdd", "bufdrain"))
+    pmos_end = pmos_strips[-1][1]
     track = (pmos_y + 0.3, pmos_y + PMOS_FINGER - 0.3)
+    drain_track = (pmos_y + 0.3, pmos_y + 1.3)
 
     for (x0, x1), net in zip(pmos_strips, pmos_nets):
         if net == "vdd":
-            box(cell, METAL[1], x0, rail_top - 0.5, x1, pmos_y)
+            box(cell, METAL[1], x0 + 0.07, rail_top - 0.5, x1 - 0.07, pmos_y)
         elif net == "pbias":
             box(cell, METAL[1], x0, pmos_y + PMOS_FINGER, x1, pmos_bar[1] + 0.1)
 
@@ -155,9 +155,9 @@ def draw_bias(labels=False):
     replica_strips = group_strips("replica")
     drain_strips = group_strips("bufdrain")
     strip_vias(cell, pmos_strips, pmos_nets, "replica", *track)
-    strip_vias(cell, pmos_strips, pmos_nets, "bufdrain", *track)
+    strip_vias(cell, pmos_strips, pmos_nets, "bufdrain", *drain_track)
     via_array(cell, 2, replica_strips[0][0], track[0], replica_strips[-1][1], track[1])
-    via_array(cell, 2, drain_strips[0][0], track[0], drain_strips[-1][1], track[1])
+    via_array(cell, 2, drain_strips[0][0], drain_track[0], drain_strips[-1][1], drain_track[1])
 
     # WELL TIE
     well_tie = kit_device("ntap1", w=f"{snap(pmos_end - pmos_x)}u", l="1u")
@@ -250,7 +250,7 @@ def draw_bias(labels=False):
     # drain track, because its Metal2 and Metal3 couple the track to vdd along the whole row.
     box(cell, METAL[1], 0, 0, width, rail_top)
     via_stack(cell, 1, 5, 0.3, 0.2, width - 4.0, 1.7)
-    box(cell, METAL[5], 0, 0, width, rail_top)
+    box(cell, METAL[5], 0, 0, width, 2.4)
     box(cell, METAL[1], 0, tap_y, width, tap_y + 1.0)
     via_array(cell, 1, 0, tap_y, width, tap_y + 1.0)
 
@@ -265,7 +265,7 @@ def draw_bias(labels=False):
     # BUFFER LOAD DRAIN
     # Only as tall as the drain's track, because over the gate bar and the vdd strips it couples the
     # output's swing into pbias and vdd, whose bounce reaches the input through the substrate.
-    bus = (drain_strips[0][0], track[0], width, track[1])
+    bus = (drain_strips[0][0], drain_track[0], width, drain_track[1])
     box(cell, METAL[3], *bus)
     ports["bufdrain"] = [(3, width - 1.0, bus[1], width, bus[3])]
 
@@ -313,7 +313,7 @@ def draw_bias(labels=False):
     # SUPPLY STRAP OF THE START-UP WELL
     box(cell, METAL[5], pull_x, 0, pull_x + 3.0, pull_tie_y + 0.97)
 
-    ports["vdd"] = [(5, 0, 0, width, rail_top)]
+    ports["vdd"] = [(5, 0, 0, width, 2.4)]
     ports["vss"] = [(2, 0, tap_y, 1.0, tap_y + 1.0), (2, width - 1.0, tap_y, width, tap_y + 1.0)]
 
     return add_ports(cell, ports, labels)
