@@ -54,7 +54,7 @@ class Place:
 
 
 # FINGER ROW
-def stage_row(place, l, fingers, roles, dummies=True, gate_pad=True, gate_reach=None):
+def stage_row(place, l, fingers, roles, dummies=True, gate_pad=True, gate_reach=None, drop=BAR_DROP):
     """One row of 2.5 um nmos fingers with its gate bar below the channel.
 
     roles gives each source/drain strip "up" (Metal1 rising into the bus above) or "down"
@@ -83,10 +83,10 @@ def stage_row(place, l, fingers, roles, dummies=True, gate_pad=True, gate_reach=
     # GATE BAR
     first = 1 if dummies else 0
     last = total - 2 if dummies else total - 1
-    drop = BAR_DROP
     place.box(GATPOLY, center(first) - 0.15, -0.48 - drop, center(last) + 0.15, -0.18 - drop)
     for index in range(first, last + 1):
-        place.box(GATPOLY, center(index) - l / 2, -0.18 - drop, center(index) + l / 2, -0.18)
+        if drop:
+            place.box(GATPOLY, center(index) - l / 2, -0.18 - drop, center(index) + l / 2, -0.18)
         place.box(CONT, center(index) - 0.08, -0.41 - drop, center(index) + 0.08, -0.25 - drop)
     left = GATE_PAD[0] if gate_pad else center(first) - 0.13
     right = gate_reach if gate_reach is not None else center(last) + 0.13
@@ -196,8 +196,10 @@ def draw_stage(labels=False):
 
     # CEX ROW
     place = Place(cell, x0, cex_y)
-    stage_row(place, CEX_LENGTH, cex_fingers, ["down"] * (cex_fingers + 1), dummies=False)
-    gate_pads.append(place.rect(GATE_PAD[0], -0.54 - BAR_DROP, GATE_PAD[1], -0.12 - BAR_DROP))
+    # Cex has no drain strips, so its bar sits against the channel, without the poly risers whose
+    # fringe to the substrate would load vss.
+    stage_row(place, CEX_LENGTH, cex_fingers, ["down"] * (cex_fingers + 1), dummies=False, drop=0.0)
+    gate_pads.append(place.rect(GATE_PAD[0], -0.54, GATE_PAD[1], -0.12))
     source_buses[snap(cex_y - DOWN_GAP - SOURCE_BUS)] = array_width
     source_buses = [(y0, snap(y0 + SOURCE_BUS), width) for y0, width in sorted(source_buses.items())]
 
