@@ -57,21 +57,24 @@ def draw_core():
 
     # GATE FEED TO CIN
     # A TopMetal1 tab drops from the left end of Cin's lower edge; the feed runs down on Metal2 and
-    # crosses to the bias's gate head on Metal4, over the vss M2 drop and the replica's Metal3.
+    # crosses to the bias's gate head on Metal4, over the vss drop on Metal2 and the replica's Metal3.
     _, _, gy0, _, _ = at("bias", "gate")
     _, ex0, _, _, ey1 = at("stage", "gate")
-    run = (ex0, snap(ex0 + 1.0))
+    tab = (ex0, snap(ex0 + 2.0))
+    run = (snap(ex0 - 3.0), snap(ex0 - 2.0))
     head = (snap(bx + 0.1), gy0, snap(bx + 1.1), snap(gy0 + 1.0))
-    box(core, METAL[6], run[0], stage_y + 0.4, run[1] + 1.0, ey1)
-    via_stack(core, 2, 6, run[0], stage_y + 0.4, run[1] + 1.0, stage_y + 3.4)
+    box(core, METAL[6], tab[0], stage_y + 0.4, tab[1], ey1)
+    via_stack(core, 2, 6, tab[0], stage_y + 0.4, tab[1], stage_y + 3.4)
+    box(core, METAL[2], run[0], stage_y + 0.4, tab[1], stage_y + 3.4)
     box(core, METAL[2], run[0], head[1], run[1], stage_y + 3.4)
     via_stack(core, 2, 4, run[0], head[1], run[1], head[3])
     box(core, METAL[4], run[0], head[1], head[2], head[3])
     via_stack(core, 1, 4, *head)
-    # vss_stage under the feed, for the reason given at the stage's shield. The feed keeps 3.5 um or
-    # more of shield on each side and stays well clear of the vss drop, because the fringe past a
-    # narrow shield and the sidewall to the drop both land on vss.
-    box(core, METAL[1], CORE_LEFT + 8.0, gy0 - 3.0, run[1] + 4.5, stage_y + 1.0)
+    # vss_stage under the feed, for the reason given at the stage's shield. The run keeps 7.5 um of
+    # shield on each side and stays well clear of the vss drop, because the fringe past a narrow
+    # shield and the sidewall to the drop both land on vss. The shield joins only the first strip
+    # of the stage's comb.
+    box(core, METAL[1], CORE_LEFT + 8.0, gy0 - 3.0, tab[1] + 3.5, stage_y + 1.0)
     box(core, METAL[1], CORE_LEFT + 8.0, gy0 - 3.0, bx - 1.0, head[3] + 3.0)
 
     # REPLICA
