@@ -281,7 +281,8 @@ merged extraction of the design drawn before the package.
   to vss (``make extracted`` with and without the shields). Magic's report of the gate's node
   puts its area mostly on TopMetal1 (Cin's top plate) and Metal2, and 6.9 fF of it went with
   the substrate ties between M1's rows (attempt 3 below).
-- **The S12 drop is out of reach in the package.** Three recorded attempts on the drawn core:
+- **The S12 drop first looked out of reach in the package.** Three recorded attempts on the
+  drawn core, before the work of "Neutralisation on the drawn core" below met the row:
 
   1. The split grounds as first drawn, with vss_stage on two pads and vss on one: the S12
      drop was 5.6 to 6.9 dB at the four corners and the supply tone ratio -20.9 to -21.5 dB
@@ -296,18 +297,148 @@ merged extraction of the design drawn before the package.
 
   The analysis: removing every capacitance from the gate to vss in the extraction and
   retuning Cex, Lg and Cp over a grid gives at best 9.4 dB at the worst corner, with the S11
-  band down to 9.6 %. S12 itself stays at -47.5 dB or lower, 22 dB inside its row. The rows
-  ``s12_neutralised`` and ``model_s12_neutralised`` stand in ``signoff/pending`` with these
-  figures.
+  band down to 9.6 %. S12 itself stays at -47.5 dB or lower, 22 dB inside its row. That
+  analysis took out only the gate's wiring to vss, and missed the path through the buffer.
 - **A longer xrup did not fit the buffer.** At 1 um wide and 90 um long xrup ran into
   vss_stage's band above the buffer, and LVS found the short. It is now 0.5 um wide and
   45 um long, for the same 23 kohm.
-- **One MIM may not exceed 75 um square (MIM.g).** Cin of 12 pF is two plates of 90 by
+- **One MIM may not exceed 75 um square (MIM.g).** Cin of 12 pF was two plates of 90 by
   45 um, written as two devices in the schematic, and the model bench takes every plate of Cin.
+  Cin is now one plate of 50 by 50 um.
 - **Metal1 wider than 30 um needs slits (Slt.c.M1).** Each shield is a comb of 20 um strips
   joined by a 2 um bar, which also closes no loop.
 - **The buffer's current first ran in its shield.** With only the shield joining xmn's sources
   to the vss_buf port, the comb's bar would have carried 5 mA. A strap of its own now does.
+
+Neutralisation on the drawn core
+--------------------------------
+
+The S12 drop against k = 0 is the specification's row, so the landed design (6.3 to 7.6 dB
+on the extraction in the package) was taken apart before anything was redrawn. Unless a
+corner is named, the figures below come from the sparam bench at tt on copies of the
+merged extraction, run by ``make wiring-groups`` or by exploration decks built from the
+sparam bench's own run deck (outside signoff, not committed).
+
+- **The wiring table.** ``make wiring-groups`` (``spirx/wiring_groups.py``, 2026-12-23, on
+  the landed design) removes one group of the extraction's wiring at a time and reruns the
+  sparam bench. The groups that moved the drop most:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Group removed
+       - Capacitance (fF)
+       - S12 drop (dB)
+       - S11 in band (dB)
+     * - nothing (the landed design)
+       - 0
+       - 6.63
+       - -11.76
+     * - every wire of a signal net
+       - 1026
+       - 14.02
+       - -4.88
+     * - every wire of rfin, gate, source and drain
+       - 322
+       - 12.08
+       - -4.86
+     * - signal nets to vss_stage
+       - 113
+       - 10.35
+       - -8.89
+     * - signal nets to vss
+       - 389
+       - 8.75
+       - -18.40
+     * - signal nets to vdd
+       - 133
+       - 7.49
+       - -11.79
+     * - rfin to vss_stage (Cin's bottom plate over its shield)
+       - 87
+       - 9.51
+       - -11.15
+     * - gate to vss
+       - 44
+       - 7.94
+       - -19.90
+     * - the buffer's drain (xbuf_drain) to vdd
+       - 80
+       - 7.50
+       - -11.79
+     * - gate to vss_stage
+       - 21
+       - 7.16
+       - -15.23
+     * - xbuf_drain to vss
+       - 33
+       - 7.00
+       - -11.77
+     * - xbuf_drain to pbias
+       - 24
+       - 6.91
+       - -11.77
+     * - vss to vss_stage (the shields over the substrate)
+       - 681
+       - 6.84
+       - -11.99
+
+  Every other pair moved the drop by 0.07 dB or less, the ground and supply wiring included.
+  A group on the input also moves the match, so its figure mixes two effects, and no single
+  group reached 10 dB with S11 still under -10 dB.
+- **The bounce comes from the output.** In the S12 run the output port drives rf_out, and the
+  buffer's drain swings with it. Its capacitance to vdd (the pMOS load's junction, its Cgd
+  through pbias, the drain bus) and to vss carries that current into vdd, the main decap and
+  the two vss pads. At tt vss then moves by 0.55 of the drain's voltage, vdd by 0.48,
+  vss_buf by 0.82 and vss_stage by 0.11. The input sees vss through the gate's wiring, M1's
+  bulk and the gate feed, and vss_stage through Cin's bottom plate. With the vss bonds made
+  ideal the drop is 11.3 dB, with the supply bond ideal 10.6 dB, and with the pMOS load an ideal
+  current source and the buffer drain's wiring to vdd, vss and pbias gone 11.2 dB, all without
+  a retune.
+- **A quiet ground for the shields would not do it.** The input's wiring to the grounds moved
+  onto an ideal ground that carries no current gave 7.2 to 7.7 dB at the four corners, and onto
+  a fifth pad of its own 7.8 dB at tt. Most of what removing rfin's 87 fF gains comes from the
+  capacitance on rfin itself, not from the bounce behind it. Moving the same wires onto vss made
+  the drop worse (5.3 to 5.6 dB).
+- **Levers that did not help.** A larger M1 for more Cgd (1.5 times the fingers, with its
+  replica, Cex and the match retuned) gave 9.05 dB against 9.71 dB. Taking the junctions of M1
+  and Cex out gave 0.1 to 0.3 dB, more pbias decoupling none, and a local supply for the buffer
+  on vss_buf made the drop worse (5.8 to 7.1 dB), because vss_buf bounces most. No other split
+  of the four pads did better.
+- **Three recorded attempts met the row.**
+
+  1. Cin cut from 12 pF in two plates to 3.75 pF in one (17 ohm at 2.44 GHz, taken into Lg),
+     with 10 um of its shield round it; the substrate ties between M1's rows removed; and the
+     buffer's drain bus no taller than its track. rfin's capacitance to vss_stage fell from 87
+     to 31 fF, the gate's to vss from 44 to 32 fF and xbuf_drain's to vdd from 80 to 72 fF.
+     With the old Cex and match the drop was 9.5 to 10.7 dB but S11 rose to -8.9 dB. A search
+     over Cex, Lg, Cp, L2 and Ct on that extraction (Nelder-Mead on the worst corner, S11 under
+     -11 dB in band and the guard band covered) reached 9.71 dB at ff_cold, with L2 down to
+     0.25 nH.
+  2. L1 in the search as well, held at 1.8 nH or less so that the transformer self-resonates
+     above 10 GHz: 10.07 dB at ff_cold on the same extraction, but 9.83 dB once drawn, because
+     the wider Cex row brought its own wiring.
+  3. A search on the redrawn extraction with S21 held at 12.8 dB or more: Cex of 48 fingers,
+     Ct of 0.92 pF, L1 of 1.77 nH, L2 of 0.26 nH, Lg of 9.62 nH and Cp of 1.3 pF, 10.14 to
+     11.66 dB once drawn (``signoff run``). The gate feed was then moved into the vss_stage
+     shield, the Cex row's gate bar set against its channel and the pMOS row's vdd rails and
+     drain track narrowed, which took the gate's capacitance to vss to 28 fF and xbuf_drain's to
+     vdd to 51 fF: 10.38 dB at ff_cold with the same values.
+
+FINAL_RESULT_PLACEHOLDER
+
+- **The drop still leans on the bonds.** The source coil's return runs through vss_stage's
+  bond, which is in series with L2 and not coupled, so Cex and L2 are chosen with it in place.
+  With every ground bond at 0.35 nH the drop is 12.7 dB at the worst corner, at 0.65 nH 8.1 dB,
+  and with vss_stage's bond alone at 0.35 or 0.65 nH 11.4 or 8.9 dB (exploration decks on the
+  extraction of attempt 3). With ideal bonds it falls to 2.5 dB and mu to 0.92, so the design
+  is for this package: a longer downbond than 0.5 nH loses the row.
+- **The match sweep could not hold the guard band's edges.** The project row ``s11_guard`` reads
+  S11 from 2.36 to 2.52 GHz, and the 361-point sweep from 1.9 to 3.0 GHz has no point on
+  either edge, so the band check refused it. The sweep now has 441 points, 2.5 MHz apart.
+- **A search script scaled the wrong device.** The merge numbers its devices in the order that
+  it meets them, so after a redraw the name that had been Cex belonged to a dummy, and one
+  search moved nothing. The exploration scripts now find a device by its nets.
 
 What extraction moves
 ---------------------

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading the specification, the locked
 limits and the plan, and by working concrete cases through it by hand and with small
 nodal solutions. A second reading of the plan added case A1, and a review of the built
-design added cases P1 to P3. Each finding below names
+design added cases P1 to P3, and a review of the amplifier in its package cases P6 to P8.
+Cases P4 (the transformer's geometry) and P5 (the output match) belong to parts not built
+yet and are not listed. Each finding below names
 the test or run that now covers it; rows of the specification are named as in
 ``signoff/spirx.limits.toml`` and project rows as in ``signoff/spirx.toml``.
 
@@ -210,12 +212,12 @@ the test or run that now covers it; rows of the specification are named as in
        coil and the stage's own supply plates, so M1's current circulates on chip; vss_buf (one
        pad) for the buffer; vss (two pads) for the substrate, bias, main decoupling and digital
        core. The tank's supply is filtered from vdd by 137 ohm, M1 is 80 fingers, and Metal1
-       shields keep the input's and the output's wiring off the substrate. The S12 drop is
-       still 6.5 to 8.0 dB in the package, and is listed as out of reach.
+       shields keep the input's and the output's wiring off the substrate. The S12 drop was
+       then 6.5 to 8.0 dB in the package, and case P7 took it past 10 dB.
      - every row, on the extraction in the package; ``tests/test_model.py`` (bonds read from
        the netlist, a source returned through a bond against its closed form); row ``mu``
        and fault ``coupling_sign_flipped``; rows ``s12_neutralised`` and
-       ``model_s12_neutralised`` in ``signoff/pending``
+       ``model_s12_neutralised``
    * - P2
      - The match was centred on the extraction, where the kit's cards drop the pre-layout
        overlap. On the schematic view S11 at tt was -8.7 dB, with a loaded Q of 8.5 to 9.
@@ -232,3 +234,38 @@ the test or run that now covers it; rows of the specification are named as in
      - A third copy in the start-up bench starts from the zero state (pbias at vdd, nbias at
        vss, supply up) and must reach its running current within 10 us at -20 and 85 C.
      - project row ``startup_zero_state``; fault ``startup_disabled``, caught at -20 C
+   * - P6
+     - The model's intercept lay far above the transistors'. A two-tone transient on the
+       extraction (2.43 and 2.45 GHz, -30 dBm a tone) gave -5.0 dBm at tt and -5.4 dBm at
+       ss_cold, and the model +6.8 and -0.1 dBm, with an OIP3 23.8 dB above its own output
+       P1dB. Its Volterra terms held only each device's gate voltage, while the buffer's
+       drain swings at a Vds of about 0.5 V.
+     - serious
+     - A two-tone bench on the transistors (``benches/two_tone.sp``: 50 ns from the operating
+       point, then 100 ns of whole periods of both tones and both products, Hann window), and
+       a model whose devices are power series in vgs and vds to third order, fitted to a grid
+       of DC sweeps at each device's bias. The model now lies within IIP3_GAP dB of the bench
+       at every corner.
+     - project row ``iip3_transistors``; ``make two-tone-check`` (-30 and -40 dBm a tone,
+       IM3 rising 3:1); ``make records`` (model beside transistors);
+       ``tests/test_two_tone.py``, ``tests/test_model.py``
+   * - P7
+     - The drawing let the grounds' bounce into the input. The S12 drop was 13.9 dB on the
+       schematic view and 6.6 dB on the extraction in the same package, set by the wiring:
+       Cin's 87 fF to the vss_stage shield, the gate's 44 fF to vss, and the buffer drain's
+       80 fF to vdd, through which the output's swing bounces vss and vdd.
+     - serious
+     - Cin of 3.75 pF in one plate inside a wider shield, the gate feed inside the vss_stage
+       shield, no substrate ties between M1's rows, a narrower drain track and vdd rail in
+       the load's row, then Cex, Ct, L1, L2 and the match searched on the extraction for the
+       worst corner. The drop is DROP_RANGE dB. It falls to 8.1 dB with every bond 30 % longer.
+     - row ``s12_neutralised`` and project row ``model_s12_neutralised`` at every corner;
+       fault ``coupling_sign_flipped_drop``; ``make wiring-groups``; the table and the bond
+       spread in ``doc/design_notes.rst``
+   * - P8
+     - The match was centred below the band, between the two device views: S11 under -10 dB
+       from 2.158 to 2.529 GHz at tt on the extraction, 49 MHz above the band's top edge.
+     - moderate
+     - The match is centred on the extraction, the signed-off view, with S11 under -10 dB
+       from 2.36 to 2.52 GHz at every corner.
+     - project rows ``s11_guard`` and ``s11_bandwidth``; ``make schematic-view``
