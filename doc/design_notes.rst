@@ -87,6 +87,24 @@ Amplifying stage and match
 Benches
 -------
 
+- **signoff refused the two-tone deck.** The tone level sat inside another ``.param``
+  expression, and signoff requires each parameter that a run sets to be written out in the
+  deck. ``{tone_dbm}`` is now used directly in the source's expression.
+- **The two-tone window lay outside the run.** With the save start equal to the window's start,
+  ngspice's first saved point fell 5.6 fs after it. Saving now starts 1 ns earlier.
+- **The intercept moved with where its window started.** A plain Fourier sum over 100 ns gave
+  plus or minus 0.1 dB at -30 dBm and 0.3 dB at -40 dBm, repeating every 50 ns, even after
+  200 ns of settling. The tones drift by a few thousandths of a dB over the window as the gate
+  feed's filter follows their rectified shift, and the drift leaks 20 MHz over into the products,
+  which lie 50 to 70 dB below. A fit with drift terms made it worse, because it also absorbed
+  the products. A Hann window over the same 100 ns holds the intercept within 0.1 dB from 20 ns
+  of settling on, so the bench settles for 50 ns. A 10 ps step read the intercept 1.6 dB low and
+  5 ps 0.1 dB, so the bench keeps 2 ps (``signoff sim`` two_tone at the four corners, design
+  before the retune).
+- **The extraction's wiring could not all be taken out at once.** signoff refuses an extraction
+  that holds under half of Magic's capacitance, and the ground and supply wiring alone are more
+  than half, so ``make wiring-groups`` takes out every signal net's wiring as its largest group.
+
 - **make user-figures failed on a row that it does not judge.** It runs the power bench at
   all four corners for the supply current, and ``signoff sim`` exits 1 there, because the
   power row, bounded at tt alone, misses at ff_cold (13.1 mW) once it is forced to every
@@ -425,7 +443,26 @@ sparam bench's own run deck (outside signoff, not committed).
      drain track narrowed, which took the gate's capacitance to vss to 28 fF and xbuf_drain's to
      vdd to 51 fF: 10.38 dB at ff_cold with the same values.
 
-FINAL_RESULT_PLACEHOLDER
+  With those values ``signoff run signoff/spirx.toml`` (2026-12-24) met every row at the four
+  corners: the S12 drop is 10.38 dB at ff_cold, 10.94 at tt, 11.46 at ss_hot and 11.93 at
+  ss_cold, the model's copy 10.51 dB at worst, S21 13.30 dB or more, S11 under -14.1 dB in
+  band and under -11.2 dB over the guard band, and mu 1.017 or more. The retune also raised the
+  gain by 1.5 dB at every corner and the supply tone ratio to -41 dB, and the two-tone
+  intercept fell to -7.1 to -7.7 dBm.
+- **A TopMetal1 gate feed kept its capacitance on vss.** Moved to TopMetal1 over the Metal1
+  shield, the feed's capacitance to vss rose to 32.4 fF, because Magic leaves most of a
+  TopMetal1 wire's fringe on the substrate even over a Metal1 shield, as Cin's plate shows. The
+  feed stays on Metal2, inside the shield.
+- **The wider stage shield broke M1.f.** At 0.3 um from the vss ring it failed DRC, because
+  Metal1 lines wider than 5 um with more than 10 um of parallel run need 0.6 um. It stops
+  0.6 um short.
+- **A narrower vdd rail left no room for the stage's vdd TopVia2.** At 2.2 um the Metal5 rail
+  could not hold the 1.9 um via, so it is 2.4 um.
+- **A vss_buf shield under the buffer's drain bus was dropped.** It moved 2.6 fF off vss and
+  added 9.7 fF from the drain to vss_buf, which loads the output.
+- **What stays in the gate's 28 fF to vss.** About 18 fF sits in the gate bars of M1's and Cex's
+  rows, poly and Metal1 over field oxide with no room for a shield, and about 4 fF in the fringe
+  of Cin's top plate.
 
 - **The drop still leans on the bonds.** The source coil's return runs through vss_stage's
   bond, which is in series with L2 and not coupled, so Cex and L2 are chosen with it in place.
@@ -646,16 +683,20 @@ package, each cell giving the model's figure and then the transistors' at 2.44 G
   on the schematic. Compression uses the describing function of each device's DC sweep at
   one tone. M1 keeps its gate and source DC, and the buffer keeps its mean current, which
   its pMOS load fixes.
-- **The buffer sets the intercept.** With M1's nonlinearity alone the model gives an
-  IIP3 of +3.8 dBm at tt, and with the buffer's alone -11.0 dBm. With the g2 of both
-  devices set to zero the IIP3 is +2.6 dBm, so the product comes from the buffer's second
-  order mixing again through its own shunt feedback rather than from its g3. The stretch
-  row's -10 dBm would need about 1.0 dB less drive into the buffer at tt, 0.3 dB at
-  ff_cold and 2.8 dB at ss_cold, by a smaller Cc or a lower Rd, at the cost of as much
-  gain. The design was not changed for a stretch row. Figures from the parameter files of
-  ``make records``, with the named coefficients zeroed in ``spirx.model``, before the package.
-  In the package the row is met, with -0.1 to 6.8 dBm (``make records``, 2026-12-23), because
-  the whole gain is 3.8 dB lower at tt.
+- **The model's intercept was 5 to 12 dB above the transistors'.** Its Volterra terms held
+  each device's gate voltage alone (g2 and g3), with the buffer's absolute gate voltage as its
+  control. The two-tone bench on the extraction gave -4.6 to -5.7 dBm where the model gave
+  -0.1 to +6.8 dBm. Each of M1, the buffer's nMOS and its pMOS load is now a power series in
+  vgs and vds to third order, fitted to a DC grid of plus and minus 60 mV of vgs and 100 mV of
+  vds about its bias (the peak swings of two -30 dBm tones), and the buffer's control is its
+  gate less vss_buf, which bounces on its bond. The cross terms do most of the work: with the
+  vgs terms alone the model read -0.7 dBm at tt against -4.6 dBm with all of them. M1 matters
+  too, because its products partly cancel the buffer's. The model now reads 0.7 to 1.0 dB
+  above the bench at every corner (``make records``, 2026-12-24).
+- **M1's grid did not fit to fifth order.** The model bench stopped on a misfit of 2.9e-8 A
+  over a 2.6 mA range, because M1 sits near weak inversion and its higher orders are strong
+  over 60 mV. The grids are now fitted to seventh order, and the third-order terms are read
+  from that fit.
 
 Recorded runs outside CI
 ------------------------
