@@ -6,6 +6,7 @@ from kit import METAL, Mos, add_ports, box, kit_device, place, shield, snap, via
 
 CC_SIDE = 29.3  # xcc
 RF_LENGTH = 28.0  # xrf, 1 um wide
+STOP_WIDTH = 8.0  # xrstop, 0.5 um long
 RUP_LENGTH = 45.0  # xrup
 RUP_WIDTH = 0.5
 CO_SIDE = 60.0  # xco
@@ -39,7 +40,7 @@ def draw_buffer(labels=False):
 
     # COMMON SOURCE
     # The gate bar sits below the channel, so the source straps cross it rather than the drain straps.
-    mos_x, mos_y = 6.0, 8.0
+    mos_x, mos_y = 6.5, 8.0
     mos = Mos("nmos", 125, 0.13, 50, gate="bottom")
     mos.cell.name = "buffer_nmos"
     place(cell, mos.cell, mos_x, mos_y)
@@ -53,18 +54,27 @@ def draw_buffer(labels=False):
     right = mos_x + mos.width
 
     # GATE NODE
-    # Cc's bottom plate runs down on Metal5 to a stack on the gate bar's left end.
+    # Cc's bottom plate runs down on Metal5 to a stack beside the gate bar's left end.
     gate_x0, gate_y0, _, gate_y1 = mos.gate
     gate_pad = (2.8, 6.4, 5.55, 9.0)
     box(cell, METAL[1], *gate_pad)
-    box(cell, METAL[1], 5.3, mos_y + gate_y0, mos_x + gate_x0 + 0.5, mos_y + gate_y1)
     via_stack(cell, 1, 5, *gate_pad)
     box(cell, METAL[5], gate_pad[0], gate_pad[1], gate_pad[2], cc_origin[1])
+
+    # GATE STOPPER
+    # xrstop stands between the pad and the gate bar, its body along x. The body and the gate head
+    # lie under the pad's Metal1 to keep xmn close to the pad.
+    stop_x = snap(gate_pad[2] + 0.1)
+    stop_y = snap(mos_y + (gate_y0 + gate_y1) / 2 - STOP_WIDTH / 2)
+    stop = kit_device("rppd", w=f"{STOP_WIDTH}u", l="0.5u", b=0)
+    cell.add(gdstk.Reference(stop, (stop_x, stop_y), rotation=math.pi / 2))
+    box(cell, METAL[1], stop_x - 0.93, stop_y + 0.02, gate_pad[2], stop_y + STOP_WIDTH - 0.02)
+    box(cell, METAL[1], stop_x + 0.13, mos_y + gate_y0, mos_x + gate_x0 + 0.5, mos_y + gate_y1)
 
     # FEEDBACK RESISTOR
     # xrf lies under Cc, its body along x: the gate head on the left, the drain head on the right.
     rf_y = 18.0
-    rf_x = snap(mos_x + 1.0 + RF_LENGTH)
+    rf_x = snap(mos_x + 0.5 + RF_LENGTH)
     cell.add(gdstk.Reference(kit_device("rppd", w="1u", l=f"{RF_LENGTH}u", b=0), (rf_x, rf_y), rotation=math.pi / 2))
     gate_head = (rf_x - RF_LENGTH - 0.43, rf_y + 0.02, rf_x - RF_LENGTH - 0.13, rf_y + 0.98)
     drain_head = (rf_x + 0.13, rf_y + 0.02, rf_x + 0.43, rf_y + 0.98)

@@ -8,8 +8,13 @@ xcc in gate cap_cmim w=29.3u l=29.3u ; 1.3 pF, bottom plate on the gate
 * COMMON SOURCE
 * The source returns through a pad of its own (vss_buf), because the output current flows
 * there. The bulk is the substrate.
-xmn drain gate vss_buf vss sg13_lv_nmos w=125u l=0.13u ng=50 ; gm/ID 7.9, 39.7 uA/um at L 0.13, Vds 0.4, 5 mA
+xmn drain stopper vss_buf vss sg13_lv_nmos w=125u l=0.13u ng=50 ; gm/ID 7.9, 39.7 uA/um at L 0.13, Vds 0.4, 5 mA
 xrf drain gate vss rppd w=1u l=28u ; 7.3 kohm
+
+* GATE STOPPER
+* The stopper damps the buffer's output resonance near 11 GHz, which otherwise takes mu
+* below 1 on the schematic view at ss_cold.
+xrstop gate stopper vss rppd w=8u l=0.5u b=0 ; 25 ohm, 16 ohm body and 9 ohm of heads
 
 * LEVEL SHIFT
 * The current of xrup flows through xrf, so the drain sits about 0.2 V below the
