@@ -215,7 +215,9 @@ def partition(devices):
     """The core's devices sorted into the model's parts and blocks."""
     amplifier = one(devices, "amplifying device", lambda d: d.model == "sg13_lv_nmos" and d.nets[1] == "gate"
                     and {d.nets[0], d.nets[2]} == {"drain", "source"})
-    buffer_device = one(devices, "buffer device", lambda d: d.model == "sg13_lv_nmos" and d.nets[1] == "xbuf_gate")
+    # The buffer device is found by its drain and source, because its gate sits behind a stopper.
+    buffer_device = one(devices, "buffer device", lambda d: d.model == "sg13_lv_nmos"
+                        and {d.nets[0], d.nets[2]} == {"xbuf_drain", "vss_buf"})
     named = {
         "cex": one(devices, "Cex", lambda d: d.model == "sg13_lv_nmos" and d.nets[1] == "gate" and d.nets[0] == d.nets[2] == "source"),
         "ct": one(devices, "tank capacitor", lambda d: d.model == "cap_cmim" and set(d.nets) == {"drain", "vdd_stage"}),
@@ -283,14 +285,14 @@ def buffer_load(blocks):
 
 # GENERATED NETLISTS
 
-def block_subcircuit(name, devices, ports):
+def block_subcircuit(name, devices, ports, buffer_gate="xbuf_gate"):
     """A block cut from the core, with every model node it touches as a port."""
     for net in sorted({net for device in devices for net in device.nets}):
         if net == "0":
             raise BenchError(f"block {name} touches the global ground")
         if net in MODEL_NODES and net not in ports:
             raise BenchError(f"block {name} touches {net}, which is not one of its ports")
-    extra = " xbuf_drain xbuf_gate" if name == "buffer" else ""
+    extra = f" xbuf_drain {buffer_gate}" if name == "buffer" else ""
     lines = [f".subckt block_{name} {' '.join(ports)}{extra}"]
     lines += [device.line for device in devices]
     lines.append(f".ends block_{name}")
@@ -470,9 +472,9 @@ def measure(folder):
     load_op = echoed(log, ("ids", "vgs", "vds", "gm", "gds"), "mload_")
 
     # blocks at the same operating point
-    subcircuits = [block_subcircuit(name, blocks[name], BLOCK_PORTS[name]) for name in BLOCK_PORTS]
+    subcircuits = [block_subcircuit(name, blocks[name], BLOCK_PORTS[name], buffer_device.nets[1]) for name in BLOCK_PORTS]
     subcircuits.append(f".subckt m1_alone drain gate source vss\n{amplifier.line}\n.ends m1_alone")
-    subcircuits.append(f".subckt mbuf_alone xbuf_drain xbuf_gate vss_buf vss\n{buffer_device.line}\n.ends mbuf_alone")
+    subcircuits.append(f".subckt mbuf_alone xbuf_drain {buffer_device.nets[1]} vss_buf vss\n{buffer_device.line}\n.ends mbuf_alone")
     subcircuits.append(f".subckt mload_alone xbuf_drain pbias vdd\n{load.line}\n.ends mload_alone")
     (folder / "blocks.spice").write_text("\n".join(subcircuits) + "\n")
     (folder / "bias.spice").write_text("".join(f".param v_{name}={value:.9g}\n" for name, value in voltages.items()))
