@@ -440,15 +440,28 @@ sparam bench's own run deck (outside signoff, not committed).
      Ct of 0.92 pF, L1 of 1.77 nH, L2 of 0.26 nH, Lg of 9.62 nH and Cp of 1.3 pF, 10.14 to
      11.66 dB once drawn (``signoff run``). The gate feed was then moved into the vss_stage
      shield, the Cex row's gate bar set against its channel and the pMOS row's vdd rails and
-     drain track narrowed, which took the gate's capacitance to vss to 28 fF and xbuf_drain's to
-     vdd to 51 fF: 10.38 dB at ff_cold with the same values.
+     drain track narrowed, which took xbuf_drain's capacitance to vdd to 51 fF and the gate's to
+     vss to 32 fF (28 fF with the old Cex row of 32 fingers): 10.38 dB at ff_cold with the same
+     values.
 
-  With those values ``signoff run signoff/spirx.toml`` (2026-12-24) met every row at the four
-  corners: the S12 drop is 10.38 dB at ff_cold, 10.94 at tt, 11.46 at ss_hot and 11.93 at
-  ss_cold, the model's copy 10.51 dB at worst, S21 13.30 dB or more, S11 under -14.1 dB in
-  band and under -11.2 dB over the guard band, and mu 1.017 or more. The retune also raised the
-  gain by 1.5 dB at every corner and the supply tone ratio to -41 dB, and the two-tone
-  intercept fell to -7.1 to -7.7 dBm.
+  With those values, and the buffer's gate stopper of the next bullet, ``signoff run
+  signoff/spirx.toml`` (2026-12-24) met every row at the four corners: the S12 drop is
+  10.40 dB at ff_cold, 10.97 at tt, 11.48 at ss_hot and 11.97 at ss_cold, the model's copy
+  10.55 dB at worst, S21 13.07 dB or more, S11 under -14.1 dB in band and under -11.2 dB over
+  the guard band, and mu 1.017 or more. Against the landed design the gain rose by 1.2 dB at
+  every corner and the supply tone ratio to -42 dB or better, while the noise figure rose by
+  0.3 to 0.4 dB (3.96 dB at ss_hot) and the two-tone intercept fell to -6.6 to -7.4 dBm.
+- **Mu fell under 1 on the schematic view.** With the retuned values the schematic view
+  (``make schematic-view``) gave mu of 0.994 at ss_cold, with abs(S22) of 1.006 at 11.2 GHz,
+  a resonance of the buffer's output with the stage behind Cc. The extraction's wiring from the
+  drain to the source and to vdd_stage damps it there. Cex of 40 fingers lifted mu to 1.002 but
+  cost the extraction its S12 drop, and L1, L2, the match, Rd, Ct, Co, Cm and Q2 moved it by
+  0.002 or less. A gate stopper at the buffer's nMOS (xrstop, 25 ohm of rppd between the gate
+  node and the device) lifts it to 1.09 at ss_cold, at a cost of 0.25 dB of gain and 0.3 dB of
+  noise figure at every corner.
+- **The model bench lost the buffer's device.** It looked for the nMOS whose gate is the
+  buffer's gate node, which the stopper now separates from the device. It finds the device by
+  its drain and source, and cuts the stopper into the buffer's block.
 - **A TopMetal1 gate feed kept its capacitance on vss.** Moved to TopMetal1 over the Metal1
   shield, the feed's capacitance to vss rose to 32.4 fF, because Magic leaves most of a
   TopMetal1 wire's fringe on the substrate even over a Metal1 shield, as Cin's plate shows. The
@@ -460,16 +473,22 @@ sparam bench's own run deck (outside signoff, not committed).
   could not hold the 1.9 um via, so it is 2.4 um.
 - **A vss_buf shield under the buffer's drain bus was dropped.** It moved 2.6 fF off vss and
   added 9.7 fF from the drain to vss_buf, which loads the output.
-- **What stays in the gate's 28 fF to vss.** About 18 fF sits in the gate bars of M1's and Cex's
-  rows, poly and Metal1 over field oxide with no room for a shield, and about 4 fF in the fringe
-  of Cin's top plate.
+- **What stays in the gate's 32 fF to vss.** Most of it sits in the gate bars of M1's and Cex's
+  rows, poly and Metal1 over field oxide with no room for a shield (about 18 fF with Cex of 32
+  fingers), and about 4 fF in the fringe of Cin's top plate.
 
+- **The wiring table on the final design.** ``make wiring-groups`` again (2026-12-24) gives
+  10.97 dB at tt with nothing removed. The single groups that move it most are now rfin's
+  31 fF to vss_stage (12.57 dB without it), the gate's 32 fF to vss (12.50 dB), the gate's
+  30 fF to vss_stage (12.24 dB) and xbuf_drain's 51 fF to vdd (11.47 dB). Without every wire of
+  a signal net it would be 15.7 dB, with S11 at -5.1 dB. The full table is in
+  ``build/runs/wiring_groups.rst``.
 - **The drop still leans on the bonds.** The source coil's return runs through vss_stage's
   bond, which is in series with L2 and not coupled, so Cex and L2 are chosen with it in place.
-  With every ground bond at 0.35 nH the drop is 12.7 dB at the worst corner, at 0.65 nH 8.1 dB,
-  and with vss_stage's bond alone at 0.35 or 0.65 nH 11.4 or 8.9 dB (exploration decks on the
-  extraction of attempt 3). With ideal bonds it falls to 2.5 dB and mu to 0.92, so the design
-  is for this package: a longer downbond than 0.5 nH loses the row.
+  With every ground bond at 0.35 nH the drop is 12.9 dB at the worst corner, at 0.65 nH 8.4 dB,
+  and with vss_stage's bond alone at 0.35 or 0.65 nH 11.6 or 9.1 dB (exploration decks on the
+  final extraction). With ideal bonds it falls to 2.4 dB and mu to 0.98, so the design is for
+  this package: ground bonds about 0.03 nH longer than 0.5 nH lose the row at ff_cold.
 - **The match sweep could not hold the guard band's edges.** The project row ``s11_guard`` reads
   S11 from 2.36 to 2.52 GHz, and the 361-point sweep from 1.9 to 3.0 GHz has no point on
   either edge, so the band check refused it. The sweep now has 441 points, 2.5 MHz apart.
@@ -483,9 +502,8 @@ What extraction moves
 The design now drawn, in its package, simulated on the schematic (``make schematic-view``:
 every bench but amplify at tt, ss_hot, ss_cold and ff_cold through ``build/schematic.toml``,
 no mismatch samples) and on the merged extraction (``signoff run signoff/spirx.toml``), both
-on 2026-12-23. Each row is shown at tt and at the corner where the extracted figure is worst.
-Every row is met on the schematic. On the extraction the S12 drop is not, and stands in
-``signoff/pending``.
+on 2026-12-24. Each row is shown at tt and at the corner where the extracted figure is worst.
+Every row of the specification and every project row is met on both views.
 
 .. list-table::
    :header-rows: 1
@@ -497,77 +515,83 @@ Every row is met on the schematic. On the extraction the S12 drop is not, and st
      - Moved
    * - S21 at 2.44 GHz (dB)
      - tt / ss_cold
-     - 13.84 / 11.97
-     - 13.81 / 11.82
-     - -0.03 / -0.15
+     - 14.34 / 12.41
+     - 15.00 / 13.07
+     - +0.66 / +0.65
    * - S21 in band, least (dB)
      - tt / ss_cold
-     - 13.55 / 11.64
-     - 13.66 / 11.63
-     - +0.12 / -0.00
+     - 14.07 / 12.10
+     - 14.71 / 12.73
+     - +0.64 / +0.63
    * - S11 in band, greatest (dB)
-     - tt / ss_cold
-     - -14.05 / -14.21
-     - -11.76 / -10.69
-     - +2.29 / +3.52
+     - tt / ss_hot
+     - -17.08 / -13.20
+     - -17.53 / -14.16
+     - -0.45 / -0.96
    * - S11 under -10 dB, width (%)
      - tt / ss_cold
-     - 20.75 / 20.26
-     - 15.22 / 13.44
-     - -5.52 / -6.82
+     - 13.02 / 12.54
+     - 13.24 / 12.79
+     - +0.22 / +0.26
+   * - S11 from 2.36 to 2.52 GHz, greatest (dB)
+     - tt / ss_hot
+     - -13.24 / -10.53
+     - -13.50 / -11.21
+     - -0.26 / -0.68
    * - S12 in band, greatest (dB)
      - tt / ss_hot
-     - -49.79 / -49.83
-     - -47.98 / -47.86
-     - +1.81 / +1.97
+     - -48.79 / -48.80
+     - -49.49 / -49.43
+     - -0.70 / -0.63
    * - S12 below S12 at k = 0 (dB)
      - tt / ff_cold
-     - 13.93 / 13.20
-     - 6.63 / 6.31
-     - -7.30 / -6.90
+     - 13.98 / 13.24
+     - 10.97 / 10.40
+     - -3.01 / -2.83
    * - Mu, least
      - tt / ss_cold
-     - 1.03 / 1.00
-     - 1.03 / 1.02
-     - -0.00 / +0.02
+     - 1.13 / 1.09
+     - 1.02 / 1.02
+     - -0.11 / -0.07
    * - Noise figure in band, greatest (dB)
      - tt / ss_hot
-     - 3.04 / 3.58
-     - 3.10 / 3.55
-     - +0.06 / -0.03
+     - 3.62 / 4.20
+     - 3.41 / 3.96
+     - -0.21 / -0.24
    * - Supply tone against RF tone (dB)
-     - tt / ss_cold
-     - -34.77 / -34.90
-     - -32.66 / -31.46
-     - +2.11 / +3.44
-   * - Gain change at -25 dBm (dB)
      - tt / ss_hot
-     - -0.0774 / -0.0897
-     - -0.0844 / -0.0961
-     - -0.01 / -0.01
+     - -35.87 / -37.13
+     - -49.83 / -42.27
+     - -13.96 / -5.14
+   * - Gain change at -25 dBm (dB)
+     - tt / ss_cold
+     - -0.0852 / -0.083
+     - -0.12 / -0.13
+     - -0.03 / -0.05
    * - Ringdown (mV)
      - tt / ss_cold
-     - 0.0271 / 0.0531
-     - 0.0234 / 0.0451
-     - -0.00 / -0.01
+     - 0.0258 / 0.0507
+     - 0.0254 / 0.05
+     - -0.00 / -0.00
    * - Model S21 error (dB)
      - tt / ff_cold
-     - 0.0243 / 0.0251
-     - 0.0228 / 0.024
-     - -0.00 / -0.00
+     - 0.0252 / 0.0256
+     - 0.0145 / 0.0163
+     - -0.01 / -0.01
    * - Start from the zero state, slowest (us)
      - tt / ss_hot
-     - 1.46 / 2.04
-     - 1.47 / 2.05
-     - +0.00 / +0.01
+     - 0.52 / 0.72
+     - 0.51 / 0.72
+     - -0.00 / -0.00
 
-- **The extraction lowers the match's centre by about 10 %.** The S11 band runs from 2.31 to
-  2.81 GHz on the schematic at tt and from 2.16 to 2.50 GHz on the extraction, so the match
-  sits between them and the extracted S11 keeps 0.7 dB of margin at ss_cold.
-- **The extraction costs the neutralisation about 7 dB.** On the schematic the S12 drop is
-  13.2 to 15.3 dB. The extraction adds the gate's 41 fF to vss, the wiring of the buffer's
-  output to vdd and vss, and the shields' capacitance to vss, so the bonds' bounce reaches the
-  gate (see "Package and grounds").
+- **The two views now centre the match together.** Before the smaller Cin the extraction
+  lowered the match's centre by about 10 %. The S11 band now runs from 2.31 to 2.63 GHz at tt
+  on both views, because the input's wiring is a smaller share of the gate's capacitance.
+- **The extraction costs the neutralisation about 3 dB.** On the schematic the S12 drop is
+  13.2 to 15.4 dB, on the extraction 10.4 to 12.0 dB. The wiring that remains (the gate's
+  32 fF to vss, Cin's 31 fF to vss_stage and the output's 51 fF to vdd) still lets the bonds'
+  bounce into the gate (see "Neutralisation on the drawn core"). Before this work the cost was
+  about 7 dB.
 - **The start-up rows run on both views.** The bench places spirx_core itself in each copy,
   because signoff maps a schematic name such as ``xcore_ramp.xbias.sense`` onto the
   extraction only below a cell placed in the deck. Extracted names in ``.ic`` are only a
@@ -691,7 +715,7 @@ package, each cell giving the model's figure and then the transistors' at 2.44 G
   vds about its bias (the peak swings of two -30 dBm tones), and the buffer's control is its
   gate less vss_buf, which bounces on its bond. The cross terms do most of the work: with the
   vgs terms alone the model read -0.7 dBm at tt against -4.6 dBm with all of them. M1 matters
-  too, because its products partly cancel the buffer's. The model now reads 0.7 to 1.0 dB
+  too, because its products partly cancel the buffer's. The model now reads 0.8 to 1.2 dB
   above the bench at every corner (``make records``, 2026-12-24).
 - **M1's grid did not fit to fifth order.** The model bench stopped on a misfit of 2.9e-8 A
   over a 2.6 mA range, because M1 sits near weak inversion and its higher orders are strong

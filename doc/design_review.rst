@@ -244,7 +244,7 @@ the test or run that now covers it; rows of the specification are named as in
      - A two-tone bench on the transistors (``benches/two_tone.sp``: 50 ns from the operating
        point, then 100 ns of whole periods of both tones and both products, Hann window), and
        a model whose devices are power series in vgs and vds to third order, fitted to a grid
-       of DC sweeps at each device's bias. The model now lies 0.7 to 1.0 dB above the bench
+       of DC sweeps at each device's bias. The model now lies 0.8 to 1.2 dB above the bench
        at every corner.
      - project row ``iip3_transistors``; ``make two-tone-check`` (-30 and -40 dBm a tone,
        IM3 rising 3:1); ``make records`` (model beside transistors);
@@ -258,7 +258,7 @@ the test or run that now covers it; rows of the specification are named as in
      - Cin of 3.75 pF in one plate inside a wider shield, the gate feed inside the vss_stage
        shield, no substrate ties between M1's rows, a narrower drain track and vdd rail in
        the load's row, then Cex, Ct, L1, L2 and the match searched on the extraction for the
-       worst corner. The drop is 10.4 to 11.9 dB. It falls to 8.1 dB with every bond 30 % longer.
+       worst corner. The drop is 10.4 to 11.9 dB. It falls to 8.4 dB with every bond 30 % longer.
      - row ``s12_neutralised`` and project row ``model_s12_neutralised`` at every corner;
        fault ``coupling_sign_flipped_drop``; ``make wiring-groups``; the table and the bond
        spread in ``doc/design_notes.rst``

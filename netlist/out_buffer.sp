@@ -13,7 +13,8 @@ xrf drain gate vss rppd w=1u l=28u ; 7.3 kohm
 
 * GATE STOPPER
 * The stopper damps the buffer's output resonance near 11 GHz, which otherwise takes mu
-* below 1 on the schematic view at ss_cold.
+* below 1 on the schematic view at ss_cold. It costs about 0.3 dB of noise figure and 0.25 dB
+* of gain.
 xrstop gate stopper vss rppd w=8u l=0.5u b=0 ; 25 ohm, 16 ohm body and 9 ohm of heads
 
 * LEVEL SHIFT
