@@ -779,8 +779,17 @@ retune. The start-up figures of fast_hot_low on the schematic were not kept. In 
 mu stays at 1.027 or more, the S11 band at 14.6 % or more and the start from the zero state
 under 2.0 us at the crossings.
 
-- **Every block works at the crossings in the package, and every row but the S12 drop holds
-  there.** The tightest figures are S11 at fast_hot_low (-11.2 dB) and S21 at
+- **The S12 drop misses by 0.1 dB at one crossing.** After the retune for the S12 drop
+  (``make crossings``, 2026-12-24, the design now, not in the table above) the drop is 9.91 dB
+  at fast_hot_low (ff, 1.08 V, 85 C, passives bcs), 10.37 dB at slow_fast_passives and
+  10.90 dB at fast_slow_passives, against 10 dB. Every other row holds at the three crossings:
+  S21 13.79 dB or more, S11 under -13.2 dB, the guard band under -10.58 dB, mu 1.017 or more,
+  noise figure 4.06 dB at worst and power 9.8 mW at most. The miss is listed here and in the
+  datasheet and is not mended: a search of Lg, Cp, L1 and L2 over the four corners and the three
+  crossings together (about 60 points, exploration decks) found no better worst case that kept
+  the guard band and mu on both views.
+- **Before that retune every block worked at the crossings in the package, and every row but
+  the S12 drop held there.** The tightest figures are S11 at fast_hot_low (-11.2 dB) and S21 at
   slow_fast_passives (12.6 dB). The S12 drop is 5.9 to 6.8 dB, as at the locked corners.
   No case became a project row.
 - **Power at fast and hot exceeded 12 mW before the package.** The constant-gm bias holds gm,
