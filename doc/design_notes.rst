@@ -197,7 +197,9 @@ signoff/spirx_core.toml`` (KLayout DRC, Magic extraction and netgen LVS). Every 
   faults in ``signoff run signoff/spirx.toml``. The model bench costs about 30 s a corner.
   In the package, with the smaller core devices, it took 3 min 44 s on 2026-12-23 with
   nothing else running: 3.0 min of benches and 0.5 min of faults in ``signoff run
-  signoff/spirx.toml``.
+  signoff/spirx.toml``. With the two-tone bench (about 25 s of CPU a corner) and a fifth fault it
+  took 8 min 15 s on 2026-12-24 with nothing else running: 5.0 min of benches and 2.0 min of
+  faults in ``signoff run signoff/spirx.toml``.
 - **Large via fields broke V1.b1.** Via1 to Via4 fields larger than three by three need
   0.29 um of space, so ``via_array`` widens its pitch there.
 - **Drawings that ran side by side failed.** The kit's PCell library writes its

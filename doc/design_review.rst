@@ -65,9 +65,8 @@ the test or run that now covers it; rows of the specification are named as in
      - The reference copy starts at full supply with .ic in the running state, and a
        project row bounds the start-up device's share.
      - row ``startup``; project row ``startup_device_off``; fault ``startup_left_on``
-       (caught by ``startup_device_off``); fault ``startup_disabled``, not caught because
-       the bias starts through the off current of xmndeg, and listed in
-       ``signoff/pending``
+       (caught by ``startup_device_off``); fault ``startup_disabled``, caught by project row
+       ``startup_zero_state`` at -20 C (case P3)
    * - R7
      - The constant-gm current falls about 25 % at -20 C while gain stays, so the
        buffer's signal current reached 85 % of its bias at ff_cold.
