@@ -16,9 +16,9 @@ RFILT = (8.0, 3.9)  # xrfilt, width and length
 CIN_SIDE = 50.0  # xcin of spirx_core, drawn here beside the gate
 CIN_MARGIN = 10.0  # shield beyond Cin's edges, which takes its top plate's fringe
 MIM_MAX_AREA = 5625.0  # um2 of one MIM device (MIM.g)
-# xcin is one device in the schematic, but a side over 75 um breaks MIM.g, so it is drawn as the
-# fewest parallel plates of CIN_SIDE by CIN_SIDE / CIN_PLATES that keep within it. LVS adds
-# parallel MIM areas; the model's sidewall term of 0.04 fF/um adds 7 fF to 12 pF for two plates.
+# xcin is one device in the schematic. A side over 75 um would break MIM.g, so a larger Cin is
+# drawn as the fewest parallel plates of CIN_SIDE by CIN_SIDE / CIN_PLATES that keep within it,
+# whose areas LVS adds. At 50 um it is one plate.
 CIN_PLATES = math.ceil(CIN_SIDE ** 2 / MIM_MAX_AREA - 1e-9)
 PLATE = 75.0  # xcstage1 to xcstage6, in three columns and two rows
 PLATE_PITCH = 79.2  # 3 um between the Metal5 bottom plates
