@@ -18,7 +18,7 @@ space := $(empty) $(empty)
 gave_values = grep -q "^Not a sign-off" $(1) && ! grep -q "gave no value\|not measured" $(1) || \
 	{ cat $(1); echo "$(1): a run gave no value or signoff sim did not finish"; exit 1; }
 
-.PHONY: all install gmid gds extracted test signoff check characterise crossings schematic-view aggressor-stopped wiring-groups plots layout-plot clean
+.PHONY: all install gmid gds extracted test signoff check characterise crossings schematic-view aggressor-stopped wiring-groups plots layout-plot transformer-solve drawn-transformer transformer-layout-plot clean
 
 all: gmid gds extracted
 
@@ -38,12 +38,15 @@ build/gmid/sg13_lv_nmos.csv: spirx/gmid.py | $(INSTALLED)
 # DRAWN CORE
 # The whole amplifier's benches simulate Magic's extraction with its parallel fingers merged,
 # which signoff checks against the schematic and against Magic's own capacitance.
-gds: build/gds/spirx_core.gds
+gds: build/gds/spirx_core.gds build/gds/transformer.gds
 
 extracted: build/extracted/spirx_core_merged.spice
 
-build/gds/spirx_core.gds: $(wildcard layout/*.py) | $(INSTALLED)
+build/gds/spirx_core.gds: $(filter-out layout/transformer.py,$(wildcard layout/*.py)) | $(INSTALLED)
 	$(PYTHON) layout/spirx_core.py
+
+build/gds/transformer.gds: layout/transformer.py layout/kit.py | $(INSTALLED)
+	$(PYTHON) layout/transformer.py
 
 build/extracted/spirx_core_merged.spice: build/gds/spirx_core.gds spirx/merge.py $(wildcard netlist/*.sp)
 	signoff extract signoff/spirx_core.toml spirx_core -D extracted=
@@ -113,6 +116,38 @@ wiring-groups: all | $(INSTALLED)
 	@mkdir -p $(RUNS)
 	$(PYTHON) -m spirx.wiring_groups build/extracted/spirx_core_merged.spice --config $(CONFIG) \
 		--out build/wiring_groups --table $(RUNS)/wiring_groups.rst --jobs 2
+
+# DRAWN TRANSFORMER
+# The field solvers live in a venv of their own, since Palace brings its own MPI. The solve
+# rewrites lumped/transformer_drawn.sp, which is committed; one Palace run at a time.
+FIELDS := build/fields
+DRAWN_CORNERS := tt ss_hot ss_cold ff_cold
+DRAWN_BENCHES := sparam noise supply compression startup power two_tone model
+drawn_value = $(shell sed -n 's/^\.param $(1)=//p' lumped/transformer_drawn.sp)
+
+$(FIELDS)/.installed: requirements.txt
+	python3 -m venv $(FIELDS)
+	$(FIELDS)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt \
+		palace-solver==0.18.1.post5 gmsh==4.15.2
+	touch $@
+
+transformer-solve: build/gds/transformer.gds $(FIELDS)/.installed
+	@mkdir -p $(RUNS)
+	$(FIELDS)/bin/python -m spirx.transformer_solve build/gds/transformer.gds --out lumped/transformer_drawn.sp \
+		--palace build/palace > $(RUNS)/transformer_solve.log 2>&1 || { tail -20 $(RUNS)/transformer_solve.log; exit 1; }
+	@cat lumped/transformer_drawn.sp
+
+# Every bench but amplify at the four corners with the drawing's own k and Q1.
+drawn-transformer: all
+	@mkdir -p $(RUNS)
+	-signoff sim $(CONFIG) $(DRAWN_BENCHES) --corner $(subst $(space),$(comma),$(DRAWN_CORNERS)) --samples 0 -j $(JOBS) \
+		--at k=$(call drawn_value,k_drawn) --at q1=$(call drawn_value,q1_drawn) \
+		--out build/signoff/drawn_transformer > $(RUNS)/drawn_transformer.log 2>&1
+	@cat $(RUNS)/drawn_transformer.log
+	@$(call gave_values,$(RUNS)/drawn_transformer.log)
+
+transformer-layout-plot: build/gds/transformer.gds
+	$(PYTHON) -m spirx.layout_plot build/gds/transformer.gds doc/transformer_layout.png --width 700 --height 760
 
 # DOCUMENT PLOTS (committed, with these targets as their generators)
 plots: all

@@ -38,7 +38,7 @@ ac dec 40 0.1g 20g
 wrdata sparam_wide_reverse.txt v(rf_in) v(rf_out)
 
 * COUPLING SET TO ZERO
-alterparam transformer k=0
+alterparam k=0
 reset
 alter @vport1[acmag]=0
 alter @vport2[acmag]=1

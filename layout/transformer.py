@@ -1,6 +1,5 @@
 """Draws the feedback transformer on SG13G2 and writes build/gds/transformer.gds."""
 
-import math
 import sys
 
 import gdstk
@@ -14,36 +13,32 @@ TM1, TM2 = 6, 7
 # a TopMetal1 underpass, which ducks to Metal5 and Metal4 where it crosses the secondary. The
 # secondary (source coil) is one TopMetal1 turn under the primary's turns, open at the lower left.
 GEOMETRY = {
-    "outer": 200.0,  # primary's outside
+    "outer": 164.0,  # primary's outside
     "turns": 3,
     "width": 10.0,  # primary track
     "space": 2.0,  # primary turn to turn
-    "secondary_side": 166.0,  # secondary's centreline, side to side
-    "secondary_width": 10.0,
+    "secondary_side": 116.0,  # secondary's centreline, side to side
+    "secondary_width": 12.0,
     "direction": -1,  # s1 to s2 clockwise, against the primary's counter-clockwise d1 to d2
 }
 LEAD = 24.0  # from the primary's outside to the port edge
 PORT = 6.0  # labelled length of each lead at the edge
 GAP = 2.0  # between the two leads of a winding
 UNDERPASS = 10.0
-SECONDARY_LEADS_AT = -60.0  # centre of the secondary's gap
+LEAD_CLEARANCE = 4.0  # secondary lead to underpass
 
 
 def spiral_points(geometry):
-    """Centreline of the primary from d1's lead to its inner end, turning inward by 45 degree jogs
-    at the bottom. Each jog sits 0.414 pitch left of the one outside it, so that the parallel jogs
-    keep the turns' spacing."""
+    """Centreline of the primary from d1's lead to its inner end. Each turn steps inward at the
+    bottom, one pitch left of the step outside it."""
     outer, turns, width = geometry["outer"], geometry["turns"], geometry["width"]
     pitch = width + geometry["space"]
     half = [outer / 2 - width / 2 - turn * pitch for turn in range(turns)]
-    jogs = [-(math.sqrt(2) - 1) * pitch * turn for turn in range(turns)]
-    start = 2 * pitch + width
-    points = [(start, -outer / 2 - LEAD), (start, -half[0])]
+    points = [(pitch, -outer / 2 - LEAD), (pitch, -half[0])]
     for turn, r in enumerate(half):
-        if turn:
-            points.append((jogs[turn - 1] + pitch, -r))
-        points += [(r, -r), (r, r), (-r, r), (-r, -r)]
-        points.append((jogs[turn], -r) if turn + 1 < turns else (jogs[turn - 1] - pitch, -r))
+        points += [(r, -r), (r, r), (-r, r), (-r, -r), (-turn * pitch, -r)]
+        if turn + 1 < turns:
+            points.append((-turn * pitch, -half[turn + 1]))
     return points
 
 
@@ -59,21 +54,25 @@ def draw_transformer(geometry=None, labels=True):
     cell.add(*gdstk.FlexPath(points, width, layer=METAL[TM2], joins="natural").to_polygons())
 
     # SECONDARY
+    # Its gap sits just left of the underpass.
+    x_under, y_inner = points[-1]
+    x0, x1 = x_under - UNDERPASS / 2, x_under + UNDERPASS / 2
     r = geometry["secondary_side"] / 2
     w = geometry["secondary_width"]
-    left = SECONDARY_LEADS_AT - GAP / 2 - w / 2
-    right = SECONDARY_LEADS_AT + GAP / 2 + w / 2
+    right = x0 - LEAD_CLEARANCE - w / 2
+    left = right - w - GAP
     ring = [(left, edge), (left, -r), (-r, -r), (-r, r), (r, r), (r, -r), (right, -r), (right, edge)]
     cell.add(*gdstk.FlexPath(ring, w, layer=METAL[TM1], joins="natural").to_polygons())
 
     # UNDERPASS
     # TopMetal1 from the inner end to below the outside, Metal4 and Metal5 under the secondary,
     # then TopMetal2 along the lead edge to d2 beside d1.
-    x_under, y_inner = points[-1]
-    x0, x1 = x_under - UNDERPASS / 2, x_under + UNDERPASS / 2
-    via_array(cell, 6, x0, y_inner - width / 2, x1, y_inner + width / 2)
     cross_top, cross_bottom = -r + w / 2 + 3.0, -r - w / 2 - 3.0
-    box(cell, METAL[TM1], x0, cross_top, x1, y_inner + width / 2)
+    via_bottom = max(y_inner - width / 2, cross_top)
+    via_top = via_bottom + max(width, UNDERPASS)
+    box(cell, METAL[TM2], x0, y_inner - width / 2, x1, via_top)
+    via_array(cell, 6, x0, via_bottom, x1, via_top)
+    box(cell, METAL[TM1], x0, cross_top, x1, via_top)
     via_stack(cell, 4, 6, x0, cross_top, x1, cross_top + 4.0)
     box(cell, METAL[5], x0, cross_bottom, x1, cross_top + 4.0)
     box(cell, METAL[4], x0, cross_bottom, x1, cross_top + 4.0)

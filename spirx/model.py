@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy
 
-from .transformer import PARAM, TransformerError, parse_value
+from .transformer import PARAM, TransformerError, netlist_lines, parse_value
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -171,11 +171,12 @@ class Amplifier:
 
 def lumped_values(path, names):
     """Plain numeric .param values of a lumped netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: missing")
     values = {}
-    for line in path.read_text().splitlines():
+    try:
+        lines = list(netlist_lines(path))
+    except TransformerError as error:
+        raise ModelError(str(error)) from None
+    for _, _, line in lines:
         match = PARAM.match(line.split(";")[0])
         if match and match.group(1).lower() in names:
             try:

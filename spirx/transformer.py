@@ -114,27 +114,42 @@ def coupling_from_z(frequency, z11, z21, z22):
     return (z21.imag / omega) / math.sqrt(primary * secondary)
 
 
-def read(path):
-    """Transformer values from the .param lines of a lumped/transformer.sp netlist."""
+INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
+
+
+def netlist_lines(path, parents=()):
+    """(path, line number, line) of a netlist, with its .include files read in where they stand."""
     path = Path(path)
     if not path.is_file():
         raise TransformerError(f"{path}: missing")
-    values = {}
+    if path.resolve() in parents:
+        raise TransformerError(f"{path}: includes itself")
     for number, line in enumerate(path.read_text().splitlines(), start=1):
+        match = INCLUDE.match(line.split(";")[0])
+        if match:
+            yield from netlist_lines(path.parent / match.group(1), (*parents, path.resolve()))
+        else:
+            yield path, number, line
+
+
+def read(path):
+    """Transformer values from the .param lines of lumped/transformer.sp and the files it includes."""
+    values = {}
+    for source, number, line in netlist_lines(path):
         code = line.split(";")[0]
         match = PARAM.match(code)
         if not match:
             if code.strip().lower().startswith(".param"):
-                raise TransformerError(f"{path}:{number}: cannot read {line.strip()!r}")
+                raise TransformerError(f"{source}:{number}: cannot read {line.strip()!r}")
             continue
         name = match.group(1).lower()
         if name in NAMES:
             if name in values:
-                raise TransformerError(f"{path}:{number}: {name} given twice")
+                raise TransformerError(f"{source}:{number}: {name} given twice")
             try:
                 values[name] = parse_value(match.group(2))
             except TransformerError as error:
-                raise TransformerError(f"{path}:{number}: {error}") from None
+                raise TransformerError(f"{source}:{number}: {error}") from None
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise TransformerError(f"{path}: missing {', '.join(missing)}")

@@ -42,7 +42,7 @@ def test_coarse_step_hides_unstable_tank(ngspice):
 
 
 def test_transformer_coupling_from_z(ngspice):
-    folder = ngspice("transformer_z.sp", files=["lumped/transformer.sp"])
+    folder = ngspice("transformer_z.sp", files=["lumped/transformer.sp", "lumped/transformer_drawn.sp"])
     frequency, (v_primary, v_secondary) = post.rf.read_complex(folder / "z_primary.txt", 2)
     _, (v_reverse_primary, v_reverse_secondary) = post.rf.read_complex(folder / "z_secondary.txt", 2)
     coupling = transformer.coupling_from_z(frequency[0], v_primary[0], v_secondary[0], v_reverse_secondary[0])

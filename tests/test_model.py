@@ -407,7 +407,8 @@ def test_incomplete_parameter_file_fails(tmp_path, change):
 
 
 def copy_root(tmp_path):
-    for name in ("lumped/transformer.sp", "lumped/input_match.sp", "lumped/package.sp", "benches/model/amplifier.sp"):
+    for name in ("lumped/transformer.sp", "lumped/transformer_drawn.sp", "lumped/input_match.sp", "lumped/package.sp",
+                 "benches/model/amplifier.sp"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_text((ROOT / name).read_text())
     return tmp_path
@@ -446,8 +447,9 @@ def test_package_instance_must_be_in_the_bench(tmp_path):
 
 def test_missing_lumped_value_fails(tmp_path):
     (tmp_path / "lumped").mkdir()
-    text = (ROOT / "lumped" / "transformer.sp").read_text().replace(".param q2=7", "")
-    (tmp_path / "lumped" / "transformer.sp").write_text(text)
+    (tmp_path / "lumped" / "transformer.sp").write_text((ROOT / "lumped" / "transformer.sp").read_text())
+    lines = (ROOT / "lumped" / "transformer_drawn.sp").read_text().splitlines()
+    (tmp_path / "lumped" / "transformer_drawn.sp").write_text("\n".join(line for line in lines if not line.startswith(".param q2=")))
     (tmp_path / "lumped" / "input_match.sp").write_text((ROOT / "lumped" / "input_match.sp").read_text())
     with pytest.raises(model.ModelError, match="q2"):
         model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), tmp_path)
