@@ -18,7 +18,7 @@ space := $(empty) $(empty)
 gave_values = grep -q "^Not a sign-off" $(1) && ! grep -q "gave no value\|not measured" $(1) || \
 	{ cat $(1); echo "$(1): a run gave no value or signoff sim did not finish"; exit 1; }
 
-.PHONY: all install gmid gds extracted test signoff check characterise crossings schematic-view aggressor-stopped wiring-groups plots layout-plot transformer-solve drawn-transformer transformer-layout-plot clean
+.PHONY: all install gmid gds extracted test signoff check characterise crossings schematic-view aggressor-stopped wiring-groups plots layout-plot transformer-solve drawn-transformer transformer-drc transformer-layout-plot clean
 
 all: gmid gds extracted
 
@@ -62,6 +62,7 @@ signoff: all
 # Every configuration runs and the pending rows are printed, whatever the verdicts.
 check: all
 	@$(PYTHON) -m pytest -q tests; failed=$$?; \
+	$(PYTHON) -m spirx.transformer_drc build/gds/transformer.gds --out build/transformer_drc || failed=1; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || failed=1; \
 	done; \
@@ -145,6 +146,10 @@ drawn-transformer: all
 		--out build/signoff/drawn_transformer > $(RUNS)/drawn_transformer.log 2>&1
 	@cat $(RUNS)/drawn_transformer.log
 	@$(call gave_values,$(RUNS)/drawn_transformer.log)
+
+# The kit's KLayout DRC decks on the transformer, which no signoff configuration holds.
+transformer-drc: build/gds/transformer.gds
+	$(PYTHON) -m spirx.transformer_drc build/gds/transformer.gds --out build/transformer_drc
 
 transformer-layout-plot: build/gds/transformer.gds
 	$(PYTHON) -m spirx.layout_plot build/gds/transformer.gds doc/transformer_layout.png --width 700 --height 760

@@ -189,8 +189,10 @@ def lumped_values(path, names):
     return values
 
 
-def coils_from(path):
+def coils_from(path, settings=None):
+    """The transformer of the lumped file, with the run's own k and q1 where it set them."""
     values = lumped_values(path, ("l1", "l2", "k", "q1", "q2", "fq", "c1", "c2", "cm"))
+    values.update({name: float(value) for name, value in (settings or {}).items() if name in ("k", "q1")})
     omega = 2 * math.pi * values["fq"]
     return Coils(l1=values["l1"], l2=values["l2"], k=values["k"], r1=omega * values["l1"] / values["q1"],
                  r2=omega * values["l2"] / values["q2"], c1=values["c1"], c2=values["c2"], cm=values["cm"])
@@ -445,7 +447,7 @@ def build(data, root):
         frequency=frequency,
         temperature=float(data["temperature_c"]) + 273.15,
         m1=device,
-        coils=coils_from(root / "lumped" / "transformer.sp"),
+        coils=coils_from(root / "lumped" / "transformer.sp", data.get("transformer", {})),
         match=match_from(root / "lumped" / "input_match.sp"),
         package=package_from(root / "lumped" / "package.sp", root / PACKAGE_DECK),
         blocks=blocks,

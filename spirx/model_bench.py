@@ -459,9 +459,11 @@ def measure(folder):
     load = buffer_load(blocks)
     write_core(devices, amplifier, buffer_device, load, folder / "core.spice")
     header = os.environ["SIGNOFF_HEADER"]
+    coupling = transformer_settings(header)
     (folder / "setup.spice").write_text("".join(f".include {path}\n" for path in (
         header, folder / "core.spice", ROOT / "lumped/input_match.sp", ROOT / "lumped/transformer.sp",
-        ROOT / "lumped/package.sp", ROOT / "netlist/spirx.sp")))
+        ROOT / "lumped/package.sp", ROOT / "netlist/spirx.sp"))
+        + "".join(f".param {name}={value!r}\n" for name, value in coupling.items()))
 
     # whole amplifier: operating point, transistor figures
     log = run_deck(folder, DECKS / "amplifier.sp", ["amplifier_forward.txt", "amplifier_reverse.txt",
@@ -516,9 +518,21 @@ def measure(folder):
         "buffer_sweep": {"vg": buffer_gate.tolist(), "id": buffer_current.tolist()},
         "load_op": load_op,
         "grids": {name: drain_grid(folder, f"{name}_grid.txt") for name in GRIDS},
+        "transformer": coupling,
         "floating_elements_dropped": len(blocks["floating"]),
         "crossing_wiring_dropped_f": sum(parse_value(device.line.split()[3]) for device in blocks["crossing"]),
     }
+
+
+def transformer_settings(header):
+    """The transformer's global k and q1 where the run sets them (signoff sim --at), so that they
+    follow the lumped file, which would otherwise set them back."""
+    settings = {}
+    for line in Path(header).read_text().splitlines():
+        match = re.match(r"\s*\.param\s+(k|q1)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            settings[match.group(1).lower()] = parse_value(match.group(2))
+    return settings
 
 
 # TRANSISTOR FIGURES

@@ -630,3 +630,22 @@ def test_buffer_load_off_vdd_fails(tmp_path):
 
 def test_echoed_values_are_read():
     assert model_bench.echoed("x\nm1_gm = 0.0468\nm1_gds = 1.7E-3\n", ("gm", "gds"), "m1_") == {"gm": 0.0468, "gds": 1.7e-3}
+
+
+def test_run_sets_the_transformer_coupling(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.2\n.param k=-0.62\n.param q1=7.5\n.param kc=3\n")
+    settings = model_bench.transformer_settings(header)
+    assert settings == {"k": -0.62, "q1": 7.5}
+    lumped = model.coils_from(ROOT / "lumped" / "transformer.sp")
+    drawn = model.coils_from(ROOT / "lumped" / "transformer.sp", settings)
+    assert lumped.k == pytest.approx(-0.7)
+    assert drawn.k == pytest.approx(-0.62)
+    assert drawn.r1 == pytest.approx(lumped.r1 * 10 / 7.5)
+    assert drawn.l2 == lumped.l2
+
+
+def test_header_without_settings_keeps_the_lumped_values(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.2\n")
+    assert model_bench.transformer_settings(header) == {}
