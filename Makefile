@@ -134,7 +134,7 @@ $(FIELDS)/.installed: requirements.txt
 
 transformer-solve: build/gds/transformer.gds $(FIELDS)/.installed
 	@mkdir -p $(RUNS)
-	$(FIELDS)/bin/python -m spirx.transformer_solve build/gds/transformer.gds --out lumped/transformer_drawn.sp \
+	SPIRX_FIELDS=$(abspath $(FIELDS)) $(FIELDS)/bin/python -m spirx.transformer_solve build/gds/transformer.gds --out lumped/transformer_drawn.sp \
 		--palace build/palace > $(RUNS)/transformer_solve.log 2>&1 || { tail -20 $(RUNS)/transformer_solve.log; exit 1; }
 	@cat lumped/transformer_drawn.sp
 
@@ -152,7 +152,8 @@ transformer-drc: build/gds/transformer.gds
 	$(PYTHON) -m spirx.transformer_drc build/gds/transformer.gds --out build/transformer_drc
 
 transformer-layout-plot: build/gds/transformer.gds
-	$(PYTHON) -m spirx.layout_plot build/gds/transformer.gds doc/transformer_layout.png --width 700 --height 760
+	$(PYTHON) -m spirx.transformer_plot build/gds/transformer.gds doc/transformer_layout.png \
+		--label "drawn transformer, layout/transformer.py (make transformer-layout-plot)"
 
 # DOCUMENT PLOTS (committed, with these targets as their generators)
 plots: all

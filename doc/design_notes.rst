@@ -599,6 +599,226 @@ Every row of the specification and every project row is met on both views.
   extraction only below a cell placed in the deck. Extracted names in ``.ic`` are only a
   warning on the schematic and are ignored, and an E-source on one makes a floating node.
 
+Drawn transformer
+-----------------
+
+``layout/transformer.py`` draws the transformer at the design's L1 and L2. The primary (drain
+coil) is three turns of 10 um TopMetal2 at 2 um spacing, 164 um outside, stepping inward at
+the bottom. The secondary (source coil) is one 12 um turn of TopMetal1, 116 um on its
+centreline, under the gap between the primary's middle and inner turns. The primary's inner
+end returns on a TopMetal1 underpass, which drops to Metal5 and Metal4 where it crosses the
+secondary, and comes up to TopMetal2 beside d1. The secondary opens at the lower left, next to
+the underpass. All four ports leave the bottom edge, each winding's two leads 2 um apart, so
+that a lumped port can bridge them. The drawing is clean under the kit's KLayout DRC decks
+(``make transformer-drc``). signoff cannot check it, which ``signoff/pending`` records.
+
+``make transformer-solve`` solves the drawing twice. PyPEEC, on 0.5 um voxels at 2.44 GHz,
+gives the windings' impedance matrix with skin and proximity effect (L1, L2, M, k, R1, R2).
+Palace, on a gmsh mesh of order 2 with 2 um on the metal, gives Q1 and Q2 with the substrate's
+loss and the self-resonance from a driven run with lumped ports, and C1, C2 and Cm from an
+electrostatic run. The lumped model takes L1 and L2 from PyPEEC and Q2, C1, C2 and Cm from
+Palace, through the generated ``lumped/transformer_drawn.sp``. It keeps the specification's
+Q1 of 10 and k of -0.7.
+
+PALACE_NOTES
+
+Geometries tried
+~~~~~~~~~~~~~~~~
+
+The search ran PyPEEC on 1 um voxels at 2.44 GHz, without the substrate, on earlier versions
+of the drawing (45 degree steps between turns, and the voxel layers rounded from the bottom,
+which left TopMetal1 one voxel thick). The figures rank the geometries and are not the
+drawing's. Every row is three turns of TopMetal2 at 2 um spacing over one TopMetal1 turn
+(stacked) unless it says otherwise. The overlap is the area of TopMetal1 under TopMetal2,
+which sets most of Cm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Geometry (outside, primary track, secondary centreline and track, um)
+     - L1 (nH)
+     - L2 (nH)
+     - k
+     - Q1
+     - Q2
+     - Overlap (um2)
+   * - 170, 10; under the middle turn, 136, 10
+     - 1.91
+     - 0.343
+     - -0.705
+     - 8.8
+     - 3.8
+     - 5880
+   * - 170, 8; under the middle turn, 140, 8
+     - 2.22
+     - 0.384
+     - -0.702
+     - 8.9
+     - 3.6
+     - 4330
+   * - 170, 10; between the outer and middle turns, 148, 6
+     - 1.92
+     - 0.426
+     - -0.666
+     - 9.0
+     - 2.9
+     - 2740
+   * - 170, 10; between the outer and middle turns, 148, 4
+     - 1.92
+     - 0.469
+     - -0.638
+     - 9.1
+     - 2.2
+     - 1580
+   * - 165, 10; under the inner turn, 107, 10
+     - 1.79
+     - 0.263
+     - -0.595
+     - 8.2
+     - 3.8
+     - 4930
+   * - 165, 10; under the inner turn, 107, 8
+     - 1.80
+     - 0.283
+     - -0.578
+     - 8.4
+     - 3.4
+     - 4050
+   * - 170, 12; under the inner turn, 102, 10
+     - 1.64
+     - 0.250
+     - -0.566
+     - 8.3
+     - 3.6
+     - 4880
+   * - 165, 10; between the middle and inner turns, 119, 10
+     - 1.80
+     - 0.288
+     - -0.664
+     - 8.3
+     - 3.7
+     - 4420
+   * - 165, 10; between the middle and inner turns, 119, 12
+     - 1.79
+     - 0.271
+     - -0.681
+     - 8.1
+     - 4.1
+     - 5390
+   * - 164, 10; between the middle and inner turns, 116, 12 (drawn)
+     - 1.77
+     - 0.264
+     - -0.670
+     - 8.0
+     - 4.1
+     - 5280
+   * - 175, 10 at 6 um spacing; between the middle and inner turns, 117, 10
+     - 1.71
+     - 0.286
+     - -0.613
+     - 8.2
+     - 3.6
+     - 2610
+   * - 175, 10 at 6 um spacing; between the middle and inner turns, 117, 14
+     - 1.69
+     - 0.255
+     - -0.646
+     - 7.8
+     - 4.3
+     - 4490
+   * - 170, 10 at 4 um spacing; between the middle and inner turns, 116, 10
+     - 1.75
+     - 0.282
+     - -0.630
+     - 8.3
+     - 3.6
+     - 3440
+   * - four turns, 150, 8; between the second and third turns, 112, 10
+     - 2.44
+     - 0.267
+     - -0.677
+     - 8.5
+     - 3.6
+     - 4110
+   * - four turns, 135, 8; between the second and third turns, 97, 10
+     - 1.95
+     - 0.223
+     - -0.655
+     - 7.6
+     - 3.4
+     - 3630
+   * - drawn, with the outer turn doubled on TopMetal1
+     - 1.72
+     - 0.264
+     - -0.681
+     - 8.2
+     - 4.0
+     - (same net)
+   * - interleaved: secondary of 8 um on TopMetal2 between the middle and inner turns, 164
+     - 1.50
+     - 0.260
+     - -0.592
+     - 8.6
+     - 3.2
+     - 0
+   * - interleaved, the primary's turns doubled on TopMetal1, 164
+     - 1.40
+     - 0.255
+     - -0.600
+     - 9.0
+     - 3.0
+     - 0
+   * - interleaved, the primary's turns doubled on TopMetal1, 180
+     - 1.69
+     - 0.300
+     - -0.623
+     - 9.9
+     - 3.2
+     - 0
+
+What the search showed:
+
+- **k and Cm move together.** The secondary couples best where it lies under the primary's
+  current, which is also where it overlaps the primary. Moving it from under the middle turn
+  to under a gap, or spacing the turns out, lowers both. The drawn geometry keeps abs(k) near
+  0.68 with about 5300 um2 of overlap.
+- **L2 pins the secondary's size.** Under the middle turn the secondary is too large
+  (0.34 nH or more); under the inner turn L2 is right but abs(k) falls to 0.57 to 0.60. The
+  gap between the two inner turns, with a 12 um track, gives both.
+- **Q1 of 10 is not reached in a stacked pair at this size.** The primary's 3.3 ohm at
+  2.44 GHz is about 1.7 times its DC resistance, from skin and proximity effect in 10 um
+  tracks. A wider track raises the outside for the same L1 and moves the secondary with it.
+  Doubling the outer turn on TopMetal1 (the only turn with no secondary under it) gave Q1 8.2
+  against 8.0. The interleaved form with the primary doubled on TopMetal1 reached Q1 9.9 at
+  180 um, but abs(k) of 0.62 and 0.30 nH of L2, and the reference paper's remark that a
+  single-turn interleaved secondary couples less held here.
+- **Helical windings were not drawn.** A winding that moves between TopMetal2, TopMetal1 and
+  Metal5 puts part of its length on Metal5, whose sheet resistance is eight times
+  TopMetal2's, and nearer the substrate, so it lowers Q in a planar process. The helical
+  transformers of "High Performance 3-D Helical RF Transformers" are out-of-plane structures
+  on high-resistivity silicon, which SG13G2 does not offer.
+- The interleaved rows came from an exploration drawing outside the repository, solved the
+  same way; it is not kept.
+
+Drawing faults found by the solver:
+
+- **45 degree steps shorted the turns.** The first spiral stepped inward by 45 degree jogs
+  stacked one pitch apart. Parallel 45 degree jogs one pitch apart in y are only 0.71 pitch
+  apart, so the turns touched, and PyPEEC gave 0.56 nH for three turns. The steps are now
+  square, each one pitch left of the one outside it.
+- **A secondary's leads outside its ring.** With the secondary moved under the inner turn,
+  its leads stayed at a fixed x outside the smaller ring and joined it at a corner, which
+  shorted it to the underpass (L2 of 0.025 nH, k near zero). The leads now sit just left of
+  the underpass, wherever the ring is.
+- **Voxel layers rounded from the bottom thinned TopMetal1.** The thin levels under
+  TopMetal1 (Metal4, Via4, Metal5, TopVia1) each took at least one voxel, which pushed
+  TopMetal1 up and cut it to one voxel on the 1 um grid. The layers are now rounded from the
+  top down, so that TopMetal2, TopVia2 and TopMetal1 keep their heights and the thin levels
+  give way (``tests/test_transformer_solve.py``).
+- **PyPEEC on 0.5 um voxels takes 20 minutes and 5.9 GB.** SuperLU factorises a sparse matrix
+  of about 510,000 rows once for each winding. The PARDISO solver that PyPEEC can use did not
+  install from PyPI (no wheel for this Python). The solve runs beside Palace's.
+
 Model
 -----
 

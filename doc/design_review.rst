@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reading the specification, the locked
 limits and the plan, and by working concrete cases through it by hand and with small
 nodal solutions. A second reading of the plan added case A1, and a review of the built
-design added cases P1 to P3, and a review of the amplifier in its package cases P6 to P8.
-Cases P4 (the transformer's geometry) and P5 (the output match) belong to parts not built
-yet and are not listed. Each finding below names
+design added cases P1 to P5, and a review of the amplifier in its package cases P6 to P8.
+Case P5 (the output match) belongs to a part not built yet and is not listed. Each finding
+below names
 the test or run that now covers it; rows of the specification are named as in
 ``signoff/spirx.limits.toml`` and project rows as in ``signoff/spirx.toml``.
 
@@ -233,6 +233,19 @@ the test or run that now covers it; rows of the specification are named as in
      - A third copy in the start-up bench starts from the zero state (pbias at vdd, nbias at
        vss, supply up) and must reach its running current within 10 us at -20 and 85 C.
      - project row ``startup_zero_state``; fault ``startup_disabled``, caught at -20 C
+   * - P4
+     - The transformer's stated geometry could not give its values. Three 3 um turns of
+       TopMetal2 over one 2 um turn of TopMetal1, as the lumped model's comment described,
+       solve to Q1 of about 5, Q2 of about 1.4 and abs(k) of about 0.54 against 10, 7 and 0.7.
+     - serious
+     - The transformer is drawn (``layout/transformer.py``) and solved with PyPEEC and
+       Palace (``make transformer-solve``). The lumped model takes L1, L2, Q2, C1, C2 and Cm
+       from the generated ``lumped/transformer_drawn.sp`` and keeps the specification's Q1
+       and k. The drawing reaches P4_REACHED.
+     - every row on the generated values; ``make drawn-transformer`` (every bench but
+       amplify with the drawing's own k and Q1); ``tests/test_transformer_solve.py`` (Grover's
+       square loop, the coarse re-solve of the drawing, bad drawings); fault
+       ``secondary_wound_backwards``; ``make transformer-drc`` in ``make check``
    * - P6
      - The model's intercept lay far above the transistors'. A two-tone transient on the
        extraction (2.43 and 2.45 GHz, -30 dBm a tone) gave -5.0 dBm at tt and -5.4 dBm at
