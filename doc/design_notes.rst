@@ -620,7 +620,70 @@ electrostatic run. The lumped model takes L1 and L2 from PyPEEC and Q2, C1, C2 a
 Palace, through the generated ``lumped/transformer_drawn.sp``. It keeps the specification's
 Q1 of 10 and k of -0.7.
 
-PALACE_NOTES
+The solves of the drawing (``lumped/transformer_drawn.sp`` records the runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - L1 (nH)
+     - L2 (nH)
+     - k
+     - Q1
+     - Q2
+     - C1, C2, Cm (fF)
+     - Self-resonance
+   * - PyPEEC, 0.5 um voxels
+     - 1.761
+     - 0.257
+     - -0.682
+     - 8.06
+     - 3.88
+     - not solved
+     - not solved
+   * - PyPEEC, 1 um voxels
+     - 1.764
+     - 0.259
+     - -0.668
+     - 7.92
+     - 3.99
+     - not solved
+     - not solved
+   * - Palace, 2 um mesh, order 2
+     - 1.918
+     - 0.279
+     - -0.702
+     - 7.84
+     - 3.64
+     - 68.0, 39.1, 112.2
+     - above 18 GHz
+
+- **The two solvers differ by 9 % on L1 and 8 % on L2, more than the 5 % aimed at.** Palace
+  draws each metal as a sheet of zero thickness, which carries the current in one plane and
+  has a higher self-inductance than a 3 um (TopMetal2) or 2 um (TopMetal1) bar, and it has no
+  skin effect inside the metal. Its lumped ports also bridge the 2 um gap between the leads,
+  which PyPEEC's open terminals do not. The tool notes' trial saw the same order of difference.
+  The lumped model takes L1 and L2 from PyPEEC, which keeps the metal's thickness.
+- **Palace's adaptive sweep did not converge in time.** On the drawing, its sweep from 1 to 40
+  GHz spent over 30 minutes on the second port, and one GMRES solve stopped at a residual of
+  2.8e-5 against 1e-6, which the solve treats as a failure. The recorded run uses full solves
+  every 2 GHz from 4 to 18 GHz instead, with GMRES allowed 1000 iterations. Im Z11 rose from
+  29 ohm at 2.44 GHz to 432 ohm at 18 GHz without crossing zero, so the run stopped there
+  (``Im Z11 does not cross zero below 18 GHz``) before its electrostatic step. The
+  electrostatic run and the read-out at 2.44 GHz were then made with the same functions on the
+  same mesh. A one-pole fit of Im Z11 at 16 and 18 GHz puts the self-resonance near 26 GHz.
+- **The lumped model's capacitances are a share of the electrostatic ones.** Placed at the
+  terminals as the model places them, C1 68 fF, C2 39 fF and Cm 112 fF would give Eq. (1) a
+  self-resonance near 7.5 GHz with k = -0.7, far below the driven solve's. The capacitance lies
+  along the windings, and the secondary sits under the primary's two inner turns, whose
+  voltage is a fraction of d1's. The model takes 0.17 of each, the share that puts Eq. (1)'s
+  self-resonance with the drawn k at 18 GHz, the driven solve's lower bound. Placing the whole
+  capacitance at the terminals was tried in the exploration decks: the S12 drop at ff_cold
+  fell by about 0.2 dB with Cm of 100 fF.
+- **The fine PyPEEC solve in the recorded run was stopped.** Beside Palace and a CI run it had
+  not finished its first winding after 27 minutes. The figures above are from the same script
+  on the same drawing the same day, at 0.5 um before Metal4 was read (the underpass's crossing
+  on Metal5 alone, which raises R1 a little) and at 1 um after.
 
 Geometries tried
 ~~~~~~~~~~~~~~~~
