@@ -672,6 +672,7 @@ The solves of the drawing (``lumped/transformer_drawn.sp`` records the runs):
   (``Im Z11 does not cross zero below 18 GHz``) before its electrostatic step. The
   electrostatic run and the read-out at 2.44 GHz were then made with the same functions on the
   same mesh. A one-pole fit of Im Z11 at 16 and 18 GHz puts the self-resonance near 26 GHz.
+  The target now sweeps to 32 GHz; it has not been rerun since.
 - **The lumped model's capacitances are a share of the electrostatic ones.** Placed at the
   terminals as the model places them, C1 68 fF, C2 39 fF and Cm 112 fF would give Eq. (1) a
   self-resonance near 7.5 GHz with k = -0.7, far below the driven solve's. The capacitance lies
