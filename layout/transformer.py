@@ -66,7 +66,7 @@ def draw_transformer(geometry=None, labels=True):
 
     # UNDERPASS
     # TopMetal1 from the inner end to below the outside, Metal4 and Metal5 under the secondary,
-    # then TopMetal2 along the lead edge to d2 beside d1.
+    # then TopMetal2 along the port edge to d2 beside d1.
     cross_top, cross_bottom = -r + w / 2 + 3.0, -r - w / 2 - 3.0
     via_bottom = max(y_inner - width / 2, cross_top)
     via_top = via_bottom + max(width, UNDERPASS)
