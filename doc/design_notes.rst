@@ -637,10 +637,10 @@ The solves of the drawing (``lumped/transformer_drawn.sp`` records the runs):
      - C1, C2, Cm (fF)
      - Self-resonance
    * - PyPEEC, 0.5 um voxels
-     - 1.761
+     - 1.760
      - 0.257
      - -0.682
-     - 8.06
+     - 8.24
      - 3.88
      - not solved
      - not solved
@@ -658,8 +658,8 @@ The solves of the drawing (``lumped/transformer_drawn.sp`` records the runs):
      - -0.702
      - 7.84
      - 3.64
-     - 68.0, 39.1, 112.2
-     - above 18 GHz
+     - 68.0, 39.1, 112.1
+     - 24.6 GHz
 
 - **The two solvers differ by 9 % on L1 and 8 % on L2, more than the 5 % aimed at.** Palace
   draws each metal as a sheet of zero thickness, which carries the current in one plane and
@@ -669,25 +669,29 @@ The solves of the drawing (``lumped/transformer_drawn.sp`` records the runs):
   The lumped model takes L1 and L2 from PyPEEC, which keeps the metal's thickness.
 - **Palace's adaptive sweep did not converge in time.** On the drawing, its sweep from 1 to 40
   GHz spent over 30 minutes on the second port, and one GMRES solve stopped at a residual of
-  2.8e-5 against 1e-6, which the solve treats as a failure. The recorded run uses full solves
-  every 2 GHz from 4 to 18 GHz instead, with GMRES allowed 1000 iterations. Im Z11 rose from
-  29 ohm at 2.44 GHz to 432 ohm at 18 GHz without crossing zero, so the run stopped there
-  (``Im Z11 does not cross zero below 18 GHz``) before its electrostatic step. The
-  electrostatic run and the read-out at 2.44 GHz were then made with the same functions on the
-  same mesh. A one-pole fit of Im Z11 at 16 and 18 GHz puts the self-resonance near 26 GHz.
-  The target now sweeps to 32 GHz; it has not been rerun since.
+  2.8e-5 against 1e-6, which the solve treats as a failure. The target uses full solves every
+  2 GHz instead, with GMRES allowed 1000 iterations. A first sweep to 18 GHz found Im Z11 still
+  rising (29 ohm at 2.44 GHz, 432 ohm at 18 GHz) and stopped before the electrostatic step, so
+  the sweep now runs from 4 to 32 GHz. Im Z11 changes sign between 24 and 26 GHz, and the zero
+  of f Im(1/Z11), interpolated in f squared, is at 24.6 GHz.
 - **The lumped model's capacitances are a share of the electrostatic ones.** Placed at the
   terminals as the model places them, C1 68 fF, C2 39 fF and Cm 112 fF would give Eq. (1) a
   self-resonance near 7.5 GHz with k = -0.7, far below the driven solve's. The capacitance lies
   along the windings, and the secondary sits under the primary's two inner turns, whose
-  voltage is a fraction of d1's. The model takes 0.17 of each, the share that puts Eq. (1)'s
-  self-resonance with the drawn k at 18 GHz, the driven solve's lower bound. Placing the whole
-  capacitance at the terminals was tried in the exploration decks: the S12 drop at ff_cold
-  fell by about 0.2 dB with Cm of 100 fF.
-- **The fine PyPEEC solve in the recorded run was stopped.** Beside Palace and a CI run it had
-  not finished its first winding after 27 minutes. The figures above are from the same script
-  on the same drawing the same day, at 0.5 um before Metal4 was read (the underpass's crossing
-  on Metal5 alone, which raises R1 a little) and at 1 um after.
+  voltage is a fraction of d1's. The model takes 0.092 of each, the share that puts Eq. (1)'s
+  self-resonance with the drawn k at the driven solve's 24.6 GHz. A first solve that stopped
+  at 18 GHz gave a share of 0.17 (18 GHz as a lower bound). Against it, the smaller share lowers
+  the worst S21 of ``signoff run`` from 12.49 to 12.38 dB (ss_cold) and the worst
+  ``s11_bandwidth`` from 12.13 to 12.02 %, raises the worst noise figure from 4.12 to 4.15 dB
+  (ss_hot), and leaves the worst S12 drop at 10.38 dB (ff_cold). Placing the whole capacitance at
+  the terminals was tried in the exploration decks: the S12 drop at ff_cold fell by about
+  0.2 dB with Cm of 100 fF.
+- **The recorded run takes 50 minutes.** ``make transformer-solve`` on 2026-12-24, with nothing
+  else running: Palace's driven sweep 2989 s (5.8 GB at its peak, four MPI ranks), the
+  electrostatic run 15 s, and beside them PyPEEC's 0.5 um solve on four threads, 53 minutes of
+  its own clock, most of it in the factorisation. The 1 um solve for the regression test
+  follows in about 30 s. An earlier run of the target, beside a CI run, was stopped after its
+  fine PyPEEC solve had not finished its first winding in 27 minutes.
 
 Geometries tried
 ~~~~~~~~~~~~~~~~

@@ -241,7 +241,8 @@ the test or run that now covers it; rows of the specification are named as in
      - The transformer is drawn (``layout/transformer.py``) and solved with PyPEEC and
        Palace (``make transformer-solve``). The lumped model takes L1, L2, Q2, C1, C2 and Cm
        from the generated ``lumped/transformer_drawn.sp`` and keeps the specification's Q1
-       and k. The drawing reaches k of -0.68 (PyPEEC) to -0.70 (Palace), Q1 of 7.8 to 8.1 and Q2 of 3.6 to 3.9, with a self-resonance above 18 GHz; Q1 of 10 is not reached.
+       and k. The drawing reaches k of -0.68 (PyPEEC) to -0.70 (Palace), Q1 of 7.8 to 8.2
+       and Q2 of 3.6 to 3.9, with a self-resonance of 24.6 GHz; Q1 of 10 is not reached.
      - every row on the generated values; ``make drawn-transformer`` (every bench but
        amplify with the drawing's own k and Q1); ``tests/test_transformer_solve.py`` (Grover's
        square loop, the coarse re-solve of the drawing, bad drawings); fault

@@ -14,7 +14,7 @@ FREQUENCY = 2.44e9
 COARSE_VOXEL = 1.0  # the regression test's grid
 # Full solves every 2 GHz for the self-resonance. Palace's adaptive sweep from 1 to 40 GHz took
 # about 50 minutes here, and one of its solves stopped short of the tolerance. The drawn pair
-# did not resonate below 18 GHz, and a one-pole fit puts it near 26 GHz.
+# resonates near 25 GHz.
 SRF_SWEEP = (4e9, 32e9, 2e9)
 ITF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
 

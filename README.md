@@ -65,34 +65,34 @@ From the values of signoff run on signoff/spirx.toml and signoff/spirx_core.toml
 
 | Row | Limit | Worst figure | At | From |
 |---|---|---|---|---|
-| `function_typical` | >= 11 dB | 14.54 dB | tt | extracted core, schematic aggressor |
-| `function` | >= 11 dB | 12.54 dB | ss_cold | extracted core, schematic aggressor |
-| `s21` | >= 11 dB | 12.49 dB | ss_cold | extracted |
-| `s21_mismatch` | >= 11 dB | 14.08 dB | tt sample 23 | extracted |
-| `s21_band` | >= 11 dB | 12.18 dB | ss_cold | extracted |
-| `nf` | <= 4.5 dB | 4.12 dB | ss_hot | extracted |
-| `s11` | <= -10 dB | -14.08 dB | ss_hot | extracted |
-| `s12` | <= -25 dB | -49.41 dB | ss_hot | extracted |
+| `function_typical` | >= 11 dB | 14.45 dB | tt | extracted core, schematic aggressor |
+| `function` | >= 11 dB | 12.43 dB | ss_cold | extracted core, schematic aggressor |
+| `s21` | >= 11 dB | 12.38 dB | ss_cold | extracted |
+| `s21_mismatch` | >= 11 dB | 13.99 dB | tt sample 23 | extracted |
+| `s21_band` | >= 11 dB | 12.07 dB | ss_cold | extracted |
+| `nf` | <= 4.5 dB | 4.15 dB | ss_hot | extracted |
+| `s11` | <= -10 dB | -14.20 dB | ss_hot | extracted |
+| `s12` | <= -25 dB | -49.42 dB | tt | extracted |
 | `s12_neutralised` | >= 10 dB | 10.38 dB | ff_cold | extracted |
 | `mu` | >= 1 | 1.02 | ss_cold | extracted |
-| `supply_tone` | <= -20 dB | -42.46 dB | ss_hot | extracted |
-| `compression` | -1 to 1 dB | -0.106 dB | ss_hot | extracted |
+| `supply_tone` | <= -20 dB | -42.45 dB | ss_hot | extracted |
+| `compression` | -1 to 1 dB | -0.101 dB | ss_hot | extracted |
 | `power` | <= 12 mW | 8.46 mW | tt | extracted |
-| `ringdown` | <= 1 mV | 0.0544 mV | ss_cold | extracted |
+| `ringdown` | <= 1 mV | 0.0553 mV | ss_cold | extracted |
 | `startup` | 0.98 to 1.02 | 1 | tt temp=-20 | extracted |
 | `model_s21` | <= 0.5 dB | 0.0159 dB | ff_cold | model against extracted |
-| `nf_typical (stretch)` | <= 3.5 dB | 3.54 dB (not met) | tt | extracted |
-| `iip3 (stretch)` | >= -10 dBm | -5.33 dBm | ss_hot | model |
-| `s11_bandwidth` | >= 12 % | 12.13 % | ss_cold | extracted |
-| `s11_guard` | <= -10 dB | -11.05 dB | ss_hot | extracted |
+| `nf_typical (stretch)` | <= 3.5 dB | 3.56 dB (not met) | tt | extracted |
+| `iip3 (stretch)` | >= -10 dBm | -5.08 dBm | ss_hot | model |
+| `s11_bandwidth` | >= 12 % | 12.02 % | ss_cold | extracted |
+| `s11_guard` | <= -10 dB | -11.11 dB | ss_hot | extracted |
 | `startup_device_off` | <= 0.01 | 0.00015 | ff_cold temp=85 | extracted |
 | `startup_zero_state` | <= 10 us | 0.716 us | ss_hot temp=-20 | extracted |
 | `aggressor_charge` | >= 26 pF | 29.26 pF | ff_cold | extracted core, schematic aggressor |
 | `aggressor_edge` | >= 20 mA | 31.20 mA | ss_hot | extracted core, schematic aggressor |
-| `model_s11` | <= -10 dB | -19.01 dB | ss_hot | model |
-| `model_s12_neutralised` | >= 10 dB | 10.55 dB | ff_cold | model |
-| `iip3_transistors` | >= -10 dBm | -6.45 dBm | ss_hot | extracted |
-| `core_s21` | >= 11 dB | 12.49 dB | ss_cold | extracted |
+| `model_s11` | <= -10 dB | -19.26 dB | ss_hot | model |
+| `model_s12_neutralised` | >= 10 dB | 10.54 dB | ff_cold | model |
+| `iip3_transistors` | >= -10 dBm | -6.27 dBm | ss_hot | extracted |
+| `core_s21` | >= 11 dB | 12.38 dB | ss_cold | extracted |
 <!-- end of results -->
 
 ![S-parameters at every corner](doc/sparam_corners.png)
