@@ -173,7 +173,8 @@ DATASHEET_PLOTS := $(PYTHON) -m spirx.plots --made-by "make datasheet-plots" --c
 
 .PHONY: touchstone datasheet-plots
 
-$(DATASHEET_RUNS).%/finished: benches/%.sp $(CONFIG) signoff/spirx.limits.toml build/extracted/spirx_core_merged.spice | $(INSTALLED)
+$(DATASHEET_RUNS).%/finished: benches/%.sp $(CONFIG) signoff/spirx.limits.toml build/extracted/spirx_core_merged.spice \
+		$(wildcard lumped/*.sp) | $(INSTALLED)
 	@mkdir -p $(RUNS)
 	-signoff sim $(CONFIG) $* --corner $(subst $(space),$(comma),$(DATASHEET_CORNERS)) --samples 0 -j $(JOBS) \
 		--out $(DATASHEET_RUNS).$* > $(RUNS)/$*.datasheet.log 2>&1

@@ -507,8 +507,11 @@ What extraction moves
 The design now drawn, in its package, simulated on the schematic (``make schematic-view``:
 every bench but amplify at tt, ss_hot, ss_cold and ff_cold through ``build/schematic.toml``,
 no mismatch samples) and on the merged extraction (``signoff run signoff/spirx.toml``), both
-on 2026-12-24. Each row is shown at tt and at the corner where the extracted figure is worst.
-Every row of the specification and every project row is met on both views.
+on 2026-12-24, on the drawn transformer's values after the full ``make transformer-solve``.
+Each row is shown at tt and at the corner where the extracted figure is worst (for S12, tt and
+ss_hot, which differ by 0.01 dB). Every row of the specification is met on both views. The
+project row ``s11_bandwidth`` is met on the extraction (12.02 % at ss_cold) and missed on the
+schematic (11.92 %), and the stretch row ``nf_typical`` is missed on both.
 
 .. list-table::
    :header-rows: 1
@@ -520,80 +523,80 @@ Every row of the specification and every project row is met on both views.
      - Moved
    * - S21 at 2.44 GHz (dB)
      - tt / ss_cold
-     - 14.34 / 12.41
-     - 15.00 / 13.07
-     - +0.66 / +0.65
+     - 13.78 / 11.76
+     - 14.41 / 12.38
+     - +0.64 / +0.62
    * - S21 in band, least (dB)
      - tt / ss_cold
-     - 14.07 / 12.10
-     - 14.71 / 12.73
-     - +0.64 / +0.63
+     - 13.52 / 11.47
+     - 14.15 / 12.07
+     - +0.62 / +0.61
    * - S11 in band, greatest (dB)
      - tt / ss_hot
-     - -17.08 / -13.20
-     - -17.53 / -14.16
-     - -0.45 / -0.96
+     - -17.04 / -13.04
+     - -17.75 / -14.20
+     - -0.72 / -1.16
    * - S11 under -10 dB, width (%)
      - tt / ss_cold
-     - 13.02 / 12.54
-     - 13.24 / 12.79
-     - +0.22 / +0.26
+     - 12.48 / 11.92
+     - 12.58 / 12.02
+     - +0.10 / +0.10
    * - S11 from 2.36 to 2.52 GHz, greatest (dB)
      - tt / ss_hot
-     - -13.24 / -10.53
-     - -13.50 / -11.21
-     - -0.26 / -0.68
+     - -13.01 / -10.32
+     - -13.42 / -11.11
+     - -0.41 / -0.79
    * - S12 in band, greatest (dB)
      - tt / ss_hot
-     - -48.79 / -48.80
-     - -49.49 / -49.43
-     - -0.70 / -0.63
+     - -48.30 / -48.30
+     - -49.42 / -49.43
+     - -1.13 / -1.13
    * - S12 below S12 at k = 0 (dB)
      - tt / ff_cold
-     - 13.98 / 13.24
-     - 10.97 / 10.40
-     - -3.01 / -2.83
+     - 13.50 / 12.82
+     - 10.93 / 10.38
+     - -2.57 / -2.44
    * - Mu, least
      - tt / ss_cold
-     - 1.13 / 1.09
-     - 1.02 / 1.02
-     - -0.11 / -0.07
+     - 1.128 / 1.092
+     - 1.020 / 1.017
+     - -0.108 / -0.075
    * - Noise figure in band, greatest (dB)
      - tt / ss_hot
-     - 3.62 / 4.20
-     - 3.41 / 3.96
-     - -0.21 / -0.24
+     - 3.79 / 4.41
+     - 3.56 / 4.15
+     - -0.23 / -0.26
    * - Supply tone against RF tone (dB)
      - tt / ss_hot
-     - -35.87 / -37.13
-     - -49.83 / -42.27
-     - -13.96 / -5.14
+     - -35.31 / -36.50
+     - -51.20 / -42.45
+     - -15.89 / -5.95
    * - Gain change at -25 dBm (dB)
-     - tt / ss_cold
-     - -0.0852 / -0.083
-     - -0.12 / -0.13
-     - -0.03 / -0.05
+     - tt / ss_hot
+     - -0.060 / -0.074
+     - -0.086 / -0.101
+     - -0.03 / -0.03
    * - Ringdown (mV)
      - tt / ss_cold
-     - 0.0258 / 0.0507
-     - 0.0254 / 0.05
-     - -0.00 / -0.00
+     - 0.0283 / 0.0553
+     - 0.0280 / 0.0553
+     - -0.00 / +0.00
    * - Model S21 error (dB)
      - tt / ff_cold
-     - 0.0252 / 0.0256
-     - 0.0145 / 0.0163
+     - 0.0244 / 0.0249
+     - 0.0140 / 0.0159
      - -0.01 / -0.01
    * - Start from the zero state, slowest (us)
      - tt / ss_hot
-     - 0.52 / 0.72
+     - 0.52 / 0.71
      - 0.51 / 0.72
-     - -0.00 / -0.00
+     - -0.01 / +0.01
 
 - **The two views now centre the match together.** Before the smaller Cin the extraction
-  lowered the match's centre by about 10 %. The S11 band now runs from 2.31 to 2.63 GHz at tt
+  lowered the match's centre by about 10 %. The S11 band now runs from 2.31 to 2.62 GHz at tt
   on both views, because the input's wiring is a smaller share of the gate's capacitance.
-- **The extraction costs the neutralisation about 3 dB.** On the schematic the S12 drop is
-  13.2 to 15.4 dB, on the extraction 10.4 to 12.0 dB. The wiring that remains (the gate's
+- **The extraction costs the neutralisation about 2.5 dB.** On the schematic the S12 drop is
+  12.8 to 14.7 dB, on the extraction 10.4 to 12.0 dB. The wiring that remains (the gate's
   32 fF to vss, Cin's 31 fF to vss_stage and the output's 51 fF to vdd) still lets the bonds'
   bounce into the gate (see "Neutralisation on the drawn core"). Before this work the cost was
   about 7 dB.
@@ -1072,15 +1075,17 @@ retune. The start-up figures of fast_hot_low on the schematic were not kept. In 
 mu stays at 1.027 or more, the S11 band at 14.6 % or more and the start from the zero state
 under 2.0 us at the crossings.
 
-- **The S12 drop misses by 0.1 dB at one crossing.** After the retune for the S12 drop
-  (``make crossings``, 2026-12-24, the design now, not in the table above) the drop is 9.91 dB
-  at fast_hot_low (ff, 1.08 V, 85 C, passives bcs), 10.37 dB at slow_fast_passives and
-  10.90 dB at fast_slow_passives, against 10 dB. Every other row holds at the three crossings:
-  S21 13.79 dB or more, S11 under -13.2 dB, the guard band under -10.58 dB, mu 1.017 or more,
-  noise figure 4.06 dB at worst and power 9.8 mW at most. The miss is listed here and in the
-  datasheet and is not mended: a search of Lg, Cp, L1 and L2 over the four corners and the three
-  crossings together (about 60 points, exploration decks) found no better worst case that kept
-  the guard band and mu on both views.
+- **The S12 drop misses by 0.19 dB at one crossing.** On the drawn transformer's values
+  (``make crossings``, 2026-12-24, after the full ``make transformer-solve``; not in the table
+  above) the drop is 9.81 dB at fast_hot_low (ff, 1.08 V, 85 C, passives bcs), 10.13 dB at
+  slow_fast_passives and 11.20 dB at fast_slow_passives, against 10 dB. On the specification's
+  first lumped values, after the retune for the S12 drop, it was 9.91, 10.37 and 10.90 dB.
+  Every other row holds at the three crossings: S21 13.22 dB or more, S11 under -13.1 dB, the
+  guard band under -10.38 dB, an S11 band of 12.1 % or more, mu 1.018 or more, noise figure
+  4.25 dB at worst and power 9.8 mW at most. The miss is listed here and in the datasheet and
+  is not mended: a search of Lg, Cp, L1 and L2 over the four corners and the three crossings
+  together (about 60 points, exploration decks, on the first lumped values) found no better
+  worst case that kept the guard band and mu on both views.
 - **Before that retune every block worked at the crossings in the package, and every row but
   the S12 drop held there.** The tightest figures are S11 at fast_hot_low (-11.2 dB) and S21 at
   slow_fast_passives (12.6 dB). The S12 drop is 5.9 to 6.8 dB, as at the locked corners.

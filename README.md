@@ -55,8 +55,10 @@ the core's edge.
 Each row of the specification and each project row, with its worst figure over the corners tt,
 ss_hot, ss_cold and ff_cold (and the 30 fixed-seed mismatch samples), on Magic's extraction of
 the drawn core in its package. "Extracted" figures come from ngspice on that netlist, "model"
-figures from `spirx/model.py`. Every row is met, and `signoff/pending` is empty. The S12
-drop against the uncoupled transformer has the least margin, 0.4 dB at ff_cold. The datasheet,
+figures from `spirx/model.py`. Every row is met but the stretch row `nf_typical`, which gates
+nothing. `signoff/pending` holds one item, the drawn transformer, which signoff cannot check.
+The least margins are those of `s11_bandwidth`, 0.02 % at ss_cold, and of the S12 drop
+against the uncoupled transformer, 0.38 dB at ff_cold. The datasheet,
 [`doc/datasheet.rst`](doc/datasheet.rst), gives every corner, the linearity of the transistors
 and of the model, and the plots.
 
