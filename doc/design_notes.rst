@@ -1097,7 +1097,7 @@ under 2.0 us at the crossings.
   17.41 dB with 0.31 mV of ripple on the core's vdd and 0.67 mV of output burst, against
   17.38 dB with 198 mV of ripple and 155 mV of burst when the aggressor runs, so the
   aggressor cost 0.03 dB at tt before the package. In the package (``make
-  aggressor-stopped`` after the last retune) the stopped run reads 13.80 dB with 0.56 mV of
-  ripple and 0.55 mV of burst, against 13.80 dB with 172 mV of ripple and 42 mV of burst in
-  ``signoff run``. The project rows on the aggressor's switched capacitance
+  aggressor-stopped`` on the drawn transformer's values, 2026-12-24) the stopped run reads
+  14.45 dB with 0.49 mV of ripple and 0.65 mV of burst, against 14.45 dB with 172 mV of ripple
+  and 42 mV of burst in ``signoff run`` the same day. The project rows on the aggressor's switched capacitance
   and peak current both fail in this run, as they must.
