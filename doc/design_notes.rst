@@ -702,7 +702,7 @@ Geometries tried
 The search ran PyPEEC on 1 um voxels at 2.44 GHz, without the substrate, on earlier versions
 of the drawing (45 degree steps between turns, and the voxel layers rounded from the bottom,
 which left TopMetal1 one voxel thick). The figures rank the geometries and are not the
-drawing's. Every row is three turns of TopMetal2 at 2 um spacing over one TopMetal1 turn
+drawing's. The helical rows were solved later (2026-12-24) with the solve script as it is now. Every row is three turns of TopMetal2 at 2 um spacing over one TopMetal1 turn
 (stacked) unless it says otherwise. The overlap is the area of TopMetal1 under TopMetal2,
 which sets most of Cm.
 
@@ -849,6 +849,55 @@ which sets most of Cm.
      - 9.9
      - 3.2
      - 0
+   * - helical: primary one turn of TopMetal2 over one of TopMetal1 in series, 180, 10; secondary on Metal5, 150, 10
+     - 1.51
+     - 0.395
+     - -0.615
+     - 8.3
+     - 1.1
+     - not computed
+   * - helical, 180, 10; secondary on Metal5, 130, 10
+     - 1.51
+     - 0.342
+     - -0.414
+     - 8.7
+     - 1.0
+     - not computed
+   * - helical, 200, 10; secondary on Metal5, 150, 10
+     - 1.76
+     - 0.408
+     - -0.434
+     - 9.1
+     - 1.1
+     - not computed
+   * - helical, 200, 14; secondary on Metal5, 150, 14
+     - 1.55
+     - 0.363
+     - -0.515
+     - 9.4
+     - 1.4
+     - not computed
+   * - helical, 200, 10; secondary on Metal5, 170, 8
+     - 1.76
+     - 0.493
+     - -0.610
+     - 9.1
+     - 0.9
+     - not computed
+   * - helical, 200, 10; secondary on Metal5, 180, 10
+     - 1.76
+     - 0.492
+     - -0.755
+     - 8.7
+     - 1.1
+     - not computed
+   * - helical, 200, 10; secondary on Metal5, 190, 10
+     - 1.76
+     - 0.531
+     - -0.805
+     - 9.3
+     - 1.2
+     - not computed
 
 What the search showed:
 
@@ -866,13 +915,20 @@ What the search showed:
   against 8.0. The interleaved form with the primary doubled on TopMetal1 reached Q1 9.9 at
   180 um, but abs(k) of 0.62 and 0.30 nH of L2, and the reference paper's remark that a
   single-turn interleaved secondary couples less held here.
-- **Helical windings were not drawn.** A winding that moves between TopMetal2, TopMetal1 and
-  Metal5 puts part of its length on Metal5, whose sheet resistance is eight times
-  TopMetal2's, and nearer the substrate, so it lowers Q in a planar process. The helical
-  transformers of "High Performance 3-D Helical RF Transformers" are out-of-plane structures
-  on high-resistivity silicon, which SG13G2 does not offer.
-- The interleaved rows came from an exploration drawing outside the repository, solved the
-  same way; it is not kept.
+- **A helical primary raises Q1 but leaves no good place for the secondary.** The helical
+  rows wind the primary once round on TopMetal2 and once round beneath it on TopMetal1, joined
+  by TopVia2, so both turns carry the current the same way and no underpass is needed. At
+  200 um outside it reaches the design's L1 with Q1 of 8.7 to 9.4, against 7.9 for the drawn
+  spiral in the regression test's 1 um solve. The secondary can then lie only on Metal5, whose sheet resistance
+  is eight times TopMetal2's: Q2 is 0.9 to 1.4. Under the primary's track it couples at 0.76
+  to 0.81, but its L2 of about 0.5 nH gives a turns ratio near 1.9 against the design's 2.6;
+  moved inward to a smaller L2 it couples at 0.41 to 0.62. The helical transformers of "High
+  Performance 3-D Helical RF Transformers" stack more levels of thick metal than SG13G2's two.
+  Variants with the secondary on Metal5 and Metal4 in parallel failed PyPEEC's insulation
+  check on 1 um voxels (the 0.85 um between Metal5 and TopMetal1 vanished in the rounding) and
+  were not solved.
+- The interleaved and helical rows came from exploration drawings outside the repository,
+  solved the same way; they are not kept.
 
 Drawing faults found by the solver:
 
@@ -889,7 +945,7 @@ Drawing faults found by the solver:
   TopMetal1 up and cut it to one voxel on the 1 um grid. The layers are now rounded from the
   top down, so that TopMetal2, TopVia2 and TopMetal1 keep their heights and the thin levels
   give way (``tests/test_transformer_solve.py``).
-- **PyPEEC on 0.5 um voxels takes 20 minutes and 5.9 GB.** SuperLU factorises a sparse matrix
+- **PyPEEC on 0.5 um voxels takes 20 minutes and 5.9 GB alone, 53 minutes beside Palace.** SuperLU factorises a sparse matrix
   of about 510,000 rows once for each winding. The PARDISO solver that PyPEEC can use did not
   install from PyPI (no wheel for this Python). The solve runs beside Palace's.
 
