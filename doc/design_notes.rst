@@ -691,6 +691,10 @@ The solves of the drawing (``lumped/transformer_drawn.sp`` records the runs):
   (ss_hot), and leaves the worst S12 drop at 10.38 dB (ff_cold). Placing the whole capacitance at
   the terminals was tried in the exploration decks: the S12 drop at ff_cold fell by about
   0.2 dB with Cm of 100 fF.
+- **The datasheet's plots did not follow the transformer.** Their run stamps depended on the
+  benches, the configuration and the extraction, but not on ``lumped/``, so after the solve
+  wrote new values ``make datasheet-plots`` would have kept the old runs. The stamps now
+  depend on ``lumped/*.sp``, and the plots, records and user figures were rerun.
 - **The recorded run takes 50 minutes.** ``make transformer-solve`` on 2026-12-24, with nothing
   else running: Palace's driven sweep 2989 s (5.8 GB at its peak, four MPI ranks), the
   electrostatic run 15 s, and beside them PyPEEC's 0.5 um solve on four threads, 53 minutes of
