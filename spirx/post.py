@@ -59,6 +59,7 @@ def scattering(folder):
     s11 = rf.db20(network.s[:, 0, 0])
     s21 = rf.db20(network.s[:, 1, 0])
     s12 = rf.db20(network.s[:, 0, 1])
+    s22 = rf.db20(network.s[:, 1, 1])
     s12_uncoupled = rf.db20(reference.s[:, 0, 1])
 
     wide_frequency, wide_forward = rf.read_complex(folder / "sparam_wide_forward.txt", 2)
@@ -73,6 +74,7 @@ def scattering(folder):
         "s21_min_db": rf.worst_low(s21[in_band]),
         "s11_max_db": rf.worst_high(s11[in_band]),
         "s12_max_db": rf.worst_high(s12[in_band]),
+        "s22_max_db": rf.worst_high(s22[in_band]),
         "s12_drop_db": rf.worst_low((s12_uncoupled - s12)[in_band]),
         "mu_min": rf.worst_low(mu),
     }

@@ -72,7 +72,7 @@ def test_sparam_picks_worst_s11_in_either_order(tmp_path, rising):
     v1 = (1 + s11) / 2
     v2 = numpy.full(len(frequency), 2.0)
     header = ["frequency", "v(rf_in)", "v(rf_in)", "v(rf_out)", "v(rf_out)"]
-    for name, first, second in (("band_forward", v1, v2), ("band_reverse", numpy.full(len(frequency), 0.005), numpy.full(len(frequency), 0.5)),
+    for name, first, second in (("band_forward", v1, v2), ("band_reverse", numpy.full(len(frequency), 0.005), numpy.full(len(frequency), 0.55)),
                                 ("band_uncoupled", numpy.full(len(frequency), 0.05), numpy.full(len(frequency), 0.5))):
         write(tmp_path / f"sparam_{name}.txt", header, [(f, a.real, 0.0, b.real, 0.0) for f, a, b in zip(frequency, first, second)])
     wide = numpy.geomspace(0.1e9, 20e9, 9)
@@ -83,6 +83,7 @@ def test_sparam_picks_worst_s11_in_either_order(tmp_path, rising):
     assert figures["s21_db"] == pytest.approx(20 * math.log10(4.0))
     assert figures["s12_max_db"] == pytest.approx(-40.0)
     assert figures["s12_drop_db"] == pytest.approx(20.0)
+    assert figures["s22_max_db"] == pytest.approx(-20.0)
     assert figures["mu_min"] == pytest.approx(1 / 0.04)
 
 
