@@ -9,7 +9,7 @@ spirx amplify bench
 * SUPPLY AND PACKAGE
 * Ramp over 1 us from zero, so the bias starts by itself.
 vbench bench 0 pwl(0 0 1u {vdd})
-xpackage bench vdd vss_stage vss vss_buf vss package
+xpackage bench vdd vss_stage vss_stage vss_stage vss vss_buf vss package
 
 * PORTS
 * -40 dBm available from tone_start. tone_start = 0 starts it with the supply ramp, for

@@ -7,7 +7,7 @@ spirx compression bench
 
 * SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd}
-xpackage bench vdd vss_stage vss vss_buf vss package
+xpackage bench vdd vss_stage vss_stage vss_stage vss vss_buf vss package
 
 * PORTS
 * Peak EMF behind 50 ohm for -45 dBm of available power; the second run is -25 dBm.

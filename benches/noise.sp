@@ -7,7 +7,7 @@ spirx noise bench
 
 * SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd}
-xpackage bench vdd vss_stage vss vss_buf vss package
+xpackage bench vdd vss_stage vss_stage vss_stage vss vss_buf vss package
 
 * PORTS
 * Both port resistors are noiseless. The source's noise is counted at 290 K in the

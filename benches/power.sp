@@ -7,7 +7,7 @@ spirx power bench
 
 * SUPPLY AND PACKAGE
 vbench bench 0 pwl(0 0 1u {vdd})
-xpackage bench vdd vss_stage vss vss_buf vss package
+xpackage bench vdd vss_stage vss_stage vss_stage vss vss_buf vss package
 
 * PORTS
 rport1 rf_in 0 50

@@ -7,7 +7,7 @@ spirx sparam bench
 
 * SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd}
-xpackage bench vdd vss_stage vss vss_buf vss package
+xpackage bench vdd vss_stage vss_stage vss_stage vss vss_buf vss package
 
 * PORTS
 vport1 source1 0 dc 0 ac 1

@@ -11,7 +11,7 @@ spirx startup bench
 * RAMPED COPY
 * Supply from zero over 100 us, then held.
 vramp bench_ramp 0 pwl(0 0 100u {vdd})
-xpackage_ramp bench_ramp vdd_ramp vss_stage_ramp vss_ramp vss_buf_ramp vss_ramp package
+xpackage_ramp bench_ramp vdd_ramp vss_stage_ramp vss_stage_ramp vss_stage_ramp vss_ramp vss_buf_ramp vss_ramp package
 rport_ramp rf_in_ramp 0 50
 rload_ramp rf_out_ramp 0 50
 xmatch_ramp rf_in_ramp rfin_ramp input_match
@@ -21,7 +21,7 @@ xtr_ramp drain_ramp vdd_stage_ramp source_ramp vss_stage_ramp transformer
 * REFERENCE COPY
 * Full supply from t = 0, with the bias's nodes started in the running state.
 vheld bench_held 0 dc {vdd}
-xpackage_held bench_held vdd_held vss_stage_held vss_held vss_buf_held vss_held package
+xpackage_held bench_held vdd_held vss_stage_held vss_stage_held vss_stage_held vss_held vss_buf_held vss_held package
 rport_held rf_in_held 0 50
 rload_held rf_out_held 0 50
 xmatch_held rf_in_held rfin_held input_match
@@ -32,7 +32,7 @@ xtr_held drain_held vdd_stage_held source_held vss_stage_held transformer
 * ZERO-STATE COPY
 * Full supply from t = 0, with the bias's nodes started in the zero state.
 vzero bench_zero 0 dc {vdd}
-xpackage_zero bench_zero vdd_zero vss_stage_zero vss_zero vss_buf_zero vss_zero package
+xpackage_zero bench_zero vdd_zero vss_stage_zero vss_stage_zero vss_stage_zero vss_zero vss_buf_zero vss_zero package
 rport_zero rf_in_zero 0 50
 rload_zero rf_out_zero 0 50
 xmatch_zero rf_in_zero rfin_zero input_match

@@ -7,7 +7,7 @@ spirx supply bench
 
 * SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd} ac 1
-xpackage bench vdd vss_stage vss vss_buf vss package
+xpackage bench vdd vss_stage vss_stage vss_stage vss vss_buf vss package
 
 * PORTS
 vport1 source1 0 dc 0 ac 0

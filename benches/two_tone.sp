@@ -7,7 +7,7 @@ spirx two-tone bench
 
 * SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd}
-xpackage bench vdd vss_stage vss vss_buf vss package
+xpackage bench vdd vss_stage vss_stage vss_stage vss vss_buf vss package
 
 * PORTS
 * Tones at 2.43 and 2.45 GHz of tone_dbm available power each. The level goes to

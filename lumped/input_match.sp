@@ -1,3 +1,8 @@
+* TOLERANCES
+* Factors on the off-chip parts, global so that one run can take them to the ends of their spread.
+.param lg_spread=1
+.param cp_spread=1
+
 .subckt input_match in out
 
 * VALUES
@@ -10,10 +15,11 @@
 .param cp=1.3p
 .param qg=15
 .param fq=2.44g
-.param rg={2*3.14159265*fq*lg/qg}
+.param lg_part={lg*lg_spread}
+.param rg={2*3.14159265*fq*lg_part/qg}
 
 * L-SECTION
-cp in 0 {cp}
-lg in n1 {lg}
+cp in 0 {cp*cp_spread}
+lg in n1 {lg_part}
 rg n1 out {rg}
 .ends

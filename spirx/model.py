@@ -95,6 +95,7 @@ class Bond:
     board: str  # GROUND, or BENCH_SUPPLY for the supply's bond
     inductance: float
     resistance: float
+    mutual: tuple = ()  # (other bond's name, mutual inductance) for each neighbour it couples to
 
     def impedance(self, omega):
         return self.resistance + 1j * omega * self.inductance
@@ -249,21 +250,21 @@ def package_from(path, deck):
         raise ModelError(f"{deck}: the package has {len(ports)} ports, its instance {len(nets)} nets")
     placed = {**dict(zip(ports, nets)), "0": "0"}
 
-    elements = []
+    elements, couplings = [], []
     for fields in lines:
-        if len(fields) != 4 or fields[0][0].lower() not in "lr":
-            raise ModelError(f"{path}: {' '.join(fields)} is not a bond's inductor or resistor")
-        try:
-            value = parse_value(fields[3])
-        except TransformerError as error:
-            raise ModelError(f"{path}: {error}") from None
-        elements.append((fields[0].lower(), fields[1].lower(), fields[2].lower(), value))
+        if len(fields) != 4 or fields[0][0].lower() not in "lrk":
+            raise ModelError(f"{path}: {' '.join(fields)} is not a bond's inductor, resistor or coupling")
+        value = bond_value(path, fields[3])
+        if fields[0][0].lower() == "k":
+            couplings.append((fields[1].lower(), fields[2].lower(), value))
+        else:
+            elements.append((fields[0].lower(), fields[1].lower(), fields[2].lower(), value))
     at = {}
     for number, (_, a, b, _) in enumerate(elements):
         at.setdefault(a, []).append(number)
         at.setdefault(b, []).append(number)
 
-    bonds, used = [], set()
+    bonds, used, owner = [], set(), {}
     for start in ports:
         if start not in at:
             raise ModelError(f"{path}: no bond at {start}")
@@ -275,6 +276,7 @@ def package_from(path, deck):
                 used.add(number)
                 name, a, b, value = elements[number]
                 values[name[0]] += value
+                owner[name] = (start, value)
                 node = b if node == a else a
                 if node in placed:
                     break
@@ -287,7 +289,39 @@ def package_from(path, deck):
         raise ModelError(f"{path}: elements outside any bond")
     if sum(bond.board == BENCH_SUPPLY for bond in bonds) != 1:
         raise ModelError(f"{path}: no single bond to the bench supply")
-    return tuple(bonds)
+
+    mutual = {bond.name: [] for bond in bonds}
+    for first, second, coupling in couplings:
+        if first not in owner or second not in owner or first[0] != "l" or second[0] != "l":
+            raise ModelError(f"{path}: a coupling joins {first} and {second}, which are not two bonds' inductors")
+        (bond_a, l_a), (bond_b, l_b) = owner[first], owner[second]
+        if bond_a == bond_b or not -1 < coupling < 1:
+            raise ModelError(f"{path}: the coupling of {first} and {second} is {coupling}")
+        value = coupling * math.sqrt(l_a * l_b)
+        mutual[bond_a].append((bond_b, value))
+        mutual[bond_b].append((bond_a, value))
+    return tuple(replace(bond, mutual=tuple(mutual[bond.name])) for bond in bonds)
+
+
+def bond_value(path, text):
+    """A number, or a global .param of the package's file named in braces."""
+    name = text.strip().lower()
+    if name.startswith("{") and name.endswith("}"):
+        return lumped_values(path, (name[1:-1],))[name[1:-1]]
+    try:
+        return parse_value(text)
+    except TransformerError as error:
+        raise ModelError(f"{path}: {error}") from None
+
+
+def bond_admittance(package, omega):
+    """Branch admittances of the bonds, chip to board: the inverse of their impedance matrix."""
+    index = {bond.name: number for number, bond in enumerate(package)}
+    impedance = numpy.diag([bond.impedance(omega) for bond in package]).astype(complex)
+    for number, bond in enumerate(package):
+        for other, value in bond.mutual:
+            impedance[number, index[other]] += 1j * omega * value
+    return numpy.linalg.inv(impedance)
 
 
 def package_bond(path, start, end, placed, values):
@@ -600,8 +634,7 @@ def network(amplifier, key="band", index=0, coils=None, gm=None, buffer_extra=0.
 
     # PACKAGE
     # The bench supply is an ideal source, so its bond returns to the reference too.
-    for bond in amplifier.package:
-        net.admittance(bond.chip, GROUND, 1 / bond.impedance(omega))
+    net.branches([(bond.chip, GROUND) for bond in amplifier.package], bond_admittance(amplifier.package, omega))
 
     # BUFFER DEVICE BEYOND ITS SMALL-SIGNAL GM
     if buffer_extra:
@@ -645,13 +678,22 @@ def s_parameters(amplifier, coils=None):
 
 def supply_ratio(amplifier):
     """Output from an EMF on the bench supply over the output from the same EMF at the RF source."""
-    bond = next(bond for bond in amplifier.package if bond.board == BENCH_SUPPLY)
+    supply = next(number for number, bond in enumerate(amplifier.package) if bond.board == BENCH_SUPPLY)
     ratio = numpy.empty(len(amplifier.frequency), dtype=complex)
     for index, frequency in enumerate(amplifier.frequency):
         net = network(amplifier, "band", index)
-        supply = 1 / bond.impedance(2 * math.pi * frequency)
-        ratio[index] = net.solve({bond.chip: supply})["rfout"] / net.solve({"port": 1 / Z0})["rfout"]
+        admittance = bond_admittance(amplifier.package, 2 * math.pi * frequency)
+        ratio[index] = (net.solve(bond_injection(amplifier.package, admittance[:, supply]))["rfout"]
+                        / net.solve({"port": 1 / Z0})["rfout"])
     return ratio
+
+
+def bond_injection(package, column):
+    """Currents into the chip's nodes from a unit EMF in one bond, given its column of the bonds' admittance."""
+    currents = {}
+    for bond, value in zip(package, column):
+        currents[bond.chip] = currents.get(bond.chip, 0) + value
+    return currents
 
 
 def series_noise(temperature, resistance, impedance):
@@ -681,9 +723,10 @@ def noise_sources(amplifier, index, net):
         sources.append((thermal * resistance, net.vector({"drain": branch[0, column], "vdd_stage": -branch[0, column],
                                                           "source": branch[1, column], "vss_stage": -branch[1, column]})))
 
-    for bond in amplifier.package:
-        sources.append((series_noise(amplifier.temperature, bond.resistance, bond.impedance(omega)),
-                        net.vector({bond.chip: 1})))
+    # a bond's noise voltage drives every coupled bond's branch
+    admittance = bond_admittance(amplifier.package, omega)
+    for column, bond in enumerate(amplifier.package):
+        sources.append((thermal * bond.resistance, net.vector(bond_injection(amplifier.package, admittance[:, column]))))
 
     for port, node in enumerate(("drain", "rfout")):
         sources.append((amplifier.buffer_noise[index, port], net.vector({node: 1})))

@@ -17,6 +17,10 @@ CENTRE = 2.44e9
 TONE_PERIOD = 1 / CENTRE
 CLOCK_PERIOD = 1 / 32e6
 
+# spread bench: Lg and Cp each 3 % high or low, every ground bond at 0.4 or 0.6 nH
+SPREAD_CASES = tuple(f"{lg}_{cp}_{bond}" for bond in ("short", "long") for lg in ("lg_high", "lg_low")
+                     for cp in ("cp_high", "cp_low"))
+
 # A resonant match whose reactance reaches R/3 at the edges has |S11| = -10 dB there,
 # so its Q seen from the 50 ohm port is (2/3) f0 / BW.
 MATCH_Q_FACTOR = 2 / 3
@@ -46,10 +50,10 @@ def sparam(folder):
     return {**scattering(folder), **match(folder)}
 
 
-def scattering(folder):
-    frequency, forward = rf.read_complex(folder / "sparam_band_forward.txt", 2)
-    reverse_frequency, reverse = rf.read_complex(folder / "sparam_band_reverse.txt", 2)
-    uncoupled_frequency, uncoupled = rf.read_complex(folder / "sparam_band_uncoupled.txt", 2)
+def scattering(folder, prefix="sparam"):
+    frequency, forward = rf.read_complex(folder / f"{prefix}_band_forward.txt", 2)
+    reverse_frequency, reverse = rf.read_complex(folder / f"{prefix}_band_reverse.txt", 2)
+    uncoupled_frequency, uncoupled = rf.read_complex(folder / f"{prefix}_band_uncoupled.txt", 2)
     for other in (reverse_frequency, uncoupled_frequency):
         if other.shape != frequency.shape or not numpy.allclose(other, frequency):
             raise rf.MeasurementError("band sweeps differ in frequency")
@@ -62,8 +66,8 @@ def scattering(folder):
     s22 = rf.db20(network.s[:, 1, 1])
     s12_uncoupled = rf.db20(reference.s[:, 0, 1])
 
-    wide_frequency, wide_forward = rf.read_complex(folder / "sparam_wide_forward.txt", 2)
-    wide_reverse_frequency, wide_reverse = rf.read_complex(folder / "sparam_wide_reverse.txt", 2)
+    wide_frequency, wide_forward = rf.read_complex(folder / f"{prefix}_wide_forward.txt", 2)
+    wide_reverse_frequency, wide_reverse = rf.read_complex(folder / f"{prefix}_wide_reverse.txt", 2)
     if wide_reverse_frequency.shape != wide_frequency.shape or not numpy.allclose(wide_reverse_frequency, wide_frequency):
         raise rf.MeasurementError("wide sweeps differ in frequency")
     wide = rf.two_port(wide_frequency, wide_forward, wide_reverse)
@@ -78,6 +82,18 @@ def scattering(folder):
         "s12_drop_db": rf.worst_low((s12_uncoupled - s12)[in_band]),
         "mu_min": rf.worst_low(mu),
     }
+
+
+def spread(folder):
+    """Worst of each figure over the spread cases, and the case that gave it."""
+    cases = {case: scattering(folder, f"spread_{case}") for case in SPREAD_CASES}
+    figures = {}
+    for name, figure, worst in (("s11_spread_max_db", "s11_max_db", max), ("s12_drop_spread_db", "s12_drop_db", min),
+                                ("s21_spread_db", "s21_db", min), ("mu_spread_min", "mu_min", min)):
+        case = worst(cases, key=lambda case: cases[case][figure])
+        figures[name] = cases[case][figure]
+        figures[f"{name}_case"] = SPREAD_CASES.index(case) + 1
+    return figures
 
 
 def match(folder):
@@ -177,7 +193,7 @@ def tone_start():
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "compression": compression, "amplify": amplify, "startup": startup,
-           "two_tone": two_tone}
+           "two_tone": two_tone, "spread": spread}
 
 
 def main(argv=None):

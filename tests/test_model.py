@@ -273,9 +273,34 @@ def package():
 
 def test_package_bonds_from_the_netlist():
     bonds = {bond.name: bond for bond in package()}
-    assert bonds["supply"] == model.Bond("supply", "vdd", model.BENCH_SUPPLY, 1e-9, 0.5)
-    for name, chip in (("pad1", "vss_stage"), ("pad2", "vss"), ("pad3", "vss_buf"), ("pad4", "vss")):
-        assert bonds[name] == model.Bond(name, chip, model.GROUND, 0.5e-9, 0.1)
+    supply = bonds["supply"]
+    assert (supply.chip, supply.board, supply.inductance, supply.resistance) == ("vdd", model.BENCH_SUPPLY, 1e-9, 0.5)
+    chips = ("vss_stage", "vss_stage", "vss_stage", "vss", "vss_buf", "vss")
+    for number, chip in enumerate(chips, start=1):
+        bond = bonds[f"pad{number}"]
+        assert (bond.chip, bond.board, bond.inductance, bond.resistance) == (chip, model.GROUND, 0.5e-9, 0.1)
+        neighbours = {f"pad{other}" for other in (number - 1, number + 1) if 1 <= other <= 6}
+        if number == 6:
+            neighbours.add("supply")
+        assert {name for name, _ in bond.mutual} == neighbours
+        assert all(value == pytest.approx(0.15e-9) for name, value in bond.mutual if name != "supply")
+    assert dict(bonds["supply"].mutual)["pad6"] == pytest.approx(0.3 * math.sqrt(0.5e-9 * 1e-9))
+
+
+def test_coupled_bonds_in_parallel():
+    # Two 0.5 nH bonds coupled by 0.3 in parallel act as 0.5 nH (1 + 0.3) / 2, with 0.05 ohm.
+    bonds = (model.Bond("a", "vss", model.GROUND, 0.5e-9, 0.1, (("b", 0.15e-9),)),
+             model.Bond("b", "vss", model.GROUND, 0.5e-9, 0.1, (("a", 0.15e-9),)))
+    network = model.Network(("vss",))
+    network.branches([(bond.chip, model.GROUND) for bond in bonds], model.bond_admittance(bonds, OMEGA))
+    assert 1 / network.y[0, 0] == pytest.approx(0.05 + 1j * OMEGA * 0.325e-9, rel=1e-9)
+
+
+def test_coupling_of_a_resistor_fails(tmp_path):
+    text = (ROOT / "lumped" / "package.sp").read_text().replace("kpad12 lpad1 lpad2", "kpad12 rpad1 lpad2")
+    (tmp_path / "package.sp").write_text(text)
+    with pytest.raises(model.ModelError, match="not two bonds' inductors"):
+        model.package_from(tmp_path / "package.sp", ROOT / model.PACKAGE_DECK)
 
 
 def test_two_ground_bonds_in_parallel():
@@ -290,7 +315,7 @@ def test_two_ground_bonds_in_parallel():
 def test_source_returned_through_the_bonds():
     # With k = 0, a source coil that returns to vss_stage and its bond from there to the board
     # act as one series impedance in the source: L2 plus the bond, R2 plus the bond.
-    bonds = [bond for bond in package() if bond.chip == "vss_stage"]
+    bonds = [model.Bond("pad", "vss_stage", model.GROUND, 0.5e-9, 0.1)]
     network = model.Network(("gate", "drain", "source", "vss_stage"))
     model.stamp_stage(network, OMEGA, DEVICE, COILS, supply=model.GROUND, ground="vss_stage", bulk=model.GROUND)
     for bond in bonds:
@@ -359,7 +384,7 @@ def test_synthetic_parameters_solve(tmp_path):
     amplifier = model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), ROOT)
     assert amplifier.m1.cgs == pytest.approx(180e-15)
     assert amplifier.coils.k == pytest.approx(-0.7)
-    assert [bond.chip for bond in amplifier.package] == ["vdd", "vss_stage", "vss", "vss_buf", "vss"]
+    assert [bond.chip for bond in amplifier.package] == ["vdd", "vss_stage", "vss_stage", "vss_stage", "vss", "vss_buf", "vss"]
     assert numpy.all(numpy.isfinite(model.s_parameters(amplifier)))
     assert numpy.all(numpy.isfinite(model.noise_figure(amplifier)))
     assert math.isfinite(model.iip3_dbm(amplifier))
@@ -416,10 +441,12 @@ def copy_root(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("rpad3 pad3_bond 0 0.1", "", "ends or branches at pad3_bond"),
-    ("lpad2 pad2 pad2_bond 0.5n", "lpad2 pad2 pad2_bond half", "not a number"),
-    ("lpad4 pad4 pad4_bond 0.5n", "lpad4 pad4 pad4_bond", "not a bond's inductor"),
+    ("lpad2 pad2 pad2_bond {lbond}", "lpad2 pad2 pad2_bond half", "not a number"),
+    ("lpad4 pad4 pad4_bond {lbond}", "lpad4 pad4 pad4_bond", "not a bond's inductor"),
+    (".param lbond=0.5n", "", "missing lbond"),
+    ("kpad45 lpad4 lpad5 {kbond}", "kpad45 lpad4 lpad5 1.2", "coupling of lpad4 and lpad5"),
     ("rsupply supply_bond vdd 0.5", "rsupply supply_bond 0 0.5", "supply"),
-    ("lpad4 pad4 pad4_bond 0.5n\nrpad4 pad4_bond 0 0.1", "", "no bond at pad4"),
+    ("lpad4 pad4 pad4_bond {lbond}\nrpad4 pad4_bond 0 0.1", "", "no bond at pad4"),
 ])
 def test_garbled_package_fails(tmp_path, old, new, message):
     root = copy_root(tmp_path)
@@ -440,7 +467,7 @@ def test_missing_package_fails(tmp_path):
 def test_package_instance_must_be_in_the_bench(tmp_path):
     root = copy_root(tmp_path)
     deck = root / "benches" / "model" / "amplifier.sp"
-    deck.write_text(deck.read_text().replace("xpackage bench vdd vss_stage vss vss_buf vss package", ""))
+    deck.write_text(deck.read_text().replace("xpackage bench vdd vss_stage vss_stage vss_stage vss vss_buf vss package", ""))
     with pytest.raises(model.ModelError, match="0 instances of package"):
         model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), root)
 

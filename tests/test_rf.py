@@ -408,3 +408,38 @@ def test_amplify_settling_only_for_a_tone_from_zero(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TONE_START", "soon")
     with pytest.raises(rf.MeasurementError):
         post.amplify(tmp_path)
+
+
+def spread_case(folder, case, s11, s21, s12, s12_uncoupled):
+    """Constant band and wide sweeps of one spread case, with S22 of 0.1."""
+    header = ["frequency", "v(rf_in)", "v(rf_in)", "v(rf_out)", "v(rf_out)"]
+    band = numpy.linspace(2.40e9, 2.48e9, 81)
+    wide = numpy.geomspace(0.1e9, 20e9, 9)
+    for name, frequency, first, second in (("band_forward", band, (1 + s11) / 2, s21 / 2),
+                                           ("band_reverse", band, s12 / 2, 0.55),
+                                           ("band_uncoupled", band, s12_uncoupled / 2, 0.55),
+                                           ("wide_forward", wide, (1 + s11) / 2, s21 / 2),
+                                           ("wide_reverse", wide, s12 / 2, 0.55)):
+        write(folder / f"spread_{case}_{name}.txt", header, [(f, first, 0.0, second, 0.0) for f in frequency])
+
+
+@pytest.mark.parametrize("worst", [0, 7])
+def test_spread_takes_the_worst_case_of_each_figure(tmp_path, worst):
+    for number, case in enumerate(post.SPREAD_CASES):
+        bad = number == worst
+        spread_case(tmp_path, case, s11=0.4 if bad else 0.2, s21=3.0 if bad else 5.0, s12=0.02 if bad else 0.01,
+                    s12_uncoupled=0.1)
+    figures = post.spread(tmp_path)
+    assert figures["s11_spread_max_db"] == pytest.approx(20 * math.log10(0.4))
+    assert figures["s21_spread_db"] == pytest.approx(20 * math.log10(3.0))
+    assert figures["s12_drop_spread_db"] == pytest.approx(20 * math.log10(0.1 / 0.02))
+    for name in ("s11_spread_max_db", "s21_spread_db", "s12_drop_spread_db"):
+        assert figures[f"{name}_case"] == worst + 1
+    assert len(post.SPREAD_CASES) == 8
+
+
+def test_spread_with_a_case_missing_fails(tmp_path):
+    for case in post.SPREAD_CASES[:-1]:
+        spread_case(tmp_path, case, s11=0.2, s21=5.0, s12=0.01, s12_uncoupled=0.1)
+    with pytest.raises(rf.MeasurementError):
+        post.spread(tmp_path)

@@ -3,7 +3,7 @@ spirx model bench, whole amplifier
 
 * SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd} ac 0
-xpackage bench vdd vss_stage vss vss_buf vss package
+xpackage bench vdd vss_stage vss_stage vss_stage vss vss_buf vss package
 
 * PORTS
 * Noiseless port resistors, as in the noise bench: the source's noise is counted at 290 K.
