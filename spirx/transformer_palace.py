@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy
 
 from spirx.transformer import TransformerError, coupling_from_z
-from spirx.transformer_solve import ITF, VIAS, WINDINGS, SolveError, merged_vias, read_drawing, read_stack
+from spirx.transformer_drawing import ITF, VIAS, WINDINGS, SolveError, merged_vias, read_drawing, read_stack
 
 FREQUENCY = 2.44e9
 FIELDS = Path(os.environ.get("SPIRX_FIELDS", Path(__file__).resolve().parent.parent / "build" / "fields"))  # venv with gmsh and Palace

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Patch, Polygon  # noqa: E402
 
-from .transformer_solve import SolveError, read_drawing  # noqa: E402
+from .transformer_drawing import SolveError, read_drawing  # noqa: E402
 
 STYLE = {  # stack name: colour, opacity, drawing order
     "Metal4": ("#7f7f7f", 0.8, 1),

@@ -6,7 +6,7 @@ import pytest
 
 import spirx.transformer_palace as palace
 from spirx.transformer_palace import PalaceError
-from spirx.transformer_solve import Drawing, read_stack
+from spirx.transformer_drawing import Drawing, read_stack
 
 ITF = """
 TECHNOLOGY = test

@@ -5,8 +5,8 @@ import sys
 import gdstk
 import pytest
 
-from spirx import transformer_solve
-from spirx.transformer_solve import SolveError
+from spirx import transformer_drawing, transformer_solve
+from spirx.transformer_drawing import SolveError
 
 from conftest import ROOT
 
@@ -55,7 +55,7 @@ def square_loop(path, side, width, labels=("d1", "d2", "s1", "s2")):
 
 # STACK
 def test_stack_from_the_kit():
-    stack = transformer_solve.read_stack()
+    stack = transformer_drawing.read_stack()
     assert stack["TopMetal1"].bottom == pytest.approx(6.83)
     assert stack["TopMetal2"].bottom == pytest.approx(11.63)
     assert stack["TopMetal2"].top - stack["TopMetal2"].bottom == pytest.approx(3.0)
@@ -68,9 +68,9 @@ def test_stack_from_the_kit():
 def test_voxel_layers_keep_the_top_metals(voxel, top_metal1, gap):
     """Metal4 to TopMetal2, where the thin levels below TopMetal1 are each under one voxel."""
     names = ("Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
-    drawing = transformer_solve.Drawing({name: [] for name in names}, {})
+    drawing = transformer_drawing.Drawing({name: [] for name in names}, {})
     layers = {layer["tag_layer"]: layer["n_layer"] for layer in
-              transformer_solve._layer_stack(drawing, transformer_solve.read_stack(), voxel)}
+              transformer_solve._layer_stack(drawing, transformer_drawing.read_stack(), voxel)}
     assert layers["TopMetal2"] * voxel == pytest.approx(3.0)
     assert layers["TopMetal1"] == top_metal1
     assert layers["TopVia2"] == gap
@@ -81,7 +81,7 @@ def test_garbled_stack_fails(tmp_path):
     path = tmp_path / "stack.itf"
     path.write_text("TECHNOLOGY = nokit\n")
     with pytest.raises(SolveError, match="no layers"):
-        transformer_solve.read_stack(path)
+        transformer_drawing.read_stack(path)
 
 
 # KNOWN ANSWER
@@ -89,7 +89,7 @@ def test_square_loop_against_grover(tmp_path):
     """A 200 um turn, 4 um wide and 3 um thick, at 1 MHz where the current is uniform. Grover's square
     loop of rectangular section: L = (2 mu0 a / pi) (ln(a / (w + t)) + 0.2235 (w + t) / a + 0.726)."""
     side, width, thickness = 200.0, 4.0, 3.0
-    drawing = transformer_solve.read_drawing(square_loop(tmp_path / "loop.gds", side, width))
+    drawing = transformer_drawing.read_drawing(square_loop(tmp_path / "loop.gds", side, width))
     result = transformer_solve.peec(drawing, voxel=1.0, frequency=1e6)
     a, section = side * 1e-6, (width + thickness) * 1e-6
     grover = 2 * MU0 * a / math.pi * (math.log(a / section) + 0.2235 * section / a + 0.726)
@@ -100,20 +100,20 @@ def test_square_loop_against_grover(tmp_path):
 # BAD DRAWINGS
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(SolveError, match="no such GDS file"):
-        transformer_solve.read_drawing(tmp_path / "absent.gds")
+        transformer_drawing.read_drawing(tmp_path / "absent.gds")
 
 
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 8)
     with pytest.raises(SolveError, match="not a readable GDS file"):
-        transformer_solve.read_drawing(path)
+        transformer_drawing.read_drawing(path)
 
 
 def test_drawing_without_a_port_fails(tmp_path):
     path = square_loop(tmp_path / "loop.gds", 100.0, 6.0, labels=("d1", "s1", "s2"))
     with pytest.raises(SolveError, match="no labelled port d2"):
-        transformer_solve.read_drawing(path)
+        transformer_drawing.read_drawing(path)
 
 
 # DRAWN TRANSFORMER
@@ -123,7 +123,7 @@ def test_drawn_transformer_matches_its_solve(tmp_path, layout):
     path = tmp_path / "transformer.gds"
     layout.write(path)
     solved = transformer_solve.read_values(ROOT / "lumped" / "transformer_drawn.sp")
-    result = transformer_solve.peec(transformer_solve.read_drawing(path), voxel=transformer_solve.COARSE_VOXEL)
+    result = transformer_solve.peec(transformer_drawing.read_drawing(path), voxel=transformer_solve.COARSE_VOXEL)
     assert math.copysign(1, result["k"]) == math.copysign(1, solved["coarse_k"]), \
         f"k changed sign: {result['k']:.3f} against {solved['coarse_k']:.3f}"
     assert result["k"] == pytest.approx(solved["coarse_k"], rel=0.03)
