@@ -1,0 +1,103 @@
+import math
+
+import pytest
+
+from spirx import noise_budget
+from spirx.noise_budget import BudgetError
+
+from conftest import CASES, ROOT
+
+SHARES = {"match": 20, "m1": 25, "cex": 10, "secondary": 5, "primary": 10, "gate_feed": 5, "rd": 5, "buffer": 15, "rest": 5}
+
+
+def read(raw=None, cells=None):
+    raw = raw if raw is not None else (CASES / "noise_budget.raw").read_text()
+    cells = cells if cells is not None else (CASES / "noise_budget_cells.spice").read_text()
+    names, data = noise_budget.read_raw(raw)
+    return noise_budget.budget(names, data, noise_budget.read_core(cells))
+
+
+# KNOWN ANSWER
+def test_shares_and_total():
+    """The case's inoise gives F = 2, and its devices hold the shares above in per cent."""
+    result = read()
+    rows = {name: (count, share, added) for name, count, share, added in result.rows()}
+    assert list(rows) == list(noise_budget.CONTRIBUTORS)
+    for name, share in SHARES.items():
+        assert rows[name][1] == pytest.approx(share, abs=1e-9)
+    assert rows["gate_feed"][0] == 2 and rows["buffer"][0] == 3 and rows["rest"][0] == 2
+    assert result.nf_db == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert result.summed_nf_db() == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert rows["match"][2] == pytest.approx(10 * math.log10(1.2), abs=1e-9)
+    assert sum(row[2] for row in rows.values()) == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_sum_against_the_bench():
+    result = read()
+    assert noise_budget.check_sum(result, 3.03)[0]
+    assert not noise_budget.check_sum(result, 3.07)[0]
+    table = noise_budget.list_table(result, 3.07, "the test's case")
+    assert "is NOT within 0.05 dB" in table
+
+
+# FAILURES
+@pytest.mark.parametrize("old, new, message", [
+    ("\t2.440000000000000e+09", "\t2.44e+09 Hz", "is not a number"),
+    ("\t5.000000000000000e-09\n\t5.000000000000000e-09\n\t3.16", "\t5.000000000000000e-09\n\tnan\n\t3.16", "not finite"),
+    ("No. Points: 3", "No. Points: 4", "the values end"),
+    ("Noise Spectral Density Curves", "Integrated Noise", "expected 'Noise Spectral"),
+    ("xdut.xtr.r2", "xdut.xtr.r3", "no device of transformer secondary"),
+    ("\t1.000000000000000e-08", "\t1.100000000000000e-08", "the devices' noise adds"),
+    ("xcore.xm1.", "xcore.xm9.", "the core's cells hold no xm9"),
+])
+def test_garbled_raw_fails(old, new, message):
+    raw = (CASES / "noise_budget.raw").read_text()
+    assert old in raw
+    with pytest.raises(BudgetError, match=message):
+        read(raw=raw.replace(old, new))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xcex source gate source", "xcex source gate drain", "no device of Cex"),
+    ("xmmir xfeed_replica", "xmmir replica", "gate feed .* holds no sg13_lv_pmos"),
+    ("xrstop xbuf_gate", "+ xrstop xbuf_gate", "continuation lines"),
+    (".subckt spirx_core", ".subckt other_core", "no .subckt spirx_core"),
+])
+def test_garbled_cells_fail(old, new, message):
+    cells = (CASES / "noise_budget_cells.spice").read_text()
+    assert old in cells
+    with pytest.raises(BudgetError, match=message):
+        read(cells=cells.replace(old, new))
+
+
+def test_missing_run_files_fail(tmp_path):
+    with pytest.raises(BudgetError, match="missing"):
+        noise_budget.read_run(tmp_path)
+
+
+def test_printed_figures():
+    output = "noise tt: nf_max_db=3.5646, nf_db=3.5349\nnoise_budget tt: nf_db=3.5349\n"
+    assert noise_budget.figure_of(output, "noise") == pytest.approx(3.5349)
+    with pytest.raises(BudgetError, match="expected one"):
+        noise_budget.figure_of(output, "sparam")
+    with pytest.raises(BudgetError, match="printed no nf_db"):
+        noise_budget.figure_of("noise tt: nf_max_db=3.5\n", "noise")
+    with pytest.raises(BudgetError, match="not a number"):
+        noise_budget.figure_of("noise tt: nf_db=none\n", "noise")
+
+
+# DECK VARIANT
+def test_variant_of_the_bench():
+    deck = noise_budget.variant_deck((ROOT / "benches" / "noise.sp").read_text())
+    lines = deck.splitlines()
+    noise = [line for line in lines if line.startswith("noise ")]
+    assert len(noise) == 1 and noise[0].endswith(" 1")
+    assert lines.index(f"write {noise_budget.VARIANT}.raw") == lines.index(".endc") - 1
+    assert "xpackage" in deck
+
+
+def test_variant_needs_one_noise_line():
+    with pytest.raises(BudgetError, match="0 noise lines"):
+        noise_budget.variant_deck("title\n.control\nac dec 10 1 10\n.endc\n.end\n")
+    with pytest.raises(BudgetError, match="2 noise lines"):
+        noise_budget.variant_deck("title\n.control\nnoise v(a) v1 lin 3 1 2\nnoise v(a) v1 lin 3 1 2\n.endc\n.end\n")

@@ -136,6 +136,7 @@ Recorded runs are kept out of CI, and their logs go to `build/runs/`:
 | `make schematic-view` | every bench but amplify at every corner on the schematic netlists in place of the extraction, in the package (through `build/schematic.toml`, which `spirx/views.py` writes) |
 | `make aggressor-stopped` | the amplify bench with the clock held |
 | `make wiring-groups` | the sparam bench at tt on copies of the extraction, each without one group of its wiring capacitance (a pair of nets, or an aggregate such as every signal wire to vss), with the S12 drop of each in `build/runs/wiring_groups.rst` and `.csv` |
+| `make noise-budget` | the noise bench at tt beside a copy that keeps the noise of every device, with each contributor's share of the output noise and the NF it adds at 2.44 GHz in `build/runs/noise_budget.rst`, which fails unless the contributions add up to the bench's own NF within 0.05 dB |
 | `make plots`, `make layout-plot` | the S-parameters at tt with S12 at k = 0, and the drawn core |
 | `make transformer-solve` | PyPEEC and Palace on the drawn transformer; rewrites the generated `lumped/transformer_drawn.sp` (about an hour, 14 GB) |
 | `make drawn-transformer` | every bench but amplify at every corner with the drawn transformer's own k and Q1 in place of the specification's |
