@@ -18,7 +18,7 @@ space := $(empty) $(empty)
 gave_values = grep -q "^Not a sign-off" $(1) && ! grep -q "gave no value\|not measured" $(1) || \
 	{ cat $(1); echo "$(1): a run gave no value or signoff sim did not finish"; exit 1; }
 
-.PHONY: all install gmid gds extracted test signoff check characterise crossings schematic-view aggressor-stopped wiring-groups noise-budget plots layout-plot transformer-solve drawn-transformer transformer-drc transformer-layout-plot clean
+.PHONY: all install gmid gds extracted test signoff check characterise crossings schematic-view aggressor-stopped wiring-groups noise-budget retune plots layout-plot transformer-solve drawn-transformer transformer-drc transformer-layout-plot clean
 
 all: gmid gds extracted
 
@@ -117,6 +117,16 @@ wiring-groups: all | $(INSTALLED)
 	@mkdir -p $(RUNS)
 	$(PYTHON) -m spirx.wiring_groups build/extracted/spirx_core_merged.spice --config $(CONFIG) \
 		--out build/wiring_groups --table $(RUNS)/wiring_groups.rst --jobs 2
+
+# The match searched over the spread cases at the four corners, about the committed Lg and Cp,
+# four runs at a time. Every candidate's margins in $(RUNS)/retune.csv.
+match_value = $(shell sed -n 's/^\.param $(1)=//p' lumped/input_match.sp)
+
+retune: all | $(INSTALLED)
+	@mkdir -p $(RUNS)
+	$(PYTHON) -m spirx.retune --lg $(call match_value,lg) --cp $(call match_value,cp) --rounds 2 --jobs 4 \
+		--out build/retune --table $(RUNS)/retune.csv > $(RUNS)/retune.log 2>&1 || { cat $(RUNS)/retune.log; exit 1; }
+	@cat $(RUNS)/retune.log
 
 # The noise bench at tt beside a copy that keeps every device's noise, summed by contributor. The
 # copy, its configuration and the runs go to build/noise_budget, the log and the table to $(RUNS).

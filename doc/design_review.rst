@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading the specification, the locked
 limits and the plan, and by working concrete cases through it by hand and with small
 nodal solutions. A second reading of the plan added case A1, and a review of the built
-design added cases P1 to P5, and a review of the amplifier in its package cases P6 to P8.
+design added cases P1 to P5, a review of the amplifier in its package cases P6 to P8, and a
+review of the signed-off design cases P9 to P13.
 Case P5 (the output match) belongs to a part not built yet and is not listed. Each finding
 below names
 the test or run that now covers it; rows of the specification are named as in
@@ -282,3 +283,39 @@ the test or run that now covers it; rows of the specification are named as in
      - The match is centred on the extraction, the signed-off view, with S11 under -10 dB
        from 2.36 to 2.52 GHz at every corner.
      - project rows ``s11_guard`` and ``s11_bandwidth``; ``make schematic-view``
+   * - P9
+     - The margins did not cover the spread of the match's parts and the bonds. With Lg 3 %
+       high the S12 drop was 9.91 dB at ff_cold, with Lg 3 % low the guard band's S11 was
+       -8.9 dB at ss_hot, and with every ground bond at 0.6 nH the S12 drop was 8.90 dB.
+     - serious
+     - The package holds six ground pads in a stated order with adjacent bonds coupled by
+       0.3, and vss_stage takes three of them, so the uncoupled share of the source coil's
+       return falls from 0.5 to about 0.23 nH. The match is searched over the eight spread
+       cases at every corner (``make retune``).
+     - project rows ``s11_spread``, ``s12_drop_spread``, ``s21_spread`` and ``mu_spread``
+       at every corner; ``make retune``; ``make crossings``
+   * - P10
+     - The buffer draws 5 of the 7.05 mA at tt and leaves S22 at -2.6 dB at ss_cold.
+     - moderate
+     - A buffer whose feedback sets 50 ohm at the output, at about half the current.
+     - project rows ``s22``, ``power_budget`` and ``power_corners``, which stand in
+       ``signoff/pending`` until that buffer is drawn
+   * - P11
+     - The noise figure has 0.35 dB of margin at ss_hot and misses the stretch row at tt.
+     - moderate
+     - A noise budget by contributor from ngspice's noise of each device. The match's loss
+       and the buffer with its gate stopper make about two thirds of the amplifier's noise.
+     - stretch row ``nf_typical``; ``make noise-budget``
+   * - P12
+     - The amplifier cannot be switched off and has one gain.
+     - moderate
+     - Open: the power-down and the low-gain mode are not built yet.
+     - not covered yet
+   * - P13
+     - The two field-solve modules imported each other, and the search that set the match was
+       a script outside the project.
+     - minor
+     - The drawing's reader, the stack reader and the shared constants sit in
+       ``spirx/transformer_drawing.py``, which both import. The match's search is
+       ``spirx/retune.py`` behind ``make retune``.
+     - the import structure; ``make retune``

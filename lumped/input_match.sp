@@ -1,18 +1,18 @@
-* TOLERANCES
-* Factors on the off-chip parts, global so that one run can take them to the ends of their spread.
-.param lg_spread=1
-.param cp_spread=1
-
-.subckt input_match in out
-
 * VALUES
 * The neutralised gate shows about 10 ohm in series with its reactance at 2.44 GHz, and the bond
 * in the source coil's return adds to its real part. Lg resonates past the gate reactance and
 * Cin's 17 ohm, and with Cp at the port steps 50 ohm down to the gate's real part and the coil's
-* loss. Centred on the extraction, the signed-off view, for S11 under -10 dB from 2.36 to 2.52 GHz
-* at every corner, and searched together with Cex and the transformer for the S12 drop.
-.param lg=9.62n
+* loss. Set by make retune over the spread cases at every corner on the extraction.
+* Global, so that a run can set them (signoff sim ... --at lg=...).
+.param lg=9.9n
 .param cp=1.3p
+
+* TOLERANCES
+* Factors on the off-chip parts, so that one run can take them to the ends of their spread.
+.param lg_spread=1
+.param cp_spread=1
+
+.subckt input_match in out
 .param qg=15
 .param fq=2.44g
 .param lg_part={lg*lg_spread}
