@@ -14,7 +14,8 @@ through a replica and an rhigh and cap_cmim filter, and a resistive shunt-feedba
 drives 50 ohm. The core is drawn and extracted. The transformer is drawn on its own
 (`layout/transformer.py`) and simulated as a lumped model whose inductances, secondary Q and
 capacitances come from field solves of that drawing; the input match is a lumped model. The chip sits in a package: the supply pad's bond is 1 nH and
-0.5 ohm, and each of the four ground pads reaches the board through 0.5 nH and 0.1 ohm.
+0.5 ohm, and each of the six ground pads reaches the board through 0.5 nH and 0.1 ohm. The pads
+sit in a row, and each bond couples to its neighbours by 0.3 whatever it carries.
 
 ```
                  input_match (lumped)   +=================== spirx_core (drawn, extracted) ===================+
@@ -25,16 +26,22 @@ capacitances come from field solves of that drawing; the input match is a lumped
    board ground                         |   vdd --[decap]    vdd --xrfilt-- vdd_stage --[six plates]-- vss_stage     |
                                         +=== vdd ==== vss ================= vdd_stage, vss_stage ======== vss_buf ====+
                                               |        |                      |              |               |
- supply --[1 nH, 0.5 ohm]--------------------+     [2 pads]    transformer (lumped): d1 = drain,   [1 pad]   [1 pad]
+ supply --[1 nH, 0.5 ohm]--------------------+   [pads 4, 6] transformer (lumped): d1 = drain, [pads 1-3]  [pad 5]
  digital core (testbench): vdd, returns on vss          |      d2 = vdd_stage, s1 = source,         |          |
                                                   board ground s2 = vss_stage, k = -0.7        board ground  board ground
 ```
 
 | Ground | Pads | Returns |
 |---|---|---|
-| vss_stage | 1 | the source coil (s2) and the stage's six supply plates, so M1's current circulates on chip |
-| vss_buf | 1 | the buffer's nMOS source, which carries the output current |
-| vss | 2 | the substrate, the bias, the gate feed, the main decoupling and the digital core |
+| vss_stage | 1, 2, 3 | the source coil (s2) and the stage's six supply plates, so M1's current circulates on chip |
+| vss | 4, 6 | the substrate, the bias, the gate feed, the main decoupling and the digital core |
+| vss_buf | 5 | the buffer's nMOS source, which carries the output current |
+
+The supply pad follows pad 6. A vss pad stands between vss_stage and both vss_buf and the
+supply, because a bond of vss_buf or of the supply beside vss_stage would put the output's or
+the supply's current into the source coil's return, where the transformer does not cancel it.
+Three vss_stage pads in parallel leave about 0.23 nH of uncoupled inductance in that return,
+against 0.5 nH with one, so the neutralisation depends less on the bonds' spread.
 
 The core is drawn by short gdstk scripts under `layout/`, one for each block, placed by
 `layout/spirx_core.py`: M1 in two rows of 40 fingers with its replica in a row of its own
