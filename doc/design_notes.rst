@@ -1126,6 +1126,39 @@ bond coupled to its neighbours by 0.3, the supply's bond included.
   was -20.0 dB at tt, and -25.9 dB beside vss. vss_buf carries the output stage's source,
   so the supply's current induces its tone straight into the output.
 
+A matched output at less power
+------------------------------
+
+The buffer still is the landed one (5 mA, Rf 7.3 kohm, 25 ohm gate stopper), so S22, the
+power rows and, in the coupled package, mu stand in ``signoff/pending``. Three attempts were
+run on 2026-12-24 on copies of the design, each on its own extraction in the coupled package
+with Lg 9.9 nH and Cp 1.3 pF unless stated (``signoff sim``, four corners, no mismatch).
+
+- **A larger gate stopper (attempt 1).** xrstop at 5 um wide (about 40 ohm) took mu from 0.970
+  to 0.992 at ss_cold. The mode near 18 to 20 GHz, with S22 at +0.04 dB, stayed.
+- **A larger gate stopper still (attempt 2).** xrstop at 3 um wide (about 67 ohm) held mu at
+  1.007 or more at every corner and over the spread, but the noise figure rose to 4.79 dB at
+  ss_hot, against the specification's 4.5 dB, and the S12 drop over the spread fell to
+  9.42 dB at ff_cold. The stopper's noise sits ahead of the buffer's gain, and it already made
+  12 % of the output noise at 25 ohm (``make noise-budget``).
+- **A current-reuse buffer at half the current (attempt 3).** An nMOS (250 um) and a pMOS
+  (188 um, gate coupled through 2.7 pF and biased from pbias through 30 kohm of rhigh) share
+  the drain, with Rf of 320 ohm, Cc of 6.9 pF, 0.52 pF from the gate to vss_buf and Co of
+  10 pF. It drew 5.19 mW at tt and 8.64 mW at ff_cold and 85 C, with mu 1.035 or more, S21
+  13.9 dB at ss_cold and S22 from -8.3 to -8.0 dB, but the S12 drop fell to 7.5 to 8.3 dB and
+  the S11 band to 8.6 to 11.1 %. The low Rf and the large Cc load the drain tank and pull its
+  resonance into the band, and the gate's real part, which the in-phase part of the mutual term
+  sets, falls with the tank's impedance. Cex at 40 fingers in place of 48 brought the S12 drop
+  back to 11.2 to 11.5 dB, but the match search then found no Lg and Cp with a band wider
+  than about 9 %. The drawing shorted the buffer's drain to vdd when Ct or Cex shrank (36
+  fingers, Ct of 18 um), so Ct could not be tried. Rf of 820 ohm gave S21 of 16.4 to
+  19.0 dB and S22 of -4.5 dB, and left the band as narrow.
+- **What the next buffer needs.** The output's 50 ohm has to come from the buffer's own gm
+  rather than from a small Rf against the tank: (1 + Rf/Rs)/gm near 50 ohm with Rf several
+  times the tank's 1.5 kohm needs more gm than half the current gives. A cascaded pair (a
+  gain stage at the tank, then a matched follower) or a tank with its own impedance scaled
+  down are the candidates, with Ct and Cex searched on the drawing for each.
+
 Recorded runs outside CI
 ------------------------
 
