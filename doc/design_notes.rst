@@ -1132,7 +1132,8 @@ A matched output at less power
 The buffer still is the landed one (5 mA, Rf 7.3 kohm, 25 ohm gate stopper), so S22, the
 power rows and, in the coupled package, mu stand in ``signoff/pending``. Three attempts were
 run on 2026-12-24 on copies of the design, each on its own extraction in the coupled package
-with Lg 9.9 nH and Cp 1.3 pF unless stated (``signoff sim``, four corners, no mismatch).
+with Lg 9.9 nH and Cp 1.3 pF unless stated (``signoff sim``, four corners, no mismatch), and
+``benches/buffer_block.sp`` characterises each buffer alone.
 
 - **A larger gate stopper (attempt 1).** xrstop at 5 um wide (about 40 ohm) took mu from 0.970
   to 0.992 at ss_cold. The mode near 18 to 20 GHz, with S22 at +0.04 dB, stayed.
@@ -1141,18 +1142,62 @@ with Lg 9.9 nH and Cp 1.3 pF unless stated (``signoff sim``, four corners, no mi
   ss_hot, against the specification's 4.5 dB, and the S12 drop over the spread fell to
   9.42 dB at ff_cold. The stopper's noise sits ahead of the buffer's gain, and it already made
   12 % of the output noise at 25 ohm (``make noise-budget``).
-- **A current-reuse buffer at half the current (attempt 3).** An nMOS (250 um) and a pMOS
-  (188 um, gate coupled through 2.7 pF and biased from pbias through 30 kohm of rhigh) share
-  the drain, with Rf of 320 ohm, Cc of 6.9 pF, 0.52 pF from the gate to vss_buf and Co of
-  10 pF. It drew 5.19 mW at tt and 8.64 mW at ff_cold and 85 C, with mu 1.035 or more, S21
-  13.9 dB at ss_cold and S22 from -8.3 to -8.0 dB, but the S12 drop fell to 7.5 to 8.3 dB and
-  the S11 band to 8.6 to 11.1 %. The low Rf and the large Cc load the drain tank and pull its
-  resonance into the band, and the gate's real part, which the in-phase part of the mutual term
-  sets, falls with the tank's impedance. Cex at 40 fingers in place of 48 brought the S12 drop
-  back to 11.2 to 11.5 dB, but the match search then found no Lg and Cp with a band wider
-  than about 9 %. The drawing shorted the buffer's drain to vdd when Ct or Cex shrank (36
-  fingers, Ct of 18 um), so Ct could not be tried. Rf of 820 ohm gave S21 of 16.4 to
-  19.0 dB and S22 of -4.5 dB, and left the band as narrow.
+- **A current-reuse buffer at half the current (attempt 3).** An nMOS (250 um, source on
+  vss_buf) and a pMOS (188 um, gate coupled through 2.7 pF and biased from pbias through 30 kohm
+  of rhigh, so the constant-gm bias sets its current) share the drain, with Rf of 280 ohm, Cc
+  of 6.9 pF, 0.42 pF from the gate to vss_buf and Co of 10 pF, redrawn in the core (DRC and
+  LVS clean). ``benches/buffer_block.sp`` drives the buffer from the tank's impedance with the
+  buffer cut (182 ohm in parallel with 4.74 nH at ss_cold, 162 ohm and 4.28 nH at ff_cold,
+  set by the transformer's feedback through M1), and gives:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Buffer alone (schematic)
+       - landed, ss_cold
+       - attempt 3, ss_cold
+       - landed, ff_cold
+       - attempt 3, ff_cold
+     * - Current (mA)
+       - 3.34
+       - 1.56
+       - 5.65
+       - 2.62
+     * - gm of the nMOS and of the pMOS (mS)
+       - 33.1 and 26.5 (load)
+       - 25.4 and 12.5
+       - 46.0 and 36.7 (load)
+       - 35.6 and 17.1
+     * - Vds - Vdsat of the nMOS and of the pMOS (mV)
+       - 392 and 289
+       - 443 and 297
+       - 213 and 623
+       - 346 and 568
+     * - Gain from the tank to 50 ohm (dB)
+       - 1.13
+       - 0.81
+       - 2.88
+       - 2.88
+     * - S22 at 2.44 GHz (dB)
+       - -2.42
+       - -12.12
+       - -3.91
+       - -9.49
+
+  On the extraction with the uncoupled four-pad package and Lg of 9.62 nH, S22 was -10.3 to
+  -11.2 dB, S21 12.30 dB or more, mu 1.050 or more, the S12 drop 11.4 to 12.9 dB, the noise
+  figure 3.53 dB at ss_hot, and the power 5.19 mW at tt and 8.64 mW at ff_cold and 85 C. In the
+  coupled package (Lg 9.9 nH) mu stayed at 1.035 or more and the noise figure fell to 3.33 dB at
+  ss_hot, but S22 rose to -7.8 dB, the S12 drop fell to 8.3 to 9.0 dB against the
+  specification's 10 dB, and the S11 band narrowed to 9.3 to 11.4 %. Both devices now carry the
+  signal current, so it returns through vss_buf's bond, which couples to the vss pads beside it,
+  and through the supply. The low Rf and the large Cc also load the tank, and the gate's real
+  part, which the in-phase part of the mutual term sets, falls with the tank's impedance. With
+  Cex at 40 fingers in place of 48 the S12 drop came back to 11.2 to 11.5 dB, but the match
+  search found no Lg and Cp with a band wider than about 9 %. The drawing shorted the buffer's
+  drain to vdd when Ct or Cex shrank (Ct of 18 um, Cex of 36 fingers), so a smaller Ct could not
+  be tried. This buffer is not landed, and the model, which takes the pMOS for a load with a
+  quiet gate, does not read it yet.
 - **What the next buffer needs.** The output's 50 ohm has to come from the buffer's own gm
   rather than from a small Rf against the tank: (1 + Rf/Rs)/gm near 50 ohm with Rf several
   times the tank's 1.5 kohm needs more gm than half the current gives. A cascaded pair (a

@@ -2,8 +2,8 @@
 
 spirx is a 2.4 GHz low-noise amplifier for the Bluetooth Low Energy receiver of a
 wearable chip, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 C). It takes the antenna's
-signal at 50 ohm and gives 12.4 dB or more of gain into 50 ohm at every corner, with a noise
-figure of 4.1 dB at most, while a digital core switches on the same supply pad. It draws
+signal at 50 ohm and gives 12.0 dB or more of gain into 50 ohm at every corner, with a noise
+figure of 4.2 dB at most, while a digital core switches on the same supply pad. It draws
 8.5 mW at the typical corner.
 
 A single common-source nMOS (M1) carries the signal. A transformer couples its drain coil to
@@ -62,10 +62,14 @@ the core's edge.
 Each row of the specification and each project row, with its worst figure over the corners tt,
 ss_hot, ss_cold and ff_cold (and the 30 fixed-seed mismatch samples), on Magic's extraction of
 the drawn core in its package. "Extracted" figures come from ngspice on that netlist, "model"
-figures from `spirx/model.py`. Every row is met but the stretch row `nf_typical`, which gates
-nothing. `signoff/pending` holds one item, the drawn transformer, which signoff cannot check.
-The least margins are those of `s11_bandwidth`, 0.02 % at ss_cold, and of the S12 drop
-against the uncoupled transformer, 0.38 dB at ff_cold. The datasheet,
+figures from `spirx/model.py`. Since the package's adjacent bonds are coupled, mu is 0.970 at
+worst, under the specification's 1, with the buffer's output resonance near 8.9 GHz and from 18
+to 20 GHz; the buffer that would fix it, match the output and halve the power is not built yet.
+So `signoff run signoff/spirx.toml` ends in SIGNOFF OPEN, not signed off: mu, mu_spread, s22,
+power_budget, power_corners and the fault aimed at mu stand in `signoff/pending`, beside the drawn
+transformer, which signoff cannot check. The stretch row `nf_typical` is missed and gates nothing. The least
+margins of the rows met are those of the S12 drop over the spread (0.06 dB at ff_cold) and of
+the guard band's S11 over the spread (0.15 dB at ss_hot). The datasheet,
 [`doc/datasheet.rst`](doc/datasheet.rst), gives every corner, the linearity of the transistors
 and of the model, and the plots.
 
@@ -74,34 +78,41 @@ From the values of signoff run on signoff/spirx.toml and signoff/spirx_core.toml
 
 | Row | Limit | Worst figure | At | From |
 |---|---|---|---|---|
-| `function_typical` | >= 11 dB | 14.45 dB | tt | extracted core, schematic aggressor |
-| `function` | >= 11 dB | 12.43 dB | ss_cold | extracted core, schematic aggressor |
-| `s21` | >= 11 dB | 12.38 dB | ss_cold | extracted |
-| `s21_mismatch` | >= 11 dB | 13.99 dB | tt sample 23 | extracted |
-| `s21_band` | >= 11 dB | 12.07 dB | ss_cold | extracted |
-| `nf` | <= 4.5 dB | 4.15 dB | ss_hot | extracted |
-| `s11` | <= -10 dB | -14.20 dB | ss_hot | extracted |
-| `s12` | <= -25 dB | -49.42 dB | tt | extracted |
-| `s12_neutralised` | >= 10 dB | 10.38 dB | ff_cold | extracted |
-| `mu` | >= 1 | 1.02 | ss_cold | extracted |
-| `supply_tone` | <= -20 dB | -42.45 dB | ss_hot | extracted |
-| `compression` | -1 to 1 dB | -0.101 dB | ss_hot | extracted |
-| `power` | <= 12 mW | 8.46 mW | tt | extracted |
-| `ringdown` | <= 1 mV | 0.0553 mV | ss_cold | extracted |
+| `function_typical` | >= 11 dB | 14.12 dB | tt | extracted core, schematic aggressor |
+| `function` | >= 11 dB | 12.08 dB | ss_cold | extracted core, schematic aggressor |
+| `s21` | >= 11 dB | 12.03 dB | ss_cold | extracted |
+| `s21_mismatch` | >= 11 dB | 13.64 dB | tt sample 23 | extracted |
+| `s21_band` | >= 11 dB | 11.72 dB | ss_cold | extracted |
+| `nf` | <= 4.5 dB | 4.21 dB | ss_hot | extracted |
+| `s11` | <= -10 dB | -13.55 dB | ss_hot | extracted |
+| `s12` | <= -25 dB | -51.71 dB | ss_hot | extracted |
+| `s12_neutralised` | >= 10 dB | 12.08 dB | ff_cold | extracted |
+| `mu` | >= 1 | 0.971 (not met) | ss_cold | extracted |
+| `supply_tone` | <= -20 dB | -24.29 dB | ss_cold | extracted |
+| `compression` | -1 to 1 dB | -0.0944 dB | ss_hot | extracted |
+| `power` | <= 12 mW | 8.47 mW | tt | extracted |
+| `ringdown` | <= 1 mV | 0.0537 mV | ss_cold | extracted |
 | `startup` | 0.98 to 1.02 | 1 | tt temp=-20 | extracted |
-| `model_s21` | <= 0.5 dB | 0.0159 dB | ff_cold | model against extracted |
-| `nf_typical (stretch)` | <= 3.5 dB | 3.56 dB (not met) | tt | extracted |
-| `iip3 (stretch)` | >= -10 dBm | -5.08 dBm | ss_hot | model |
-| `s11_bandwidth` | >= 12 % | 12.02 % | ss_cold | extracted |
-| `s11_guard` | <= -10 dB | -11.11 dB | ss_hot | extracted |
+| `model_s21` | <= 0.5 dB | 0.0451 dB | ff_cold | model against extracted |
+| `nf_typical (stretch)` | <= 3.5 dB | 3.61 dB (not met) | tt | extracted |
+| `iip3 (stretch)` | >= -10 dBm | -4.93 dBm | ss_hot | model |
+| `s11_bandwidth` | >= 12 % | 12.68 % | ss_cold | extracted |
+| `s11_guard` | <= -10 dB | -10.78 dB | ss_hot | extracted |
 | `startup_device_off` | <= 0.01 | 0.00015 | ff_cold temp=85 | extracted |
 | `startup_zero_state` | <= 10 us | 0.716 us | ss_hot temp=-20 | extracted |
 | `aggressor_charge` | >= 26 pF | 29.26 pF | ff_cold | extracted core, schematic aggressor |
 | `aggressor_edge` | >= 20 mA | 31.20 mA | ss_hot | extracted core, schematic aggressor |
-| `model_s11` | <= -10 dB | -19.26 dB | ss_hot | model |
-| `model_s12_neutralised` | >= 10 dB | 10.54 dB | ff_cold | model |
-| `iip3_transistors` | >= -10 dBm | -6.27 dBm | ss_hot | extracted |
-| `core_s21` | >= 11 dB | 12.38 dB | ss_cold | extracted |
+| `model_s11` | <= -10 dB | -17.87 dB | ss_hot | model |
+| `model_s12_neutralised` | >= 10 dB | 10.49 dB | ff_cold | model |
+| `iip3_transistors` | >= -10 dBm | -6.09 dBm | ss_hot | extracted |
+| `s11_spread` | <= -10 dB | -10.15 dB | ss_hot | extracted |
+| `s12_drop_spread` | >= 10 dB | 10.06 dB | ff_cold | extracted |
+| `s21_spread` | >= 11 dB | 11.87 dB | ss_cold | extracted |
+| `mu_spread` | >= 1 | 0.97 (not met) | ss_hot | extracted |
+| `s22` | <= -10 dB | -2.85 dB (not met) | ss_cold | extracted |
+| `power_budget` | <= 6 mW | 8.47 mW (not met) | tt | extracted |
+| `power_corners` | <= 9 mW | 14.13 mW (not met) | ff_cold temp=85 | extracted |
+| `core_s21` | >= 11 dB | 12.03 dB | ss_cold | extracted |
 <!-- end of results -->
 
 ![S-parameters at every corner](doc/sparam_corners.png)
