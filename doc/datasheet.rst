@@ -169,81 +169,44 @@ Cex and Ct were held at the drawing's values.
 Noise budget
 ------------
 
-The noise figure at 2.44 GHz at tt, 3.58 dB, split by contributor from ngspice's noise of
-each device (``make noise-budget``, 2026-12-24, extracted). The shares are of the noise that
-the amplifier and its package make, and the added figure of each row is the rise in NF when it
-joins the rows above it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Contributor
-     - Share (%)
-     - NF added (dB)
-   * - Input match's loss (Lg's series resistance)
-     - 32.6
-     - 1.52
-   * - M1
-     - 15.3
-     - 0.56
-   * - Cex's channel
-     - 3.2
-     - 0.11
-   * - Transformer, secondary's loss
-     - 1.7
-     - 0.06
-   * - Transformer, primary's loss
-     - 4.6
-     - 0.15
-   * - Gate feed (rhigh and mirror)
-     - 2.0
-     - 0.07
-   * - Rd
-     - 0.5
-     - 0.02
-   * - Buffer and its gate stopper
-     - 39.0
-     - 1.08
-   * - The rest
-     - 1.1
-     - 0.03
-
-The buffer's load pMOS (15.8 %), its gate stopper (12.7 %) and its nMOS (10.3 %) make more
-noise than M1. The current-reuse buffer tried in the design notes brought the figure to 3.33 dB
+The noise figure at 2.44 GHz at tt is 3.58 dB (``make noise-budget``, 2026-12-24, extracted).
+Of the noise that the amplifier and its package make, the buffer with its gate stopper makes
+39 %, the match's loss 33 % and M1 15 %, and the transformer's two windings 6 %. The design
+notes give the whole table. The current-reuse buffer tried there brought the figure to 3.33 dB
 at ss_hot, and Lg's loss is the other lever.
 
 Limits and open items
 ---------------------
 
-- The S12 drop against the uncoupled transformer is met with little margin: 10.4 dB at
-  ff_cold against 10 dB. The output's swing bounces vss and vdd through the bonds, and the
-  bounce reaches the gate beside Cgd, on a path that the transformer does not cancel. The
-  drop falls with the bonds' inductance: 12.7 dB at worst with every ground bond at 0.35 nH,
-  8.1 dB at 0.65 nH. At the crossing of fast process, 1.08 V and 85 C with the passives at
-  their best (``make crossings``) it is 9.8 dB, 0.19 dB short of the row. On the schematic view
-  it is 12.8 dB or more. The design notes give the wiring table, the analysis and the
-  attempts.
-- The S11 band is 12.02 % wide at ss_cold on the extraction, 0.02 % above the project row
-  ``s11_bandwidth``, and 11.92 % on the schematic view. With the drawn transformer's values the
-  match's loaded Q rose from 5.0 to 5.2 to 5.2 to 5.5, and the band narrowed by about 0.7 %.
-- The stretch row ``nf_typical`` misses: 3.56 dB at tt against 3.5 dB.
-- The buffer's gate stopper, which holds mu above 1 on the schematic view, costs 0.3 dB of
-  noise figure at every corner. The noise figure is 4.15 dB at ss_hot, 0.35 dB inside the
-  specification's row.
+- mu is under 1 at every corner (0.970 at ss_cold) since the package's adjacent bonds are
+  coupled, with S22 just above 0 dB near 8.9 GHz and from 18 to 20 GHz. The buffer's output
+  resonance is what the coupled bonds excite. A larger gate stopper raises mu but costs noise
+  (4.79 dB at ss_hot with 67 ohm), so the buffer is to be rebuilt. The planted fault aimed at
+  mu cannot be caught while mu misses; its twin on the S12 drop is caught.
+- The output is poorly matched (S22 of -2.85 dB at ss_cold) and the buffer draws 5 of the
+  7.06 mA, so the project rows ``s22``, ``power_budget`` (8.47 mW at tt against 6 mW) and
+  ``power_corners`` (14.1 mW at ff, 1.32 V and 85 C against 9 mW) are open. A current-reuse
+  buffer at half the current met the power rows and S22 on the uncoupled package, but with the
+  coupled bonds it took the S12 drop and the S11 band out of their rows (design notes).
+- The S12 drop over the spread has 0.06 dB of margin at ff_cold, and S11 over the spread
+  0.15 dB at ss_hot. Lg pulls the two against each other; Cex, which the match search held at
+  the drawing's value, is the lever left. At the crossings (``make crossings``, 2026-12-24) the
+  nominal rows hold but for mu (0.978 at fast_slow_passives), and over the spread the S12 drop
+  is 9.48 dB at fast_hot_low and S11 -9.59 dB at slow_fast_passives.
+- The stretch row ``nf_typical`` misses: 3.61 dB at tt against 3.5 dB. The noise figure is
+  4.21 dB at ss_hot, 0.29 dB inside the specification's row.
 - The planted fault ``startup_disabled`` is caught only at -20 C. At 85 C the off current of
   the bias's degenerated nMOS starts the loop from its zero state in 0.8 to 3.6 us without
   the start-up device.
 - Each aggressor edge reaches rf_out as a burst of up to 42 mV (see above). No row bounds it,
   and a receiver's channel filter must reject it.
-- Power is bounded at tt only (8.5 mW). It reaches 10.2 mW at ff_cold (1.32 V) and 9.8 mW at
-  ff, 1.08 V and 85 C (``make crossings``).
 - The benches simulate Magic's extraction with its parallel fingers merged. The kit's cards
   divide the outer fringe by the finger count, so Magic's own finger-by-finger netlist
   overstates the gate capacitance. signoff checks the merged netlist against the schematic
   and its capacitance against Magic's.
 - Extraction is capacitance only, and Magic puts every wire's capacitance to the substrate on
-  vss, with no substrate resistance between the grounds. The bonds are uncoupled. The
-  transformer and the match are lumped models. The transformer's drawing is solved on its
+  vss, with no substrate resistance between the grounds. Each bond couples to its two
+  neighbours only, by 0.3. The transformer and the match are lumped models. The transformer's drawing is solved on its
   own, so its coupling to the core's wiring and to the bonds is not modelled.
 - The drawn transformer is not under signoff, which cannot check a transformer (its LVS
   refuses ideal elements and Magic's extraction shorts each winding). Its DRC is the kit's

@@ -1126,6 +1126,55 @@ bond coupled to its neighbours by 0.3, the supply's bond included.
   was -20.0 dB at tt, and -25.9 dB beside vss. vss_buf carries the output stage's source,
   so the supply's current induces its tone straight into the output.
 
+Noise budget
+------------
+
+The noise figure at 2.44 GHz at tt, 3.58 dB, split by contributor from ngspice's noise of
+each device (``make noise-budget``, 2026-12-24, extracted). The shares are of the noise that
+the amplifier and its package make, and the added figure of each row is the rise in NF when it
+joins the rows above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Share (%)
+     - NF added (dB)
+   * - Input match's loss (Lg's series resistance)
+     - 32.6
+     - 1.52
+   * - M1
+     - 15.3
+     - 0.56
+   * - Cex's channel
+     - 3.2
+     - 0.11
+   * - Transformer, secondary's loss
+     - 1.7
+     - 0.06
+   * - Transformer, primary's loss
+     - 4.6
+     - 0.15
+   * - Gate feed (rhigh and mirror)
+     - 2.0
+     - 0.07
+   * - Rd
+     - 0.5
+     - 0.02
+   * - Buffer and its gate stopper
+     - 39.0
+     - 1.08
+   * - The rest
+     - 1.1
+     - 0.03
+
+The buffer's load pMOS (15.8 %), its gate stopper (12.7 %) and its nMOS (10.3 %) make more
+noise than M1. ``spirx/noise_budget.py`` runs a copy of the noise bench that keeps every
+device's noise, assigns each device to a contributor by its nets in the run's netlist, and
+fails unless the contributions add up to the bench's own figure within 0.05 dB (here exactly).
+The stretch row's 3.5 dB at tt is missed by 0.11 dB. The buffer is the first lever, then Lg's
+loss, which a larger gate capacitance or a higher real part at the gate would shrink.
+
 A matched output at less power
 ------------------------------
 
