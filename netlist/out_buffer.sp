@@ -1,31 +1,34 @@
 .subckt out_buffer in out vdd vss vss_buf pbias
 
 * INPUT COUPLING
-* Cc and the gate's own capacitance divide the tank swing, which holds gm vb within
-* the bias current when cold.
-xcc in gate cap_cmim w=29.3u l=29.3u ; 1.3 pF, bottom plate on the gate
+* A block for DC only: the larger Cc, the more of the tank's real part (about 180 ohm, set by the
+* transformer's feedback through M1) the gate sees, and the lower the output resistance for a given
+* Rf. 4 pF left S22 about 1.4 dB worse at ss_cold.
+xcc in gate cap_cmim w=68u l=68u ; 6.9 pF
 
-* COMMON SOURCE
-* The source returns through a pad of its own (vss_buf), because the output current flows
-* there. The bulk is the substrate.
-xmn drain stopper vss_buf vss sg13_lv_nmos w=125u l=0.13u ng=50 ; gm/ID 7.9, 39.7 uA/um at L 0.13, Vds 0.4, 5 mA
-xrf drain gate vss rppd w=1u l=28u ; 7.3 kohm
+* CURRENT REUSE
+* Both devices amplify the gate's swing, so the stage has gm at half the current. The pMOS gate is
+* coupled through xcp and sits at pbias through xrp, so the constant-gm bias sets the current by the
+* finger ratio to xmpref (same finger, same length); the nMOS gate takes whatever Vgs carries it,
+* through xrf. Vds,n = Vgs,n (about 0.57 V at ss_cold) leaves the pMOS 0.5 V.
+xmp drain pgate vdd vdd sg13_lv_pmos w=188u l=0.3u ng=94 ; 94 units of 25 uA, 2.35 mA at tt, gm/ID 6.35 at L 0.3
+xmn drain gate vss_buf vss sg13_lv_nmos w=250u l=0.13u ng=50 ; 9.4 uA/um at tt, gm/ID about 13 at L 0.13, Vds 0.5
+xcp gate pgate cap_cmim w=38u l=50u ; 2.85 pF, about five times the pMOS gate
+xrp pbias pgate vss rhigh w=0.5u l=11u ; 30 kohm, 2.3 us with xcp, and it keeps the signal out of pbias
 
-* GATE STOPPER
-* The stopper damps the buffer's output resonance near 11 GHz, which otherwise takes mu
-* below 1 on the schematic view at ss_cold. It costs about 0.3 dB of noise figure and 0.25 dB
-* of gain.
-xrstop gate stopper vss rppd w=8u l=0.5u b=0 ; 25 ohm, 16 ohm body and 9 ohm of heads
+* FEEDBACK
+* Output resistance (Rf + Rs) / (1 + gm Rs) with Rs the gate's source impedance; 340 ohm with about
+* 45 mS puts it near 55 ohm. The feedback also loads the tank, so S21 falls as Rf does.
+xrf drain gate vss rppd w=2u l=2.35u ; 305 ohm of body, about 340 ohm with its heads
 
-* LEVEL SHIFT
-* The current of xrup flows through xrf, so the drain sits about 0.2 V below the
-* gate. Without it the drain equals vgs and the load has under 0.1 V of headroom
-* at ss_cold.
-xrup vdd gate vss rppd w=0.5u l=45u ; 23 kohm, Rf/Rup 0.31
-
-* LOAD
-xmp drain pbias vdd vdd sg13_lv_pmos w=400u l=0.3u ng=200 ; 200 units of 25 uA, gm/ID 6.35, 12.4 uA/um at L 0.3, Vds 0.6
+* GATE CAPACITANCE
+* Cgd puts a capacitance across Rf, which makes the output capacitive. A gate node slightly
+* capacitive at 2.44 GHz turns the feedback's reactance inductive and cancels it: without xcg the
+* output was 37 - j32 ohm, with it about 55 - j27 ohm behind Co.
+xcg gate vss_buf cap_cmim w=18.6u l=18.6u ; 0.52 pF
 
 * OUTPUT COUPLING
-xco drain out cap_cmim w=60u l=60u ; 5.4 pF, 12 ohm at 2.44 GHz against 50 ohm
+* Two plates because one MIM device holds at most 5625 um2; 10 pF is 6.5 ohm at 2.44 GHz.
+xco1 drain out cap_cmim w=28u l=119u ; 5 pF
+xco2 drain out cap_cmim w=28u l=119u ; 5 pF
 .ends
