@@ -1,3 +1,5 @@
+import math
+
 import gdstk
 
 from kit import CONT, GATPOLY, METAL, NWELL, add_ports, box, kit_device, snap, via_array, via_stack
@@ -7,7 +9,9 @@ from kit import CONT, GATPOLY, METAL, NWELL, add_ports, box, kit_device, snap, v
 # PMOS ROW
 PMOS_FINGER = 2.0
 PMOS_LENGTH = 0.3
-PMOS_GROUPS = [("pbias", 2), ("nbias", 2), ("replica", 14), ("bufdrain", 200)]  # xmpref, xmpmir, xmmir, xmp
+PMOS_GROUPS = [("pbias", 2), ("nbias", 2), ("replica", 14), ("bufdrain", 94)]  # xmpref, xmpmir, xmmir, xmp
+# xmp, the buffer's amplifying pMOS, has a gate of its own (pgate): a dummy finger splits the bar before it.
+PGATE_RESISTOR = 11.0  # xrp, rhigh 0.5 um wide, from the mirror's bar to xmp's
 PMOS_DUMMIES = 2
 
 # NMOS ROW
@@ -124,6 +128,9 @@ def draw_bias(labels=False):
     pmos_nets = ["vdd"] * (PMOS_DUMMIES + 1)
     pmos_dummy = [True] * PMOS_DUMMIES
     for net, fingers in PMOS_GROUPS:
+        if net == "bufdrain":
+            pmos_nets.append("vdd")
+            pmos_dummy.append(True)
         for _ in range(fingers // 2):
             pmos_nets += [net, "vdd"]
             pmos_dummy += [False, False]
@@ -158,6 +165,21 @@ def draw_bias(labels=False):
     strip_vias(cell, pmos_strips, pmos_nets, "bufdrain", *drain_track)
     via_array(cell, 2, replica_strips[0][0], track[0], replica_strips[-1][1], track[1])
     via_array(cell, 2, drain_strips[0][0], drain_track[0], drain_strips[-1][1], drain_track[1])
+
+    # PGATE
+    # xrp lies across the split, its body along x 2.6 um above the bars: its left head drops to the
+    # mirror's bar (pbias), its right head to xmp's. A Metal2 track takes pgate to the right edge.
+    first = pmos_nets.index("bufdrain") - 1  # xmp's first finger
+    xmp_left = pmos_x + 0.34 + first * (PMOS_LENGTH + 0.38) + PMOS_LENGTH / 2
+    bar_top = pmos_bar[3]
+    rxp, ryp = snap(xmp_left), snap(bar_top + 1.6)
+    cell.add(gdstk.Reference(kit_device("rhigh", w="0.5u", l=f"{PGATE_RESISTOR}u", b=0), (rxp, ryp), rotation=math.pi / 2))
+    box(cell, METAL[1], rxp - PGATE_RESISTOR - 0.41, bar_top - 0.3, rxp - PGATE_RESISTOR - 0.15, ryp + 0.48)
+    box(cell, METAL[1], rxp + 0.15, bar_top - 0.3, rxp + 0.41, ryp + 0.48)
+    xmp_right = drain_strips_x1 = [s for s, n in zip(pmos_strips, pmos_nets) if n == "bufdrain"][-1][0]
+    pgate_via = (snap(xmp_right - 2.0), pmos_bar[1], snap(xmp_right), bar_top)
+    via_array(cell, 1, *pgate_via)
+    pgate_track = (snap(bar_top + 2.6), snap(bar_top + 3.6))
 
     # WELL TIE
     well_tie = kit_device("ntap1", w=f"{snap(pmos_end - pmos_x)}u", l="1u")
@@ -268,6 +290,9 @@ def draw_bias(labels=False):
     bus = (drain_strips[0][0], drain_track[0], width, drain_track[1])
     box(cell, METAL[3], *bus)
     ports["bufdrain"] = [(3, width - 1.0, bus[1], width, bus[3])]
+    box(cell, METAL[2], pgate_via[0], pgate_via[1], pgate_via[2], pgate_track[1])
+    box(cell, METAL[2], pgate_via[0], pgate_track[0], width, pgate_track[1])
+    ports["pgate"] = [(2, width - 1.0, pgate_track[0], width, pgate_track[1])]
 
     # FILTER AND GATE FEED
     column_x = 2.0

@@ -13,8 +13,9 @@ from out_buffer import draw_buffer
 # The stage runs along the top edge: Cin at the left with rfin on the left edge, M1 and its tank,
 # then the six plates of the stage supply, so that source, drain, vdd_stage and vss_stage leave the
 # top edge side by side for the transformer. The bias and the buffer sit under the plates, the
-# buffer against the right edge with rfout and vss_buf; the decoupling array fills the bottom,
-# where vdd and vss enter.
+# buffer against the right edge with vss_buf; its output plates run down the strip between the
+# decoupling array and the right edge to rfout. The decoupling array fills the bottom, where vdd and
+# vss enter.
 DECAP_AT = (30.0, 0.0)
 BIAS_Y = 302.0  # the buffer shares this baseline, so the bias's Metal5 vdd rail runs on into it
 BUFFER_GAP = 6.0  # bias to buffer, room for the load's drain
@@ -115,15 +116,22 @@ def draw_core():
     via_array(core, 6, fx0, fy0, fx1, fy1)
     box(core, METAL[7], fx0, ry0 + 0.2, fx1, fy1)
 
-    # BUFFER SUPPLY AND LOAD
+    # BUFFER PMOS DRAIN
+    # Up the gap on Metal3 from the bias's row to the buffer's drain bus.
     _, lx0, ly0, lx1, ly1 = at("bias", "bufdrain")
     _, dx0, dy0, dx1, dy1 = at("buffer", "bufdrain")
     gap = (snap(lx1 + 1.0), snap(lx1 + 3.0))
     box(core, METAL[3], lx0, ly0, gap[1], ly1)
-    box(core, METAL[3], gap[0], ly0, dx1, dy1)
-    _, px0, py0, _, py1 = at("bias", "vdd")
-    _, qx0, _, qx1, _ = at("buffer", "vdd")
-    box(core, METAL[5], lx1 - 1.0, py0, qx1, py1)
+    box(core, METAL[3], gap[0], ly0, gap[1], dy1)
+    box(core, METAL[3], gap[0], dy0, dx1, dy1)
+    # The buffer's pMOS gate (pgate) leaves the bias's row on Metal2 and rises to Metal4 in the gap.
+    _, gx0, gy0, gx1, gy1 = at("bias", "pgate")
+    _, hx0, hy0, hx1, hy1 = at("buffer", "pgate")
+    riser = (snap(gap[1] + 0.4), snap(gap[1] + 1.4))
+    box(core, METAL[2], gx0, gy0, riser[1], gy1)
+    via_stack(core, 2, 4, riser[0], gy0, riser[1], gy1)
+    box(core, METAL[4], riser[0], gy0, riser[1], hy1)
+    box(core, METAL[4], riser[0], hy0, hx1, hy1)
     # The buffer's substrate tie drops to the collector's right end, along the gap above the array.
     _, wx0, wy0, wx1, wy1 = at("buffer", "vss")
     landing = min(wx0, snap(collector[3] - 6.0))
@@ -157,7 +165,7 @@ def draw_core():
     via_stack(core, 5, 7, ox0, oy0, ox1, oy1)
     pin(core, 7, "rfout", ox0, oy0, ox1, oy1)
     _, ox0, oy0, ox1, oy1 = at("buffer", "vss_buf")
-    via_array(core, 6, ox0, oy0, ox1, oy1)
+    via_stack(core, 5, 7, ox0, oy0, ox1, oy1)
     pin(core, 7, "vss_buf", ox0, oy0, ox1, oy1)
 
     # SUPPLY ENTRY

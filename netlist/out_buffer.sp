@@ -13,7 +13,7 @@ xcc in gate cap_cmim w=68u l=68u ; 6.9 pF
 * through xrf. Vds,n = Vgs,n (about 0.57 V at ss_cold) leaves the pMOS 0.5 V.
 xmp drain pgate vdd vdd sg13_lv_pmos w=188u l=0.3u ng=94 ; 94 units of 25 uA, 2.35 mA at tt, gm/ID 6.35 at L 0.3
 xmn drain gate vss_buf vss sg13_lv_nmos w=250u l=0.13u ng=50 ; 9.4 uA/um at tt, gm/ID about 13 at L 0.13, Vds 0.5
-xcp gate pgate cap_cmim w=38u l=50u ; 2.85 pF, about five times the pMOS gate
+xcp gate pgate cap_cmim w=36u l=50.5u ; 2.7 pF, about five times the pMOS gate
 xrp pbias pgate vss rhigh w=0.5u l=11u ; 30 kohm, 2.3 us with xcp, and it keeps the signal out of pbias
 
 * FEEDBACK
@@ -25,10 +25,10 @@ xrf drain gate vss rppd w=2u l=2.35u ; 305 ohm of body, about 340 ohm with its h
 * Cgd puts a capacitance across Rf, which makes the output capacitive. A gate node slightly
 * capacitive at 2.44 GHz turns the feedback's reactance inductive and cancels it: without xcg the
 * output was 37 - j32 ohm, with it about 55 - j27 ohm behind Co.
-xcg gate vss_buf cap_cmim w=18.6u l=18.6u ; 0.52 pF
+xcg gate vss_buf cap_cmim w=20.4u l=17u ; 0.52 pF
 
 * OUTPUT COUPLING
 * Two plates because one MIM device holds at most 5625 um2; 10 pF is 6.5 ohm at 2.44 GHz.
-xco1 drain out cap_cmim w=28u l=119u ; 5 pF
-xco2 drain out cap_cmim w=28u l=119u ; 5 pF
+xco1 drain out cap_cmim w=26.5u l=126u ; 5 pF
+xco2 drain out cap_cmim w=26.5u l=126u ; 5 pF
 .ends
