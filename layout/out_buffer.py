@@ -5,9 +5,9 @@ from kit import METAL, Mos, add_ports, box, kit_device, place, shield, snap, via
 # The buffer's pMOS (xmp) and its bias resistor (xrp) are drawn in the bias's pMOS row.
 CC_SIDE = 68.0  # xcc
 CP_SIZE = (36.0, 50.5)  # xcp, w and l
-CG_SIZE = (20.4, 17.0)  # xcg
+CG_SIZE = (23.4, 16.6)  # xcg
 CO_SIZE = (26.5, 126.0)  # xco1 and xco2, one MIM device holds at most 5625 um2
-RF_SIZE = (2.0, 2.35)  # xrf, w and l
+RF_SIZE = (2.0, 2.2)  # xrf, w and l
 HEIGHT = 72.0
 WIDTH = 110.0
 
@@ -74,7 +74,7 @@ def draw_buffer(labels=False):
     # plate. Cp's bottom plate is pgate, Cg's is vss_buf.
     cp_origin = (72.5, 20.5)
     place(cell, kit_device("cmim", w=f"{CP_SIZE[0]}u", l=f"{CP_SIZE[1]}u"), *cp_origin)
-    cg_origin = (83.5, 0.8)
+    cg_origin = (82.0, 0.8)
     place(cell, kit_device("cmim", w=f"{CG_SIZE[0]}u", l=f"{CG_SIZE[1]}u"), *cg_origin)
     box(cell, METAL[5], 69.0, 11.0, 80.0, 16.5)
     via_array(cell, 5, 73.0, 11.5, 79.5, 16.0)
@@ -92,7 +92,7 @@ def draw_buffer(labels=False):
     box(cell, METAL[2], mos_x, 4.0, 84.0, 6.0)
     via_stack(cell, 1, 5, 79.5, 0.5, 84.0, 6.0)
     box(cell, METAL[5], 79.5, 0.5, WIDTH, 6.0)
-    vss_buf = (WIDTH - 4.0, 0.8, WIDTH, 6.0)
+    vss_buf = (WIDTH - 2.5, 0.8, WIDTH, 6.0)
 
     # OUTPUT COUPLING CO
     # Two plates in the strip below, top plates (drain) joined on TopMetal1, bottom plates (rfout)

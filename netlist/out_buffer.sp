@@ -17,15 +17,15 @@ xcp gate pgate cap_cmim w=36u l=50.5u ; 2.7 pF, about five times the pMOS gate
 xrp pbias pgate vss rhigh w=0.5u l=11u ; 30 kohm, 2.3 us with xcp, and it keeps the signal out of pbias
 
 * FEEDBACK
-* Output resistance (Rf + Rs) / (1 + gm Rs) with Rs the gate's source impedance; 340 ohm with about
+* Output resistance (Rf + Rs) / (1 + gm Rs) with Rs the gate's source impedance; 320 ohm with about
 * 45 mS puts it near 55 ohm. The feedback also loads the tank, so S21 falls as Rf does.
-xrf drain gate vss rppd w=2u l=2.35u ; 305 ohm of body, about 340 ohm with its heads
+xrf drain gate vss rppd w=2u l=2.2u ; 286 ohm of body, about 320 ohm with its heads
 
 * GATE CAPACITANCE
 * Cgd puts a capacitance across Rf, which makes the output capacitive. A gate node slightly
 * capacitive at 2.44 GHz turns the feedback's reactance inductive and cancels it: without xcg the
 * output was 37 - j32 ohm, with it about 55 - j27 ohm behind Co.
-xcg gate vss_buf cap_cmim w=20.4u l=17u ; 0.52 pF
+xcg gate vss_buf cap_cmim w=23.4u l=16.6u ; 0.58 pF
 
 * OUTPUT COUPLING
 * Two plates because one MIM device holds at most 5625 um2; 10 pF is 6.5 ohm at 2.44 GHz.
