@@ -25,6 +25,54 @@ Output buffer
   saved, so ngspice wrote nothing. Every bench now saves exactly what it writes, and
   the post scripts fail on a missing file.
 
+The matched buffer at half the current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The buffer became an nMOS and a pMOS that both amplify (250 um and 188 um), with Rf of
+320 ohm from the shared drain to the nMOS gate, the pMOS gate coupled through 2.7 pF and
+held at pbias through 30 kohm of rhigh, 0.58 pF from the gate to vss_buf and 10 pF of Co.
+Figures below are from exploration decks (the extraction with the old buffer's devices taken
+out and the schematic buffer put in, not committed), from the buffer block bench and from
+``signoff sim`` on the extraction, as named.
+
+- **The tank is not 1.5 kohm.** The stage's impedance at its drain with the buffer cut is
+  25.0 + j62.7 ohm at ss_cold and 22.8 + j56.3 ohm at ff_cold (an .ac of the extracted
+  amplifier in its package), that is 182 and 162 ohm in parallel with 4.7 and 4.3 nH. The
+  transformer's feedback through M1 (about gm M / L1) sets the real part, not Rd. So the
+  output resistance (Rf + Rs) / (1 + gm Rs) reaches 50 ohm with Rf of a few hundred ohms,
+  not kilohms. The block bench drives the buffer from these two impedances.
+- **Lowering Rf alone did not match the output.** A first cut (Rf 150 to 600 ohm, Cc 3 pF,
+  Co 5.4 pF, no gate capacitor) left S22 at -3.3 to -8.1 dB, with an output of 37 - j32 ohm
+  at Rf 150 ohm: capacitive, whatever Rf. Cause: Cgd lies across Rf and the drain's own
+  capacitance reads about 0.7 pF, and with the gate node resonant or inductive the feedback
+  passes that reactance to the output. Fix: 0.58 pF from the gate to vss_buf makes the gate
+  node slightly capacitive at 2.44 GHz, which turns the feedback's reactance inductive, and
+  Co grew from 5.4 to 10 pF (two plates, because MIM.g allows 5625 um2 a device). Cc stays
+  large (6.9 pF): at 4 pF S22 was 1.4 dB worse, because the gate then sees less of the
+  tank's real part.
+- **A current-set nMOS with a self-biased pMOS gave gain but no match.** With the nMOS gate
+  fed from the gate feed's filtered replica node and the pMOS diode-biased through Rf, both
+  devices ran near gm/ID 15 and S21 rose by 1 to 2 dB, but the wider pMOS's capacitance left
+  the output at about 31 - j34 ohm (S22 no better than -6.3 dB over 60 exploration points)
+  and the S12 drop fell under 10 dB at ff_cold at most of them. It was dropped; the pMOS takes its
+  current from pbias by finger ratio to xmpref as the mirror's other devices do.
+- **Gain and match trade at this current.** Over about 200 exploration points the buffer's
+  current (94 pMOS fingers of 25 uA, 2.35 mA at tt) was held where power at ff, 1.32 V and
+  85 C stays under 9 mW; more Cg or less Rf buys S22 and costs S21 at ss_cold about one for
+  one.
+- **The first drawing missed S22 at ss_cold and DRC.** On the extraction, Cg of 0.52 pF and
+  Rf of 340 ohm gave S22 of -9.77 dB at ss_cold, and the TopMetal1 strap from the drain
+  column to Co lay 0.5 um from the decoupling array's TopMetal1 (TM1.b). Fix: Cg 0.58 pF
+  and Rf 320 ohm, and the strap moved up 1.3 um.
+- **Where it stands.** ``signoff sim`` on the extraction (2026-12-24): greatest S22 in band
+  -11.32 dB at tt, -11.12 dB at ss_hot, -10.32 dB at ss_cold and -10.87 dB at ff_cold; S21
+  14.24, 13.38, 12.32 and 14.74 dB; mu 1.049 or more; S12 drop 11.18 dB or more; power
+  5.19 mW at tt and 8.64 mW at ff_cold and 85 C; compression -0.13 dB at ss_cold and
+  -0.08 dB at ff_cold, ringdown 0.013 mV or less; noise figure 3.52 dB at ss_hot. Not met:
+  the greatest S11 from 2.36 to 2.52 GHz is -9.72 dB at ff_cold against -10 (the S11 band
+  moved about 60 MHz down with the new buffer's load on the tank; a smaller Cc moved it
+  further), and the least S21 in band at ss_cold is 11.88 dB.
+
 Bias and gate feed
 ------------------
 
