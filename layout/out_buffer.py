@@ -5,9 +5,9 @@ from kit import METAL, Mos, add_ports, box, kit_device, place, shield, snap, via
 # The buffer's pMOS (xmp) and its bias resistor (xrp) are drawn in the bias's pMOS row.
 CC_SIDE = 68.0  # xcc
 CP_SIZE = (36.0, 50.5)  # xcp, w and l
-CG_SIZE = (23.4, 16.6)  # xcg
+CG_SIZE = (23.4, 12.0)  # xcg
 CO_SIZE = (26.5, 126.0)  # xco1 and xco2, one MIM device holds at most 5625 um2
-RF_SIZE = (2.0, 2.2)  # xrf, w and l
+RF_SIZE = (2.0, 1.9)  # xrf, w and l
 HEIGHT = 72.0
 WIDTH = 110.0
 
