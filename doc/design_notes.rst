@@ -29,8 +29,8 @@ The matched buffer at half the current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The buffer became an nMOS and a pMOS that both amplify (250 um and 188 um), with Rf of
-320 ohm from the shared drain to the nMOS gate, the pMOS gate coupled through 2.7 pF and
-held at pbias through 30 kohm of rhigh, 0.58 pF from the gate to vss_buf and 10 pF of Co.
+280 ohm from the shared drain to the nMOS gate, the pMOS gate coupled through 2.7 pF and
+held at pbias through 30 kohm of rhigh, 0.42 pF from the gate to vss_buf and 10 pF of Co.
 Figures below are from exploration decks (the extraction with the old buffer's devices taken
 out and the schematic buffer put in, not committed), from the buffer block bench and from
 ``signoff sim`` on the extraction, as named.
@@ -45,7 +45,7 @@ out and the schematic buffer put in, not committed), from the buffer block bench
   Co 5.4 pF, no gate capacitor) left S22 at -3.3 to -8.1 dB, with an output of 37 - j32 ohm
   at Rf 150 ohm: capacitive, whatever Rf. Cause: Cgd lies across Rf and the drain's own
   capacitance reads about 0.7 pF, and with the gate node resonant or inductive the feedback
-  passes that reactance to the output. Fix: 0.58 pF from the gate to vss_buf makes the gate
+  passes that reactance to the output. Fix: 0.42 pF from the gate to vss_buf makes the gate
   node slightly capacitive at 2.44 GHz, which turns the feedback's reactance inductive, and
   Co grew from 5.4 to 10 pF (two plates, because MIM.g allows 5625 um2 a device). Cc stays
   large (6.9 pF): at 4 pF S22 was 1.4 dB worse, because the gate then sees less of the
@@ -58,20 +58,25 @@ out and the schematic buffer put in, not committed), from the buffer block bench
   current from pbias by finger ratio to xmpref as the mirror's other devices do.
 - **Gain and match trade at this current.** Over about 200 exploration points the buffer's
   current (94 pMOS fingers of 25 uA, 2.35 mA at tt) was held where power at ff, 1.32 V and
-  85 C stays under 9 mW; more Cg or less Rf buys S22 and costs S21 at ss_cold about one for
-  one.
+  85 C stays under 9 mW. More Cg or less Rf buys S22 and costs S21 at ss_cold; more Cg also
+  costs the S11 guard band at ff_cold (below).
 - **The first drawing missed S22 at ss_cold and DRC.** On the extraction, Cg of 0.52 pF and
   Rf of 340 ohm gave S22 of -9.77 dB at ss_cold, and the TopMetal1 strap from the drain
   column to Co lay 0.5 um from the decoupling array's TopMetal1 (TM1.b). Fix: Cg 0.58 pF
   and Rf 320 ohm, and the strap moved up 1.3 um.
-- **Where it stands.** ``signoff sim`` on the extraction (2026-12-24): greatest S22 in band
-  -11.32 dB at tt, -11.12 dB at ss_hot, -10.32 dB at ss_cold and -10.87 dB at ff_cold; S21
-  14.24, 13.38, 12.32 and 14.74 dB; mu 1.049 or more; S12 drop 11.18 dB or more; power
-  5.19 mW at tt and 8.64 mW at ff_cold and 85 C; compression -0.13 dB at ss_cold and
-  -0.08 dB at ff_cold, ringdown 0.013 mV or less; noise figure 3.52 dB at ss_hot. Not met:
-  the greatest S11 from 2.36 to 2.52 GHz is -9.72 dB at ff_cold against -10 (the S11 band
-  moved about 60 MHz down with the new buffer's load on the tank; a smaller Cc moved it
-  further), and the least S21 in band at ss_cold is 11.88 dB.
+- **That fix missed the S11 guard band at ff_cold.** With Cg 0.58 pF and Rf 320 ohm every
+  corner had S22 under -10.3 dB, but the greatest S11 from 2.36 to 2.52 GHz was -9.72 dB at
+  ff_cold: the S11 band had moved about 60 MHz down (2.21 to 2.51 GHz) with the new
+  buffer's load on the tank. A smaller Cc or a larger Cg made it worse. Fix:
+  Cg 0.42 pF and Rf 280 ohm, which gives up part of S22 at ss_cold for the guard band.
+- **Where it stands.** ``signoff sim`` on the extraction (2026-12-24, no mismatch samples):
+  greatest S22 in band -10.87 dB at tt, -11.18 dB at ss_hot, -10.48 dB at ss_cold and
+  -10.31 dB at ff_cold; S21 13.97, 13.36, 12.30 and 14.28 dB; least S21 in band 11.97 dB at
+  ss_cold; greatest S11 from 2.36 to 2.52 GHz -10.10 dB at ff_cold; mu 1.050 or more; S12
+  drop 11.42 dB or more; compression -0.12 dB at ss_cold and -0.07 dB at ff_cold, ringdown
+  0.011 mV or less; noise figure 3.53 dB at ss_hot; two-tone intercept -6.18 dBm at ss_hot;
+  power 5.19 mW at tt and 8.64 mW at ff_cold and 85 C. The margins on S22 and on the guard
+  band are 0.3 and 0.1 dB at ff_cold.
 
 Bias and gate feed
 ------------------

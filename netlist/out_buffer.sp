@@ -18,14 +18,14 @@ xrp pbias pgate vss rhigh w=0.5u l=11u ; 30 kohm, 1250 times xcp's 24 ohm at 2.4
 
 * FEEDBACK
 * Output resistance (Rf + Rs) / (1 + gm Rs) with Rs the gate's source impedance; 280 ohm with 38 mS
-* (ss_cold) to 53 mS (ff_cold) puts its real part at 58 to 39 ohm on the block bench. The feedback
+* (ss_cold) to 53 mS (ff_cold) puts its real part at 49 to 36 ohm on the block bench. The feedback
 * also loads the tank, so S21 falls as Rf does.
 xrf drain gate vss rppd w=2u l=1.9u ; 247 ohm of body, about 280 ohm with its heads
 
 * GATE CAPACITANCE
 * Cgd puts a capacitance across Rf, which makes the output capacitive. A gate node slightly
 * capacitive at 2.44 GHz turns the feedback's reactance inductive and cancels part of it. A first cut
-* without it (Rf 150 ohm, Co 5.4 pF) had an output of 37 - j32 ohm; this one has 58 - j23 ohm at
+* without it (Rf 150 ohm, Co 5.4 pF) had an output of 37 - j32 ohm; this one has 49 - j25 ohm at
 * ss_cold on the block bench.
 xcg gate vss_buf cap_cmim w=23.4u l=12u ; 0.42 pF, more costs S11 above the band at ff_cold
 
