@@ -69,6 +69,12 @@ out and the schematic buffer put in, not committed), from the buffer block bench
   ff_cold: the S11 band had moved about 60 MHz down (2.21 to 2.51 GHz) with the new
   buffer's load on the tank. A smaller Cc or a larger Cg made it worse. Fix:
   Cg 0.42 pF and Rf 280 ohm, which gives up part of S22 at ss_cold for the guard band.
+- **The model bench no longer runs.** ``signoff sim signoff/spirx.toml model --corner tt``
+  stops with "expected one buffer load in the core, found 0": the model and its bench take
+  the buffer as one amplifying nMOS behind a stopper with a pMOS load gated by pbias, and the
+  new pMOS is gated by pgate and amplifies. The model's rows (model_s21, model_s11,
+  model_s12_neutralised and the stretch row iip3) give no value until the model takes a
+  second amplifying device. Not mended.
 - **Where it stands.** ``signoff sim`` on the extraction (2026-12-24, no mismatch samples):
   greatest S22 in band -10.87 dB at tt, -11.18 dB at ss_hot, -10.48 dB at ss_cold and
   -10.31 dB at ff_cold; S21 13.97, 13.36, 12.30 and 14.28 dB; least S21 in band 11.97 dB at
