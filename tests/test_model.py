@@ -560,9 +560,10 @@ def test_schematic_of_the_project_partitions(tmp_path):
     path.write_text("\n".join((ROOT / "netlist" / f"{cell}.sp").read_text() for cell in cells))
     amplifier, buffer_device, blocks = model_bench.partition(model_bench.read_core(path))
     assert amplifier.line == "xstage_xm1 drain gate source vss sg13_lv_nmos w=200u l=0.13u ng=80"
-    assert buffer_device.line == "xbuf_xmn xbuf_drain xbuf_stopper vss_buf vss sg13_lv_nmos w=125u l=0.13u ng=50"
+    assert buffer_device.line == "xbuf_xmn xbuf_drain xbuf_gate vss_buf vss sg13_lv_nmos w=250u l=0.13u ng=50"
     names = {name: sorted(device.name for device in members) for name, members in blocks.items()}
-    assert "xbuf_xrstop" in names["buffer"]
+    assert names["buffer"] == ["xbuf_xcc", "xbuf_xcg", "xbuf_xco1", "xbuf_xco2", "xbuf_xcp", "xbuf_xmn", "xbuf_xmp",
+                               "xbuf_xrf", "xbuf_xrp"]
     assert names["stage_supply"] == ["xstage_xcstage1", "xstage_xcstage2", "xstage_xcstage3", "xstage_xcstage4",
                                      "xstage_xcstage5", "xstage_xcstage6", "xstage_xrfilt"]
     assert len(names["decap"]) == 14 and len(names["bias"]) == 9 and len(names["feed"]) == 5
