@@ -176,7 +176,7 @@ def draw_bias(labels=False):
     cell.add(gdstk.Reference(kit_device("rhigh", w="0.5u", l=f"{PGATE_RESISTOR}u", b=0), (rxp, ryp), rotation=math.pi / 2))
     box(cell, METAL[1], rxp - PGATE_RESISTOR - 0.41, bar_top - 0.3, rxp - PGATE_RESISTOR - 0.15, ryp + 0.48)
     box(cell, METAL[1], rxp + 0.15, bar_top - 0.3, rxp + 0.41, ryp + 0.48)
-    xmp_right = drain_strips_x1 = [s for s, n in zip(pmos_strips, pmos_nets) if n == "bufdrain"][-1][0]
+    xmp_right = [strip for strip, name in zip(pmos_strips, pmos_nets) if name == "bufdrain"][-1][0]
     pgate_via = (snap(xmp_right - 2.0), pmos_bar[1], snap(xmp_right), bar_top)
     via_array(cell, 1, *pgate_via)
     pgate_track = (snap(bar_top + 2.6), snap(bar_top + 3.6))
