@@ -31,8 +31,8 @@ BENCH_SUPPLY = "bench"  # the net of the model bench's supply source
 PACKAGE_DECK = Path("benches/model/amplifier.sp")
 EXTRA_FREQUENCIES = ("difference", "second")
 FIT_SPAN = 0.06  # volts either side of the bias for the power series
-DEVICES = ("m1", "buffer", "load")  # M1, the buffer's nMOS and its pMOS load
-GRIDS = {"m1": "m1", "buffer": "mbuf", "load": "mload"}  # device -> its grid in the parameter file
+DEVICES = ("m1", "buffer", "pmos")  # M1, the buffer's nMOS and its pMOS
+GRIDS = {"m1": "m1", "buffer": "mbuf", "pmos": "mbufp"}  # device -> its grid in the parameter file
 # The grids reach the peak swing of two tones of -30 dBm each, about 60 mV of vgs and 100 mV
 # of vds, so the fitted series holds over the voltages that the intercept is measured at.
 GATE_SPAN = 0.06  # volts of vgs either side of the bias on the grids
@@ -162,7 +162,8 @@ class Amplifier:
     blocks: dict  # name -> {"ports": tuple, frequency key -> matrix}
     buffer_noise: numpy.ndarray  # short-circuit noise current PSD at (drain, rfout), per frequency
     buffer_gate: dict  # frequency key -> (gate voltage per port voltage, per internal current)
-    buffer_drain: dict  # frequency key -> the same for the device's drain
+    buffer_pgate: dict  # frequency key -> the same for the pMOS gate
+    buffer_drain: dict  # frequency key -> the same for the devices' drain
     buffer_drive: dict  # frequency key -> short-circuit port currents per internal current
     m1_series: PowerSeries
     buffer_series: PowerSeries
@@ -459,10 +460,11 @@ def build(data, root):
     buffer_noise = numpy.stack([input_v2 * abs(buffer_y[:, 0, 0] + 1 / NOISE_SOURCE) ** 2,
                                 output_v2 * abs(buffer_y[:, 1, 1] + 1 / Z0) ** 2], axis=1)
 
-    buffer_gate, buffer_drain, buffer_drive = {}, {}, {}
+    buffer_gate, buffer_pgate, buffer_drain, buffer_drive = {}, {}, {}, {}
     for key in ("band",) + EXTRA_FREQUENCIES:
         entry = data["buffer_internal"][key]
         for name, store, size in (("gate", buffer_gate, len(BUFFER_PORTS) + 1),
+                                  ("pgate", buffer_pgate, len(BUFFER_PORTS) + 1),
                                   ("drain", buffer_drain, len(BUFFER_PORTS) + 1),
                                   ("drive", buffer_drive, len(BUFFER_PORTS))):
             real = finite(entry[f"{name}_real"], f"buffer {name}")
@@ -474,7 +476,7 @@ def build(data, root):
 
     grids = data["grids"]
     slopes = {"m1": (m1["gm"], m1["gds"]), "buffer": (data["buffer_op"]["gm"], data["buffer_op"]["gds"]),
-              "load": (data["load_op"]["gm"], data["load_op"]["gds"])}
+              "pmos": (data["pmos_op"]["gm"], data["pmos_op"]["gds"])}
     series = {name: checked_slopes(drain_series(grids[GRIDS[name]], name), *slopes[name], name) for name in DEVICES}
 
     return Amplifier(
@@ -487,6 +489,7 @@ def build(data, root):
         blocks=blocks,
         buffer_noise=buffer_noise,
         buffer_gate=buffer_gate,
+        buffer_pgate=buffer_pgate,
         buffer_drain=buffer_drain,
         buffer_drive=buffer_drive,
         m1_series=power_series(data["m1_sweep"], "M1"),
@@ -655,9 +658,10 @@ def buffer_vgs_row(amplifier, key, index):
 
 
 def buffer_inner(amplifier, key, index, voltages, probe=0.0):
-    """Voltages of the buffer device's gate and drain, from its ports and the current drawn at its drain."""
+    """Voltages of the buffer's nMOS gate, pMOS gate and drain, from its ports and the current drawn at its drain."""
     ports = numpy.array([voltages[node] for node in BUFFER_PORTS] + [probe])
-    return amplifier.buffer_gate[key][index] @ ports, amplifier.buffer_drain[key][index] @ ports
+    return tuple(inner[key][index] @ ports for inner in (amplifier.buffer_gate, amplifier.buffer_pgate,
+                                                           amplifier.buffer_drain))
 
 
 def buffer_injection(amplifier, key, index, current):
@@ -771,11 +775,11 @@ def centre_index(amplifier):
 
 def controls(amplifier, key, index, voltages, probe=0.0):
     """(vgs, vds) of each device, from the node voltages and the current drawn at the buffer's drain."""
-    gate, drain = buffer_inner(amplifier, key, index, voltages, probe)
+    gate, pgate, drain = buffer_inner(amplifier, key, index, voltages, probe)
     return {
         "m1": (voltages["gate"] - voltages["source"], voltages["drain"] - voltages["source"]),
         "buffer": (gate - voltages["vss_buf"], drain - voltages["vss_buf"]),
-        "load": (voltages["pbias"] - voltages["vdd"], drain - voltages["vdd"]),
+        "pmos": (pgate - voltages["vdd"], drain - voltages["vdd"]),
     }
 
 
@@ -783,12 +787,12 @@ def nonlinear_currents(amplifier, key, index, currents):
     """Node currents of each device's drain current, drawn at its drain and returned at its source,
     and the current drawn at the buffer's drain.
 
-    The buffer block was measured with a probe from the drain to vss_buf, so the load's current
+    The buffer block was measured with a probe from the drain to vss_buf, so the pMOS current
     is that probe and a current from vss_buf to vdd outside the block.
     """
-    m1, buffer, load = (currents[name] for name in DEVICES)
-    probe = buffer + load
-    injected = {"drain": -m1, "source": m1, "vss_buf": -load, "vdd": load}
+    m1, buffer, pmos = (currents[name] for name in DEVICES)
+    probe = buffer + pmos
+    injected = {"drain": -m1, "source": m1, "vss_buf": -pmos, "vdd": pmos}
     for node, value in buffer_injection(amplifier, key, index, probe).items():
         injected[node] = injected.get(node, 0) + value
     return injected, probe
@@ -836,7 +840,7 @@ def describing_gm(series, amplitude, hold_mean):
     """Fundamental transconductance of a device driven by amplitude about its bias.
 
     With hold_mean the gate's DC shifts until the mean current equals the bias current, as in
-    the buffer, whose load and feedback fix its current. M1's gate and source hold their DC.
+    the buffer, whose pMOS and feedback fix its current. M1's gate and source hold their DC.
     """
     if amplitude < 1e-4:
         return series.g1
@@ -866,7 +870,11 @@ def describing_gm(series, amplitude, hold_mean):
 
 
 def compression(amplifier, input_dbm):
-    """Gain in dB at each available input power, from describing-function transconductances."""
+    """Gain in dB at each available input power, from describing-function transconductances.
+
+    The buffer's pMOS keeps its small-signal gm here. Its third-order term is at most a thirtieth
+    of the nMOS's at the corners, and its gate swings about 0.8 times as far.
+    """
     index = centre_index(amplifier)
     gains = []
     for dbm in input_dbm:

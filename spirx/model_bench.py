@@ -45,7 +45,7 @@ BLOCK_PORTS = {
 }
 OP_VARIABLES = ("ids", "vgs", "vds", "vsb", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdg", "cdb", "csb",
                 "cgsol", "cgdol", "cjs", "cjd", "sid")
-NODE_VOLTAGES = MODEL_NODES + ("xbuf_gate", "xbuf_drain")
+NODE_VOLTAGES = MODEL_NODES + ("xbuf_gate", "xbuf_pgate", "xbuf_drain")
 GRIDS = tuple(model.GRIDS.values())
 
 # Each block run covers the band, the 1 MHz tone difference and the second harmonic.
@@ -274,25 +274,26 @@ def partition(devices):
     return amplifier, buffer_device, blocks
 
 
-def buffer_load(blocks):
-    """The buffer's pMOS load, from pbias to its drain, with its source and bulk on vdd."""
-    load = one(blocks["buffer"], "buffer load", lambda d: d.model == "sg13_lv_pmos" and d.nets[1] == "pbias"
+def buffer_pmos(blocks):
+    """The buffer's pMOS, from its drain to vdd with its bulk on vdd, gated by a net of the buffer's own."""
+    pmos = one(blocks["buffer"], "buffer pMOS", lambda d: d.model == "sg13_lv_pmos"
                and {d.nets[0], d.nets[2]} == {"xbuf_drain", "vdd"})
-    if set(load.nets) != {"xbuf_drain", "pbias", "vdd"}:
-        raise BenchError(f"the buffer load {load.name} is on {load.nets}, not with its bulk on vdd")
-    return load
+    gate = pmos.nets[1]
+    if not gate.startswith("xbuf_") or gate == "xbuf_drain" or set(pmos.nets) != {"xbuf_drain", gate, "vdd"}:
+        raise BenchError(f"the buffer pMOS {pmos.name} is on {pmos.nets}, not gated inside the buffer with its bulk on vdd")
+    return pmos
 
 
 # GENERATED NETLISTS
 
-def block_subcircuit(name, devices, ports, buffer_gate="xbuf_gate"):
+def block_subcircuit(name, devices, ports, buffer_gate="xbuf_gate", pmos_gate="xbuf_pgate"):
     """A block cut from the core, with every model node it touches as a port."""
     for net in sorted({net for device in devices for net in device.nets}):
         if net == "0":
             raise BenchError(f"block {name} touches the global ground")
         if net in MODEL_NODES and net not in ports:
             raise BenchError(f"block {name} touches {net}, which is not one of its ports")
-    extra = f" xbuf_drain {buffer_gate}" if name == "buffer" else ""
+    extra = f" xbuf_drain {buffer_gate} {pmos_gate}" if name == "buffer" else ""
     lines = [f".subckt block_{name} {' '.join(ports)}{extra}"]
     lines += [device.line for device in devices]
     lines.append(f".ends block_{name}")
@@ -311,7 +312,7 @@ def block_run_deck():
     for name, ports in BLOCK_PORTS.items():
         for port in ports:
             lines.append(f"v{name}_{port} {name}_{port} 0 dc {{v_{port}}} ac 0")
-        extra = " buffer_probe buffer_gate" if name == "buffer" else ""
+        extra = " buffer_probe buffer_gate buffer_pgate" if name == "buffer" else ""
         lines.append(f"x{name} {' '.join(f'{name}_{port}' for port in ports)}{extra} block_{name}")
     lines.append("ibuffer_probe buffer_probe buffer_vss_buf dc 0 ac 0")
     lines += ["", ".control"]
@@ -329,8 +330,8 @@ def block_run_deck():
     return "\n".join(lines) + "\n"
 
 
-def write_core(devices, amplifier, buffer_device, load, path):
-    renamed = {id(amplifier): "xm1", id(buffer_device): "xmbuf", id(load): "xmload"}
+def write_core(devices, amplifier, buffer_device, pmos, path):
+    renamed = {id(amplifier): "xm1", id(buffer_device): "xmbuf", id(pmos): "xmbufp"}
     lines = [f".subckt spirx_core {' '.join(CORE_PORTS)}"]
     for device in devices:
         if id(device) in renamed:
@@ -384,7 +385,7 @@ def echoed(log, names, prefix=""):
 
 def block_vectors():
     return ([f"i(v{name}_{port})" for name, ports in BLOCK_PORTS.items() for port in ports]
-            + ["v(buffer_gate)", "v(buffer_probe)"])
+            + ["v(buffer_gate)", "v(buffer_pgate)", "v(buffer_probe)"])
 
 
 def block_runs(folder, sweep):
@@ -411,7 +412,7 @@ def closed_on_ports(name, sweep, matrix):
 
 
 def blocks_and_buffer(folder):
-    """Y matrices of the blocks, and the buffer device's gate, drain and drive, at each sweep."""
+    """Y matrices of the blocks, and the buffer devices' gates, the drain and the drive, at each sweep."""
     blocks = {name: {"ports": list(ports)} for name, ports in BLOCK_PORTS.items()}
     internal, frequencies = {}, {}
     for sweep in SWEEPS:
@@ -427,11 +428,12 @@ def blocks_and_buffer(folder):
             blocks[name][sweep] = complex_entry(matrix)
         buffer_ports = BLOCK_PORTS["buffer"]
         inner = {}
-        for node in ("gate", "probe"):
+        for node in ("gate", "pgate", "probe"):
             inner[node] = numpy.stack([runs[column][f"v(buffer_{node})"] for column in range(len(buffer_ports))]
                                       + [runs[RUNS - 1][f"v(buffer_{node})"]], axis=1)
         drive = numpy.stack([runs[RUNS - 1][f"i(vbuffer_{port})"] for port in buffer_ports], axis=1)
         internal[sweep] = {"gate_real": inner["gate"].real.tolist(), "gate_imag": inner["gate"].imag.tolist(),
+                           "pgate_real": inner["pgate"].real.tolist(), "pgate_imag": inner["pgate"].imag.tolist(),
                            "drain_real": inner["probe"].real.tolist(), "drain_imag": inner["probe"].imag.tolist(),
                            "drive_real": drive.real.tolist(), "drive_imag": drive.imag.tolist()}
     return frequencies, blocks, internal
@@ -456,8 +458,8 @@ def measure(folder):
     osdi_init(folder)
     devices = read_core(os.environ["SIGNOFF_NETLIST"])
     amplifier, buffer_device, blocks = partition(devices)
-    load = buffer_load(blocks)
-    write_core(devices, amplifier, buffer_device, load, folder / "core.spice")
+    pmos = buffer_pmos(blocks)
+    write_core(devices, amplifier, buffer_device, pmos, folder / "core.spice")
     header = os.environ["SIGNOFF_HEADER"]
     coupling = transformer_settings(header)
     (folder / "setup.spice").write_text("".join(f".include {path}\n" for path in (
@@ -471,13 +473,14 @@ def measure(folder):
     voltages = echoed(log, NODE_VOLTAGES, "v_")
     m1 = echoed(log, OP_VARIABLES, "m1_")
     buffer_op = echoed(log, ("ids", "vgs", "vds", "gm", "gds"), "mbuf_")
-    load_op = echoed(log, ("ids", "vgs", "vds", "gm", "gds"), "mload_")
+    pmos_op = echoed(log, ("ids", "vgs", "vds", "gm", "gds"), "mbufp_")
 
     # blocks at the same operating point
-    subcircuits = [block_subcircuit(name, blocks[name], BLOCK_PORTS[name], buffer_device.nets[1]) for name in BLOCK_PORTS]
+    subcircuits = [block_subcircuit(name, blocks[name], BLOCK_PORTS[name], buffer_device.nets[1], pmos.nets[1])
+                   for name in BLOCK_PORTS]
     subcircuits.append(f".subckt m1_alone drain gate source vss\n{amplifier.line}\n.ends m1_alone")
     subcircuits.append(f".subckt mbuf_alone xbuf_drain {buffer_device.nets[1]} vss_buf vss\n{buffer_device.line}\n.ends mbuf_alone")
-    subcircuits.append(f".subckt mload_alone xbuf_drain pbias vdd\n{load.line}\n.ends mload_alone")
+    subcircuits.append(f".subckt mbufp_alone xbuf_drain {pmos.nets[1]} vdd\n{pmos.line}\n.ends mbufp_alone")
     (folder / "blocks.spice").write_text("\n".join(subcircuits) + "\n")
     (folder / "bias.spice").write_text("".join(f".param v_{name}={value:.9g}\n" for name, value in voltages.items()))
     (folder / "setup_blocks.spice").write_text(f".include {header}\n.include blocks.spice\n.include bias.spice\n")
@@ -516,7 +519,7 @@ def measure(folder):
         "buffer_noise": {"output_v2": (buffer_output_noise ** 2).tolist(), "input_v2": (buffer_input_noise ** 2).tolist()},
         "m1_sweep": {"vg": m1_gate.tolist(), "id": m1_current.tolist()},
         "buffer_sweep": {"vg": buffer_gate.tolist(), "id": buffer_current.tolist()},
-        "load_op": load_op,
+        "pmos_op": pmos_op,
         "grids": {name: drain_grid(folder, f"{name}_grid.txt") for name in GRIDS},
         "transformer": coupling,
         "floating_elements_dropped": len(blocks["floating"]),

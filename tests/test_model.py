@@ -359,6 +359,7 @@ def synthetic_parameters():
                      "difference": entry(1, len(names), 1e-3), "second": entry(1, len(names), 1e-3 + 2e-3j)}
               for name, names in ports.items()}
     internal = {key: {"gate_real": [[0.5, 0.1, 0.0, 0.0, 0.0, 0.0, -10.0]] * points, "gate_imag": [[0.0] * 7] * points,
+                      "pgate_real": [[0.4, 0.1, 0.0, 0.0, 0.0, 0.0, -8.0]] * points, "pgate_imag": [[0.0] * 7] * points,
                       "drain_real": [[0.1, 0.6, 0.0, 0.0, 0.0, 0.0, -40.0]] * points, "drain_imag": [[0.0] * 7] * points,
                       "drive_real": [[0.0, -0.5, 0.0, 0.0, 0.0, 0.5]] * points, "drive_imag": [[0.0] * 6] * points}
                 for key, points in (("band", 3), ("difference", 1), ("second", 1))}
@@ -368,11 +369,11 @@ def synthetic_parameters():
               csb=4e-15, cgsol=130e-15, cgdol=110e-15, cjs=99e-15, cjd=72e-15, sid=7e-22)
     return {"corner": "tt", "temperature_c": 27.0, "vdd": 1.2, "frequency_hz": frequency,
             "extra_frequency_hz": {"difference": 1e6, "second": 4.88e9}, "voltages": {}, "m1": m1,
-            "buffer_op": {"ids": 5e-3, "gm": 0.04, "gds": 2.5e-3}, "load_op": {"ids": 5e-3, "gm": 0.04, "gds": 2.5e-3},
+            "buffer_op": {"ids": 5e-3, "gm": 0.04, "gds": 2.5e-3}, "pmos_op": {"ids": 5e-3, "gm": 0.04, "gds": 2.5e-3},
             "blocks": blocks, "buffer_internal": internal,
             "buffer_noise": {"output_v2": [1e-18] * 3, "input_v2": [1e-18] * 3},
             "m1_sweep": sweep, "buffer_sweep": sweep,
-            "grids": {"m1": grid({**KNOWN, "gds": 2e-3}), "mbuf": grid(KNOWN), "mload": grid(KNOWN)}}
+            "grids": {"m1": grid({**KNOWN, "gds": 2e-3}), "mbuf": grid(KNOWN), "mbufp": grid(KNOWN)}}
 
 
 def write(path, data):
@@ -391,6 +392,18 @@ def test_synthetic_parameters_solve(tmp_path):
     assert amplifier.drain_series["buffer"].x11 == pytest.approx(KNOWN["x11"], rel=1e-6)
 
 
+def test_pmos_gate_follows_the_buffer(tmp_path):
+    amplifier = model.read_parameters(write(tmp_path / "parameters.json", synthetic_parameters()), ROOT)
+    voltages = {node: 0.0 for node in model.NODES}
+    voltages["drain"] = 1.0
+    controls = model.controls(amplifier, "band", 1, voltages)
+    assert controls["pmos"] == pytest.approx((0.4, 0.1))
+    assert controls["buffer"] == pytest.approx((0.5, 0.1))
+    voltages = {node: 0.0 for node in model.NODES}
+    voltages["vdd"] = 1.0
+    assert model.controls(amplifier, "second", 0, voltages, probe=0.01)["pmos"] == pytest.approx((-1.08, -1.4))
+
+
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(model.ModelError, match="missing"):
         model.read_parameters(tmp_path / "absent.json", ROOT)
@@ -404,7 +417,8 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change", ["no_m1_gm", "nan_block", "short_sweep", "wrong_shape", "no_band_point",
-                                    "no_load_grid", "load_grid_off_bias", "no_buffer_drain", "buffer_drain_short"])
+                                    "no_pmos_grid", "pmos_grid_off_bias", "no_buffer_drain", "buffer_drain_short",
+                                    "no_pmos_gate", "pmos_gate_short"])
 def test_incomplete_parameter_file_fails(tmp_path, change):
     data = copy.deepcopy(synthetic_parameters())
     if change == "no_m1_gm":
@@ -417,14 +431,18 @@ def test_incomplete_parameter_file_fails(tmp_path, change):
         data["blocks"]["buffer"]["band"] = {"real": [[[0.0]]] * 3, "imag": [[[0.0]]] * 3}
     elif change == "no_band_point":
         data["frequency_hz"] = [2.40e9, 2.45e9, 2.48e9]
-    elif change == "no_load_grid":
-        del data["grids"]["mload"]
-    elif change == "load_grid_off_bias":
-        data["load_op"]["gm"] = 0.03
+    elif change == "no_pmos_grid":
+        del data["grids"]["mbufp"]
+    elif change == "pmos_grid_off_bias":
+        data["pmos_op"]["gm"] = 0.03
     elif change == "no_buffer_drain":
         del data["buffer_internal"]["second"]["drain_real"]
     elif change == "buffer_drain_short":
         data["buffer_internal"]["band"]["drain_real"] = [[0.1] * 6] * 3
+    elif change == "no_pmos_gate":
+        del data["buffer_internal"]["band"]["pgate_imag"]
+    elif change == "pmos_gate_short":
+        data["buffer_internal"]["difference"]["pgate_real"] = [[0.4, 0.1]]
     path = write(tmp_path / "parameters.json", data)
     with pytest.raises(model.ModelError):
         amplifier = model.read_parameters(path, ROOT)
@@ -490,7 +508,7 @@ def test_partition_of_a_flat_core():
     assert amplifier.name == "Xmerged2" and buffer_device.name == "Xmerged12"
     names = {name: sorted(device.name for device in members) for name, members in blocks.items()}
     assert names["cex"] == ["Xmerged8"] and names["ct"] == ["X23"] and names["rd"] == ["X849"] and names["cin"] == ["X715"]
-    assert names["buffer"] == ["X1306", "X978", "Xmerged12", "Xmerged7"]
+    assert names["buffer"] == ["X1212", "X1213", "X1306", "X978", "Xmerged12", "Xmerged7"]
     assert names["feed"] == ["X30"] and names["decap"] == ["X148"] and names["bias"] == ["X348"]
     assert names["stage_supply"] == ["X402", "X403"]
     assert names["wiring"] == ["Cw0", "Cw5", "Cw6", "Cw7"] and names["floating"] == ["Cw1", "Rfloat2"]
@@ -503,7 +521,7 @@ def test_block_cut_keeps_the_grounds_as_ports():
     assert text.splitlines() == [".subckt block_rd drain vdd_stage vss", "X849 drain vdd_stage vss rppd l=23.7u w=4u",
                                  ".ends block_rd"]
     buffer = model_bench.block_subcircuit("buffer", blocks["buffer"], model_bench.BLOCK_PORTS["buffer"])
-    assert buffer.startswith(".subckt block_buffer drain rfout vdd pbias vss vss_buf xbuf_drain xbuf_gate\n")
+    assert buffer.startswith(".subckt block_buffer drain rfout vdd pbias vss vss_buf xbuf_drain xbuf_gate xbuf_pgate\n")
     with pytest.raises(model_bench.BenchError, match="touches vss,"):
         model_bench.block_subcircuit("rd", blocks["rd"], ("drain", "vdd_stage"))
 
@@ -548,6 +566,7 @@ def test_block_runs_drive_one_port_of_each_block():
     assert driven[5] == ["vwiring_pbias", "vbuffer_vss_buf"]
     assert driven[10] == ["vwiring_vss_buf"] and driven[11] == ["ibuffer_probe"]
     assert "ibuffer_probe buffer_probe buffer_vss_buf dc 0 ac 0" in text
+    assert "buffer_vss_buf buffer_probe buffer_gate buffer_pgate block_buffer" in text
     assert "vstage_supply_vdd_stage stage_supply_vdd_stage 0 dc {v_vdd_stage} ac 0" in text
 
 
@@ -588,6 +607,7 @@ def test_schematic_of_the_project_partitions(tmp_path):
     amplifier, buffer_device, blocks = model_bench.partition(model_bench.read_core(path))
     assert amplifier.line == "xstage_xm1 drain gate source vss sg13_lv_nmos w=200u l=0.13u ng=80"
     assert buffer_device.line == "xbuf_xmn xbuf_drain xbuf_gate vss_buf vss sg13_lv_nmos w=250u l=0.13u ng=50"
+    assert model_bench.buffer_pmos(blocks).line == "xbuf_xmp xbuf_drain xbuf_pgate vdd vdd sg13_lv_pmos w=188u l=0.3u ng=94"
     names = {name: sorted(device.name for device in members) for name, members in blocks.items()}
     assert names["buffer"] == ["xbuf_xcc", "xbuf_xcg", "xbuf_xco1", "xbuf_xco2", "xbuf_xcp", "xbuf_xmn", "xbuf_xmp",
                                "xbuf_xrf", "xbuf_xrp"]
@@ -644,16 +664,22 @@ def test_missing_or_garbled_drain_grid_fails(tmp_path, text):
         model_bench.drain_grid(tmp_path, "mbuf_grid.txt")
 
 
-def test_buffer_load_is_found():
+def test_buffer_pmos_is_found():
     _, _, blocks = model_bench.partition(model_bench.read_core(ROOT / "tests/cases/flat_core.spice"))
-    assert model_bench.buffer_load(blocks).name == "Xmerged7"
+    pmos = model_bench.buffer_pmos(blocks)
+    assert pmos.name == "Xmerged7" and pmos.nets[1] == "xbuf_pgate"
 
 
-def test_buffer_load_off_vdd_fails(tmp_path):
-    path = replaced_core(tmp_path, "Xmerged7 xbuf_drain pbias vdd vdd", "Xmerged7 xbuf_drain pbias vdd xbuf_well")
+@pytest.mark.parametrize("new, message", [
+    ("Xmerged7 vdd xbuf_pgate xbuf_drain xbuf_well", "bulk on vdd"),
+    ("Xmerged7 vdd pbias xbuf_drain vdd", "not gated inside the buffer"),
+    ("Xmerged7 vdd xbuf_pgate xbuf_other vdd", "found 0"),
+])
+def test_misplaced_buffer_pmos_fails(tmp_path, new, message):
+    path = replaced_core(tmp_path, "Xmerged7 vdd xbuf_pgate xbuf_drain vdd", new)
     _, _, blocks = model_bench.partition(model_bench.read_core(path))
-    with pytest.raises(model_bench.BenchError, match="bulk on vdd"):
-        model_bench.buffer_load(blocks)
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.buffer_pmos(blocks)
 
 
 def test_echoed_values_are_read():

@@ -45,6 +45,8 @@ let v_vss_buf = v(vss_buf)
 echo "v_vss_buf = $&v_vss_buf"
 let v_xbuf_gate = v(xdut.xcore.xbuf_gate)
 echo "v_xbuf_gate = $&v_xbuf_gate"
+let v_xbuf_pgate = v(xdut.xcore.xbuf_pgate)
+echo "v_xbuf_pgate = $&v_xbuf_pgate"
 let v_xbuf_drain = v(xdut.xcore.xbuf_drain)
 echo "v_xbuf_drain = $&v_xbuf_drain"
 let m1_ids = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
@@ -93,16 +95,16 @@ let mbuf_gm = @n.xdut.xcore.xmbuf.nsg13_lv_nmos[gm]
 echo "mbuf_gm = $&mbuf_gm"
 let mbuf_gds = @n.xdut.xcore.xmbuf.nsg13_lv_nmos[gds]
 echo "mbuf_gds = $&mbuf_gds"
-let mload_ids = @n.xdut.xcore.xmload.nsg13_lv_pmos[ids]
-echo "mload_ids = $&mload_ids"
-let mload_vgs = @n.xdut.xcore.xmload.nsg13_lv_pmos[vgs]
-echo "mload_vgs = $&mload_vgs"
-let mload_vds = @n.xdut.xcore.xmload.nsg13_lv_pmos[vds]
-echo "mload_vds = $&mload_vds"
-let mload_gm = @n.xdut.xcore.xmload.nsg13_lv_pmos[gm]
-echo "mload_gm = $&mload_gm"
-let mload_gds = @n.xdut.xcore.xmload.nsg13_lv_pmos[gds]
-echo "mload_gds = $&mload_gds"
+let mbufp_ids = @n.xdut.xcore.xmbufp.nsg13_lv_pmos[ids]
+echo "mbufp_ids = $&mbufp_ids"
+let mbufp_vgs = @n.xdut.xcore.xmbufp.nsg13_lv_pmos[vgs]
+echo "mbufp_vgs = $&mbufp_vgs"
+let mbufp_vds = @n.xdut.xcore.xmbufp.nsg13_lv_pmos[vds]
+echo "mbufp_vds = $&mbufp_vds"
+let mbufp_gm = @n.xdut.xcore.xmbufp.nsg13_lv_pmos[gm]
+echo "mbufp_gm = $&mbufp_gm"
+let mbufp_gds = @n.xdut.xcore.xmbufp.nsg13_lv_pmos[gds]
+echo "mbufp_gds = $&mbufp_gds"
 
 * S-PARAMETERS
 ac lin 9 2.40g 2.48g

@@ -9,7 +9,7 @@ vnoise_out_pbias noise_out_pbias 0 dc {v_pbias}
 vnoise_out_vss noise_out_vss 0 dc {v_vss}
 vnoise_out_vss_buf noise_out_vss_buf 0 dc {v_vss_buf}
 xnoise_out noise_out_in noise_out_out noise_out_vdd noise_out_pbias noise_out_vss noise_out_vss_buf
-+ noise_out_probe noise_out_gate block_buffer
++ noise_out_probe noise_out_gate noise_out_pgate block_buffer
 
 * BUFFER NOISE AT THE INPUT, 1 KOHM SOURCE, OUTPUT SHORTED
 vnoise_in_source noise_in_source 0 dc {v_drain} ac 1
@@ -20,7 +20,7 @@ vnoise_in_pbias noise_in_pbias 0 dc {v_pbias}
 vnoise_in_vss noise_in_vss 0 dc {v_vss}
 vnoise_in_vss_buf noise_in_vss_buf 0 dc {v_vss_buf}
 xnoise_in noise_in_in noise_in_out noise_in_vdd noise_in_pbias noise_in_vss noise_in_vss_buf
-+ noise_in_probe noise_in_gate block_buffer
++ noise_in_probe noise_in_gate noise_in_pgate block_buffer
 
 * DC SWEEPS ABOUT THE OPERATING POINT
 * Each device sits alone with every terminal at its operating point. vNAME_step moves the
@@ -39,12 +39,12 @@ vmbuf_bulk mbuf_bulk 0 dc {v_vss}
 vmbuf_bias mbuf_bias 0 dc {v_xbuf_gate}
 vmbuf_step mbuf_gate mbuf_bias dc 0
 xmbuf mbuf_drain mbuf_gate mbuf_source mbuf_bulk mbuf_alone
-vmload_drain mload_drain_bias 0 dc {v_xbuf_drain}
-vmload_drain_step mload_drain mload_drain_bias dc 0
-vmload_source mload_source 0 dc {v_vdd}
-vmload_bias mload_bias 0 dc {v_pbias}
-vmload_step mload_gate mload_bias dc 0
-xmload mload_drain mload_gate mload_source mload_alone
+vmbufp_drain mbufp_drain_bias 0 dc {v_xbuf_drain}
+vmbufp_drain_step mbufp_drain mbufp_drain_bias dc 0
+vmbufp_source mbufp_source 0 dc {v_vdd}
+vmbufp_bias mbufp_bias 0 dc {v_xbuf_pgate}
+vmbufp_step mbufp_gate mbufp_bias dc 0
+xmbufp mbufp_drain mbufp_gate mbufp_source mbufp_alone
 
 .control
 set num_threads=1
@@ -72,8 +72,8 @@ dc vm1_step -0.06 0.06 0.005 vm1_drain_step -0.1 0.1 0.005
 wrdata m1_grid.txt v(m1_gate,m1_bias) v(m1_drain,m1_drain_bias) i(vm1_drain)
 dc vmbuf_step -0.06 0.06 0.005 vmbuf_drain_step -0.1 0.1 0.005
 wrdata mbuf_grid.txt v(mbuf_gate,mbuf_bias) v(mbuf_drain,mbuf_drain_bias) i(vmbuf_drain)
-dc vmload_step -0.06 0.06 0.005 vmload_drain_step -0.1 0.1 0.005
-wrdata mload_grid.txt v(mload_gate,mload_bias) v(mload_drain,mload_drain_bias) i(vmload_drain)
+dc vmbufp_step -0.06 0.06 0.005 vmbufp_drain_step -0.1 0.1 0.005
+wrdata mbufp_grid.txt v(mbufp_gate,mbufp_bias) v(mbufp_drain,mbufp_drain_bias) i(vmbufp_drain)
 .endc
 
 * BLOCKS FOR Y PARAMETERS

@@ -8,7 +8,9 @@ X715 gate rfin cap_cmim l=90u w=90u
 X402 vdd vdd_stage vss rppd l=3.9u w=8u
 X403 vdd_stage vss_stage cap_cmim l=75u w=75u
 Xmerged12 vss_buf xbuf_gate xbuf_drain vss sg13_lv_nmos w=0.000125 ng=50 l=0.13u pre_layout=0
-Xmerged7 xbuf_drain pbias vdd vdd sg13_lv_pmos w=0.0004 ng=200 l=0.3u pre_layout=0
+Xmerged7 vdd xbuf_pgate xbuf_drain vdd sg13_lv_pmos w=0.000188 ng=94 l=0.3u pre_layout=0
+X1212 xbuf_gate xbuf_pgate cap_cmim l=50.5u w=36u
+X1213 pbias xbuf_pgate vss rhigh l=11u w=0.5u
 X978 drain xbuf_gate cap_cmim l=29.3u w=29.3u
 X1306 xbuf_drain rfout cap_cmim l=60u w=60u
 X30 gate xfeed_filter vss rhigh l=14.4u w=1u
