@@ -4,7 +4,7 @@
 * Cin's 17 ohm, and with Cp at the port steps 50 ohm down to the gate's real part and the coil's
 * loss. Set by make retune over the spread cases at every corner on the extraction.
 * Global, so that a run can set them (signoff sim ... --at lg=...).
-.param lg=9.9n
+.param lg=10.8n
 .param cp=1.3p
 
 * TOLERANCES

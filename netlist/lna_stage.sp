@@ -8,11 +8,12 @@ xm1 drain gate source vss sg13_lv_nmos w=200u l=0.13u ng=80 ; 1.4 mA
 
 * NEUTRALISING CAPACITANCE
 * A channel biased at M1's own Vgs rather than a MIM, so it follows tox and Vth together with
-* Cgs and keeps the input resonance centred over corners. (Cgs + Cex)/Cgd is about 7 against an
-* n/|k| of 3.7, because the source coil returns through an uncoupled bond and the bounce of the
-* grounds reaches the gate beside Cgd. Searched with L1, L2, Ct and the match for the deepest S12
-* drop at the worst corner on the extraction.
-xcex source gate source vss sg13_lv_nmos w=120u l=0.3u ng=48
+* Cgs and keeps the input resonance centred over corners. (Cgs + Cex)/Cgd is about 6.5 against
+* an n/|k| of 3.7, because the source coil returns through uncoupled bond inductance and the
+* bounce of the grounds reaches the gate beside Cgd. 40 fingers with the current-reuse buffer,
+* whose signal current returns through vss_buf and the supply: 48 left the S12 drop at 8.3 dB
+* and 64 at 3.0 dB at ss_cold.
+xcex source gate source vss sg13_lv_nmos w=100u l=0.3u ng=40
 
 * DRAIN TANK
 * Ct and xrd return to vdd_stage, the tank's own supply, because a tank capacitor to a ground
