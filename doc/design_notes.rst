@@ -69,13 +69,14 @@ out and the schematic buffer put in, not committed), from the buffer block bench
   ff_cold: the S11 band had moved about 60 MHz down (2.21 to 2.51 GHz) with the new
   buffer's load on the tank. A smaller Cc or a larger Cg made it worse. Fix:
   Cg 0.42 pF and Rf 280 ohm, which gives up part of S22 at ss_cold for the guard band.
-- **The model bench no longer runs.** ``signoff sim signoff/spirx.toml model --corner tt``
-  stops with "expected one buffer load in the core, found 0": the model and its bench take
-  the buffer as one amplifying nMOS behind a stopper with a pMOS load gated by pbias, and the
-  new pMOS is gated by pgate and amplifies. The model's rows (model_s21, model_s11,
-  model_s12_neutralised and the stretch row iip3) give no value until the model takes a
-  second amplifying device. Not mended.
-- **Where it stands.** ``signoff sim`` on the extraction (2026-12-24, no mismatch samples):
+- **The model bench stopped on the new buffer.** ``signoff sim signoff/spirx.toml model``
+  stopped with "expected one buffer load in the core, found 0": the model and its bench took
+  the pMOS for a load gated by pbias. Fix: the bench finds the pMOS by its drain and source,
+  takes its gate (pgate) as one more port of the buffer's block, and the model's Volterra terms
+  take the pMOS's vgs from pgate. The describing function of compression still treats the pMOS
+  as linear, whose third-order term is at most 1/30 of the nMOS's at the corners.
+- **Where it stood on uncoupled bonds.** ``signoff sim`` on the extraction with the four
+  uncoupled ground pads and Lg of 9.62 nH (2026-12-24, no mismatch samples):
   greatest S22 in band -10.87 dB at tt, -11.18 dB at ss_hot, -10.48 dB at ss_cold and
   -10.31 dB at ff_cold; S21 13.97, 13.36, 12.30 and 14.28 dB; least S21 in band 11.97 dB at
   ss_cold; greatest S11 from 2.36 to 2.52 GHz -10.10 dB at ff_cold; mu 1.050 or more; S12
@@ -564,6 +565,17 @@ sparam bench's own run deck (outside signoff, not committed).
 
 What extraction moves
 ---------------------
+
+On the current-reuse buffer (``make schematic-view`` and ``signoff run``, 2026-12-24) every
+row of the specification is met on both views: on the schematic S21 is 13.78 dB at worst
+(ss_cold), the noise figure 3.39 dB, S11 in band -12.70 dB, the S12 drop 14.84 dB (ff_cold),
+mu 1.082 and the supply tone ratio -25.3 dB, against 13.92 dB, 3.32 dB, -14.10 dB, 10.75 dB,
+1.035 and -23.5 dB on the extraction. The extraction's wiring still takes 4 dB off the S12
+drop. Of the project rows, S11's band is 9.95 % on the schematic (9.29 % extracted), the guard
+band's S11 -9.81 dB at ss_hot (-10.78 dB extracted, so it misses on the schematic only) and S22
+-8.32 dB (-8.09 dB). ``signoff sim`` judges ``power_budget`` at every corner, so the schematic
+view's log shows 6.25 mW at ff_cold as a miss; ``signoff run`` judges it at tt alone
+(5.19 mW). The table below is from the design before this buffer.
 
 The design now drawn, in its package, simulated on the schematic (``make schematic-view``:
 every bench but amplify at tt, ss_hot, ss_cold and ff_cold through ``build/schematic.toml``,
@@ -1162,25 +1174,29 @@ bond coupled to its neighbours by 0.3, the supply's bond included.
   the spread's S11 -8.37 dB. ``make retune`` (``spirx/retune.py``) searched Lg and Cp over the
   eight cases at the four corners, 75 candidates in two runs on 2026-12-24, for the largest
   least margin of the guard band, the band's width, the nominal S12 drop against an aim of
-  12 dB, and the spread rows. It chose Lg 9.9 nH and Cp 1.3 pF. The S12 drop and the spread's
+  12 dB, and the spread rows. It chose Lg 9.9 nH and Cp 1.3 pF for the earlier buffer. The S12 drop and the spread's
   S11 pull against each other through Lg, so their margins end up near each other: the drop
-  over the spread is 10.06 dB at ff_cold and the spread's S11 -10.15 dB at ss_hot.
+  over the spread was 10.06 dB at ff_cold and the spread's S11 -10.15 dB at ss_hot. The new
+  buffer needed Lg of 10.8 nH (below).
 - **Cex and Ct were held.** signoff takes only an extraction that matches its schematic, so a
   copy of the extraction with another Cex was refused ("is not an extraction of this cell"),
   and each step of such a search needs a redrawn core. The search is on the match alone, and
   the S12 drop's margin over the spread is what Cex could still buy.
-- **Coupled bonds took mu under 1.** With the bonds coupled, mu fell from 1.017 to 0.970 at
-  ss_cold, with S22 above 0 dB near 8.9 GHz and from 18 to 20 GHz. It stays under 1 with
-  the couplings of vss_buf, of vss_stage or of the supply removed one at a time, and with one
-  vss_stage pad in place of three (0.986), so no pad order that keeps vss between vss_stage
-  and both vss_buf and the supply restores it. The buffer's output resonance is what the
-  package now excites, and the output buffer is where it must be damped.
-- **vss_buf beside vss_stage.** ``make pad-order`` (2026-12-24, extraction, old buffer, Lg 9.9 nH)
-  runs the sparam, spread and supply benches with vss_buf on pad 4 beside vss_stage's pad 3.
-  The output stage's return then shares its bounce with the source's, a loop from the output
-  to the input that adds 0.4 to 0.6 dB of S21 and moves the match: the guard band's S11 is
-  -9.25 dB at ss_hot and the band 11.99 % at ss_cold, both misses, and the spread's S11
-  -9.00 dB. The S12 drop moves by under 0.4 dB. The stated order keeps a vss pad between them.
+- **Coupled bonds took mu under 1 with the earlier buffer.** With the bonds coupled, mu fell
+  from 1.017 to 0.970 at ss_cold, with S22 above 0 dB near 8.9 GHz and from 18 to 20 GHz. It
+  stayed under 1 with the couplings of vss_buf, of vss_stage or of the supply removed one at a
+  time, and with one vss_stage pad in place of three (0.986), so no pad order that keeps vss
+  between vss_stage and both vss_buf and the supply restored it. The current-reuse buffer
+  holds mu at 1.033 or more.
+- **vss_buf beside vss_stage.** ``make pad-order`` runs the sparam, spread and supply benches
+  with vss_buf on pad 4 beside vss_stage's pad 3. On the earlier buffer (Lg 9.9 nH) the guard
+  band's S11 missed at ss_hot (-9.25 dB) and the band at ss_cold (11.99 %), and the S12 drop
+  moved by under 0.4 dB. On the current-reuse buffer (2026-12-24) the S12 drop falls from
+  10.75 to 7.86 dB at worst, against the specification's 10 dB, the band from 9.29 to 7.73 %,
+  the guard band's S11 to -9.50 dB at ss_hot, and the supply tone ratio from -23.5 to
+  -21.5 dB, while S21 rises by about 0.8 dB. The output stage's return then shares its bounce
+  with the source's, a loop from the output to the input. The stated order keeps a vss pad
+  between them.
 - **The supply's neighbour matters.** With the supply pad beside vss_buf the supply tone ratio
   was -20.0 dB at tt, and -25.9 dB beside vss. vss_buf carries the output stage's source,
   so the supply's current induces its tone straight into the output.
@@ -1188,7 +1204,7 @@ bond coupled to its neighbours by 0.3, the supply's bond included.
 Noise budget
 ------------
 
-The noise figure at 2.44 GHz at tt, 3.58 dB, split by contributor from ngspice's noise of
+The noise figure at 2.44 GHz at tt, 2.83 dB, split by contributor from ngspice's noise of
 each device (``make noise-budget``, 2026-12-24, extracted). The shares are of the noise that
 the amplifier and its package make, and the added figure of each row is the rise in NF when it
 joins the rows above it.
@@ -1200,72 +1216,70 @@ joins the rows above it.
      - Share (%)
      - NF added (dB)
    * - Input match's loss (Lg's series resistance)
-     - 32.6
-     - 1.52
+     - 49.6
+     - 1.63
    * - M1
-     - 15.3
-     - 0.56
+     - 18.6
+     - 0.48
    * - Cex's channel
-     - 3.2
+     - 4.7
      - 0.11
    * - Transformer, secondary's loss
-     - 1.7
-     - 0.06
+     - 2.1
+     - 0.05
    * - Transformer, primary's loss
-     - 4.6
-     - 0.15
+     - 5.7
+     - 0.13
    * - Gate feed (rhigh and mirror)
-     - 2.0
-     - 0.07
+     - 3.5
+     - 0.08
    * - Rd
-     - 0.5
-     - 0.02
-   * - Buffer and its gate stopper
-     - 39.0
-     - 1.08
+     - 0.6
+     - 0.01
+   * - Buffer (both devices, Rf, Cc)
+     - 14.1
+     - 0.31
    * - The rest
      - 1.1
-     - 0.03
+     - 0.02
 
-The buffer's load pMOS (15.8 %), its gate stopper (12.7 %) and its nMOS (10.3 %) make more
-noise than M1. ``spirx/noise_budget.py`` runs a copy of the noise bench that keeps every
-device's noise, assigns each device to a contributor by its nets in the run's netlist, and
-fails unless the contributions add up to the bench's own figure within 0.05 dB (here exactly).
-The stretch row's 3.5 dB at tt is missed by 0.11 dB. The buffer is the first lever, then Lg's
-loss, which a larger gate capacitance or a higher real part at the gate would shrink.
+``spirx/noise_budget.py`` runs a copy of the noise bench that keeps every device's noise,
+assigns each device to a contributor by its nets in the run's netlist, and fails unless the
+contributions add up to the bench's own figure within 0.05 dB (here exactly). With the earlier
+5 mA buffer the figure was 3.58 dB, and that buffer with its gate stopper made 39 % of the
+noise (its load pMOS 15.8 %, its stopper 12.7 % and its nMOS 10.3 %), more than M1. The
+current-reuse buffer has no stopper and makes 14 %. The stretch row's 3.5 dB at tt is now met.
+Lg's loss is the largest share left, which a larger gate capacitance or a higher real part at
+the gate would shrink.
 
 A matched output at less power
 ------------------------------
 
-The buffer still is the landed one (5 mA, Rf 7.3 kohm, 25 ohm gate stopper), so S22, the
-power rows and, in the coupled package, mu stand in ``signoff/pending``. Three attempts were
-run on 2026-12-24 on copies of the design, each on its own extraction in the coupled package
-with Lg 9.9 nH and Cp 1.3 pF unless stated (``signoff sim``, four corners, no mismatch), and
-``benches/buffer_block.sp`` characterises each buffer alone.
+The buffer is now the current-reuse stage of "The matched buffer at half the current" above.
+In the coupled package it holds mu, the power rows and the noise figure, but not S22, and it
+narrows the input's band. Each attempt below ran on copies of the design on 2026-12-24, each
+on its own extraction in the coupled package (``signoff sim``, four corners, no mismatch),
+and ``benches/buffer_block.sp`` characterises each buffer alone.
 
-- **A larger gate stopper (attempt 1).** xrstop at 5 um wide (about 40 ohm) took mu from 0.970
-  to 0.992 at ss_cold. The mode near 18 to 20 GHz, with S22 at +0.04 dB, stayed.
-- **A larger gate stopper still (attempt 2).** xrstop at 3 um wide (about 67 ohm) held mu at
-  1.007 or more at every corner and over the spread, but the noise figure rose to 4.79 dB at
-  ss_hot, against the specification's 4.5 dB, and the S12 drop over the spread fell to
-  9.42 dB at ff_cold. The stopper's noise sits ahead of the buffer's gain, and it already made
-  12 % of the output noise at 25 ohm (``make noise-budget``).
-- **A current-reuse buffer at half the current (attempt 3).** An nMOS (250 um, source on
-  vss_buf) and a pMOS (188 um, gate coupled through 2.7 pF and biased from pbias through 30 kohm
-  of rhigh, so the constant-gm bias sets its current) share the drain, with Rf of 280 ohm, Cc
-  of 6.9 pF, 0.42 pF from the gate to vss_buf and Co of 10 pF, redrawn in the core (DRC and
-  LVS clean). ``benches/buffer_block.sp`` drives the buffer from the tank's impedance with the
-  buffer cut (182 ohm in parallel with 4.74 nH at ss_cold, 162 ohm and 4.28 nH at ff_cold,
-  set by the transformer's feedback through M1), and gives:
+- **Coupled bonds took mu under 1 with the earlier buffer.** With the landed 5 mA buffer (Rf
+  7.3 kohm, 25 ohm gate stopper) and the bonds coupled, mu was 0.970 at ss_cold, with S22 just
+  above 0 dB near 8.9 GHz and from 18 to 20 GHz. A 40 ohm gate stopper took it to 0.992, and a
+  67 ohm one to 1.007, but then the noise figure was 4.79 dB at ss_hot, against the
+  specification's 4.5 dB, and the S12 drop over the spread 9.42 dB. The stopper's noise sits
+  ahead of the buffer's gain and already made 12.7 % of the output noise at 25 ohm (``make
+  noise-budget`` on that design).
+- **The current-reuse buffer, alone.** ``benches/buffer_block.sp`` drives the buffer from the
+  tank's impedance with the buffer cut (182 ohm in parallel with 4.74 nH at ss_cold, 162 ohm
+  and 4.28 nH at ff_cold), schematic:
 
   .. list-table::
      :header-rows: 1
 
      * - Buffer alone (schematic)
-       - landed, ss_cold
-       - attempt 3, ss_cold
-       - landed, ff_cold
-       - attempt 3, ff_cold
+       - earlier, ss_cold
+       - now, ss_cold
+       - earlier, ff_cold
+       - now, ff_cold
      * - Current (mA)
        - 3.34
        - 1.56
@@ -1292,25 +1306,25 @@ with Lg 9.9 nH and Cp 1.3 pF unless stated (``signoff sim``, four corners, no mi
        - -3.91
        - -9.49
 
-  On the extraction with the uncoupled four-pad package and Lg of 9.62 nH, S22 was -10.3 to
-  -11.2 dB, S21 12.30 dB or more, mu 1.050 or more, the S12 drop 11.4 to 12.9 dB, the noise
-  figure 3.53 dB at ss_hot, and the power 5.19 mW at tt and 8.64 mW at ff_cold and 85 C. In the
-  coupled package (Lg 9.9 nH) mu stayed at 1.035 or more and the noise figure fell to 3.33 dB at
-  ss_hot, but S22 rose to -7.8 dB, the S12 drop fell to 8.3 to 9.0 dB against the
-  specification's 10 dB, and the S11 band narrowed to 9.3 to 11.4 %. Both devices now carry the
-  signal current, so it returns through vss_buf's bond, which couples to the vss pads beside it,
-  and through the supply. The low Rf and the large Cc also load the tank, and the gate's real
-  part, which the in-phase part of the mutual term sets, falls with the tank's impedance. With
-  Cex at 40 fingers in place of 48 the S12 drop came back to 11.2 to 11.5 dB, but the match
-  search found no Lg and Cp with a band wider than about 9 %. The drawing shorted the buffer's
-  drain to vdd when Ct or Cex shrank (Ct of 18 um, Cex of 36 fingers), so a smaller Ct could not
-  be tried. This buffer is not landed, and the model, which takes the pMOS for a load with a
-  quiet gate, does not read it yet.
-- **What the next buffer needs.** The output's 50 ohm has to come from the buffer's own gm
-  rather than from a small Rf against the tank: (1 + Rf/Rs)/gm near 50 ohm with Rf several
-  times the tank's 1.5 kohm needs more gm than half the current gives. A cascaded pair (a
-  gain stage at the tank, then a matched follower) or a tank with its own impedance scaled
-  down are the candidates, with Ct and Cex searched on the drawing for each.
+- **The coupled package took S22 and the S12 drop.** With Cex at 48 fingers and Lg 9.9 nH the
+  new buffer gave S22 of -7.8 to -8.4 dB (it was -10.3 to -11.2 dB with the uncoupled pads),
+  the S12 drop 8.3 to 9.0 dB against the specification's 10 dB, and the S11 band 9.3 to
+  11.4 %. Both devices carry the signal current, so it returns through vss_buf's bond, which
+  couples to the vss bonds beside it, and through the supply. The low Rf and the large Cc also
+  load the tank, and the gate's real part, which the in-phase part of the mutual term sets,
+  falls with the tank's impedance.
+- **Cex of 40 fingers restored the drop.** 64 fingers gave 3.0 dB at ss_cold and 40 fingers
+  10.75 dB or more at every corner (``signoff run``). 36 fingers, and Ct of 18 um, shorted the
+  buffer's drain to vdd in the drawing (LVS), so neither could be tried.
+- **No match gave the band back.** ``spirx/retune.py`` searched Lg from 10.2 to 11.2 nH and
+  Cp from 1.2 to 1.4 pF over the spread at the four corners (50 candidates, 2026-12-24). The
+  band stays near 9.3 % at ss_cold, since the loaded Q is about 7. Lg 10.8 nH with Cp 1.3 pF
+  meets the guard band with 0.78 dB to spare, and leaves S11 over the spread at -9.36 dB and
+  the S12 drop over the spread at 9.25 dB. The rows ``s11_bandwidth``, ``s11_spread``,
+  ``s12_drop_spread``, ``s22`` and ``model_s12_neutralised`` stand in ``signoff/pending``.
+- **What is left to try.** A smaller Ct moves the tank back above the band and raises the
+  gate's real part, once the drawing can take it. A pad order that keeps vss_buf's bond away
+  from the vss bonds that the gate's wiring sees, or a fourth vss pad, may give S22 back.
 
 Recorded runs outside CI
 ------------------------
@@ -1369,6 +1383,14 @@ retune. The start-up figures of fast_hot_low on the schematic were not kept. In 
 mu stays at 1.027 or more, the S11 band at 14.6 % or more and the start from the zero state
 under 2.0 us at the crossings.
 
+- **On the current-reuse buffer the S12 drop misses at one crossing.** ``make crossings``
+  (2026-12-24, the design now signed off, with the spread bench) gives an S12 drop of 8.68 dB at
+  fast_slow_passives (ff, 1.32 V, -20 C, passives wcs), against the specification's 10 dB, and
+  11.91 and 13.37 dB at the other two. Over the spread it falls to 7.21 dB there. mu is 1.033
+  or more, power 5.97 mW at most and the noise figure 3.35 dB at most at the crossings; S11's
+  band is 10.1 to 10.4 % and S22 -8.3 to -9.0 dB, as at the locked corners. Cex of 40 fingers
+  is near the edge at fast process with the passives slow; this crossing is listed here and not
+  mended.
 - **The S12 drop misses by 0.19 dB at one crossing.** On the drawn transformer's values
   (``make crossings``, 2026-12-24, after the full ``make transformer-solve``; not in the table
   above) the drop is 9.81 dB at fast_hot_low (ff, 1.08 V, 85 C, passives bcs), 10.13 dB at

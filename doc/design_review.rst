@@ -293,18 +293,23 @@ the test or run that now covers it; rows of the specification are named as in
        return falls from 0.5 to about 0.23 nH. The match is searched over the eight spread
        cases at every corner (``make retune``).
      - project rows ``s11_spread``, ``s12_drop_spread``, ``s21_spread`` and ``mu_spread``
-       at every corner; ``make retune``; ``make crossings``
+       at every corner, of which ``s11_spread`` and ``s12_drop_spread`` stand in
+       ``signoff/pending``; ``make retune``; ``make crossings``; ``make pad-order``
    * - P10
      - The buffer draws 5 of the 7.05 mA at tt and leaves S22 at -2.6 dB at ss_cold.
      - moderate
-     - A buffer whose feedback sets 50 ohm at the output, at about half the current.
-     - project rows ``s22``, ``power_budget`` and ``power_corners``, which stand in
-       ``signoff/pending`` until that buffer is drawn
+     - A current-reuse buffer: an nMOS and a pMOS share the drain and both amplify, the pMOS's
+       gate coupled from the nMOS's and biased from pbias, with Rf of 280 ohm. 5.19 mW at tt,
+       8.64 mW at ff_cold and 85 C. S22 reaches -8.1 dB in the coupled package, and the
+       buffer's load on the tank narrows the input's band.
+     - project rows ``power_budget`` and ``power_corners``; fault ``buffer_pmos_ratio``;
+       ``s22``, which stands in ``signoff/pending``
    * - P11
      - The noise figure has 0.35 dB of margin at ss_hot and misses the stretch row at tt.
      - moderate
-     - A noise budget by contributor from ngspice's noise of each device. The match's loss
-       and the buffer with its gate stopper make about two thirds of the amplifier's noise.
+     - A noise budget by contributor from ngspice's noise of each device. The earlier buffer
+       with its gate stopper made 39 % of the noise; the current-reuse buffer makes 14 %, and
+       the noise figure is 2.89 dB at tt and 3.32 dB at ss_hot.
      - stretch row ``nf_typical``; ``make noise-budget``
    * - P12
      - The amplifier cannot be switched off and has one gain.
