@@ -341,13 +341,14 @@ runs named under the table (2026-12-24).
   (``make user-figures``: ``signoff sim`` power at the four corners). The constant-gm bias
   holds gm, so its current falls at cold and rises at hot and fast. The specification
   bounds power at tt only.
-- The core is 399 um by 536 um, 2.14e5 um2 (``signoff run signoff/spirx_core.toml``).
+- The core is 393 um by 536 um, 2.11e5 um2 (``signoff run signoff/spirx_core.toml``).
 
 Plots
 -----
 
-S-parameters and mu from 0.1 to 20 GHz at every corner (``make datasheet-plots``, from
-``signoff sim`` sparam on the extracted core):
+The plots below were made on this design on 2026-12-24. S-parameters and mu from 0.1 to
+20 GHz at every corner (``make datasheet-plots``, from ``signoff sim`` sparam on the extracted
+core):
 
 .. image:: sparam_corners.png
 
@@ -356,9 +357,7 @@ S-parameters at tt in detail, with S12 beside S12 at k = 0, which shows the neut
 
 .. image:: sparam_tt.png
 
-The noise figure across the band at every corner, from ``signoff sim`` noise. The worst
-point is the band's lower edge, 2.40 GHz, at tt, ss_hot and ss_cold, and its upper edge,
-2.48 GHz, at ff_cold:
+The noise figure across the band at every corner, from ``signoff sim`` noise:
 
 .. image:: nf_corners.png
 
@@ -374,7 +373,7 @@ The supply current of the start-up bench's ramped copy over the 100 us ramp and 
 
 .. image:: startup_ramp.png
 
-The drawn core, 399 um by 536 um (``make layout-plot``):
+The drawn core, 393 um by 536 um (``make layout-plot``):
 
 .. image:: spirx_core_layout.png
 

@@ -550,6 +550,12 @@ sparam bench's own run deck (outside signoff, not committed).
   30 fF to vss_stage (12.24 dB) and xbuf_drain's 51 fF to vdd (11.47 dB). Without every wire of
   a signal net it would be 15.7 dB, with S11 at -5.1 dB. The full table is in
   ``build/runs/wiring_groups.rst``.
+- **The wiring table on the current-reuse buffer.** ``make wiring-groups`` (2026-12-24, coupled
+  package, Cex of 40 fingers) gives 11.16 dB at tt with nothing removed. The single group that
+  moves it most is the gate's 30 fF to vss (13.00 dB without it), then the gate's 15 fF to the
+  source (12.00 dB) and the drain's 32 fF to the source (11.93 dB). Without every signal wire
+  to vss it would be 14.20 dB, and without every wire of a signal net 17.48 dB. The full
+  table is in ``build/runs/wiring_groups.rst``.
 - **The drop still leans on the bonds.** The source coil's return runs through vss_stage's
   bond, which is in series with L2 and not coupled, so Cex and L2 are chosen with it in place.
   With every ground bond at 0.35 nH the drop is 12.9 dB at the worst corner, at 0.65 nH 8.4 dB,
