@@ -164,8 +164,8 @@ neighbours by 0.3. vss_stage takes three pads side by side, so the source coil's
 about 0.23 nH of uncoupled inductance, and a vss pad stands between vss_stage and both vss_buf
 and the supply. With vss_buf beside vss_stage (``make pad-order``) the guard band's S11 misses
 at ss_hot (-9.25 dB) and the band at ss_cold (11.99 %), on the design with the earlier buffer.
-Lg and Cp come from ``make retune``, which searches them over the eight cases at every corner
-(Lg 10.8 nH, Cp 1.3 pF, 2026-12-24). Cex was set by hand to 40 fingers on the drawing and Ct
+Lg and Cp (10.8 nH and 1.3 pF) are taken from the table of ``make retune``, which searches them
+over the eight cases at every corner (2026-12-24); the design notes say why not its best score. Cex was set by hand to 40 fingers on the drawing and Ct
 held. The S12 drop and S11 over the spread miss by 0.75 and 0.64 dB.
 
 Noise budget

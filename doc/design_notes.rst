@@ -1328,6 +1328,13 @@ and ``benches/buffer_block.sp`` characterises each buffer alone.
   meets the guard band with 0.78 dB to spare, and leaves S11 over the spread at -9.36 dB and
   the S12 drop over the spread at 9.25 dB. The rows ``s11_bandwidth``, ``s11_spread``,
   ``s12_drop_spread``, ``s22`` and ``model_s12_neutralised`` stand in ``signoff/pending``.
+- **The search's score stuck on the band.** ``make retune`` (2026-12-24, 47 candidates about
+  Lg 10.8 nH and Cp 1.3 pF, two rounds) scores each candidate by its least margin, and no
+  candidate meets the band, so the band's margin (-2.65 to -2.88 %) sets every score and the
+  best, Lg 11.34 nH with Cp 1.26 pF, misses the guard band by 2.0 dB. Lg 10.8 nH with Cp
+  1.3 pF, from the same table (``build/runs/retune.csv``), meets the guard band by 0.78 dB and
+  misses the spread rows by 0.64 and 0.75 dB, so it stays. A score that ranks the rows that
+  can be met ahead of one that cannot would pick it without help.
 - **What is left to try.** A smaller Ct moves the tank back above the band and raises the
   gate's real part, once the drawing can take it. A pad order that keeps vss_buf's bond away
   from the vss bonds that the gate's wiring sees, or a fourth vss pad, may give S22 back.
