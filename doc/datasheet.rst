@@ -440,7 +440,12 @@ C1, C2 and Cm are the electrostatic values times 0.092, the share that puts Eq. 
 self-resonance at the driven solve's 24.6 GHz, because the windings' capacitance lies along
 them while the model places it at the terminals.
 
-With the drawing's own k of -0.702 and Q1 of 7.84 in place of the specification's, every
+On the current-reuse buffer and the coupled package (``make drawn-transformer``, 2026-12-24)
+every row of the specification holds with the drawing's own k and Q1: S21 13.39 dB at
+ss_cold, the noise figure 3.39 dB at ss_hot, the S12 drop 10.93 dB at ff_cold and mu 1.035.
+The project rows miss as with the specification's values (the S11 band 9.48 %, S22 -8.11 dB,
+the model's S12 drop 9.76 dB); the spread bench is not in that run. The table below is of the
+earlier design. With the drawing's own k of -0.702 and Q1 of 7.84 in place of the specification's, every
 bench but amplify was run at the four corners (``make drawn-transformer``):
 
 .. list-table::
@@ -528,12 +533,14 @@ changed the following, and why:
   from vdd and 50 pF holds to vss_stage, the source coil's return. M1's current circulates on
   chip, and the supply's tone and the digital core's current stay on vss.
 - **Shunt-feedback buffer.** The 20 GHz LNA drove its load from the tank. Here a resistive
-  shunt-feedback common source (7.3 kohm of rppd) drives 50 ohm single-ended, on a ground pad
-  of its own. A 25 ohm gate stopper damps its output's resonance with the stage near 11 GHz.
+  shunt-feedback stage (280 ohm of rppd) drives 50 ohm single-ended, with its nMOS's source
+  on a ground pad of its own. Its nMOS and pMOS share the drain and both amplify, so it has
+  its gm at half the current, and the constant-gm bias sets the pMOS's current through an
+  AC-coupled gate.
 - **Package and shared supply.** The amplifier shares its supply pad with a digital core and
-  uses four ground pads. A decap of 101 pF of MIM with a damping branch of 43 pF of MOS
-  capacitance through 8 ohm, on vss, keeps a 2.44 GHz tone on the supply 42 dB or more below
-  the same tone at rf_in, and damps the supply bond's resonance. pbias is decoupled to vdd,
+  uses six ground pads whose adjacent bonds couple. A decap of 101 pF of MIM with a damping
+  branch of 43 pF of MOS capacitance through 8 ohm, on vss, keeps a 2.44 GHz tone on the supply
+  23 dB or more below the same tone at rf_in, and damps the supply bond's resonance. pbias is decoupled to vdd,
   so supply ripple does not move the mirrored currents.
 
 Limits and open items

@@ -1335,6 +1335,11 @@ and ``benches/buffer_block.sp`` characterises each buffer alone.
   1.3 pF, from the same table (``build/runs/retune.csv``), meets the guard band by 0.78 dB and
   misses the spread rows by 0.64 and 0.75 dB, so it stays. A score that ranks the rows that
   can be met ahead of one that cannot would pick it without help.
+- **The planted Cex fault could no longer be drawn.** With Cex at 40 fingers its row sets the
+  stage's width, so the fault's 16 fingers narrowed the drawing and shorted the buffer's drain
+  to vdd; signoff counted the failed build as no catch. The fault now draws Cex with 64
+  fingers (``cex_extra_fingers``), which builds and takes the model's S11 at 2.44 GHz to
+  -5.8 dB at ff_cold (scratch run, 2026-12-24).
 - **What is left to try.** A smaller Ct moves the tank back above the band and raises the
   gate's real part, once the drawing can take it. A pad order that keeps vss_buf's bond away
   from the vss bonds that the gate's wiring sees, or a fourth vss pad, may give S22 back.

@@ -198,7 +198,7 @@ the test or run that now covers it; rows of the specification are named as in
        ``lumped/transformer.sp`` and the dot on the drain and the source. Its S12 agrees
        with the transistors' (-65.14 dB against -65.12 dB at tt), and a stage alone with
        k of either sign shows the null only on the negative side.
-     - project row ``model_s12_neutralised`` and fault ``cex_short_of_fingers``;
+     - project row ``model_s12_neutralised`` and fault ``cex_extra_fingers`` (``cex_short_of_fingers`` before the current-reuse buffer);
        ``tests/test_model.py::test_neutralisation_null_at_n_over_k`` and
        ``test_positive_coupling_does_not_neutralise``
    * - P1

@@ -3,7 +3,7 @@
 spirx is a 2.4 GHz low-noise amplifier for the Bluetooth Low Energy receiver of a
 wearable chip, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 C). It takes the antenna's
 signal at 50 ohm and gives 13.9 dB or more of gain into 50 ohm at every corner, with a noise
-figure of 3.3 dB at most, while a digital core switches on the same supply pad. It draws
+figure of 3.32 dB at most, while a digital core switches on the same supply pad. It draws
 5.2 mW at the typical corner.
 
 A single common-source nMOS (M1) carries the signal. A transformer couples its drain coil to
