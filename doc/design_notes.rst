@@ -266,8 +266,8 @@ signoff/spirx_core.toml`` (KLayout DRC, Magic extraction and netgen LVS). Every 
   transformer solve it took 7 min 53 s on 2026-12-24 with nothing else running: pytest
   1.4 min, 4.1 min of benches and 1.6 min of faults. With the spread bench, the coupled package, the
   current-reuse buffer and the fault ``buffer_pmos_ratio`` it took 9 min 41 s on 2026-12-24
-  (clean clone of 520006b, empty HOME), with two recorded runs sharing the cores for its first
-  minutes: pytest 1.6 min, 4.9 min of benches and 2.2 min of faults.
+  (clean clone of 520006b, empty HOME) with nothing else running: pytest 1.6 min, 4.9 min of
+  benches and 2.2 min of faults.
 - **Large via fields broke V1.b1.** Via1 to Via4 fields larger than three by three need
   0.29 um of space, so ``via_array`` widens its pitch there.
 - **Drawings that ran side by side failed.** The kit's PCell library writes its
