@@ -10,8 +10,41 @@ from conftest import CASES, ROOT
 SHARES = {"match": 20, "m1": 25, "cex": 10, "secondary": 5, "primary": 10, "gate_feed": 5, "rd": 5, "buffer": 15, "rest": 5}
 
 
+# Output noise of each device in 1e-20 V^2/Hz, flat over the band, and an input noise that
+# gives F = 2 against the noiseless 50 ohm port at 290 K. The _thermal and _idid entries are
+# parts of their device's total, so the output is the sum of the totals alone.
+DEVICE_NOISE = {
+    "onoise_r.xdut.xmatch.rg": 2000, "onoise_r.xdut.xmatch.rg_thermal": 2000,
+    "onoise_n.xdut.xcore.xm1.nsg13_lv_nmos": 2500, "onoise_n.xdut.xcore.xm1.nsg13_lv_nmos_idid": 2500,
+    "onoise_n.xdut.xcore.xcex.nsg13_lv_nmos": 1000, "onoise_r.xdut.xtr.r2": 500, "onoise_r.xdut.xtr.r1": 1000,
+    "onoise_n.xdut.xcore.xrgate.nr1": 300, "onoise_n.xdut.xcore.xmmir.nsg13_lv_pmos": 200,
+    "onoise_n.xdut.xcore.xrd.nr1": 500, "onoise_n.xdut.xcore.xmn.nsg13_lv_nmos": 500,
+    "onoise_n.xdut.xcore.xmp.nsg13_lv_pmos": 500, "onoise_n.xdut.xcore.xrstop.nr1": 500,
+    "onoise_r.xpackage.rpad1": 400, "onoise_r.xdut.xcore.rfloat0": 100,
+}
+OUTPUT_NOISE = 10000
+INPUT_NOISE = math.sqrt(4 * 1.380649e-23 * 290 * 50)
+
+
+def raw_case():
+    """An ASCII noise raw file of ngspice's layout, at 2.40, 2.44 and 2.48 GHz."""
+    names = ["inoise_spectrum", *DEVICE_NOISE, "onoise_spectrum"]
+    densities = [INPUT_NOISE, *(math.sqrt(power * 1e-20) for power in DEVICE_NOISE.values()),
+                 math.sqrt(OUTPUT_NOISE * 1e-20)]
+    lines = ["Title: * noise budget test", "Date: Thu Dec 24 12:00:00  2026", "Command: ngspice-45",
+             "Plotname: Noise Spectral Density Curves", "Flags: real", f"No. Variables: {len(names) + 1}",
+             "No. Points: 3", "Variables:", "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names, start=1)]
+    lines.append("Values:")
+    for point, frequency in enumerate((2.40e9, 2.44e9, 2.48e9)):
+        lines.append(f" {point}\t{frequency:.15e}")
+        lines += [f"\t{value:.15e}" for value in densities]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
 def read(raw=None, cells=None):
-    raw = raw if raw is not None else (CASES / "noise_budget.raw").read_text()
+    raw = raw if raw is not None else raw_case()
     cells = cells if cells is not None else (CASES / "noise_budget_cells.spice").read_text()
     names, data = noise_budget.read_raw(raw)
     return noise_budget.budget(names, data, noise_budget.read_core(cells))
@@ -51,7 +84,7 @@ def test_sum_against_the_bench():
     ("xcore.xm1.", "xcore.xm9.", "the core's cells hold no xm9"),
 ])
 def test_garbled_raw_fails(old, new, message):
-    raw = (CASES / "noise_budget.raw").read_text()
+    raw = raw_case()
     assert old in raw
     with pytest.raises(BudgetError, match=message):
         read(raw=raw.replace(old, new))
