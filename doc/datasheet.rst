@@ -6,7 +6,8 @@ wearable chip, on IHP SG13G2 at 1.2 V. In its package it gives 13.9 dB or more o
 2.44 GHz at every corner of process, 1.08 to 1.32 V and -20 to 85 C, with a noise figure of
 3.32 dB at its worst corner and S11 under -10 dB from 2.36 to 2.52 GHz, and it keeps that gain
 while a digital core switches on the same supply pad. It draws 5.2 mW at the typical corner
-and 8.6 mW at most (fast, 1.32 V, 85 C).
+and 8.6 mW at most (fast, 1.32 V, 85 C). These figures are from the extracted core in its
+package (``signoff run signoff/spirx.toml``, 2026-12-24).
 
 A single common-source nMOS (M1) carries the signal. A transformer couples its drain coil
 to its source coil with negative coupling (k = -0.7), so the source moves with the gate

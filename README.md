@@ -4,7 +4,8 @@ spirx is a 2.4 GHz low-noise amplifier for the Bluetooth Low Energy receiver of 
 wearable chip, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 C). It takes the antenna's
 signal at 50 ohm and gives 13.9 dB or more of gain into 50 ohm at every corner, with a noise
 figure of 3.32 dB at most, while a digital core switches on the same supply pad. It draws
-5.2 mW at the typical corner.
+5.2 mW at the typical corner. These figures are from the extracted core in its package
+(`signoff run signoff/spirx.toml`, 2026-12-24).
 
 A single common-source nMOS (M1) carries the signal. A transformer couples its drain coil to
 its source coil with negative coupling (k = -0.7), so the source follows the gate and the
