@@ -10,7 +10,8 @@ M1_ROWS = 2
 REPLICA_FINGERS = 31  # xmrep of the gate feed, drawn beside M1 with its finger width, length and orientation
 CEX_FINGERS = 40  # xcex
 CEX_LENGTH = 0.3
-CT_SIDE = 24.7  # xct
+CT_SIDE = 21.0  # xct
+CT_ROOM = 24.7  # Ct may shrink in this room without moving the plates and the ports
 RD_LENGTH = 23.0  # xrd, 4 um wide
 RFILT = (8.0, 3.9)  # xrfilt, width and length
 CIN_SIDE = 50.0  # xcin of spirx_core, drawn here beside the gate
@@ -305,7 +306,7 @@ def draw_stage(labels=False):
 
     # VDD_STAGE SPINE
     # TopMetal1 down the plates' left edge; Ct's bottom plate, Rd, xrfilt and the top plates meet on it.
-    spine_x = snap(max(ct_origin[0] + ct_side + 0.6, stage_head[2]) + 2.5)
+    spine_x = snap(max(ct_origin[0] + max(ct_side, CT_ROOM) + 0.6, stage_head[2]) + 2.5)
     spine = (spine_x, snap(spine_x + 6.0))
     block_x = snap(spine[1] + 3.0)
     plate_top = snap(height - 5.0)

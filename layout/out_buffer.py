@@ -4,10 +4,10 @@ from kit import METAL, Mos, add_ports, box, kit_device, place, shield, snap, via
 
 # The buffer's pMOS (xmp) and its bias resistor (xrp) are drawn in the bias's pMOS row.
 CC_SIDE = 68.0  # xcc
-CP_SIZE = (36.0, 50.5)  # xcp, w and l
-CG_SIZE = (23.4, 12.0)  # xcg
+CP_SIZE = (36.0, 44.5)  # xcp, w and l
+CG_SIZE = (23.4, 24.0)  # xcg
 CO_SIZE = (26.5, 126.0)  # xco1 and xco2, one MIM device holds at most 5625 um2
-RF_SIZE = (2.0, 1.9)  # xrf, w and l
+RF_SIZE = (2.0, 1.4)  # xrf, w and l
 HEIGHT = 72.0
 WIDTH = 110.0
 
@@ -72,13 +72,13 @@ def draw_buffer(labels=False):
     # CP AND CG
     # Both top plates are the gate, joined on TopMetal1 and dropped to a Metal5 tab of Cc's bottom
     # plate. Cp's bottom plate is pgate, Cg's is vss_buf.
-    cp_origin = (72.5, 20.5)
+    cp_origin = (72.5, 27.5)
     place(cell, kit_device("cmim", w=f"{CP_SIZE[0]}u", l=f"{CP_SIZE[1]}u"), *cp_origin)
     cg_origin = (82.0, 0.8)
     place(cell, kit_device("cmim", w=f"{CG_SIZE[0]}u", l=f"{CG_SIZE[1]}u"), *cg_origin)
     box(cell, METAL[5], 69.0, 11.0, 80.0, 16.5)
     via_array(cell, 5, 73.0, 11.5, 79.5, 16.0)
-    box(cell, METAL[6], 72.6, 11.5, 90.0, 21.5)
+    box(cell, METAL[6], 72.6, 11.5, 90.0, 29.5)
 
     # PGATE
     # From the bias's row on Metal4 at the left edge, under Cc, to Cp's bottom plate.

@@ -6,7 +6,7 @@
 * extraction.
 * Global, so that a run can set them (signoff sim ... --at lg=...).
 .param lg=10.8n
-.param cp=1.3p
+.param cp=1.2p
 
 * TOLERANCES
 * Factors on the off-chip parts, so that one run can take them to the ends of their spread.

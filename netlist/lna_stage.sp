@@ -18,7 +18,7 @@ xcex source gate source vss sg13_lv_nmos w=100u l=0.3u ng=40
 * DRAIN TANK
 * Ct and xrd return to vdd_stage, the tank's own supply, because a tank capacitor to a ground
 * would lift supply ripple by the tank's Q.
-xct drain vdd_stage cap_cmim w=24.7u l=24.7u ; 0.92 pF
+xct drain vdd_stage cap_cmim w=21u l=21u ; 0.67 pF
 xrd drain vdd_stage vss rppd w=4u l=23u b=0 ; 1.5 kohm
 
 * STAGE SUPPLY

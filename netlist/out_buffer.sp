@@ -13,21 +13,21 @@ xcc in gate cap_cmim w=68u l=68u ; 6.9 pF
 * through xrf. Vds,n = Vgs,n (about 0.57 V at ss_cold) leaves the pMOS 0.5 V.
 xmp drain pgate vdd vdd sg13_lv_pmos w=188u l=0.3u ng=94 ; 94 units of 25 uA, 2.35 mA at tt, gm/ID 6.35 at L 0.3
 xmn drain gate vss_buf vss sg13_lv_nmos w=250u l=0.13u ng=50 ; 9.4 uA/um at tt, gm/ID about 13 at L 0.13, Vds 0.5
-xcp gate pgate cap_cmim w=36u l=50.5u ; 2.7 pF, about five times the pMOS gate
+xcp gate pgate cap_cmim w=36u l=44.5u ; 2.4 pF, about four times the pMOS gate
 xrp pbias pgate vss rhigh w=0.5u l=11u ; 30 kohm, 1250 times xcp's 24 ohm at 2.44 GHz, 80 ns with xcp
 
 * FEEDBACK
 * Output resistance (Rf + Rs) / (1 + gm Rs) with Rs the gate's source impedance; 280 ohm with 38 mS
 * (ss_cold) to 53 mS (ff_cold) puts its real part at 49 to 36 ohm on the block bench. The feedback
 * also loads the tank, so S21 falls as Rf does.
-xrf drain gate vss rppd w=2u l=1.9u ; 247 ohm of body, about 280 ohm with its heads
+xrf drain gate vss rppd w=2u l=1.4u ; 182 ohm of body, about 215 ohm with its heads
 
 * GATE CAPACITANCE
 * Cgd puts a capacitance across Rf, which makes the output capacitive. A gate node slightly
 * capacitive at 2.44 GHz turns the feedback's reactance inductive and cancels part of it. A first cut
 * without it (Rf 150 ohm, Co 5.4 pF) had an output of 37 - j32 ohm; this one has 49 - j25 ohm at
 * ss_cold on the block bench.
-xcg gate vss_buf cap_cmim w=23.4u l=12u ; 0.42 pF, more costs S11 above the band at ff_cold
+xcg gate vss_buf cap_cmim w=23.4u l=24u ; 0.85 pF
 
 * OUTPUT COUPLING
 * Two plates because one MIM device holds at most 5625 um2; 10 pF is 6.5 ohm at 2.44 GHz.
