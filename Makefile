@@ -118,14 +118,12 @@ wiring-groups: all | $(INSTALLED)
 	$(PYTHON) -m spirx.wiring_groups build/extracted/spirx_core_merged.spice --config $(CONFIG) \
 		--out build/wiring_groups --table $(RUNS)/wiring_groups.rst --jobs 2
 
-# The match searched over the spread cases at the four corners, about the committed Lg and Cp,
-# four runs at a time. Every candidate's margins in $(RUNS)/retune.csv.
-match_value = $(shell sed -n 's/^\.param $(1)=//p' lumped/input_match.sp)
-
+# The match, Ct, Rf and Cg searched over the spread cases at the four corners, about the committed
+# values, on copies of signoff's decks for the extraction. Every candidate's margins in $(RUNS)/retune.csv.
 retune: all | $(INSTALLED)
 	@mkdir -p $(RUNS)
-	$(PYTHON) -m spirx.retune --lg $(call match_value,lg) --cp $(call match_value,cp) --rounds 2 --jobs 4 \
-		--out build/retune --table $(RUNS)/retune.csv > $(RUNS)/retune.log 2>&1 || { cat $(RUNS)/retune.log; exit 1; }
+	$(PYTHON) -m spirx.retune --rounds 2 --jobs $(JOBS) --out build/retune --table $(RUNS)/retune.csv \
+		> $(RUNS)/retune.log 2>&1 || { cat $(RUNS)/retune.log; exit 1; }
 	@cat $(RUNS)/retune.log
 
 # The sparam, spread and supply benches with vss_buf on pad 4, beside vss_stage's pad 3, in

@@ -2,11 +2,11 @@
 * The neutralised gate shows about 10 ohm in series with its reactance at 2.44 GHz, and the bond
 * in the source coil's return adds to its real part. Lg resonates past the gate reactance and
 * Cin's 17 ohm, and with Cp at the port steps 50 ohm down to the gate's real part and the coil's
-* loss. Picked from the table of make retune, which runs the spread cases at every corner on the
-* extraction.
+* loss. From make retune, which searches them with Ct, Rf and Cg over the spread cases at every
+* corner on the extraction.
 * Global, so that a run can set them (signoff sim ... --at lg=...).
 .param lg=10.8n
-.param cp=1.2p
+.param cp=1.175p
 
 * TOLERANCES
 * Factors on the off-chip parts, so that one run can take them to the ends of their spread.

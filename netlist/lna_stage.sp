@@ -17,8 +17,10 @@ xcex source gate source vss sg13_lv_nmos w=100u l=0.3u ng=40
 
 * DRAIN TANK
 * Ct and xrd return to vdd_stage, the tank's own supply, because a tank capacitor to a ground
-* would lift supply ripple by the tank's Q.
-xct drain vdd_stage cap_cmim w=21u l=21u ; 0.67 pF
+* would lift supply ripple by the tank's Q. Ct and the buffer's Rf and Cg come from make retune: a
+* smaller Ct lifts the tank above the band, which deepens the neutralisation (the S12 drop rose
+* from 10.8 to 12.9 dB) and leaves the buffer a higher source impedance for its output match.
+xct drain vdd_stage cap_cmim w=20.5u l=20.5u ; 0.64 pF
 xrd drain vdd_stage vss rppd w=4u l=23u b=0 ; 1.5 kohm
 
 * STAGE SUPPLY

@@ -17,16 +17,16 @@ xcp gate pgate cap_cmim w=36u l=44.5u ; 2.4 pF, about four times the pMOS gate
 xrp pbias pgate vss rhigh w=0.5u l=11u ; 30 kohm, 1250 times xcp's 24 ohm at 2.44 GHz, 80 ns with xcp
 
 * FEEDBACK
-* Output resistance (Rf + Rs) / (1 + gm Rs) with Rs the gate's source impedance; 280 ohm with 38 mS
-* (ss_cold) to 53 mS (ff_cold) puts its real part at 49 to 36 ohm on the block bench. The feedback
-* also loads the tank, so S21 falls as Rf does.
+* Output resistance (Rf + Rs) / (1 + gm Rs) with Rs the gate's source impedance. The feedback also
+* loads the tank, so S21 falls as Rf does: 280 ohm left S22 at -8.1 dB, 215 ohm with the larger
+* Cg below meets -10 dB with S21 of 12.3 dB at ss_cold.
 xrf drain gate vss rppd w=2u l=1.4u ; 182 ohm of body, about 215 ohm with its heads
 
 * GATE CAPACITANCE
 * Cgd puts a capacitance across Rf, which makes the output capacitive. A gate node slightly
 * capacitive at 2.44 GHz turns the feedback's reactance inductive and cancels part of it. A first cut
-* without it (Rf 150 ohm, Co 5.4 pF) had an output of 37 - j32 ohm; this one has 49 - j25 ohm at
-* ss_cold on the block bench.
+* without it (Rf 150 ohm, Co 5.4 pF) had an output of 37 - j32 ohm. 0.42 pF left S22 at -8.1 dB
+* in the package; 0.85 pF costs the guard band's S11 about 0.3 dB at ss_cold.
 xcg gate vss_buf cap_cmim w=23.4u l=24u ; 0.85 pF
 
 * OUTPUT COUPLING
