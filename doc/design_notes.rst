@@ -1265,10 +1265,11 @@ A matched output at less power
 ------------------------------
 
 The buffer is now the current-reuse stage of "The matched buffer at half the current" above.
-In the coupled package it holds mu, the power rows and the noise figure, but not S22, and it
-narrows the input's band. Each attempt below ran on copies of the design on 2026-12-24, each
-on its own extraction in the coupled package (``signoff sim``, four corners, no mismatch),
-and ``benches/buffer_block.sp`` characterises each buffer alone.
+In the coupled package, with Ct, Rf, Cg and the match from ``make retune``, it meets S22, the
+power rows, mu, the noise figure and the spread rows, but the input's band is 9.2 % against
+12 %. Each attempt below ran on 2026-12-24 in the coupled package at the four corners without
+mismatch, on its own extraction (``signoff sim``) unless it says copies of the extraction, and
+``benches/buffer_block.sp`` characterises each buffer alone.
 
 - **Coupled bonds took mu under 1 with the earlier buffer.** With the landed 5 mA buffer (Rf
   7.3 kohm, 25 ohm gate stopper) and the bonds coupled, mu was 0.970 at ss_cold, with S22 just
@@ -1324,28 +1325,48 @@ and ``benches/buffer_block.sp`` characterises each buffer alone.
   falls with the tank's impedance.
 - **Cex of 40 fingers restored the drop.** 64 fingers gave 3.0 dB at ss_cold and 40 fingers
   10.75 dB or more at every corner (``signoff run``). 36 fingers, and Ct of 18 um, shorted the
-  buffer's drain to vdd in the drawing (LVS), so neither could be tried.
-- **No match gave the band back.** ``spirx/retune.py`` searched Lg from 10.2 to 11.2 nH and
-  Cp from 1.2 to 1.4 pF over the spread at the four corners (50 candidates, 2026-12-24). The
-  band stays near 9.3 % at ss_cold, since the loaded Q is about 7. Lg 10.8 nH with Cp 1.3 pF
-  meets the guard band with 0.78 dB to spare, and leaves S11 over the spread at -9.36 dB and
-  the S12 drop over the spread at 9.25 dB. The rows ``s11_bandwidth``, ``s11_spread``,
-  ``s12_drop_spread``, ``s22`` and ``model_s12_neutralised`` stand in ``signoff/pending``.
-- **The search's score stuck on the band.** ``make retune`` (2026-12-24, 47 candidates about
-  Lg 10.8 nH and Cp 1.3 pF, two rounds) scores each candidate by its least margin, and no
-  candidate meets the band, so the band's margin (-2.65 to -2.88 %) sets every score and the
-  best, Lg 11.34 nH with Cp 1.26 pF, misses the guard band by 2.0 dB. Lg 10.8 nH with Cp
-  1.3 pF, from the same table (``build/runs/retune.csv``), meets the guard band by 0.78 dB and
-  misses the spread rows by 0.64 and 0.75 dB, so it stays. A score that ranks the rows that
-  can be met ahead of one that cannot would pick it without help.
+  buffer's drain to vdd in the drawing (LVS), because the stage's width moved the supply plates
+  and the ports that the core's wiring meets.
+- **The match alone gave neither the band nor the spread back.** ``spirx/retune.py`` searched Lg
+  from 10.2 to 11.2 nH and Cp from 1.2 to 1.4 pF over the spread at the four corners (50
+  candidates, then 47 about Lg 10.8 nH and Cp 1.3 pF, 2026-12-24). The band stayed near 9.3 % at
+  ss_cold, and Lg 10.8 nH with Cp 1.3 pF left S11 over the spread at -9.36 dB and the S12 drop
+  over the spread at 9.25 dB. That search scored each candidate by its least margin, so the
+  band, which no candidate met, set every score. The score now counts the rows met first, then
+  the least margin of those.
+- **Ct now has a fixed room in the drawing.** The supply plates' spine sits where a 24.7 um Ct
+  puts it (``CT_ROOM`` in ``layout/lna_stage.py``), so a smaller Ct leaves a gap and moves
+  nothing else.
+- **A smaller Ct, a lower Rf and a larger Cg gave S22 and the spread.** On copies of the
+  extraction (2026-12-24, four corners) a smaller Ct lifts the tank above the band and deepens
+  the neutralisation (Ct of 14 um gave an S12 drop of 15.2 dB or more), but raises S22. A lower Rf
+  and a larger Cg bring S22 back at the cost of some S21. ``make retune`` now searches Lg, Cp,
+  Ct, Rf and Cg together on copies of signoff's own decks for the extraction, with the drawn
+  values edited in place (485 candidates in two rounds, 2026-12-24, ``build/runs/retune.csv``).
+  It chose Lg 10.8 nH, Cp 1.175 pF, Ct of 20.5 um (0.64 pF), Rf of 1.4 um (215 ohm) and Cg of
+  24 um (0.85 pF), with every row but the band met and 0.12 dB to spare on S11 over the spread.
+  Drawn and extracted, it gives S22 of -10.35 dB, an S12 drop of 12.94 dB, 11.34 dB over the
+  spread, S11 over the spread of -10.12 dB and S21 of 12.30 dB at worst (``signoff sim ...
+  sparam spread``, four corners). Cg of 0.85 pF did not fit beside Cp, so Cp is now 36 by 44.5 um
+  (2.4 pF, about four times the pMOS gate).
+- **No value on the chip or the board gave the band back.** Each of these moved the band at
+  ss_cold by under 1 % on copies of the extraction (2026-12-24): Ct from 12 to 28 um (9.2 to
+  9.6 %), Cex from 40 to 52 fingers (up to 10.0 %, with the S12 drop at 7.8 dB), Rd from 0.5 to
+  9 times its length, Rf from 1.2 to 5 um, Cin from 50 to 72 um, M1's current raised by 30 and
+  57 % (9.9 %, with the power row lost), and every bond at 0.7 or 1.0 nH (11.1 %). The gate
+  behind Cin shows 9.2 - j140 ohm at ss_cold, a Q of 15, and Lg's own loss at Q 15 is 11 ohm. We
+  fitted other board matches to that impedance at the four corners (a shunt inductor at the
+  port, a pi section, two L-sections in cascade, each inductor at Q 15, exploration script on
+  the sparam bench's impedance, not committed). Two L-sections gave the most, 10.8 % at
+  ss_cold, at 0.25 dB more loss. A single L-section reaches 12 % only with the gate's real part
+  about 1.6 times as large, or with its reactance about 0.6 times as large and its real part
+  1.3 times. ``s11_bandwidth`` stays in ``signoff/pending`` after these three attempts, at
+  9.23 %.
 - **The planted Cex fault could no longer be drawn.** With Cex at 40 fingers its row sets the
   stage's width, so the fault's 16 fingers narrowed the drawing and shorted the buffer's drain
   to vdd; signoff counted the failed build as no catch. The fault now draws Cex with 64
   fingers (``cex_extra_fingers``), which builds and takes the model's S11 at 2.44 GHz to
   -5.8 dB at ff_cold (scratch run, 2026-12-24).
-- **What is left to try.** A smaller Ct moves the tank back above the band and raises the
-  gate's real part, once the drawing can take it. A pad order that keeps vss_buf's bond away
-  from the vss bonds that the gate's wiring sees, or a fourth vss pad, may give S22 back.
 
 Recorded runs outside CI
 ------------------------
