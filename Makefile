@@ -182,14 +182,20 @@ transformer-solve: build/gds/transformer.gds $(FIELDS)/.installed
 		--palace build/palace > $(RUNS)/transformer_solve.log 2>&1 || { tail -20 $(RUNS)/transformer_solve.log; exit 1; }
 	@cat lumped/transformer_drawn.sp
 
-# Every bench but amplify at the four corners with the drawing's own k and Q1.
+# Every bench but amplify at the four corners with the drawing's own k and Q1, first on PyPEEC's
+# L1 and L2, which the lumped model holds, then on Palace's.
+DRAWN_SIM = signoff sim $(CONFIG) $(DRAWN_BENCHES) --corner $(subst $(space),$(comma),$(DRAWN_CORNERS)) --samples 0 \
+	-j $(JOBS) --at k=$(call drawn_value,k_drawn) --at q1=$(call drawn_value,q1_drawn)
+
 drawn-transformer: all
 	@mkdir -p $(RUNS)
-	-signoff sim $(CONFIG) $(DRAWN_BENCHES) --corner $(subst $(space),$(comma),$(DRAWN_CORNERS)) --samples 0 -j $(JOBS) \
-		--at k=$(call drawn_value,k_drawn) --at q1=$(call drawn_value,q1_drawn) \
-		--out build/signoff/drawn_transformer > $(RUNS)/drawn_transformer.log 2>&1
+	-$(DRAWN_SIM) --out build/signoff/drawn_transformer > $(RUNS)/drawn_transformer.log 2>&1
 	@cat $(RUNS)/drawn_transformer.log
+	-$(DRAWN_SIM) --at l1=$(call drawn_value,palace_l1) --at l2=$(call drawn_value,palace_l2) \
+		--out build/signoff/drawn_transformer_palace > $(RUNS)/drawn_transformer_palace.log 2>&1
+	@cat $(RUNS)/drawn_transformer_palace.log
 	@$(call gave_values,$(RUNS)/drawn_transformer.log)
+	@$(call gave_values,$(RUNS)/drawn_transformer_palace.log)
 
 # The kit's KLayout DRC decks on the transformer, which no signoff configuration holds.
 transformer-drc: build/gds/transformer.gds

@@ -1,8 +1,13 @@
 * COUPLING AND PRIMARY Q
 * Held at the specification's values. They are global so that a run can set the drawn
-* transformer's own (signoff sim ... --at k=... --at q1=...); the other values are the drawing's.
+* transformer's own (signoff sim ... --at k=... --at q1=...).
 .param k=-0.7
 .param q1=10
+
+* DRAWN VALUES
+* Included outside the subcircuit, so that a run can set Palace's L1 and L2 in place of PyPEEC's
+* (--at l1=... --at l2=...). A .param inside the subcircuit would hide the run's global one.
+.include transformer_drawn.sp
 
 .subckt transformer d1 d2 s1 s2
 
@@ -16,7 +21,6 @@
 * the depth of cancellation.
 * Each dot is on the inductor's first node, so d1 (drain) and s1 (source) carry the dots and k < 0
 * is the neutralising sign. Reversing either port order with the same k gives the unstable sign.
-.include transformer_drawn.sp
 .param fq=2.44g
 .param r1={2*3.14159265*fq*l1/q1}
 .param r2={2*3.14159265*fq*l2/q2}

@@ -192,9 +192,9 @@ def lumped_values(path, names):
 
 
 def coils_from(path, settings=None):
-    """The transformer of the lumped file, with the run's own k and q1 where it set them."""
+    """The transformer of the lumped file, with the run's own k, q1, l1 and l2 where it set them."""
     values = lumped_values(path, ("l1", "l2", "k", "q1", "q2", "fq", "c1", "c2", "cm"))
-    values.update({name: float(value) for name, value in (settings or {}).items() if name in ("k", "q1")})
+    values.update({name: float(value) for name, value in (settings or {}).items() if name in ("k", "q1", "l1", "l2")})
     omega = 2 * math.pi * values["fq"]
     return Coils(l1=values["l1"], l2=values["l2"], k=values["k"], r1=omega * values["l1"] / values["q1"],
                  r2=omega * values["l2"] / values["q2"], c1=values["c1"], c2=values["c2"], cm=values["cm"])

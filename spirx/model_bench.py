@@ -528,11 +528,11 @@ def measure(folder):
 
 
 def transformer_settings(header):
-    """The transformer's global k and q1 where the run sets them (signoff sim --at), so that they
-    follow the lumped file, which would otherwise set them back."""
+    """The transformer's global k, q1, l1 and l2 where the run sets them (signoff sim --at), so that
+    they follow the lumped file, which would otherwise set them back."""
     settings = {}
     for line in Path(header).read_text().splitlines():
-        match = re.match(r"\s*\.param\s+(k|q1)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        match = re.match(r"\s*\.param\s+(k|q1|l1|l2)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
         if match:
             settings[match.group(1).lower()] = parse_value(match.group(2))
     return settings

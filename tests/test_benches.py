@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from spirx import post, transformer
+from spirx import post, transformer, transformer_solve
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -48,6 +48,21 @@ def test_transformer_coupling_from_z(ngspice):
     coupling = transformer.coupling_from_z(frequency[0], v_primary[0], v_secondary[0], v_reverse_secondary[0])
     assert coupling == pytest.approx(-0.7, abs=0.005)
     assert v_secondary[0] == pytest.approx(v_reverse_primary[0], rel=1e-6)
+
+
+def test_run_sets_the_transformer_inductances(ngspice):
+    """Palace's L1 and L2 set after the lumped file, where signoff sim --at places them, with R1
+    following L1 at the lumped file's Q1 of 10."""
+    drawn = transformer_solve.read_values(ROOT / "lumped" / "transformer_drawn.sp")
+    late = f".param l1={drawn['palace_l1']!r}\n.param l2={drawn['palace_l2']!r}\n"
+    folder = ngspice("transformer_z.sp", {".endc\n.end": f".endc\n{late}.end"},
+                     files=["lumped/transformer.sp", "lumped/transformer_drawn.sp"])
+    frequency, (z11, _) = post.rf.read_complex(folder / "z_primary.txt", 2)
+    _, (_, z22) = post.rf.read_complex(folder / "z_secondary.txt", 2)
+    omega = 2 * math.pi * frequency[0]
+    assert z11[0].imag / omega == pytest.approx(drawn["palace_l1"], rel=1e-3)
+    assert z22[0].imag / omega == pytest.approx(drawn["palace_l2"], rel=1e-3)
+    assert z11[0].real == pytest.approx(2 * math.pi * 2.44e9 * drawn["palace_l1"] / 10, rel=1e-3)
 
 
 @pytest.mark.parametrize("device", ["rppd", "rhigh"])

@@ -699,6 +699,17 @@ def test_run_sets_the_transformer_coupling(tmp_path):
     assert drawn.l2 == lumped.l2
 
 
+def test_run_sets_the_transformer_inductances(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.2\n.param q1=7.5\n.param l1=1.9176n\n.param l2=0.2786n\n")
+    settings = model_bench.transformer_settings(header)
+    assert settings == {"q1": 7.5, "l1": pytest.approx(1.9176e-9), "l2": pytest.approx(0.2786e-9)}
+    drawn = model.coils_from(ROOT / "lumped" / "transformer.sp", settings)
+    assert drawn.l1 == pytest.approx(1.9176e-9)
+    assert drawn.l2 == pytest.approx(0.2786e-9)
+    assert drawn.r1 == pytest.approx(2 * math.pi * 2.44e9 * 1.9176e-9 / 7.5)
+
+
 def test_header_without_settings_keeps_the_lumped_values(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.param vdd=1.2\n")

@@ -160,7 +160,7 @@ Recorded runs are kept out of CI, and their logs go to `build/runs/`:
 | `make pad-order` | the sparam, spread and supply benches with vss_buf's pad beside vss_stage's |
 | `make plots`, `make layout-plot` | the S-parameters at tt with S12 at k = 0, and the drawn core |
 | `make transformer-solve` | PyPEEC and Palace on the drawn transformer; rewrites the generated `lumped/transformer_drawn.sp` (about an hour, 14 GB) |
-| `make drawn-transformer` | every bench but amplify at every corner with the drawn transformer's own k and Q1 in place of the specification's |
+| `make drawn-transformer` | every bench but amplify at every corner with the drawn transformer's own k and Q1 in place of the specification's, once on PyPEEC's L1 and L2 and once on Palace's |
 | `make transformer-layout-plot` | `doc/transformer_layout.png` |
 | `make transformer-drc` | the kit's KLayout DRC decks on the drawn transformer, which `make check` also runs |
 
