@@ -2,9 +2,9 @@ spirx datasheet
 ===============
 
 spirx is a 2.4 GHz low-noise amplifier for the Bluetooth Low Energy receiver of a
-wearable chip, on IHP SG13G2 at 1.2 V. In its package it gives 13.9 dB or more of gain at
+wearable chip, on IHP SG13G2 at 1.2 V. In its package it gives 12.3 dB or more of gain at
 2.44 GHz at every corner of process, 1.08 to 1.32 V and -20 to 85 C, with a noise figure of
-3.32 dB at its worst corner and S11 under -10 dB from 2.36 to 2.52 GHz, and it keeps that gain
+3.32 dB at its worst corner, S11 under -10 dB from 2.36 to 2.52 GHz and S22 under -10 dB in band, and it keeps that gain
 while a digital core switches on the same supply pad. It draws 5.2 mW at the typical corner
 and 8.6 mW at most (fast, 1.32 V, 85 C). These figures are from the extracted core in its
 package (``signoff run signoff/spirx.toml``, 2026-12-24).
@@ -16,8 +16,8 @@ sets M1's current through a replica and an rhigh and cap_cmim filter, and a resi
 shunt-feedback buffer drives 50 ohm, with an nMOS and a pMOS that share its drain and both
 amplify. The core is drawn and extracted. The transformer is
 drawn on its own and simulated as a lumped model whose free values come from field solves
-of that drawing. The input match is a lumped model of off-chip parts. S12 is -41.3 dB or
-lower, and the transformer takes 10.7 to 11.4 dB of it off against the same amplifier with
+of that drawing. The input match is a lumped model of off-chip parts. S12 is -43.8 dB or
+lower, and the transformer takes 12.9 to 14.9 dB of it off against the same amplifier with
 the coupling set to zero.
 
 Block diagram
@@ -107,13 +107,11 @@ from ``signoff run`` on ``signoff/spirx.toml`` (SIGNOFF OPEN) and ``signoff/spir
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and
 ff_cold (1.32 V, -20 C), with the resistors and capacitors at their worst case for ss and
 their best for ff. Every row of the specification is met, and both stretch rows
-(``nf_typical`` 2.89 dB at tt, ``iip3`` -8.32 dBm at ss_cold). Five project rows are not:
-``s11_bandwidth`` (9.29 % at ss_cold), ``s11_spread`` (-9.36 dB at ss_hot),
-``s12_drop_spread`` (9.25 dB at ss_cold), ``s22`` (-8.09 dB at ss_cold) and
-``model_s12_neutralised`` (9.60 dB at ff_cold). They stand in ``signoff/pending``, beside the
-drawn transformer, which signoff cannot check (see "Drawn transformer"). The least margins of
-the rows met are those of the guard band's S11, 0.78 dB at ss_hot, and of the S12 drop,
-0.75 dB at ff_cold.
+(``nf_typical`` 2.87 dB at tt, ``iip3`` -7.31 dBm at ss_cold). One project row is not:
+``s11_bandwidth`` (9.23 % at ss_cold, against 12 %). It stands in ``signoff/pending``, beside
+the drawn transformer, which signoff cannot check (see "Drawn transformer"). The least margins
+of the rows met are those of S11 over the spread, 0.12 dB at ff_cold, S22, 0.35 dB at
+ss_cold, and the guard band's S11, 0.69 dB at ss_cold.
 
 The schematic view, the crossings and the wiring groups on this design are recorded in the
 design notes (``make schematic-view``, ``make crossings`` and ``make wiring-groups``).
@@ -136,38 +134,39 @@ combinations at each corner and keeps the worst. From ``signoff run`` on
      - ff_cold
      - Worst case
    * - S11 from 2.40 to 2.48 GHz, greatest (dB)
-     - -11.38
-     - -9.36
-     - -10.89
-     - -10.82
-     - Lg 3 % low, Cp 3 % high, 0.4 nH (ss_hot)
+     - -11.23
+     - -10.13
+     - -10.26
+     - -10.12
+     - Lg 3 % high, Cp 3 % high, 0.6 nH (ff_cold)
    * - S12 below S12 at k = 0 (dB)
-     - 9.79
-     - 9.99
-     - 9.25
-     - 9.30
+     - 12.17
+     - 12.77
+     - 12.24
+     - 11.34
      - Lg 3 % high, Cp 3 % high, 0.4 nH
    * - S21 at 2.44 GHz (dB)
-     - 15.10
-     - 14.57
-     - 13.44
-     - 15.33
-     - Lg 3 % high, Cp 3 % low, 0.6 nH (ss_cold)
+     - 13.51
+     - 12.84
+     - 11.66
+     - 13.84
+     - Lg 3 % high, Cp 3 % low, 0.6 nH
    * - mu, least
-     - 1.036
-     - 1.034
-     - 1.033
-     - 1.038
-     - Lg 3 % low, Cp 3 % low, 0.4 nH (ss_cold)
+     - 1.064
+     - 1.059
+     - 1.057
+     - 1.069
+     - Lg 3 % low, Cp 3 % high, 0.4 nH (ss_cold)
 
 The package holds six ground pads and the supply pad in a row, and each bond couples to its
 neighbours by 0.3. vss_stage takes three pads side by side, so the source coil's return keeps
 about 0.23 nH of uncoupled inductance, and a vss pad stands between vss_stage and both vss_buf
 and the supply. With vss_buf beside vss_stage (``make pad-order``) the guard band's S11 misses
 at ss_hot (-9.25 dB) and the band at ss_cold (11.99 %), on the design with the earlier buffer.
-Lg and Cp (10.8 nH and 1.3 pF) are taken from the table of ``make retune``, which searches them
-over the eight cases at every corner (2026-12-24); the design notes say why not its best score. Cex was set by hand to 40 fingers on the drawing and Ct
-held. The S12 drop and S11 over the spread miss by 0.75 and 0.64 dB.
+Lg and Cp (10.8 nH and 1.175 pF), Ct (0.64 pF) and the buffer's Rf (215 ohm) and Cg (0.85 pF)
+are the best of ``make retune``, which searches them together over the eight cases at every
+corner on copies of the extraction (485 candidates, 2026-12-24). Cex was set to 40 fingers on
+the drawing. Every spread row is met, S11 with 0.12 dB to spare.
 
 Noise budget
 ------------
@@ -180,25 +179,20 @@ Lg's loss is the lever left.
 Linearity
 ---------
 
-The figures of this section are from the design before the current-reuse buffer, the coupled
-package and the retuned match, from the runs named in it, and were not rerun on this design.
-``signoff run`` of 2026-12-24 gives the transistors' intercept on this design: -8.46 dBm at
-ss_cold and -6.72 dBm at best, and the model's -8.32 to -7.62 dBm.
-
 The intercept comes from the transistors: the two-tone bench (``benches/two_tone.sp``) drives
 2.43 and 2.45 GHz at -30 dBm each into the extracted core in its package, from the operating
 point. It lets 50 ns pass, because the tones' rectified shift of the gate feed's filter has
 settled within 20 ns on this design and a Hann window takes out what drift is left, then reads
 100 ns, whole periods of both tones and of both products at 2.41 and 2.47 GHz, at a 2 ps
 step. IIP3 is taken from the larger product. The same bench at -40 dBm a tone gives the same
-intercept within 0.9 dB, and the larger product rises 2.99 to 3.17 dB a dB (``make
-two-tone-check``). The bench takes about 25 s of CPU a corner.
+intercept within 0.5 dB (0.30 to 0.47 dB higher at -40 dBm), and the larger product rises
+3.05 to 3.09 dB a dB (``make two-tone-check``, 2026-12-24, on the design as signed off). The bench takes about 25 s of CPU a corner.
 
 The compression curve is a record too long for CI, so the model gives it, and the model gives
 the intercept beside the transistors'. Its devices are power series in vgs and vds to third
 order, fitted to grids of DC sweeps of each device at its bias, and its second-order products
 at the tone difference and at twice the tone are solved through the whole network. It reads
-1.1 to 1.8 dB above the transistors at every corner, and within 0.04 dB of the transient
+within 0.5 dB of the transistors at every corner, and within 0.05 dB of the transient
 compression bench at -25 dBm.
 
 .. list-table::
@@ -211,31 +205,31 @@ compression bench at -25 dBm.
      - Output P1dB, model (dBm)
      - Gain at -25 dBm, model / transient (dB)
    * - tt
-     - 14.43
-     - -5.6
-     - -4.5
-     - -2.1
-     - 14.36 / 14.33
-   * - ss_hot
-     - 13.64
-     - -6.3
+     - 14.15
+     - -6.5
+     - -6.8
      - -5.1
-     - -2.7
-     - 13.57 / 13.53
+     - 14.01 / 14.02
+   * - ss_hot
+     - 13.46
+     - -7.0
+     - -7.1
+     - -5.8
+     - 13.31 / 13.29
    * - ss_cold
-     - 12.39
-     - -5.6
-     - -3.8
-     - -5.2
-     - 12.32 / 12.30
+     - 12.34
+     - -7.8
+     - -7.3
+     - -8.4
+     - 12.14 / 12.19
    * - ff_cold
-     - 14.70
-     - -5.5
-     - -4.1
-     - -1.3
-     - 14.65 / 14.61
+     - 14.52
+     - -6.3
+     - -6.7
+     - -4.4
+     - 14.40 / 14.41
 
-Run: ``make records`` and ``make two-tone-check`` on 2026-12-24 (``signoff sim`` model,
+Run: ``make records`` on 2026-12-24, on the design now drawn (``signoff sim`` model,
 compression and two_tone at the four corners on the extracted core in its package, then
 ``python3 -m spirx.records``). The model's tones are 1 MHz apart at 2.44 GHz. The buffer and
 M1 both set the intercept. In the design before the last retune, the model's intercept at tt
@@ -256,35 +250,32 @@ corner (model bench of ``make records``, model figure first):
      - NF at 2.44 GHz (dB)
      - Supply ratio (dB)
    * - tt
-     - 14.43 / 14.41
-     - -50.06 / -49.73
-     - 3.51 / 3.53
-     - -51.43 / -51.20
+     - 14.15 / 14.10
+     - -42.99 / -44.58
+     - 2.72 / 2.80
+     - -23.31 / -23.75
    * - ss_hot
-     - 13.64 / 13.63
-     - -50.13 / -49.80
-     - 4.02 / 4.08
-     - -42.55 / -42.45
+     - 13.46 / 13.41
+     - -43.60 / -45.35
+     - 3.15 / 3.26
+     - -23.79 / -24.53
    * - ss_cold
-     - 12.39 / 12.38
-     - -50.72 / -50.36
-     - 3.50 / 3.54
-     - -43.68 / -43.60
+     - 12.34 / 12.30
+     - -43.41 / -45.15
+     - 2.63 / 2.72
+     - -22.87 / -23.64
    * - ff_cold
-     - 14.70 / 14.69
-     - -50.06 / -49.75
-     - 3.14 / 3.15
-     - -61.17 / -62.66
+     - 14.52 / 14.47
+     - -42.56 / -43.98
+     - 2.40 / 2.46
+     - -22.78 / -23.04
 
 Figures for the user
 --------------------
 
-The figures of this section are from the design before the current-reuse buffer and the
-coupled package, and were not rerun on this design. Its power is 5.19 mW at tt and 8.64 mW at
-ff_cold and 85 C (``signoff run`` of 2026-12-24).
-
 No row bounds the figures below. Each comes from the extracted core in its package, in the
-runs named under the table (2026-12-24).
+runs named under the table (2026-12-24, the design as signed off). At ff_cold and 85 C the
+power is 8.64 mW (same run).
 
 .. list-table::
    :header-rows: 1
@@ -295,35 +286,35 @@ runs named under the table (2026-12-24).
      - ss_cold
      - ff_cold
    * - Supply-up to gain within 0.5 dB (us)
-     - 1.01
+     - 1.11
      -
-     - 1.33
+     - 1.34
      -
    * - Output burst after a rising aggressor edge (mV peak to peak)
+     - 2.8
+     -
      - 2.2
      -
-     - 1.8
-     -
    * - Output burst after a falling aggressor edge (mV peak to peak)
-     - 41.8
+     - 48.8
      -
-     - 22.9
+     - 30.1
      -
    * - S11 under -10 dB (GHz)
-     - 2.308 to 2.615
-     - 2.341 to 2.642
-     - 2.306 to 2.599
-     - 2.274 to 2.588
+     - 2.299 to 2.550
+     - 2.330 to 2.567
+     - 2.307 to 2.532
+     - 2.267 to 2.534
    * - Supply current (mA)
-     - 7.05
-     - 6.41
-     - 4.46
-     - 7.73
+     - 4.31
+     - 3.90
+     - 2.69
+     - 4.73
    * - Power (mW)
-     - 8.46
-     - 6.92
-     - 4.81
-     - 10.21
+     - 5.18
+     - 4.21
+     - 2.90
+     - 6.24
 
 - Settling is timed from the start of the 1 us supply ramp, with the -40 dBm tone on from
   t = 0 and the aggressor running from 1 us, over 125 ns windows that hold whole periods
@@ -336,8 +327,8 @@ runs named under the table (2026-12-24).
   which the kit inverters' outputs charge their loads from vdd, leaves the larger burst.
   The digital core returns through vss, whose two pads the amplifier's stage and buffer do
   not share, so the burst is about a quarter of what it was on one ideal ground.
-- The S11 band is read from a 1.9 to 3.0 GHz sweep of the sparam bench (``make
-  datasheet-plots``). The match's loaded Q seen from the port is 5.2 to 5.5.
+- The S11 band's edges are those that the sparam bench prints (``s11_band_low_ghz`` and
+  ``s11_band_high_ghz``) in ``signoff run signoff/spirx.toml`` of 2026-12-24.
 - The current and power are the bench supply's, idle, at each corner's own supply
   (``make user-figures``: ``signoff sim`` power at the four corners). The constant-gm bias
   holds gm, so its current falls at cold and rises at hot and fast. The specification
@@ -441,56 +432,64 @@ C1, C2 and Cm are the electrostatic values times 0.092, the share that puts Eq. 
 self-resonance at the driven solve's 24.6 GHz, because the windings' capacitance lies along
 them while the model places it at the terminals.
 
-On the current-reuse buffer and the coupled package (``make drawn-transformer``, 2026-12-24)
-every row of the specification holds with the drawing's own k and Q1: S21 13.39 dB at
-ss_cold, the noise figure 3.39 dB at ss_hot, the S12 drop 10.93 dB at ff_cold and mu 1.035.
-The project rows miss as with the specification's values (the S11 band 9.48 %, S22 -8.11 dB,
-the model's S12 drop 9.76 dB); the spread bench is not in that run. The table below is of the
-earlier design. With the drawing's own k of -0.702 and Q1 of 7.84 in place of the specification's, every
-bench but amplify was run at the four corners (``make drawn-transformer``):
+``make drawn-transformer`` (2026-12-24, extracted, in the package) runs every bench but
+amplify at the four corners with the drawing's own k of -0.702 and Q1 of 7.84 in place of the
+specification's, first on PyPEEC's L1 and L2 (1.760 and 0.257 nH, which the lumped model holds),
+then on Palace's (1.918 and 0.279 nH). The spread bench is not in that run.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Worst figure with the drawn k and Q1
+     - PyPEEC's L1 and L2
+     - Palace's L1 and L2
      - At
-   * - ``s21``
-     - 12.23 dB
+   * - ``s21``, ``s21_band``
+     - 11.82 dB, 11.59 dB
+     - 11.84 dB, 11.56 dB
      - ss_cold
-   * - ``nf``
-     - 4.21 dB (3.62 dB at tt, so the stretch row ``nf_typical`` misses)
+   * - ``nf``; at tt
+     - 3.41 dB; 2.93 dB
+     - 3.41 dB; 2.93 dB
      - ss_hot
    * - ``s11``, ``s11_guard``
-     - -14.37 dB, -11.22 dB
-     - ss_hot
+     - -13.64 dB, -10.84 dB
+     - -14.05 dB, -11.14 dB
+     - ss_cold
    * - ``s12_neutralised``
-     - 10.19 dB
+     - 13.25 dB
+     - 11.36 dB
      - ff_cold
    * - ``mu``
-     - 1.017
+     - 1.059
+     - 1.059
      - ss_cold
    * - ``s11_bandwidth``
-     - 12.00 %
+     - 9.44 % (misses, as in ``signoff/pending``)
+     - 9.38 % (misses)
      - ss_cold
-   * - ``supply_tone``
-     - -43.4 dB
-     - ss_hot
-   * - ``compression``
-     - -0.09 dB
-     - ss_hot
+   * - ``s22``
+     - -10.21 dB
+     - -11.12 dB
+     - ss_cold
    * - ``iip3_transistors``
-     - -6.00 dBm
-     - ss_hot
+     - -7.80 dBm
+     - -7.62 dBm
+     - ss_cold
    * - ``model_s21``, ``model_s12_neutralised``
-     - 0.016 dB, 10.36 dB
+     - 0.051 dB, 11.74 dB
+     - 0.052 dB, 10.04 dB
      - ff_cold
+   * - ``power`` at tt; ``power_corners``
+     - 5.18 mW; 8.64 mW
+     - 5.17 mW; 8.63 mW
+     - tt; ff_cold at 85 C
 
-Every row of the specification and every project row holds with the drawing's own coupling
-and Q1. Against the signed-off run with the specification's k and Q1, the lower Q1 costs
-0.15 dB of gain at ss_cold, 0.06 dB of noise figure at ss_hot and 0.19 dB of the S12 drop at
-ff_cold, and leaves ``s11_bandwidth`` at 12.003 % against its 12 %. The amplify bench (the
-digital aggressor) was not run.
+Every row holds on both solvers' inductances but the S11 band, which misses as it does with
+the specification's values. The lower Q1 costs about 0.5 dB of gain at ss_cold against the
+signed-off run. ``signoff sim`` judges ``power_budget`` and ``nf_typical`` at every corner
+where ``signoff run`` judges them at tt alone, so its log marks ``power_budget`` missed at
+ff_cold (6.24 mW); at tt both are met. The amplify bench (the digital aggressor) was not run.
 
 What changed from the 20 GHz transformer
 ----------------------------------------
@@ -503,7 +502,7 @@ changed the following, and why:
 
 - **Band.** 2.44 GHz is eight times lower, so the coils are larger (1.77 nH and 0.26 nH).
   The drain coil alone no longer resonates with the drain's capacitance, so the tank takes
-  a MIM Ct of 0.92 pF. Negative coupling still lowers the self-resonance (Section II,
+  a MIM Ct of 0.64 pF. Negative coupling still lowers the self-resonance (Section II,
   Eq. 1). The drawn pair's lies at 24.6 GHz in a driven field solve.
 - **A drawn, stacked pair.** As in the reference's Section II.A, the secondary lies under the
   primary, here one TopMetal1 turn under three TopMetal2 turns. Field solves of the drawing
@@ -513,7 +512,7 @@ changed the following, and why:
   only 1.2 to 1.7, so n = abs(k) Cgs/Cgd would be about 1.2. We chose n = sqrt(L1/L2) = 2.6,
   with L1 as large as a self-resonance above 10 GHz allows and a source coil small enough that
   w Ls (1 - k^2) gm stays near 0.04, and raised Cgs with Cex.
-- **Cex.** A MOS capacitor from gate to source (48 fingers at L 0.3 um) is a channel biased
+- **Cex.** A MOS capacitor from gate to source (40 fingers at L 0.3 um) is a channel biased
   at M1's own Vgs, so it follows tox and Vth with Cgs and keeps the input centred over
   corners. (Cgs + Cex)/Cgd is about 7 against an n/abs(k) of 3.7, because the source coil
   returns through an uncoupled bond and the grounds' bounce reaches the gate beside Cgd. Cex,
@@ -534,7 +533,7 @@ changed the following, and why:
   from vdd and 50 pF holds to vss_stage, the source coil's return. M1's current circulates on
   chip, and the supply's tone and the digital core's current stay on vss.
 - **Shunt-feedback buffer.** The 20 GHz LNA drove its load from the tank. Here a resistive
-  shunt-feedback stage (280 ohm of rppd) drives 50 ohm single-ended, with its nMOS's source
+  shunt-feedback stage (215 ohm of rppd) drives 50 ohm single-ended, with its nMOS's source
   on a ground pad of its own. Its nMOS and pMOS share the drain and both amplify, so it has
   its gm at half the current, and the constant-gm bias sets the pMOS's current through an
   AC-coupled gate.
@@ -547,22 +546,18 @@ changed the following, and why:
 Limits and open items
 ---------------------
 
-- The S11 band is 9.29 % wide at ss_cold against the project row's 12 %, and S11 over the
-  spread reaches -9.36 dB at ss_hot. The buffer's Rf of 280 ohm and Cc of 6.9 pF load the
-  drain tank, and the gate's real part, which the in-phase part of the mutual term sets, falls
-  with the tank's impedance. The match's search found no wider band; a smaller Ct, which the
-  drawing could not yet take, is the next lever.
-- The S12 drop is 10.75 dB at ff_cold, and over the spread 9.25 dB at ss_cold with short bonds
-  and the match's parts high. The model's drop is 9.60 dB at ff_cold.
-- S22 is -8.09 dB at ss_cold against the project row's -10 dB. The buffer met it on the
-  uncoupled package, but both its devices carry the signal current, which returns through
-  vss_buf's bond, coupled to the vss bonds beside it, and through the supply.
-- S12 is -41.3 dB, 8 dB higher than with the earlier buffer, because the low Rf passes more of
-  the output back to the drain. The specification's row is -25 dB.
+- The S11 band is 9.23 % wide at ss_cold against the project row's 12 %. The gate behind Cin
+  shows 9.2 - j140 ohm at ss_cold, a Q of 15, and no value of the tank, the buffer, the bias
+  or the board's match that we tried widened the band past 11 % (design notes, "A matched
+  output at less power").
+- S11 over the spread holds -10 dB with 0.12 dB to spare at ff_cold, and S22 with 0.35 dB at
+  ss_cold. Both depend on the drawn Ct, Rf and Cg that ``make retune`` chose.
+- S12 is -43.8 dB, about 6 dB higher than with the earlier buffer, because the low Rf passes
+  more of the output back to the drain. The specification's row is -25 dB.
 - The planted fault ``startup_disabled`` is caught only at -20 C. At 85 C the off current of
   the bias's degenerated nMOS starts the loop from its zero state in 0.8 to 3.6 us without
   the start-up device.
-- Each aggressor edge reaches rf_out as a burst of up to 42 mV (see above). No row bounds it,
+- Each aggressor edge reaches rf_out as a burst of up to 49 mV at tt (see above). No row bounds it,
   and a receiver's channel filter must reject it.
 - The benches simulate Magic's extraction with its parallel fingers merged. The kit's cards
   divide the outer fringe by the finger count, so Magic's own finger-by-finger netlist
@@ -576,6 +571,11 @@ Limits and open items
   refuses ideal elements and Magic's extraction shorts each winding). Its DRC is the kit's
   KLayout decks run by ``make check``, and its connectivity and coupling sign are checked by
   the field-solve tests.
+- At the crossing fast_slow_passives (ff, 1.32 V, -20 C, passives wcs), which no locked corner
+  holds, the guard band's S11 is -9.28 dB, S11 over the spread -8.86 dB and the S12 drop over
+  the spread 9.85 dB, against -10, -10 and 10 dB (``make crossings``, 2026-12-24). Every row of
+  the specification holds at the three crossings. See the design notes, "Recorded runs
+  outside CI".
 - The drawn transformer's Q1 is 7.8 (Palace) to 8.2 (PyPEEC), against the specification's
   10, which the lumped model keeps. Its k is -0.68 to -0.70. The two solvers differ by 9 % on
   L1 (see the design notes).

@@ -559,6 +559,11 @@ sparam bench's own run deck (outside signoff, not committed).
   source (12.00 dB) and the drain's 32 fF to the source (11.93 dB). Without every signal wire
   to vss it would be 14.20 dB, and without every wire of a signal net 17.48 dB. The full
   table is in ``build/runs/wiring_groups.rst``.
+- **The wiring table after the retune of Ct, Rf and Cg.** ``make wiring-groups`` (2026-12-24)
+  gives 13.68 dB at tt with nothing removed. Every signal wire to vss takes 3.9 dB of it (17.53
+  dB without them), signal to signal 0.8 dB, and every wire of rfin, the gate, the source and
+  the drain 5.8 dB, though without those S11 rises to -4.5 dB, because their capacitance is
+  part of the match. The capacitance between the grounds adds 1.0 dB.
 - **The drop still leans on the bonds.** The source coil's return runs through vss_stage's
   bond, which is in series with L2 and not coupled, so Cex and L2 are chosen with it in place.
   With every ground bond at 0.35 nH the drop is 12.9 dB at the worst corner, at 0.65 nH 8.4 dB,
@@ -575,8 +580,17 @@ sparam bench's own run deck (outside signoff, not committed).
 What extraction moves
 ---------------------
 
-On the current-reuse buffer (``make schematic-view`` and ``signoff run``, 2026-12-24) every
-row of the specification is met on both views: on the schematic S21 is 13.78 dB at worst
+After the retune of Ct, Rf and Cg (``make schematic-view`` and ``signoff run``, 2026-12-24)
+every row of the specification is met on both views. On the schematic S21 is 12.18 dB at worst
+(ss_cold), the noise figure 3.38 dB, S11 in band -14.30 dB, the S12 drop 16.90 dB (ff_cold),
+mu 1.077 and the supply tone ratio -24.5 dB, against 12.30 dB, 3.32 dB, -13.41 dB, 12.94 dB,
+1.059 and -23.0 dB on the extraction. Of the project rows, the band is 10.12 % on the schematic
+(9.23 % extracted) and misses on both, the guard band's S11 is -11.04 dB (-10.69 dB), S22
+-11.08 dB (-10.35 dB) and the model's S12 drop 15.72 dB (11.50 dB), all met. The spread bench is
+not in that run.
+
+On the current-reuse buffer before that retune every row of the specification was met on both
+views: on the schematic S21 is 13.78 dB at worst
 (ss_cold), the noise figure 3.39 dB, S11 in band -12.70 dB, the S12 drop 14.84 dB (ff_cold),
 mu 1.082 and the supply tone ratio -25.3 dB, against 13.92 dB, 3.32 dB, -14.10 dB, 10.75 dB,
 1.035 and -23.5 dB on the extraction. The extraction's wiring still takes 4 dB off the S12
@@ -781,6 +795,15 @@ The solves of the drawing (``lumped/transformer_drawn.sp`` records the runs):
   its own clock, most of it in the factorisation. The 1 um solve for the regression test
   follows in about 30 s. An earlier run of the target, beside a CI run, was stopped after its
   fine PyPEEC solve had not finished its first winding in 27 minutes.
+
+- **Every row holds on Palace's inductances too.** ``make drawn-transformer`` now runs twice,
+  on PyPEEC's L1 and L2 and on Palace's (``--at l1=... --at l2=...``), because the two differ by
+  9 %. The lumped model's include of ``transformer_drawn.sp`` moved outside the subcircuit for
+  this, because a ``.param`` inside the subcircuit hides the run's global one. On 2026-12-24 (extracted, in the package, the drawing's k and Q1) every row
+  holds on both but the S11 band (9.44 % and 9.38 %); the S12 drop is 13.25 and 11.36 dB at
+  ff_cold, S22 -10.21 and -11.12 dB and the model's S12 drop 11.74 and 10.04 dB. Moving the
+  include broke the two patches of ``coupling_sign_flipped``, whose context it changed, and
+  signoff reported both faults as errors until the patch was made again from the file.
 
 Geometries tried
 ~~~~~~~~~~~~~~~~
@@ -1200,10 +1223,11 @@ bond coupled to its neighbours by 0.3, the supply's bond included.
 - **vss_buf beside vss_stage.** ``make pad-order`` runs the sparam, spread and supply benches
   with vss_buf on pad 4 beside vss_stage's pad 3. On the earlier buffer (Lg 9.9 nH) the guard
   band's S11 missed at ss_hot (-9.25 dB) and the band at ss_cold (11.99 %), and the S12 drop
-  moved by under 0.4 dB. On the current-reuse buffer (2026-12-24) the S12 drop falls from
-  10.75 to 7.86 dB at worst, against the specification's 10 dB, the band from 9.29 to 7.73 %,
-  the guard band's S11 to -9.50 dB at ss_hot, and the supply tone ratio from -23.5 to
-  -21.5 dB, while S21 rises by about 0.8 dB. The output stage's return then shares its bounce
+  moved by under 0.4 dB. On the current-reuse buffer after the retune of Ct, Rf and Cg
+  (2026-12-24) the S12 drop falls from 12.94 to 8.48 dB at worst, against the specification's
+  10 dB, and to 7.33 dB over the spread, the band from 9.23 to 7.72 %, S11 over the spread to
+  -8.85 dB, the guard band's S11 to -9.71 dB at ss_cold, S22 to -9.14 dB and the supply tone
+  ratio from -23.0 to -20.8 dB, while S21 rises by about 0.7 dB. The output stage's return then shares its bounce
   with the source's, a loop from the output to the input. The stated order keeps a vss pad
   between them.
 - **The supply's neighbour matters.** With the supply pad beside vss_buf the supply tone ratio
@@ -1213,10 +1237,10 @@ bond coupled to its neighbours by 0.3, the supply's bond included.
 Noise budget
 ------------
 
-The noise figure at 2.44 GHz at tt, 2.83 dB, split by contributor from ngspice's noise of
-each device (``make noise-budget``, 2026-12-24, extracted). The shares are of the noise that
-the amplifier and its package make, and the added figure of each row is the rise in NF when it
-joins the rows above it.
+The noise figure at 2.44 GHz at tt, 2.80 dB, split by contributor from ngspice's noise of
+each device (``make noise-budget``, 2026-12-24, extracted, after the retune of Ct, Rf and Cg).
+The shares are of the noise that the amplifier and its package make, and the added figure of
+each row is the rise in NF when it joins the rows above it.
 
 .. list-table::
    :header-rows: 1
@@ -1225,29 +1249,29 @@ joins the rows above it.
      - Share (%)
      - NF added (dB)
    * - Input match's loss (Lg's series resistance)
-     - 49.6
-     - 1.63
+     - 45.7
+     - 1.50
    * - M1
-     - 18.6
-     - 0.48
+     - 19.5
+     - 0.51
    * - Cex's channel
-     - 4.7
+     - 4.4
      - 0.11
    * - Transformer, secondary's loss
-     - 2.1
+     - 2.0
      - 0.05
    * - Transformer, primary's loss
-     - 5.7
-     - 0.13
+     - 5.8
+     - 0.14
    * - Gate feed (rhigh and mirror)
-     - 3.5
+     - 3.3
      - 0.08
    * - Rd
      - 0.6
      - 0.01
    * - Buffer (both devices, Rf, Cc)
-     - 14.1
-     - 0.31
+     - 17.8
+     - 0.39
    * - The rest
      - 1.1
      - 0.02
@@ -1257,7 +1281,9 @@ assigns each device to a contributor by its nets in the run's netlist, and fails
 contributions add up to the bench's own figure within 0.05 dB (here exactly). With the earlier
 5 mA buffer the figure was 3.58 dB, and that buffer with its gate stopper made 39 % of the
 noise (its load pMOS 15.8 %, its stopper 12.7 % and its nMOS 10.3 %), more than M1. The
-current-reuse buffer has no stopper and makes 14 %. The stretch row's 3.5 dB at tt is now met.
+current-reuse buffer has no stopper and made 14 %; with Rf lowered to 215 ohm it makes 18 %,
+Rf alone 9.6 %. The stretch row's 3.5 dB at tt is met, and the aim of 3.0 dB at every corner is
+not: the noise bench gives 3.32 dB at ss_hot (``signoff run``, 2026-12-24).
 Lg's loss is the largest share left, which a larger gate capacitance or a higher real part at
 the gate would shrink.
 
@@ -1385,33 +1411,33 @@ specification's ranges (every bench but amplify, no mismatch samples). Slow and 
      - slow_fast_passives (ss, 1.08 V, 85 C, passives bcs)
      - fast_slow_passives (ff, 1.32 V, -20 C, passives wcs)
    * - S21 at 2.44 GHz (dB)
-     - 14.92 / 17.10 / 13.64
-     - 14.47 / 16.57 / 12.64
-     - 15.54 / 17.86 / 14.26
+     - 14.92 / 17.10 / 14.10
+     - 14.47 / 16.57 / 13.30
+     - 15.54 / 17.86 / 14.44
    * - S11 in band, greatest (dB)
-     - -15.95 / -14.48 / -11.18
-     - -11.84 / -13.25 / -12.37
-     - -12.07 / -12.57 / -11.22
+     - -15.95 / -14.48 / -15.68
+     - -11.84 / -13.25 / -14.69
+     - -12.07 / -12.57 / -11.68
    * - S12 below S12 at k = 0 (dB)
-     - 14.94 / 12.71 / 5.95
-     - 14.18 / 12.28 / 6.12
-     - 16.63 / 14.65 / 6.80
+     - 14.94 / 12.71 / 13.58
+     - 14.18 / 12.28 / 15.14
+     - 16.63 / 14.65 / 11.80
    * - Noise figure in band, greatest (dB)
-     - 3.75 / 3.52 / 3.54
-     - 3.78 / 3.53 / 3.68
-     - 2.92 / 2.68 / 2.72
+     - 3.75 / 3.52 / 3.26
+     - 3.78 / 3.53 / 3.33
+     - 2.92 / 2.68 / 2.56
    * - Supply tone against RF tone (dB)
-     - -32.0 / -33.3 / -32.2
-     - -31.6 / -33.0 / -32.3
-     - -35.1 / -36.2 / -32.4
+     - -32.0 / -33.3 / -23.2
+     - -31.6 / -33.0 / -24.1
+     - -35.1 / -36.2 / -23.2
    * - Gain change at -25 dBm (dB)
      - -0.16 / -0.28 / -0.07
-     - -0.15 / -0.26 / -0.05
-     - -0.29 / -0.52 / -0.15
+     - -0.15 / -0.26 / -0.08
+     - -0.29 / -0.52 / -0.08
    * - Power (mW)
-     - 12.56 / 12.56 / 9.79
-     - 10.45 / 10.45 / 8.25
-     - 10.42 / 10.43 / 7.76
+     - 12.56 / 12.56 / 5.97
+     - 10.45 / 10.45 / 5.04
+     - 10.42 / 10.43 / 5.31
    * - Ramped over held current; start-up share at 85 C
      - not kept / 1.00; 1.3e-4 / 1.00; 1.3e-4
      - 1.00; 6.9e-6 / 1.00; 6.9e-6 / 1.00; 6.9e-6
@@ -1421,29 +1447,35 @@ Each cell gives three figures: the schematic, from the first ``make crossings`` 
 2026-12-23 with the estimated wire loads and before the core was drawn; the extraction of
 the design drawn before the package, from ``make crossings`` the same day; and the
 extraction of the design now drawn, in its package, from ``make crossings`` after the last
-retune. The start-up figures of fast_hot_low on the schematic were not kept. In the package
-mu stays at 1.027 or more, the S11 band at 14.6 % or more and the start from the zero state
-under 2.0 us at the crossings.
+retune (``make crossings``, 2026-12-24). The start-up figures of fast_hot_low on the schematic
+were not kept. In the package mu stays at 1.064 or more and the start from the zero state under
+1.4 us at the crossings.
 
-- **On the current-reuse buffer the S12 drop misses at one crossing.** ``make crossings``
-  (2026-12-24, the design now signed off, with the spread bench) gives an S12 drop of 8.68 dB at
-  fast_slow_passives (ff, 1.32 V, -20 C, passives wcs), against the specification's 10 dB, and
-  11.91 and 13.37 dB at the other two. Over the spread it falls to 7.21 dB there. mu is 1.033
-  or more, power 5.97 mW at most and the noise figure 3.35 dB at most at the crossings; S11's
-  band is 10.1 to 10.4 % and S22 -8.3 to -9.0 dB, as at the locked corners. Cex of 40 fingers
-  is near the edge at fast process with the passives slow; this crossing is listed here and not
-  mended.
-- **The S12 drop misses by 0.19 dB at one crossing.** On the drawn transformer's values
-  (``make crossings``, 2026-12-24, after the full ``make transformer-solve``; not in the table
-  above) the drop is 9.81 dB at fast_hot_low (ff, 1.08 V, 85 C, passives bcs), 10.13 dB at
-  slow_fast_passives and 11.20 dB at fast_slow_passives, against 10 dB. On the specification's
-  first lumped values, after the retune for the S12 drop, it was 9.91, 10.37 and 10.90 dB.
-  Every other row holds at the three crossings: S21 13.22 dB or more, S11 under -13.1 dB, the
-  guard band under -10.38 dB, an S11 band of 12.1 % or more, mu 1.018 or more, noise figure
-  4.25 dB at worst and power 9.8 mW at most. The miss is listed here and in the datasheet and
-  is not mended: a search of Lg, Cp, L1 and L2 over the four corners and the three crossings
-  together (about 60 points, exploration decks, on the first lumped values) found no better
-  worst case that kept the guard band and mu on both views.
+- **At fast_slow_passives three project rows miss on the retuned design.** ``make crossings``
+  (2026-12-24, Ct 0.64 pF, Rf 215 ohm, Cg 0.85 pF, the match 10.8 nH and 1.175 pF) meets every row
+  of the specification at the three crossings, with an S12 drop of 11.80 dB at worst
+  (fast_slow_passives: ff, 1.32 V, -20 C, passives wcs). There the guard band's S11 is -9.28 dB,
+  S11 over the spread -8.86 dB and the S12 drop over the spread 9.85 dB, against -10, -10 and
+  10 dB; S11 over the spread is also -9.99 dB at slow_fast_passives. S22 is -10.24 dB or less,
+  S21 over the spread 12.90 dB or more, mu over the spread 1.062 or more, the S11 band 10.2 to
+  10.6 % (against 12 %, as at the locked corners), power_budget 5.97 mW at most and power_corners
+  7.24 mW at most. The match's band is narrow (a Q of about 15 at the gate), and at fast process
+  with the passives slow the band moves down past the guard band's edge. Three attempts stand
+  behind the retuned values: the search of the match alone, the search of the match with Ct,
+  Rf and Cg over the four corners, and a run of that search over the four corners and the three
+  crossings together (``python3 -m spirx.retune --config build/crossings.toml`` with the
+  crossings added to ``--corners``, one round). The last run was cut off with its machine before
+  it finished, and its log was lost; no value was taken from it. The crossings are not corners of
+  the specification, so these misses are listed here and in the datasheet and not in
+  ``signoff/pending``.
+- **Earlier, on the first current-reuse buffer, the S12 drop missed at one crossing.** 8.68 dB at
+  fast_slow_passives, and 7.21 dB there over the spread (``make crossings``, 2026-12-24).
+  The smaller Ct of the retune raised it to 11.80 dB.
+- **On the drawn transformer's first values the S12 drop missed by 0.19 dB at one crossing.**
+  9.81 dB at fast_hot_low (``make crossings``, 2026-12-24, after the full ``make
+  transformer-solve``). A search of Lg, Cp, L1 and L2 over the four corners and the three
+  crossings together (about 60 points, exploration decks, on the first lumped values) found no
+  better worst case that kept the guard band and mu on both views.
 - **Before that retune every block worked at the crossings in the package, and every row but
   the S12 drop held there.** The tightest figures are S11 at fast_hot_low (-11.2 dB) and S21 at
   slow_fast_passives (12.6 dB). The S12 drop is 5.9 to 6.8 dB, as at the locked corners.

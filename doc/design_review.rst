@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading the specification, the locke
 limits and the plan, and by working concrete cases through it by hand and with small
 nodal solutions. A second reading of the plan added case A1, and a review of the built
 design added cases P1 to P5, a review of the amplifier in its package cases P6 to P8, and a
-review of the signed-off design cases P9 to P13.
+review of the signed-off design cases P9 to P14.
 Case P5 (the output match) belongs to a part not built yet and is not listed. Each finding
 below names
 the test or run that now covers it; rows of the specification are named as in
@@ -290,26 +290,29 @@ the test or run that now covers it; rows of the specification are named as in
      - serious
      - The package holds six ground pads in a stated order with adjacent bonds coupled by
        0.3, and vss_stage takes three of them, so the uncoupled share of the source coil's
-       return falls from 0.5 to about 0.23 nH. The match is searched over the eight spread
-       cases at every corner (``make retune``).
+       return falls from 0.5 to about 0.23 nH. The match, Ct, Rf and Cg are searched over
+       the eight spread cases at every corner (``make retune``). Over the eight cases the
+       greatest S11 in band is -10.12 dB, the S12 drop 11.34 dB, S21 11.66 dB and mu 1.057
+       (``signoff run``, 2026-12-24). At the crossing fast_slow_passives S11 over the spread
+       and the S12 drop over it still miss (``make crossings``).
      - project rows ``s11_spread``, ``s12_drop_spread``, ``s21_spread`` and ``mu_spread``
-       at every corner, of which ``s11_spread`` and ``s12_drop_spread`` stand in
-       ``signoff/pending``; ``make retune``; ``make crossings``; ``make pad-order``
+       at every corner; ``make retune``; ``make crossings``; ``make pad-order``
    * - P10
      - The buffer draws 5 of the 7.05 mA at tt and leaves S22 at -2.6 dB at ss_cold.
      - moderate
      - A current-reuse buffer: an nMOS and a pMOS share the drain and both amplify, the pMOS's
-       gate coupled from the nMOS's and biased from pbias, with Rf of 280 ohm. 5.19 mW at tt,
-       8.64 mW at ff_cold and 85 C. S22 reaches -8.1 dB in the coupled package, and the
-       buffer's load on the tank narrows the input's band.
-     - project rows ``power_budget`` and ``power_corners``; fault ``buffer_pmos_ratio``;
-       ``s22``, which stands in ``signoff/pending``
+       gate coupled from the nMOS's and biased from pbias, with Rf of 215 ohm and Cg of
+       0.85 pF. 5.18 mW at tt, 8.64 mW at ff_cold and 85 C, and S22 -10.35 dB at worst
+       (ss_cold), from ``signoff run`` on 2026-12-24. The buffer's load on the tank narrows
+       the input's band, which stays in ``signoff/pending``.
+     - project rows ``power_budget``, ``power_corners`` and ``s22``; fault
+       ``buffer_pmos_ratio``
    * - P11
      - The noise figure has 0.35 dB of margin at ss_hot and misses the stretch row at tt.
      - moderate
      - A noise budget by contributor from ngspice's noise of each device. The earlier buffer
-       with its gate stopper made 39 % of the noise; the current-reuse buffer makes 14 %, and
-       the noise figure is 2.89 dB at tt and 3.32 dB at ss_hot.
+       with its gate stopper made 39 % of the noise; the current-reuse buffer makes 18 %, and
+       the noise figure is 2.87 dB at tt and 3.32 dB at ss_hot (``signoff run``, 2026-12-24).
      - stretch row ``nf_typical``; ``make noise-budget``
    * - P12
      - The amplifier cannot be switched off and has one gain.
@@ -324,3 +327,11 @@ the test or run that now covers it; rows of the specification are named as in
        ``spirx/transformer_drawing.py``, which both import. The match's search is
        ``spirx/retune.py`` behind ``make retune``.
      - the import structure; ``make retune``
+   * - P14
+     - The two field solvers differ by 9 % on the windings' inductance (PyPEEC 1.76 and
+       0.257 nH, Palace 1.92 and 0.279 nH), and the lumped model takes PyPEEC's.
+     - moderate
+     - ``make drawn-transformer`` runs every bench but amplify at the four corners on each
+       solver's L1 and L2. On both, every row holds but the S11 band, which misses as on the
+       lumped values (9.44 % on PyPEEC's, 9.38 % on Palace's, 2026-12-24).
+     - ``make drawn-transformer``; row ``s11_bandwidth`` in ``signoff/pending``

@@ -85,10 +85,10 @@ def edit(text, pattern, replacement, where):
     return new
 
 
-def configure(out, jobs, config=CONFIG, signoff="signoff"):
+def configure(out, jobs, config=CONFIG, corners=CORNERS, signoff="signoff"):
     """signoff's own decks for the benches, on the extraction, as the base of every copy."""
     base = out / "base"
-    command = [signoff, "sim", str(config), *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0",
+    command = [signoff, "sim", str(config), *BENCHES, "--corner", ",".join(corners), "--samples", "0",
                "-j", str(jobs), "--out", str(base)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
@@ -99,7 +99,7 @@ def configure(out, jobs, config=CONFIG, signoff="signoff"):
     # signoff sim exits 1 where a row misses, as pending rows do.
     if result.returncode not in (0, 1) or "Not a sign-off" not in result.stdout:
         raise RetuneError(f"signoff sim exited {result.returncode}, see {out / 'base.log'}")
-    for bench, corner in itertools.product(BENCHES, CORNERS):
+    for bench, corner in itertools.product(BENCHES, corners):
         for name in ("run.sp", "cells.spice"):
             if not (base / "spec" / bench / corner / name).is_file():
                 raise RetuneError(f"{base}/spec/{bench}/{corner}/{name}: missing")
@@ -216,15 +216,15 @@ def search(start, rounds, jobs, runner):
     return best, results
 
 
-def bench_runner(base, out, jobs):
+def bench_runner(base, out, jobs, corners=CORNERS):
     """One candidate's margins; its runs go through a pool of their own."""
     pool = ThreadPoolExecutor(max_workers=jobs)
 
     def runner(candidate):
         folder = out / "runs" / candidate.name
         tasks = {(bench, corner): pool.submit(simulate, base, folder, bench, corner, candidate)
-                 for bench, corner in itertools.product(BENCHES, CORNERS)}
-        return margins({key: task.result() for key, task in tasks.items()})
+                 for bench, corner in itertools.product(BENCHES, corners)}
+        return margins({key: task.result() for key, task in tasks.items()}, corners)
 
     return runner
 
@@ -264,6 +264,8 @@ def committed(root=ROOT):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rounds", type=int, default=2)
+    parser.add_argument("--config", type=Path, default=CONFIG)
+    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners of the configuration")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--table", type=Path, default=TABLE)
@@ -272,8 +274,9 @@ def main(argv=None):
         parser.error(f"{EXTRACTED}: missing, run make extracted")
     try:
         start = committed()
-        base = configure(args.out, args.jobs)
-        best, results = search(start, args.rounds, args.jobs, bench_runner(base, args.out, args.jobs))
+        corners = tuple(args.corners.split(","))
+        base = configure(args.out, args.jobs, args.config, corners)
+        best, results = search(start, args.rounds, args.jobs, bench_runner(base, args.out, args.jobs, corners))
     except (RetuneError, TransformerError) as error:
         print(f"retune: {error}", file=sys.stderr)
         return 1

@@ -2,8 +2,8 @@
 
 spirx is a 2.4 GHz low-noise amplifier for the Bluetooth Low Energy receiver of a
 wearable chip, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 C). It takes the antenna's
-signal at 50 ohm and gives 13.9 dB or more of gain into 50 ohm at every corner, with a noise
-figure of 3.32 dB at most, while a digital core switches on the same supply pad. It draws
+signal at 50 ohm and gives 12.3 dB or more of gain into 50 ohm at every corner, with a noise
+figure of 3.32 dB at most and S22 under -10 dB in band, while a digital core switches on the same supply pad. It draws
 5.2 mW at the typical corner. These figures are from the extracted core in its package
 (`signoff run signoff/spirx.toml`, 2026-12-24).
 
@@ -65,10 +65,9 @@ Each row of the specification and each project row, with its worst figure over t
 ss_hot, ss_cold and ff_cold (and the 30 fixed-seed mismatch samples), on Magic's extraction of
 the drawn core in its package. "Extracted" figures come from ngspice on that netlist, "model"
 figures from `spirx/model.py`. Every row of the specification is met, and the stretch rows
-too. Five project rows are not: the S11 band (9.3 % against 12 %), S11 and the S12 drop over
-the spread of the match and the bonds, S22 (-8.1 dB against -10 dB) and the model's S12 drop
-(9.6 dB against 10 dB). The output buffer that halved the power and matched the output loads the
-drain tank, which narrows the input's band. These rows stand in `signoff/pending`, beside the
+too. One project row is not: the S11 band (9.2 % against 12 %). The gate behind the input's
+coupling capacitor shows a Q of about 15, and no value of the tank, the buffer or the board's
+match that was tried widened the band past 11 %. That row stands in `signoff/pending`, beside the
 drawn transformer, which signoff cannot check, so `signoff run signoff/spirx.toml` ends in
 SIGNOFF OPEN, not signed off. The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives
 every corner, the spread, the noise budget, the linearity of the transistors and of the model,
@@ -79,41 +78,41 @@ From the values of signoff run on signoff/spirx.toml and signoff/spirx_core.toml
 
 | Row | Limit | Worst figure | At | From |
 |---|---|---|---|---|
-| `function_typical` | >= 11 dB | 15.46 dB | tt | extracted core, schematic aggressor |
-| `function` | >= 11 dB | 13.77 dB | ss_cold | extracted core, schematic aggressor |
-| `s21` | >= 11 dB | 13.91 dB | ss_cold | extracted |
-| `s21_mismatch` | >= 11 dB | 15.21 dB | tt sample 1 | extracted |
-| `s21_band` | >= 11 dB | 13.79 dB | ss_cold | extracted |
+| `function_typical` | >= 11 dB | 13.96 dB | tt | extracted core, schematic aggressor |
+| `function` | >= 11 dB | 12.11 dB | ss_cold | extracted core, schematic aggressor |
+| `s21` | >= 11 dB | 12.30 dB | ss_cold | extracted |
+| `s21_mismatch` | >= 11 dB | 13.73 dB | tt sample 3 | extracted |
+| `s21_band` | >= 11 dB | 12.06 dB | ss_cold | extracted |
 | `nf` | <= 4.5 dB | 3.32 dB | ss_hot | extracted |
-| `s11` | <= -10 dB | -14.10 dB | ss_hot | extracted |
-| `s12` | <= -25 dB | -41.31 dB | ss_cold | extracted |
-| `s12_neutralised` | >= 10 dB | 10.75 dB | ff_cold | extracted |
-| `mu` | >= 1 | 1.03 | ss_cold | extracted |
-| `supply_tone` | <= -20 dB | -23.49 dB | ff_cold | extracted |
-| `compression` | -1 to 1 dB | -0.146 dB | ss_hot | extracted |
-| `power` | <= 12 mW | 5.19 mW | tt | extracted |
-| `ringdown` | <= 1 mV | 0.0157 mV | ss_cold | extracted |
+| `s11` | <= -10 dB | -13.41 dB | ss_cold | extracted |
+| `s12` | <= -25 dB | -43.75 dB | ff_cold | extracted |
+| `s12_neutralised` | >= 10 dB | 12.94 dB | ff_cold | extracted |
+| `mu` | >= 1 | 1.06 | ss_cold | extracted |
+| `supply_tone` | <= -20 dB | -23.04 dB | ff_cold | extracted |
+| `compression` | -1 to 1 dB | -0.116 dB | ss_hot | extracted |
+| `power` | <= 12 mW | 5.18 mW | tt | extracted |
+| `ringdown` | <= 1 mV | 0.0129 mV | ss_cold | extracted |
 | `startup` | 0.98 to 1.02 | 1 | tt temp=-20 | extracted |
-| `model_s21` | <= 0.5 dB | 0.0556 dB | ff_cold | model against extracted |
-| `nf_typical (stretch)` | <= 3.5 dB | 2.89 dB | tt | extracted |
-| `iip3 (stretch)` | >= -10 dBm | -8.32 dBm | ss_cold | model |
-| `s11_bandwidth` | >= 12 % | 9.29 % (not met) | ss_cold | extracted |
-| `s11_guard` | <= -10 dB | -10.78 dB | ss_hot | extracted |
+| `model_s21` | <= 0.5 dB | 0.053 dB | ff_cold | model against extracted |
+| `nf_typical (stretch)` | <= 3.5 dB | 2.87 dB | tt | extracted |
+| `iip3 (stretch)` | >= -10 dBm | -7.31 dBm | ss_cold | model |
+| `s11_bandwidth` | >= 12 % | 9.23 % (not met) | ss_cold | extracted |
+| `s11_guard` | <= -10 dB | -10.69 dB | ss_cold | extracted |
 | `startup_device_off` | <= 0.01 | 0.00015 | ff_cold temp=85 | extracted |
-| `startup_zero_state` | <= 10 us | 1.67 us | ss_hot temp=-20 | extracted |
+| `startup_zero_state` | <= 10 us | 1.5 us | ss_hot temp=-20 | extracted |
 | `aggressor_charge` | >= 26 pF | 29.26 pF | ff_cold | extracted core, schematic aggressor |
 | `aggressor_edge` | >= 20 mA | 31.32 mA | ss_hot | extracted core, schematic aggressor |
-| `model_s11` | <= -10 dB | -18.47 dB | ss_hot | model |
-| `model_s12_neutralised` | >= 10 dB | 9.6 dB (not met) | ff_cold | model |
-| `iip3_transistors` | >= -10 dBm | -8.46 dBm | ss_cold | extracted |
-| `s11_spread` | <= -10 dB | -9.36 dB (not met) | ss_hot | extracted |
-| `s12_drop_spread` | >= 10 dB | 9.25 dB (not met) | ss_cold | extracted |
-| `s21_spread` | >= 11 dB | 13.44 dB | ss_cold | extracted |
-| `mu_spread` | >= 1 | 1.03 | ss_cold | extracted |
-| `s22` | <= -10 dB | -8.09 dB (not met) | ss_cold | extracted |
-| `power_budget` | <= 6 mW | 5.19 mW | tt | extracted |
+| `model_s11` | <= -10 dB | -15.69 dB | ss_cold | model |
+| `model_s12_neutralised` | >= 10 dB | 11.50 dB | ff_cold | model |
+| `iip3_transistors` | >= -10 dBm | -7.82 dBm | ss_cold | extracted |
+| `s11_spread` | <= -10 dB | -10.12 dB | ff_cold | extracted |
+| `s12_drop_spread` | >= 10 dB | 11.34 dB | ff_cold | extracted |
+| `s21_spread` | >= 11 dB | 11.66 dB | ss_cold | extracted |
+| `mu_spread` | >= 1 | 1.06 | ss_cold | extracted |
+| `s22` | <= -10 dB | -10.35 dB | ss_cold | extracted |
+| `power_budget` | <= 6 mW | 5.18 mW | tt | extracted |
 | `power_corners` | <= 9 mW | 8.64 mW | ff_cold temp=85 | extracted |
-| `core_s21` | >= 11 dB | 13.91 dB | ss_cold | extracted |
+| `core_s21` | >= 11 dB | 12.30 dB | ss_cold | extracted |
 <!-- end of results -->
 
 ![S-parameters at every corner](doc/sparam_corners.png)
