@@ -1,4 +1,4 @@
-.subckt decap vdd vss
+.subckt decap vdd vss enable_b
 
 * MIM ARRAY
 * Twelve plates of 8.4 pF give 101 pF, and their 55 mohm in parallel give 5 mohm.
@@ -17,7 +17,9 @@ xc12 vdd vss cap_cmim w=75u l=75u
 
 * DAMPING BRANCH
 * The gate faces vdd, so the channel stays inverted at every supply and the
-* capacitance holds at 42 to 45 pF. Gate leakage is 1.6 uA at tt and 7 uA at ff_cold.
-xrd vdd damp vss rppd w=41u l=1u ; 8.0 ohm including both heads
+* capacitance holds at 42 to 45 pF. Its gate leaks 1.6 uA at tt and 7 uA at ff_cold, so a
+* pMOS switch in place of the damping resistor lets it float with enable low; its own channel
+* is the 8 ohm.
+xsw damp enable_b vdd vdd sg13_lv_pmos w=240u l=0.13u ng=48 ; about 8 ohm at tt with 1.2 V on the gate
 xmd vss damp vss vss sg13_lv_nmos w=3440u l=1u ng=688 ; 3440 um2 of gate, 43 pF at tt, 41.7 pF at ss_cold
 .ends

@@ -1,4 +1,4 @@
-.subckt lna_stage gate drain source vdd vdd_stage vss vss_stage
+.subckt lna_stage gate drain source vdd vdd_stage vss vss_stage lg_on
 
 * AMPLIFYING DEVICE
 * gm/ID 14, 7 uA/um at L 0.13 and Vds 1.0. Its gm of 20 mS sets how hard the transformer's voltage
@@ -35,4 +35,14 @@ xcstage3 vdd_stage vss_stage cap_cmim w=75u l=75u
 xcstage4 vdd_stage vss_stage cap_cmim w=75u l=75u
 xcstage5 vdd_stage vss_stage cap_cmim w=75u l=75u
 xcstage6 vdd_stage vss_stage cap_cmim w=75u l=75u
+
+* LOW GAIN
+* A shunt from the drain to vss_stage of about 6 - j6.5 ohm takes the gain 13 dB down, and the
+* drain's swing with it, so -10 dBm passes within 1 dB of compression. The nMOS sits at vss
+* behind a MIM, so its gate has the full 1.2 V whatever vdd_stage does: a pMOS to vdd_stage lost
+* its drive when M1's rectified current at -10 dBm pulled vdd_stage down to 0.6 V. Off, it adds
+* about 60 fF to the tank.
+xclg1 drain lgx cap_cmim w=26.5u l=126u ; 5 pF
+xclg2 drain lgx cap_cmim w=26.5u l=126u ; 5 pF, 6.5 ohm at 2.44 GHz with xclg1
+xmlg lgx lg_on vss_stage vss sg13_lv_nmos w=100u l=0.13u ng=20 ; about 6 ohm with 1.2 V on its gate
 .ends
