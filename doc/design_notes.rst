@@ -267,7 +267,11 @@ signoff/spirx_core.toml`` (KLayout DRC, Magic extraction and netgen LVS). Every 
   1.4 min, 4.1 min of benches and 1.6 min of faults. With the spread bench, the coupled package, the
   current-reuse buffer and the fault ``buffer_pmos_ratio`` it took 9 min 41 s on 2026-12-24
   (clean clone of 520006b, empty HOME) with nothing else running: pytest 1.6 min, 4.9 min of
-  benches and 2.2 min of faults.
+  benches and 2.2 min of faults. After the retune of Ct, Rf and Cg it took 7 min 16 s on 2026-12-24 (clean clone of
+  4ca3891, empty HOME, 8 cores), with small exploration runs of ngspice sharing the cores:
+  3.5 min of benches and 1.5 min of faults in ``signoff run signoff/spirx.toml``, ending
+  SIGNOFF OPEN with the two rows of ``signoff/pending``, and SIGNOFF PASS on
+  ``signoff/spirx_core.toml``.
 - **Large via fields broke V1.b1.** Via1 to Via4 fields larger than three by three need
   0.29 um of space, so ``via_array`` widens its pitch there.
 - **Drawings that ran side by side failed.** The kit's PCell library writes its
