@@ -4,6 +4,7 @@ spirx amplify bench
 .include netlist/spirx_core.sp
 .include netlist/spirx.sp
 .include lumped/package.sp
+.include benches/pins.sp
 .include benches/aggressor.sp
 
 * SUPPLY AND PACKAGE
@@ -19,7 +20,7 @@ btone source1 0 v = 6.325m * sin(2 * pi * 2.44e9 * (time - {tone_start})) * (tim
 rport1 source1 rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vdd vss vss_stage vss_buf spirx
+xdut rf_in rf_out vdd vss vss_stage vss_buf enable low_gain spirx
 
 * DIGITAL AGGRESSOR
 * A 32 MHz clock with 100 ps edges from 50 ohm, started once the supply is up, drives

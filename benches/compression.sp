@@ -4,6 +4,7 @@ spirx compression bench
 .include netlist/spirx_core.sp
 .include netlist/spirx.sp
 .include lumped/package.sp
+.include benches/pins.sp
 
 * SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd}
@@ -17,7 +18,7 @@ btone source1 0 v = {amplitude} * sin(2 * pi * 2.44e9 * time) * (time < 40.1639e
 rport1 source1 rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vdd vss vss_stage vss_buf spirx
+xdut rf_in rf_out vdd vss vss_stage vss_buf enable low_gain spirx
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ spirx noise bench
 .include netlist/spirx_core.sp
 .include netlist/spirx.sp
 .include lumped/package.sp
+.include benches/pins.sp
 
 * SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd}
@@ -16,7 +17,7 @@ vport1 source1 0 dc 0 ac 1
 rport1 source1 rf_in 50 noisy=0
 rload rf_out 0 50 noisy=0
 
-xdut rf_in rf_out vdd vss vss_stage vss_buf spirx
+xdut rf_in rf_out vdd vss vss_stage vss_buf enable low_gain spirx
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ spirx power bench
 .include netlist/spirx_core.sp
 .include netlist/spirx.sp
 .include lumped/package.sp
+.include benches/pins.sp
 
 * SUPPLY AND PACKAGE
 vbench bench 0 pwl(0 0 1u {vdd})
@@ -13,7 +14,7 @@ xpackage bench vdd vss_stage vss_stage vss_stage vss vss_buf vss package
 rport1 rf_in 0 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vdd vss vss_stage vss_buf spirx
+xdut rf_in rf_out vdd vss vss_stage vss_buf enable low_gain spirx
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ spirx spread bench
 .include netlist/spirx_core.sp
 .include netlist/spirx.sp
 .include lumped/package.sp
+.include benches/pins.sp
 
 * SUPPLY AND PACKAGE
 vbench bench 0 dc {vdd}
@@ -15,7 +16,7 @@ rport1 source1 rf_in 50
 vport2 source2 0 dc 0 ac 0
 rport2 source2 rf_out 50
 
-xdut rf_in rf_out vdd vss vss_stage vss_buf spirx
+xdut rf_in rf_out vdd vss vss_stage vss_buf enable low_gain spirx
 
 .control
 set num_threads=1

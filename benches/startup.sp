@@ -6,7 +6,8 @@ spirx startup bench
 
 * Each copy wires spirx_core, the match and the transformer as netlist/spirx.sp does, with the
 * core placed in the deck itself. signoff maps an inner net's schematic name (xcore_ramp.xbias.sense)
-* onto the extraction only below an instance of the cell in the deck, not below spirx.
+* onto the extraction only below an instance of the cell in the deck, not below spirx. In each
+* copy the digital core's inverters hold enable high and low_gain low.
 
 * RAMPED COPY
 * Supply from zero over 100 us, then held.
@@ -15,7 +16,9 @@ xpackage_ramp bench_ramp vdd_ramp vss_stage_ramp vss_stage_ramp vss_stage_ramp v
 rport_ramp rf_in_ramp 0 50
 rload_ramp rf_out_ramp 0 50
 xmatch_ramp rf_in_ramp rfin_ramp input_match
-xcore_ramp rfin_ramp drain_ramp source_ramp rf_out_ramp vdd_ramp vdd_stage_ramp vss_ramp vss_stage_ramp vss_buf_ramp spirx_core
+xcore_ramp rfin_ramp drain_ramp source_ramp rf_out_ramp vdd_ramp vdd_stage_ramp vss_ramp vss_stage_ramp vss_buf_ramp enable_ramp low_gain_ramp spirx_core
+xenable_ramp enable_ramp vss_ramp vdd_ramp vss_ramp sg13g2_inv_1
+xlow_gain_ramp low_gain_ramp vdd_ramp vdd_ramp vss_ramp sg13g2_inv_1
 xtr_ramp drain_ramp vdd_stage_ramp source_ramp vss_stage_ramp transformer
 
 * REFERENCE COPY
@@ -25,7 +28,9 @@ xpackage_held bench_held vdd_held vss_stage_held vss_stage_held vss_stage_held v
 rport_held rf_in_held 0 50
 rload_held rf_out_held 0 50
 xmatch_held rf_in_held rfin_held input_match
-xcore_held rfin_held drain_held source_held rf_out_held vdd_held vdd_stage_held vss_held vss_stage_held vss_buf_held spirx_core
+xcore_held rfin_held drain_held source_held rf_out_held vdd_held vdd_stage_held vss_held vss_stage_held vss_buf_held enable_held low_gain_held spirx_core
+xenable_held enable_held vss_held vdd_held vss_held sg13g2_inv_1
+xlow_gain_held low_gain_held vdd_held vdd_held vss_held sg13g2_inv_1
 xtr_held drain_held vdd_stage_held source_held vss_stage_held transformer
 .ic v(xcore_held.pbias)={vdd - 0.69} v(xcore_held.xbias.nbias)=0.26
 
@@ -36,7 +41,9 @@ xpackage_zero bench_zero vdd_zero vss_stage_zero vss_stage_zero vss_stage_zero v
 rport_zero rf_in_zero 0 50
 rload_zero rf_out_zero 0 50
 xmatch_zero rf_in_zero rfin_zero input_match
-xcore_zero rfin_zero drain_zero source_zero rf_out_zero vdd_zero vdd_stage_zero vss_zero vss_stage_zero vss_buf_zero spirx_core
+xcore_zero rfin_zero drain_zero source_zero rf_out_zero vdd_zero vdd_stage_zero vss_zero vss_stage_zero vss_buf_zero enable_zero low_gain_zero spirx_core
+xenable_zero enable_zero vss_zero vdd_zero vss_zero sg13g2_inv_1
+xlow_gain_zero low_gain_zero vdd_zero vdd_zero vss_zero sg13g2_inv_1
 xtr_zero drain_zero vdd_stage_zero source_zero vss_stage_zero transformer
 .ic v(xcore_zero.pbias)={vdd} v(xcore_zero.xbias.nbias)=0
 

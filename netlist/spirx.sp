@@ -1,4 +1,4 @@
-.subckt spirx rf_in rf_out vdd vss vss_stage vss_buf
+.subckt spirx rf_in rf_out vdd vss vss_stage vss_buf enable low_gain
 
 * GROUNDS
 * Three ground nets leave the chip through six pads, in this order along the package's row:
@@ -11,6 +11,6 @@
 * vss_buf (pad 5): the buffer's source, which carries the output current.
 * A bond shared by the source coil and the buffer closes a loop from the output to the input.
 xmatch rf_in rfin input_match
-xcore rfin drain source rf_out vdd vdd_stage vss vss_stage vss_buf spirx_core
+xcore rfin drain source rf_out vdd vdd_stage vss vss_stage vss_buf enable low_gain spirx_core
 xtr drain vdd_stage source vss_stage transformer
 .ends spirx
