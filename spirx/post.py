@@ -30,12 +30,19 @@ TONE_STOP = 98 * TONE_PERIOD
 GAIN_WINDOW = (74 * TONE_PERIOD, TONE_STOP)
 RINGDOWN_WINDOW = (TONE_STOP + 20e-9, TONE_STOP + 30e-9)
 SMALL_DBM, LARGE_DBM = -45.0, -25.0
+LOW_GAIN_DBM = (-30.0, -10.0)  # the low-gain mode up to BLE's largest input
 
 # amplify bench: 305 tone periods and 4 clock periods, 125 ns, once the gate has settled
 AMPLIFY_DBM = -40.0
 AMPLIFY_WINDOW = (2.875e-6, 3.0e-6)
 CLOCK_DELAY = 1e-6
 SETTLE_DB = 0.5
+
+# mode-change bench: low_gain up at 0.2 us and down at 1.4 us, each level read over its last 100 ns
+MODE_EDGES = (0.2e-6, 1.4e-6)
+MODE_END = 2.6e-6
+MODE_LEVEL_SPAN = 100e-9
+MODE_WINDOW_PERIODS = 12
 
 # startup bench: the zero-state copy against the held copy over the whole run
 STARTUP_END = 120e-6
@@ -111,6 +118,31 @@ def match(folder):
     return figures
 
 
+def low_gain(folder):
+    """Both modes' S21 at 2.44 GHz, and the low-gain mode's match, isolation and stability."""
+    frequency, high = rf.read_complex(folder / "low_gain_high_forward.txt", 2)
+    band_frequency, forward = rf.read_complex(folder / "low_gain_band_forward.txt", 2)
+    _, reverse = rf.read_complex(folder / "low_gain_band_reverse.txt", 2)
+    wide_frequency, wide_forward = rf.read_complex(folder / "low_gain_wide_forward.txt", 2)
+    _, wide_reverse = rf.read_complex(folder / "low_gain_wide_reverse.txt", 2)
+    if frequency.shape != band_frequency.shape or not numpy.allclose(frequency, band_frequency):
+        raise rf.MeasurementError("the two modes' sweeps differ in frequency")
+    high_s21 = rf.value_at(frequency, rf.db20(2 * high[1]), CENTRE)
+    network = rf.two_port(band_frequency, forward, reverse)
+    wide = rf.two_port(wide_frequency, wide_forward, wide_reverse)
+    in_band = rf.band(band_frequency, *BAND)
+    low_s21 = rf.value_at(band_frequency, rf.db20(network.s[:, 1, 0]), CENTRE)
+    return {
+        "s21_high_db": high_s21,
+        "s21_low_db": low_s21,
+        "gain_step_db": high_s21 - low_s21,
+        "s11_low_max_db": rf.worst_high(rf.db20(network.s[:, 0, 0])[in_band]),
+        "s22_low_max_db": rf.worst_high(rf.db20(network.s[:, 1, 1])[in_band]),
+        "s12_low_max_db": rf.worst_high(rf.db20(network.s[:, 0, 1])[in_band]),
+        "mu_low_min": rf.worst_low(rf.mu_factor(wide)[rf.band(wide_frequency, 0.1e9, 20e9)]),
+    }
+
+
 def noise(folder):
     frequency, (inoise,) = rf.read_real(folder / "noise_band.txt", 1)
     figure = rf.noise_figure_db(inoise)
@@ -120,10 +152,10 @@ def noise(folder):
     }
 
 
-def compression(folder):
+def compression(folder, prefix="compression", levels=(SMALL_DBM, LARGE_DBM)):
     gains = {}
-    for name, dbm in (("small", SMALL_DBM), ("large", LARGE_DBM)):
-        time, (output,) = rf.read_real(folder / f"compression_{name}.txt", 1)
+    for name, dbm in zip(("small", "large"), levels):
+        time, (output,) = rf.read_real(folder / f"{prefix}_{name}.txt", 1)
         amplitude = rf.tone_amplitude(time, output, CENTRE, *GAIN_WINDOW)
         gains[name] = rf.db20(2 * amplitude / rf.available_power_emf(dbm))
         if name == "large":
@@ -133,6 +165,33 @@ def compression(folder):
         "gain_change_db": float(gains["large"] - gains["small"]),
         "ringdown_mv": 1e3 * ringdown,
     }
+
+
+def compression_low(folder):
+    figures = compression(folder, "compression_low", LOW_GAIN_DBM)
+    return {name.replace("_db", "_low_db").replace("_mv", "_low_mv"): value for name, value in figures.items()}
+
+
+def mode_change(folder):
+    """Time from each low_gain edge until the output tone stays within SETTLE_DB of its new level."""
+    time, (output,) = rf.read_real(folder / "mode_change.txt", 1)
+    span = MODE_WINDOW_PERIODS * TONE_PERIOD
+    figures = {}
+    for name, edge, end in (("to_low", MODE_EDGES[0], MODE_EDGES[1]), ("to_high", MODE_EDGES[1], MODE_END)):
+        level = rf.tone_amplitude(time, output, CENTRE, end - MODE_LEVEL_SPAN, end)
+        starts = numpy.arange(edge, end - span, span)
+        levels = numpy.array([rf.tone_amplitude(time, output, CENTRE, start, start + span) for start in starts])
+        error = rf.db20(levels / level)
+        outside = numpy.flatnonzero(numpy.abs(error) > SETTLE_DB)
+        if outside.size and outside[-1] == len(starts) - 1:
+            raise rf.MeasurementError(f"the output has not settled after the {name.replace('_', ' ')} edge")
+        settled = starts[outside[-1]] + span if outside.size else edge
+        figures[f"settle_{name}_us"] = 1e6 * (settled - edge)
+        # the first window holds the edge itself
+        figures[f"overshoot_{name}_db"] = float(numpy.max(error[1:]))
+        figures[f"level_{name}_db"] = float(rf.db20(2 * level / rf.available_power_emf(-30.0)))
+    figures["mode_change_us"] = max(figures["settle_to_low_us"], figures["settle_to_high_us"])
+    return figures
 
 
 def amplify(folder):
@@ -193,7 +252,8 @@ def tone_start():
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "compression": compression, "amplify": amplify, "startup": startup,
-           "two_tone": two_tone, "spread": spread}
+           "two_tone": two_tone, "spread": spread, "low_gain": low_gain,
+           "compression_low": compression_low, "mode_change": mode_change}
 
 
 def main(argv=None):
