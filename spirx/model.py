@@ -25,7 +25,7 @@ Z0 = 50.0
 CENTRE = 2.44e9
 GROUND = "ground"  # the board's ground, node 0 of the benches
 NODES = ("port", "rfin", "gate", "source", "drain", "rfout", "pbias", "vdd", "vdd_stage", "vss", "vss_stage", "vss_buf")
-BLOCKS = ("wiring", "buffer", "feed", "bias", "decap", "stage_supply", "ct", "rd", "cin", "cex")
+BLOCKS = ("wiring", "buffer", "feed", "bias", "decap", "stage_supply", "ct", "rd", "cin", "cex", "shunt")
 BUFFER_PORTS = ("drain", "rfout", "vdd", "pbias", "vss", "vss_buf")
 BENCH_SUPPLY = "bench"  # the net of the model bench's supply source
 PACKAGE_DECK = Path("benches/model/amplifier.sp")
@@ -928,6 +928,11 @@ def series_value(amplifier, name):
     if name == "rd":
         return 1 / admittance.real
     return admittance.imag / (2 * math.pi * amplifier.frequency[index])
+
+
+def s21_db(amplifier):
+    """S21 at the centre, for the low-gain mode, which needs no other figure."""
+    return 20 * math.log10(abs(s_parameters(amplifier)[centre_index(amplifier), 1, 0]))
 
 
 def figures(amplifier):

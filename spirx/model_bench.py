@@ -24,11 +24,15 @@ from .transformer import parse_value
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 BAND_POINTS = 9
-CORE_PORTS = ("rfin", "drain", "source", "rfout", "vdd", "vdd_stage", "vss", "vss_stage", "vss_buf")
-MODEL_NODES = CORE_PORTS + ("gate", "pbias")
+RF_PORTS = ("rfin", "drain", "source", "rfout", "vdd", "vdd_stage", "vss", "vss_stage", "vss_buf")
+CORE_PORTS = RF_PORTS + ("enable", "low_gain")
+MODEL_NODES = RF_PORTS + ("gate", "pbias")
+# Static mode nets, held at their operating point in the block decks and left out of the model.
+CONTROLS = ("enable", "low_gain", "enable_b", "low_gain_b", "lg_on")
+CONTROL_PORTS = {"feed": ("enable_b", "lg_on"), "bias": ("enable", "enable_b"), "decap": ("enable_b",), "shunt": ("lg_on",)}
 STAGE_SUPPLY = ("vdd", "vdd_stage", "vss", "vss_stage")
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rhigh", "rsil")
-INNER_PREFIXES = {"buffer": "xbuf_", "feed": "xfeed_", "decap": "xdecap_", "bias": "xbias_"}
+INNER_PREFIXES = {"buffer": "xbuf_", "feed": "xfeed_", "decap": "xdecap_", "bias": "xbias_", "shunt": "xstage_"}
 
 # ports of each block, in the order in which the block deck drives them
 BLOCK_PORTS = {
@@ -42,10 +46,11 @@ BLOCK_PORTS = {
     "rd": ("drain", "vdd_stage", "vss"),
     "cin": ("gate", "rfin"),
     "cex": ("gate", "source", "vss"),
+    "shunt": ("drain", "vss_stage", "vss"),
 }
 OP_VARIABLES = ("ids", "vgs", "vds", "vsb", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdg", "cdb", "csb",
                 "cgsol", "cgdol", "cjs", "cjd", "sid")
-NODE_VOLTAGES = MODEL_NODES + ("xbuf_gate", "xbuf_pgate", "xbuf_drain")
+NODE_VOLTAGES = MODEL_NODES + ("xbuf_gate", "xbuf_pgate", "xbuf_drain", "enable", "enable_b", "lg_on")
 GRIDS = tuple(model.GRIDS.values())
 
 # Each block run covers the band, the 1 MHz tone difference and the second harmonic.
@@ -196,12 +201,12 @@ def one(devices, description, test):
     return found[0]
 
 
-INNER_PREFIXES = {"xbuf": "buffer", "xfeed": "feed", "xdecap": "decap", "xbias": "bias"}
+INNER_PREFIXES = {"xbuf": "buffer", "xfeed": "feed", "xdecap": "decap", "xbias": "bias", "xstage": "shunt"}
 
 
 def crosses_blocks(nets):
     """Whether a wire joins the inner nets of two blocks, or a block's inner net to a node that is not its port."""
-    inner = [net for net in nets if net not in MODEL_NODES]
+    inner = [net for net in nets if net not in MODEL_NODES and net not in CONTROLS]
     owners = {INNER_PREFIXES.get(net.split("_")[0]) for net in inner}
     if not inner or None in owners:
         return False
@@ -231,7 +236,7 @@ def partition(devices):
         raise BenchError(f"the amplifying device {amplifier.name} is on {amplifier.nets}, not on vss")
     blocks = {name: [device] for name, device in named.items()}
     blocks["cin"] = plates
-    for name in ("wiring", "buffer", "feed", "decap", "bias", "stage_supply", "floating", "crossing"):
+    for name in ("wiring", "buffer", "feed", "decap", "bias", "stage_supply", "shunt", "floating", "crossing", "modes"):
         blocks[name] = []
     taken = {id(amplifier), id(buffer_device)} | {id(device) for device in [*named.values(), *plates]}
     for device in devices:
@@ -240,6 +245,10 @@ def partition(devices):
         nets = set(device.nets)
         if any(net.startswith("net_") for net in nets):
             blocks["floating"].append(device)
+        elif any(net.startswith("xmodes_") for net in nets) or nets & set(CONTROLS) and (
+                nets <= set(CONTROLS) | {"vdd", "vss"} or device.model in "cr" and nets <= set(CONTROLS) | set(MODEL_NODES)):
+            # the pins' inverters and the wiring of the static mode nets
+            blocks["modes"].append(device)
         elif device.model == "c" and crosses_blocks(nets):
             # Wiring between a block's inner net and another block (2 fF at most each, on the
             # bias's and the buffer's inner nets) would cut a block in two or need another port, so
@@ -255,6 +264,8 @@ def partition(devices):
             blocks["decap"].append(device)
         elif any(net.startswith("xbias_") for net in nets) or "pbias" in nets:
             blocks["bias"].append(device)
+        elif any(net.startswith("xstage_") for net in nets):
+            blocks["shunt"].append(device)
         elif nets <= set(STAGE_SUPPLY):
             blocks["stage_supply"].append(device)
         elif nets <= set(MODEL_NODES):
@@ -266,9 +277,11 @@ def partition(devices):
     # An inner net shared by two blocks would be cut in two.
     owner = {}
     for name, members in blocks.items():
-        if name in ("floating", "crossing"):
+        if name in ("floating", "crossing", "modes"):
             continue
-        for net in {net for device in members for net in device.nets} - set(MODEL_NODES):
+        for net in {net for device in members for net in device.nets} - set(MODEL_NODES) - set(CONTROLS):
+            if net.startswith("xmodes_"):
+                continue
             if owner.setdefault(net, name) != name:
                 raise BenchError(f"{net} lies in blocks {owner[net]} and {name}")
     return amplifier, buffer_device, blocks
@@ -293,14 +306,17 @@ def block_subcircuit(name, devices, ports, buffer_gate="xbuf_gate", pmos_gate="x
             raise BenchError(f"block {name} touches the global ground")
         if net in MODEL_NODES and net not in ports:
             raise BenchError(f"block {name} touches {net}, which is not one of its ports")
+        if net in CONTROLS and net not in CONTROL_PORTS.get(name, ()):
+            raise BenchError(f"block {name} touches the mode net {net}")
     extra = f" xbuf_drain {buffer_gate} {pmos_gate}" if name == "buffer" else ""
+    extra += "".join(f" {net}" for net in CONTROL_PORTS.get(name, ()))
     lines = [f".subckt block_{name} {' '.join(ports)}{extra}"]
     lines += [device.line for device in devices]
     lines.append(f".ends block_{name}")
     return "\n".join(lines)
 
 
-def block_run_deck():
+def block_run_deck(voltages):
     """Port sources, block instances and one .ac run a port, for the block deck.
 
     Every port sits at its operating point. Run n drives the n-th port of every block
@@ -313,6 +329,12 @@ def block_run_deck():
         for port in ports:
             lines.append(f"v{name}_{port} {name}_{port} 0 dc {{v_{port}}} ac 0")
         extra = " buffer_probe buffer_gate buffer_pgate" if name == "buffer" else ""
+        # A mode net rides on the rail that its driver connects it to, so its current returns
+        # through the block's own port.
+        for net in CONTROL_PORTS.get(name, ()):
+            rail = "vdd" if "vdd" in ports and voltages[net] > voltages["vdd"] / 2 else "vss"
+            lines.append(f"v{name}_{net} {name}_{net} {name}_{rail} dc {{v_{net} - v_{rail}}}")
+            extra += f" {name}_{net}"
         lines.append(f"x{name} {' '.join(f'{name}_{port}' for port in ports)}{extra} block_{name}")
     lines.append("ibuffer_probe buffer_probe buffer_vss_buf dc 0 ac 0")
     lines += ["", ".control"]
@@ -453,8 +475,17 @@ def drain_grid(folder, filename):
     return {"vgs": data[:, 1].tolist(), "vds": data[:, 2].tolist(), "id": (-data[:, 3]).tolist()}
 
 
-def measure(folder):
-    """Every parameter of the model at this corner, from simulations in `folder`."""
+def pins(low_gain):
+    """benches/pins.sp with the mode set, for the amplifier deck."""
+    text = (ROOT / "benches/pins.sp").read_text()
+    if ".param low_gain_on=0\n" not in text:
+        raise BenchError("benches/pins.sp does not set low_gain_on=0")
+    return text.replace(".param low_gain_on=0\n", f".param low_gain_on={int(low_gain)}\n")
+
+
+def measure(folder, low_gain=False):
+    """Every parameter of the model at this corner and mode, from simulations in `folder`."""
+    folder.mkdir(exist_ok=True)
     osdi_init(folder)
     devices = read_core(os.environ["SIGNOFF_NETLIST"])
     amplifier, buffer_device, blocks = partition(devices)
@@ -464,8 +495,9 @@ def measure(folder):
     coupling = transformer_settings(header)
     (folder / "setup.spice").write_text("".join(f".include {path}\n" for path in (
         header, folder / "core.spice", ROOT / "lumped/input_match.sp", ROOT / "lumped/transformer.sp",
-        ROOT / "lumped/package.sp", ROOT / "netlist/spirx.sp"))
+        ROOT / "lumped/package.sp", ROOT / "netlist/spirx.sp", folder / "pins.spice"))
         + "".join(f".param {name}={value!r}\n" for name, value in coupling.items()))
+    (folder / "pins.spice").write_text(pins(low_gain))
 
     # whole amplifier: operating point, transistor figures
     log = run_deck(folder, DECKS / "amplifier.sp", ["amplifier_forward.txt", "amplifier_reverse.txt",
@@ -484,7 +516,7 @@ def measure(folder):
     (folder / "blocks.spice").write_text("\n".join(subcircuits) + "\n")
     (folder / "bias.spice").write_text("".join(f".param v_{name}={value:.9g}\n" for name, value in voltages.items()))
     (folder / "setup_blocks.spice").write_text(f".include {header}\n.include blocks.spice\n.include bias.spice\n")
-    (folder / "block_runs.spice").write_text(block_run_deck())
+    (folder / "block_runs.spice").write_text(block_run_deck(voltages))
     run_deck(folder, DECKS / "blocks.sp", [f"blocks_{run + 1}_{sweep}.txt" for run in range(RUNS) for sweep in SWEEPS]
              + ["buffer_noise_output.txt", "buffer_noise_input.txt", "m1_sweep.txt", "mbuf_sweep.txt"]
              + [f"{name}_grid.txt" for name in GRIDS])
@@ -575,10 +607,20 @@ def main(argv=None):
         amplifier = model.read_parameters(folder / "model_parameters.json", ROOT)
         figures = model.figures(amplifier)
         transistors = transistor_figures(folder)
+
+        # LOW-GAIN MODE
+        low = folder / "low_gain"
+        (low / "model_parameters.json").parent.mkdir(exist_ok=True)
+        (low / "model_parameters.json").write_text(json.dumps(measure(low, low_gain=True), indent=1))
+        low_s21 = model.s21_db(model.read_parameters(low / "model_parameters.json", ROOT))
+        low_transistors = transistor_figures(low)
     except (BenchError, rf.MeasurementError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     figures["s21_error_db"] = abs(figures["s21_db"] - transistors["s21_db"])
+    figures["s21_low_db"] = low_s21
+    figures["s21_low_error_db"] = abs(low_s21 - low_transistors["s21_db"])
+    transistors["s21_low_db"] = low_transistors["s21_db"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in transistors.items():

@@ -509,7 +509,9 @@ def test_partition_of_a_flat_core():
     names = {name: sorted(device.name for device in members) for name, members in blocks.items()}
     assert names["cex"] == ["Xmerged8"] and names["ct"] == ["X23"] and names["rd"] == ["X849"] and names["cin"] == ["X715"]
     assert names["buffer"] == ["X1212", "X1213", "X1306", "X978", "Xmerged12", "Xmerged7"]
-    assert names["feed"] == ["X30"] and names["decap"] == ["X148"] and names["bias"] == ["X348"]
+    assert names["feed"] == ["X30", "X31", "X32", "X33"] and names["decap"] == ["X148", "X150"]
+    assert names["bias"] == ["X348", "X349"] and names["shunt"] == ["X500", "Xmerged20"]
+    assert names["modes"] == ["Cw8", "X600", "X601", "X602"]
     assert names["stage_supply"] == ["X402", "X403"]
     assert names["wiring"] == ["Cw0", "Cw5", "Cw6", "Cw7"] and names["floating"] == ["Cw1", "Rfloat2"]
 
@@ -552,13 +554,13 @@ def test_inner_net_in_two_blocks_fails(tmp_path):
 
 
 def test_core_with_the_old_ports_fails(tmp_path):
-    path = replaced_core(tmp_path, "rfout vdd vdd_stage vss vss_stage vss_buf", "rfout vdd vss")
+    path = replaced_core(tmp_path, "rfout vdd vdd_stage vss vss_stage vss_buf enable low_gain", "rfout vdd vss")
     with pytest.raises(model_bench.BenchError, match="ports"):
         model_bench.read_core(path)
 
 
 def test_block_runs_drive_one_port_of_each_block():
-    text = model_bench.block_run_deck()
+    text = model_bench.block_run_deck({"vdd": 1.2, "enable": 1.2, "enable_b": 0.0, "lg_on": 0.0})
     runs = text.split(".control")[1].split("ac lin 9 2.40g 2.48g")[:-1]
     assert len(runs) == model_bench.RUNS == 12
     driven = [re.findall(r"alter @(\w+)\[acmag\]=1", run) for run in runs]
@@ -568,6 +570,19 @@ def test_block_runs_drive_one_port_of_each_block():
     assert "ibuffer_probe buffer_probe buffer_vss_buf dc 0 ac 0" in text
     assert "buffer_vss_buf buffer_probe buffer_gate buffer_pgate block_buffer" in text
     assert "vstage_supply_vdd_stage stage_supply_vdd_stage 0 dc {v_vdd_stage} ac 0" in text
+    # mode nets ride on the rail that drives them
+    assert "vbias_enable bias_enable bias_vdd dc {v_enable - v_vdd}" in text
+    assert "vfeed_lg_on feed_lg_on feed_vss dc {v_lg_on - v_vss}" in text
+    assert "xshunt shunt_drain shunt_vss_stage shunt_vss shunt_lg_on block_shunt" in text
+
+
+def test_block_on_a_mode_net_that_is_not_its_own_fails(tmp_path):
+    path = replaced_core(tmp_path, "X148 vdd vss cap_cmim", "X148 vdd lg_on cap_cmim")
+    _, _, blocks = model_bench.partition(model_bench.read_core(path))
+    stray = [device for device in blocks["modes"] if device.name == "X148"]
+    assert len(stray) == 1
+    with pytest.raises(model_bench.BenchError, match="mode net lg_on"):
+        model_bench.block_subcircuit("decap", stray, model_bench.BLOCK_PORTS["decap"])
 
 
 def test_block_closed_on_its_ports():
@@ -601,7 +616,7 @@ def test_flat_core_reads_unchanged():
 
 def test_schematic_of_the_project_partitions(tmp_path):
     # the cells that signoff hands a command bench on the schematic view
-    cells = ["lna_stage", "cgm_bias", "gate_feed", "out_buffer", "decap", "spirx_core"]
+    cells = ["lna_stage", "cgm_bias", "gate_feed", "out_buffer", "decap", "mode_drivers", "spirx_core"]
     path = tmp_path / "cells.spice"
     path.write_text("\n".join((ROOT / "netlist" / f"{cell}.sp").read_text() for cell in cells))
     amplifier, buffer_device, blocks = model_bench.partition(model_bench.read_core(path))
@@ -613,7 +628,8 @@ def test_schematic_of_the_project_partitions(tmp_path):
                                "xbuf_xrf", "xbuf_xrp"]
     assert names["stage_supply"] == ["xstage_xcstage1", "xstage_xcstage2", "xstage_xcstage3", "xstage_xcstage4",
                                      "xstage_xcstage5", "xstage_xcstage6", "xstage_xrfilt"]
-    assert len(names["decap"]) == 14 and len(names["bias"]) == 9 and len(names["feed"]) == 5
+    assert len(names["decap"]) == 14 and len(names["bias"]) == 12 and len(names["feed"]) == 8
+    assert names["shunt"] == ["xstage_xclg1", "xstage_xclg2", "xstage_xmlg"] and len(names["modes"]) == 6
     assert "xbias_sense" in {net for device in blocks["bias"] for net in device.nets}
     assert names["wiring"] == [] and names["floating"] == []
 

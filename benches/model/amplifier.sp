@@ -12,7 +12,7 @@ rport1 source1 rf_in 50 noisy=0
 vport2 source2 0 dc 0 ac 0
 rport2 source2 rf_out 50 noisy=0
 
-xdut rf_in rf_out vdd vss vss_stage vss_buf spirx
+xdut rf_in rf_out vdd vss vss_stage vss_buf enable low_gain spirx
 
 .control
 set num_threads=1
@@ -49,6 +49,12 @@ let v_xbuf_pgate = v(xdut.xcore.xbuf_pgate)
 echo "v_xbuf_pgate = $&v_xbuf_pgate"
 let v_xbuf_drain = v(xdut.xcore.xbuf_drain)
 echo "v_xbuf_drain = $&v_xbuf_drain"
+let v_enable = v(enable)
+echo "v_enable = $&v_enable"
+let v_enable_b = v(xdut.xcore.enable_b)
+echo "v_enable_b = $&v_enable_b"
+let v_lg_on = v(xdut.xcore.lg_on)
+echo "v_lg_on = $&v_lg_on"
 let m1_ids = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
 echo "m1_ids = $&m1_ids"
 let m1_vgs = @n.xdut.xcore.xm1.nsg13_lv_nmos[vgs]

@@ -10,7 +10,7 @@ xinner in out vss pair
 c1 in 0 1f
 .ends wrap
 
-.subckt spirx_core rfin drain source rfout vdd vdd_stage vss vss_stage vss_buf
+.subckt spirx_core rfin drain source rfout vdd vdd_stage vss vss_stage vss_buf enable low_gain
 xa rfin drain vss pair
 XB rfout vdd vss wrap
 xm1 drain gate source vss sg13_lv_nmos w=1u l=0.13u ng=1
