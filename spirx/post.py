@@ -41,6 +41,10 @@ SETTLE_DB = 0.5
 STARTUP_END = 120e-6
 ZERO_START_TOLERANCE = 0.02
 
+# wake-up bench: gain over 60 tone periods, stepped by 10 ns, against the last window before enable falls
+WAKE_WINDOW = 60 * TONE_PERIOD
+WAKE_STEP = 10e-9
+
 # two-tone bench: tones 20 MHz apart, products over 100 ns from 50 ns
 TWO_TONES = (2.43e9, 2.45e9)
 TWO_TONE_WINDOW = (50e-9, 150e-9)
@@ -181,6 +185,45 @@ def two_tone_level(folder):
     return float(data[0, 0])
 
 
+def wake_up(folder):
+    time, (output,) = rf.read_real(folder / "wake_up.txt", 1)
+    (first_rise, first_fall), (second_rise, second_fall) = wake_edges(folder)
+    first = wake_time(time, output, first_rise, first_fall)
+    second = wake_time(time, output, second_rise, second_fall)
+    return {
+        "wake_first_us": 1e6 * first,
+        "wake_second_us": 1e6 * second,
+        "wake_up_us": 1e6 * max(first, second),
+        "wake_repeat_pct": 100 * abs(second - first) / first,
+        "gain_first_db": settled_gain_db(time, output, first_fall),
+        "gain_second_db": settled_gain_db(time, output, second_fall),
+    }
+
+
+def wake_edges(folder):
+    """Times of enable's rising edge and of the end of its high phase, for both cycles."""
+    path = folder / "wake_up_edges.txt"
+    header, data = rf.read_wrdata(path, 2)
+    if header != ["rise", "fall"] or data.shape != (2, 2):
+        raise rf.MeasurementError(f"{path}: expected the line rise fall and two cycles")
+    (first_rise, first_fall), (second_rise, second_fall) = data
+    if not 0 < first_rise < first_fall <= second_rise < second_fall:
+        raise rf.MeasurementError(f"{path}: the cycles do not follow one another")
+    return [(float(first_rise), float(first_fall)), (float(second_rise), float(second_fall))]
+
+
+def wake_time(time, output, rise, fall):
+    """Time from enable's rising edge until the tone at the output stays within SETTLE_DB of its
+    amplitude in the last window before fall."""
+    settled = rf.settling_time(time, output, CENTRE, (fall - WAKE_WINDOW, fall), WAKE_STEP, SETTLE_DB, start=rise)
+    return settled - rise
+
+
+def settled_gain_db(time, output, fall):
+    amplitude = rf.tone_amplitude(time, output, CENTRE, fall - WAKE_WINDOW, fall)
+    return float(rf.db20(2 * amplitude / rf.available_power_emf(AMPLIFY_DBM)))
+
+
 def tone_start():
     """The amplify bench's tone_start in seconds where the run sets it, or None for the deck's own."""
     text = os.environ.get("SIGNOFF_TONE_START", "").strip()
@@ -193,7 +236,7 @@ def tone_start():
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "compression": compression, "amplify": amplify, "startup": startup,
-           "two_tone": two_tone, "spread": spread}
+           "two_tone": two_tone, "spread": spread, "wake_up": wake_up}
 
 
 def main(argv=None):
