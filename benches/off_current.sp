@@ -43,11 +43,11 @@ save i(vbench) i(vdamp)
 tran 10n 53u
 
 * OFF-STATE WINDOW
-* 40 to 50 us after enable falls. M1's gate is down within 1 us, but the buffer's drain
+* 40 to 50 us after enable falls. M1's gate is down within 2 us, but the buffer's drain
 * discharges through its own diode-connected nMOS in weak inversion, a tail that falls as
-* 1/t and still adds 5 % at tt here. The damping node falls through the MOS capacitor's
-* gate leakage and takes milliseconds to rest, but from about 5 us on it lies far enough
-* below vdd that the switch's leakage is near its final value.
+* 1/t and still adds about 5 % at tt here against the DC operating point. The damping node
+* falls through the MOS capacitor's gate leakage and takes milliseconds to rest. Its switch
+* leaks about 2 nA less here than at that rest at tt, and under 1 nA less at ff_cold and 85 C.
 meas tran supply_a avg i(vbench) from=43u to=53u
 meas tran damp_a avg i(vdamp) from=43u to=53u
 let off_current_ua = -supply_a * 1e6

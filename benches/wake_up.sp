@@ -10,11 +10,12 @@ xpackage bench vdd vss_stage vss_stage vss_stage vss vss_buf vss package
 
 * TIMING
 * enable rises at rise1 and rise2 and falls at fall1, each with 100 ps edges. The bias rests
-* for 2 us after supply-up and 4 us between the cycles.
+* for 2 us after supply-up and 4 us between the cycles. Each cycle is on for 2 us, the row's
+* limit, so a later wake fails the post script, which takes the last window as settled.
 .param rise1=3u
-.param fall1=5.5u
-.param rise2=9.5u
-.param stop=12u
+.param fall1=5u
+.param rise2=9u
+.param stop=11u
 .csparam rise1={rise1}
 .csparam fall1={fall1}
 .csparam rise2={rise2}
@@ -48,6 +49,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_out)
+* The step is left to the error control, about 13 ps while the tone runs and 1 ns in the
+* rests. At tt, a run with a 10 ps maximum step and longer cycles read the gain 0.37 dB
+* higher and both wake-up times within 5 ns of this deck's.
 tran 1n $&stop
 wrdata wake_up.txt v(rf_out)
 echo "rise fall" > wake_up_edges.txt
