@@ -21,7 +21,7 @@ itank 0 tank dc 0 ac 1
 * The buffer's supply is a source of its own so that its current reads alone.
 vbias vdd 0 dc {vdd}
 vbuf vdd_buf 0 dc {vdd}
-xbias vdd 0 pbias cgm_bias
+xbias vdd 0 pbias vdd 0 cgm_bias ; enable high, enable_b low
 xbuf tank out vdd_buf 0 0 pbias out_buffer
 
 * LOAD
