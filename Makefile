@@ -2,10 +2,10 @@ PYTHON ?= python3
 # sign-off configurations; each includes its locked limits file
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/spirx.toml
-BENCHES := sparam noise supply compression amplify startup power two_tone model
+BENCHES := sparam noise supply compression amplify startup power two_tone model low_gain compression_low mode_change off_current wake_up
 CROSSING_BENCHES := sparam spread noise supply compression startup power
 CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
-SCHEMATIC_BENCHES := sparam noise supply compression startup power model
+SCHEMATIC_BENCHES := sparam noise supply compression startup power model low_gain compression_low mode_change off_current wake_up
 SCHEMATIC_CORNERS := tt ss_hot ss_cold ff_cold
 RUNS := build/runs
 JOBS ?= $(shell nproc)
