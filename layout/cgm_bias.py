@@ -2,7 +2,7 @@ import math
 
 import gdstk
 
-from kit import CONT, GATPOLY, METAL, NWELL, add_ports, box, kit_device, snap, via_array, via_stack
+from kit import CONT, GATPOLY, METAL, NWELL, Mos, add_ports, box, kit_device, snap, via_array, via_stack
 
 # The gate feed's devices are drawn in this block, except its replica xmrep, which is a row of the stage.
 
@@ -236,7 +236,6 @@ def draw_bias(labels=False):
     pull_x = sense_x - 10.38
     (pull_source, pull_drain), pull_gate = bias_row(
         cell, "pmos", 0.3, 10.0, ["vdd", "sense"], [False], pull_x, pull_y, "bottom")
-    box(cell, METAL[1], pull_gate[0], tap_y + 0.9, pull_gate[2], pull_gate[3])
     pull_tie_y = pull_y + 1.6
     cell.add(gdstk.Reference(kit_device("ntap1", w="4u", l="1u"), (pull_x, pull_tie_y)))
     box(cell, NWELL, pull_x - 0.31, pull_y - 0.31, pull_drain[1] + 0.31, pull_tie_y + 1.24)
@@ -244,6 +243,23 @@ def draw_bias(labels=False):
     box(cell, METAL[1], pull_drain[0], pull_y, pull_drain[1], pull_y + 1.2)
     via_stack(cell, 1, 3, pull_drain[0], pull_y + 0.4, pull_drain[1], pull_y + 1.2)
     via_stack(cell, 1, 5, pull_x + 0.03, pull_tie_y + 0.03, pull_x + 3.97, pull_tie_y + 0.97)
+
+    # POWER-DOWN
+    # xmpull's gate and xmshold's take enable_b from a pad below the pull device, which a Metal4
+    # track joins to the right edge.
+    pull_middle = (pull_gate[0] + pull_gate[2]) / 2
+    hold_pad = (snap(pull_middle - 0.6), tap_y + 2.3, snap(pull_middle + 0.5), tap_y + 4.3)
+    box(cell, METAL[1], *hold_pad)
+    via_stack(cell, 1, 4, *hold_pad)
+    box(cell, METAL[1], pull_gate[0], hold_pad[3] - 0.1, pull_gate[2], pull_gate[3])
+    hold_x, hold_y = snap(pull_middle + 1.9), tap_y + 2.6
+    hold = Mos("nmos", 1.0, 0.13, 1, gate="top")
+    cell.add(gdstk.Reference(hold.cell, (hold_x, hold_y)))
+    box(cell, METAL[1], hold_x, tap_y + 0.9, hold_x + 0.30, hold_y)
+    box(cell, METAL[1], hold_pad[2] - 0.1, hold_y + 1.2, hold_x + 0.535, hold_pad[3])
+    via_array(cell, 1, hold_x + 0.51, hold_y + 0.05, hold_x + 0.81, hold_y + 0.95)
+    box(cell, METAL[2], hold_x + 0.51, hold_y + 0.1, sense_strip[1], hold_y + 0.9)
+    via_array(cell, 2, sense_strip[0], hold_y + 0.1, sense_strip[1], hold_y + 0.9)
 
     # SENSE NODE
     box(cell, METAL[3], sense_strip[0], sense_pad[0], sense_strip[1], pull_y + 1.2)
@@ -338,6 +354,10 @@ def draw_bias(labels=False):
     # SUPPLY STRAP OF THE START-UP WELL
     box(cell, METAL[5], pull_x, 0, pull_x + 3.0, pull_tie_y + 0.97)
 
+    box(cell, METAL[4], hold_pad[0], hold_pad[1], width, hold_pad[1] + 1.0)
+    ports["enable_b"] = [(4, width - 1.0, hold_pad[1], width, hold_pad[1] + 1.0)]
+    ports["pbias"] = [(3, pbias_strip[0], track[0], pbias_strip[1], pbias_track[1])]
+    ports["nbias"] = [(3, nbias_strip[0], track[0], nbias_strip[1], nmos_bar[0])]
     ports["vdd"] = [(5, 0, 0, width, 2.4)]
     ports["vss"] = [(2, 0, tap_y, 1.0, tap_y + 1.0), (2, width - 1.0, tap_y, width, tap_y + 1.0)]
 

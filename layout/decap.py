@@ -1,6 +1,6 @@
 import gdstk
 
-from kit import METAL, Mos, add_ports, box, kit_device, mim_array, place, snap, via_array, via_stack
+from kit import METAL, NWELL, Mos, add_ports, box, kit_device, mim_array, place, snap, via_array, via_stack
 
 # SUPPLY DECOUPLING
 DECAP_WIDTH = 330.0
@@ -28,12 +28,34 @@ def draw_decap(labels=False):
 
     array_top = PLATE_Y + (rows - 1) * PLATE_PITCH + PLATE
 
-    # DAMPING RESISTOR
-    resistor_x, resistor_y = 144.5, array_top + 6.0
-    place(cell, kit_device("rppd", w="41u", l="1u", b=0), resistor_x, resistor_y)
-    box(cell, METAL[1], resistor_x + 0.02, array_top + 2.6, resistor_x + 40.98, resistor_y - 0.13)
-    via_stack(cell, 1, 6, resistor_x + 0.02, array_top + 2.6, resistor_x + 40.98, resistor_y - 0.5)
-    box(cell, METAL[6], resistor_x + 0.02, array_top - 1.0, resistor_x + 40.98, resistor_y - 0.5)
+    # DAMPING SWITCH
+    # xsw stands in the corner left of the damping bus, under the vdd strip that its sources rise to.
+    # Its drains fall on Metal2 over the gate bar and run right into the bus.
+    resistor_y = array_top + 6.0  # the bus's old baseline, which the rows above keep
+    switch_x, switch_y = 4.0, array_top + 6.0
+    switch = Mos("pmos", 240, 0.13, 48, gate="bottom")
+    switch.cell.name = "decap_switch"
+    place(cell, switch.cell, switch_x, switch_y)
+    source_bus = (switch_y + switch.finger + 0.6, switch_y + switch.finger + 2.6)
+    drain_bus = (switch_y - 2.4, switch_y - 1.0)
+    for index, (x0, x1) in enumerate(switch.strips):
+        x0, x1 = switch_x + x0, switch_x + x1
+        if index % 2 == 0:
+            box(cell, METAL[1], x0, switch_y + switch.finger, x1, source_bus[0])
+        else:
+            via_array(cell, 1, x0, switch_y + 0.05, x1, switch_y + switch.finger - 0.05)
+            box(cell, METAL[2], x0, drain_bus[0], x1, switch_y + switch.finger - 0.05)
+    switch_right = switch_x + switch.width
+    place(cell, kit_device("ntap1", w=f"{switch.width}u", l="1u"), switch_x, source_bus[0] + 0.4)
+    box(cell, NWELL, switch_x - 0.31, switch_y - 0.31, switch_right + 0.31, source_bus[0] + 1.64)
+    box(cell, METAL[1], switch_x, source_bus[0], switch_right, source_bus[1])
+    via_stack(cell, 1, 6, switch_x, source_bus[0], switch_right, source_bus[1])
+    box(cell, METAL[2], switch_x, drain_bus[0], 36.8, drain_bus[1])
+    box(cell, METAL[2], 31.0, drain_bus[0], 36.8, resistor_y + 2.0)
+    gate_x0, gate_y0, _, gate_y1 = switch.gate
+    gate_pad = (1.0, switch_y - 1.0, 2.0, switch_y + 0.4)
+    box(cell, METAL[1], gate_pad[0], switch_y + gate_y0, switch_x + gate_x0 + 0.5, switch_y + gate_y1)
+    via_stack(cell, 1, 3, *gate_pad)
 
     # DAMPING BUS
     mos = Mos("nmos", 215, 1.0, 43, gate="top")
@@ -93,5 +115,6 @@ def draw_decap(labels=False):
         "vdd": [(6, 0.0, 0.0, 155.0, 8.0), (6, 4.0, top, 30.0, DECAP_HEIGHT), (6, 300.0, top, 326.0, DECAP_HEIGHT)],
         "vss": [(6, 175.0, 0.0, DECAP_WIDTH, 8.0), (6, 60.0, top, 270.0, DECAP_HEIGHT),
                 (2, strip_x0, top, strip_x1, DECAP_HEIGHT)],
+        "enable_b": [(3, *gate_pad)],
     }
     return add_ports(cell, ports, labels)

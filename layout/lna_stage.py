@@ -2,7 +2,7 @@ import math
 
 import gdstk
 
-from kit import CONT, GATPOLY, METAL, box, kit_device, mim_array, pin, ptap, shield, snap, via_array, via_stack
+from kit import CONT, GATPOLY, METAL, add_ports, box, kit_device, mim_array, pin, ptap, shield, snap, via_array, via_stack
 
 FINGER = 2.5
 M1_FINGERS = 80  # xm1, in M1_ROWS rows of an even count each
@@ -366,3 +366,76 @@ def draw_stage(labels=False):
                 if level:
                     pin(cell, level, net, *rect)
     return cell, ports
+
+
+# LOW-GAIN SHUNT
+LG_PLATE = (26.5, 126.0)  # xclg1 and xclg2, drawn lying along x
+LG_GAP = 3.5  # between the two plates
+
+
+def draw_low_gain(labels=False):
+    """xclg1 and xclg2 one above the other, their top plates (drain) joined on TopMetal1 and their
+    bottom plates (lgx) on Metal5, with xmlg above them.
+
+    y = 0 is the lower plate's bottom edge; xmlg's sources rise into the stage plates' bottom
+    plates (vss_stage) above it.
+    """
+    cell = gdstk.Cell("low_gain")
+    ports = {}
+
+    # PLATES
+    side, length = LG_PLATE
+    plate = kit_device("cmim", w=f"{side}u", l=f"{length}u")
+    upper = snap(side + LG_GAP)
+    for y in (0.0, upper):
+        cell.add(gdstk.Reference(plate, (length, y), rotation=math.pi / 2))
+    for x in (10.0, 58.0, 106.0):
+        box(cell, METAL[6], x, side - 1.0, x + 10.0, upper + 1.0)
+    for x in (34.0, 82.0):
+        box(cell, METAL[5], x, side, x + 10.0, upper)
+    ports["drain"] = [(6, length - 1.0, 7.0, length, 22.0)]
+
+    # SWITCH
+    mx, my = 6.0, snap(upper + side + 4.0)
+    switch = kit_device("nmos", w="100u", l="0.13u", ng=20)
+    cell.add(gdstk.Reference(switch, (mx, my)))
+    finger, pitch = 5.0, 0.51
+    drain_bus = (my - 2.5, my - 1.1)
+    source_bus = (my + finger + 0.6, my + finger + 2.6)
+    for index in range(21):
+        x0 = mx + index * pitch
+        box(cell, METAL[1], x0, my, x0 + 0.30, my + finger)
+        if index % 2:
+            via_array(cell, 1, x0, my + 0.05, x0 + 0.30, my + finger - 0.05)
+            box(cell, METAL[2], x0, drain_bus[0], x0 + 0.30, my + finger - 0.05)
+        else:
+            box(cell, METAL[1], x0, my + finger, x0 + 0.30, source_bus[0])
+    right = snap(mx + 20 * pitch + 0.30)
+    box(cell, METAL[2], mx, drain_bus[0], right, drain_bus[1])
+    via_stack(cell, 2, 5, mx, drain_bus[0], right, drain_bus[1])
+    box(cell, METAL[5], mx, upper + side, right, drain_bus[1])
+    box(cell, METAL[1], mx, source_bus[0], right, source_bus[1])
+    via_stack(cell, 1, 5, mx, source_bus[0], right, source_bus[1])
+    ports["vss_stage"] = [(5, mx, source_bus[0], right, source_bus[1])]
+
+    # GATE
+    bar = (my - 0.48, my - 0.18)
+    first, last = mx + 0.34 + 0.065, mx + 0.34 + 19 * pitch + 0.065
+    box(cell, GATPOLY, first - 0.15, bar[0], last + 0.15, bar[1])
+    for index in range(20):
+        center = mx + 0.34 + index * pitch + 0.065
+        box(cell, CONT, center - 0.08, bar[0] + 0.07, center + 0.08, bar[0] + 0.23)
+    gate_pad = (mx - 3.0, my - 1.0, mx - 2.0, my + 0.4)
+    box(cell, METAL[1], gate_pad[0], bar[0] + 0.02, last + 0.13, bar[1] - 0.02)
+    via_stack(cell, 1, 4, *gate_pad)
+    ports["lg_on"] = [(4, *gate_pad)]
+
+    # SUBSTRATE TIE
+    # xmlg's body is vss, which a Metal2 track takes to the bias's substrate tie below the plates.
+    tie = (right + 1.5, my, right + 3.5, my + finger)
+    ptap(cell, *tie)
+    via_array(cell, 1, *tie)
+    box(cell, METAL[2], tie[0], my + 1.0, length - 0.5, my + 2.0)
+    ports["vss"] = [(2, length - 1.5, my + 1.0, length - 0.5, my + 2.0)]
+    ports["outline"] = [(0, 0.0, 0.0, length, source_bus[1])]
+    return add_ports(cell, ports, labels)

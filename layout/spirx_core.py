@@ -5,7 +5,8 @@ import gdstk
 from cgm_bias import draw_bias
 from decap import draw_decap
 from kit import METAL, OUT, box, pin, place, snap, via_array, via_stack
-from lna_stage import draw_stage
+from lna_stage import draw_low_gain, draw_stage
+from mode_drivers import draw_feed_switches, draw_modes
 from out_buffer import draw_buffer
 
 
@@ -19,7 +20,10 @@ from out_buffer import draw_buffer
 DECAP_AT = (30.0, 0.0)
 BIAS_Y = 302.0  # the buffer shares this baseline, so the bias's Metal5 vdd rail runs on into it
 BUFFER_GAP = 6.0  # bias to buffer, room for the load's drain
-PLATES_CLEAR = 376.0  # lowest edge of the stage's plates, above the bias and the buffer
+PLATES_CLEAR = 408.0  # lowest edge of the stage's plates, above the bias, the buffer and the low-gain shunt
+MODES_AT = (-6.0, 276.0)  # beside the supply entry, with enable and low_gain on the left edge
+FEED_SWITCHES_AT = (20.0, 326.0)  # under the gate feed's Metal4 run
+LOW_GAIN_AT = (144.0, 338.0)  # between the bias and the stage's plates, beside Cc
 CORE_LEFT = -8.0
 EDGE = 4.0  # plates to the right edge
 
@@ -32,7 +36,9 @@ def port_at(ports, net, origin, index=0):
 def draw_core():
     core = gdstk.Cell("spirx_core")
     cells = {name: draw() for name, draw in (("decap", draw_decap), ("bias", draw_bias),
-                                               ("stage", draw_stage), ("buffer", draw_buffer))}
+                                               ("stage", draw_stage), ("buffer", draw_buffer),
+                                               ("modes", draw_modes), ("feed", draw_feed_switches),
+                                               ("low_gain", draw_low_gain))}
 
     # ORIGINS
     _, _, outline_y0, outline_x1, outline_y1 = cells["stage"][1]["outline"][0]
@@ -43,7 +49,8 @@ def draw_core():
     bias_width = cells["bias"][0].bounding_box()[1][0]
     buffer_at = (snap(core_right - buffer_width), BIAS_Y)
     bias_at = (snap(buffer_at[0] - BUFFER_GAP - bias_width), BIAS_Y)
-    origins = {"decap": DECAP_AT, "bias": bias_at, "stage": stage_at, "buffer": buffer_at}
+    origins = {"decap": DECAP_AT, "bias": bias_at, "stage": stage_at, "buffer": buffer_at,
+               "modes": MODES_AT, "feed": FEED_SWITCHES_AT, "low_gain": LOW_GAIN_AT}
     blocks = {}
     for name, (cell, ports) in cells.items():
         place(core, cell, *origins[name])
@@ -173,6 +180,66 @@ def draw_core():
         _, x0, y0, x1, y1 = at("decap", net, 0)
         via_array(core, 6, x0, y0, x1, y1)
         pin(core, 7, net, x0, y0, x1, y1)
+
+    # MODE PINS AND DRIVER SUPPLIES
+    for net in ("enable", "low_gain"):
+        pin(core, 7, net, *at("modes", net)[1:])
+    # The tie rail joins the vss drop, carried down to it, and the well tie rail rises to the
+    # decoupling array's vdd strip.
+    _, _, ty0, _, ty1 = at("modes", "vss")
+    via_array(core, 1, bx - 3.0, ty0, bx - 2.0, ty1)
+    box(core, METAL[2], bx - 3.0, ty0, bx - 2.0, collector[4])
+    _, _, ny0, _, ny1 = at("modes", "vdd")
+    via_stack(core, 1, 6, bx - 1.26, ny0 - 0.5, ux0 + 2.0, ny1 + 0.5)
+
+    # ENABLE_B
+    # A Metal3 column from the damping switch's gate past the drivers to the filter hold, and a
+    # Metal4 track in the gap above the decoupling array to the bias's start-up.
+    _, column, _, column_right, _ = at("modes", "enable_b")
+    _, gx0, gy0, gx1, gy1 = at("decap", "enable_b")
+    _, _, _, _, hold_top = at("feed", "enable_b")
+    box(core, METAL[3], column, gy0, gx1, gy1)
+    box(core, METAL[3], column, gy0, column_right, hold_top)
+    trunk = (snap(collector[4] + 1.0), snap(collector[4] + 2.6))
+    via_array(core, 3, column, trunk[0], column_right, trunk[1])
+    _, ex0, ey0, ex1, ey1 = at("bias", "enable_b")
+    box(core, METAL[4], column, trunk[0], ex1, trunk[1])
+    box(core, METAL[4], ex0, trunk[0], ex1, ey1)
+
+    # PBIAS AND NBIAS HOLDS
+    # Metal2 up the left of the vss drop, then Metal4 over it onto the bias's columns.
+    for net, x0, y0 in (("pbias", bx - 4.66, 309.5), ("nbias", bx - 3.81, 312.0)):
+        _, _, py0, px1, _ = at("modes", net)
+        _, cx0, _, cx1, _ = at("bias", net)
+        box(core, METAL[2], x0, py0, px1, y0 + 1.0)
+        via_stack(core, 2, 4, x0, y0, px1, y0 + 1.0)
+        box(core, METAL[4], x0, y0, cx1, y0 + 1.0)
+        via_array(core, 3, cx0, y0, cx1, y0 + 1.0)
+
+    # LG_ON
+    # A Metal3 column past the feed's switch, then Metal4 under the stage to xmlg's gate.
+    _, lx0, ly0, lx1, _ = at("modes", "lg_on")
+    _, sx0, sy0, sx1, sy1 = at("low_gain", "lg_on")
+    box(core, METAL[3], lx0, ly0, lx1, sy1)
+    via_array(core, 3, lx0, sy0, lx1, sy1)
+    box(core, METAL[4], lx0, sy0, sx1, sy1)
+
+    # GATE FEED SWITCHES
+    _, fx0, fy0, fx1, _ = at("feed", "gate")
+    box(core, METAL[3], fx0, fy0, fx1, head[3])
+    via_array(core, 3, fx0, head[1], fx1, head[3])
+
+    # LOW-GAIN SHUNT
+    # The plates' top plates join Cc's (the drain) on TopMetal1; xmlg's sources rise into the
+    # stage plates' bottom plates, and its body tie drops to the bias's substrate tie.
+    _, dx0, dy0, _, dy1 = at("low_gain", "drain")
+    box(core, METAL[6], dx0, dy0, buffer_at[0] + 2.5, dy1)
+    _, vx0, vy0, vx1, _ = at("low_gain", "vss_stage")
+    box(core, METAL[5], vx0, vy0, vx1, PLATES_CLEAR + 1.5)
+    _, wx0, wy0, wx1, wy1 = at("low_gain", "vss")
+    _, bvx0, bvy0, _, _ = at("bias", "vss", 1)
+    box(core, METAL[2], bvx0 + 0.3, bvy0, bvx0 + 1.3, wy1)
+    box(core, METAL[2], wx0, wy0, bvx0 + 1.3, wy1)
     return core
 
 
