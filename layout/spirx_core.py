@@ -186,11 +186,12 @@ def draw_core():
         pin(core, 7, net, *at("modes", net)[1:])
     # The tie rail joins the vss drop, carried down to it, and the well tie rail rises to the
     # decoupling array's vdd strip.
-    _, _, ty0, _, ty1 = at("modes", "vss")
+    _, tx0, ty0, _, ty1 = at("modes", "vss")
+    box(core, METAL[1], tx0, ty0, bx - 2.0, ty1)
     via_array(core, 1, bx - 3.0, ty0, bx - 2.0, ty1)
     box(core, METAL[2], bx - 3.0, ty0, bx - 2.0, collector[4])
-    _, _, ny0, _, ny1 = at("modes", "vdd")
-    via_stack(core, 1, 6, bx - 1.26, ny0 - 0.5, ux0 + 2.0, ny1 + 0.5)
+    _, _, ny0, nx1, ny1 = at("modes", "vdd")
+    via_stack(core, 1, 6, nx1 - 5.0, ny0 - 0.5, ux0 + 2.0, ny1 + 0.5)
 
     # ENABLE_B
     # A Metal3 column from the damping switch's gate past the drivers to the filter hold, and a
@@ -207,9 +208,10 @@ def draw_core():
     box(core, METAL[4], ex0, trunk[0], ex1, ey1)
 
     # PBIAS AND NBIAS HOLDS
-    # Metal2 up the left of the vss drop, then Metal4 over it onto the bias's columns.
-    for net, x0, y0 in (("pbias", bx - 4.66, 309.5), ("nbias", bx - 3.81, 312.0)):
+    # Metal2 up beside the vss drop, then Metal4 over it onto the bias's columns.
+    for net, width, y0 in (("pbias", 0.6, 309.5), ("nbias", 0.55, 312.0)):
         _, _, py0, px1, _ = at("modes", net)
+        x0 = snap(px1 - width)
         _, cx0, _, cx1, _ = at("bias", net)
         box(core, METAL[2], x0, py0, px1, y0 + 1.0)
         via_stack(core, 2, 4, x0, y0, px1, y0 + 1.0)
