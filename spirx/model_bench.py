@@ -246,8 +246,9 @@ def partition(devices):
         if any(net.startswith("net_") for net in nets):
             blocks["floating"].append(device)
         elif any(net.startswith("xmodes_") for net in nets) or nets & set(CONTROLS) and (
-                nets <= set(CONTROLS) | {"vdd", "vss"} or device.model in "cr" and nets <= set(CONTROLS) | set(MODEL_NODES)):
-            # the pins' inverters and the wiring of the static mode nets
+                nets <= set(CONTROLS) | {"vdd", "vss"} or device.model == "c"):
+            # The pins' inverters and the wiring of the static mode nets, which the model holds at
+            # AC ground, are left out; their wiring's total is recorded.
             blocks["modes"].append(device)
         elif device.model == "c" and crosses_blocks(nets):
             # Wiring between a block's inner net and another block (2 fF at most each, on the
@@ -556,6 +557,7 @@ def measure(folder, low_gain=False):
         "transformer": coupling,
         "floating_elements_dropped": len(blocks["floating"]),
         "crossing_wiring_dropped_f": sum(parse_value(device.line.split()[3]) for device in blocks["crossing"]),
+        "mode_wiring_dropped_f": sum(parse_value(device.line.split()[3]) for device in blocks["modes"] if device.model == "c"),
     }
 
 
