@@ -2,9 +2,8 @@
 * The neutralised gate shows about 10 ohm in series with its reactance at 2.44 GHz, and the bond
 * in the source coil's return adds to its real part. Lg resonates past the gate reactance and
 * Cin's 17 ohm, and with Cp at the port steps 50 ohm down to the gate's real part and the coil's
-* loss. From a search of Lg and Cp on the extraction with the mode switches drawn (Ct, Rf and Cg
-* from make retune), over the spread cases at every
-* corner.
+* loss. Searched on the extraction with the mode switches drawn, over the spread cases at every
+* corner, with Ct, Rf and Cg held at the values that make retune chose before them.
 * Global, so that a run can set them (signoff sim ... --at lg=...).
 .param lg=10.6n
 .param cp=1.225p
