@@ -233,7 +233,7 @@ touchstone: $(DATASHEET_RUNS).sparam/finished spirx/touchstone.py
 	$(PYTHON) -m spirx.touchstone $(DATASHEET_RUNS).sparam/spec/sparam build/touchstone $(DATASHEET_CORNERS) \
 		--comment "spirx, extracted core, signoff sim sparam"
 
-datasheet-plots: doc/sparam_corners.png doc/nf_corners.png doc/supply_ratio.png doc/startup_ramp.png
+datasheet-plots: doc/sparam_corners.png doc/nf_corners.png doc/supply_ratio.png doc/startup_ramp.png doc/wake_up.png
 
 doc/sparam_corners.png: $(DATASHEET_RUNS).sparam/finished spirx/plots.py spirx/rf.py
 	$(DATASHEET_PLOTS) --figure sparam-corners $(DATASHEET_RUNS).sparam/spec/sparam $@ \
@@ -252,6 +252,10 @@ doc/startup_ramp.png: $(DATASHEET_RUNS).startup/finished spirx/plots.py spirx/rf
 	$(PYTHON) -m spirx.plots --made-by "make datasheet-plots" --corners tt ss_hot ff_cold \
 		--figure startup-ramp $(DATASHEET_RUNS).startup/spec/startup $@ \
 		--label "spirx start-up ramp, extracted core, corners tt ss_hot ff_cold at -20 and 85 C (signoff sim startup)"
+
+doc/wake_up.png: $(DATASHEET_RUNS).wake_up/finished spirx/plots.py spirx/post.py spirx/rf.py
+	$(DATASHEET_PLOTS) --figure wake-up $(DATASHEET_RUNS).wake_up/spec/wake_up $@ \
+		--label "spirx wake-up, $(DATASHEET_LABEL) (signoff sim wake_up)"
 
 # LONG RECORDS FROM THE MODEL
 # The compression curve and the two-tone products at every corner, each model beside the transient

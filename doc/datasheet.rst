@@ -37,6 +37,10 @@ Block diagram
     digital core (testbench): vdd, returns on vss          |      d2 = vdd_stage, s1 = source,         |          |
                                                      board ground s2 = vss_stage, k = -0.7        board ground  board ground
 
+    enable --[mode_drivers]-- enable_b: holds in cgm_bias and gate_feed, decap's damping switch
+    low_gain --[mode_drivers]-- lg_on: drain shunt in lna_stage (10 pF and an nMOS to vss_stage),
+                                        gate shunt in gate_feed (2.2 kohm and an nMOS to the filter)
+
 Ports
 -----
 
@@ -81,10 +85,17 @@ Ports
    * - rfout
      - spirx_core
      - buffer output
+   * - enable
+     - spirx, spirx_core
+     - 1.2 V CMOS from the digital core, high runs the amplifier; low turns off the bias, the
+       gate feed, the stage and the buffer
+   * - low_gain
+     - spirx, spirx_core
+     - 1.2 V CMOS from the digital core, high selects the low-gain mode for large inputs
 
-The transformer is L1 = 1.77 nH (Q 10) and L2 = 0.26 nH (Q 7) with k = -0.7, C1 = 45 fF,
-C2 = 37 fF and Cm = 51 fF, and self-resonates at 10.4 GHz. The match is Cp = 1.3 pF at rf_in
-and Lg = 10.8 nH of Q 15 in series to rfin. The package is ``lumped/package.sp``: the supply
+The transformer is L1 = 1.76 nH (Q 10) and L2 = 0.257 nH (Q 3.6) with k = -0.7, and its
+drawing self-resonates at 24.6 GHz. The match is Cp = 1.225 pF at rf_in and Lg = 10.6 nH of
+Q 15 in series to rfin. The package is ``lumped/package.sp``: the supply
 pad follows pad 6, and each bond couples to its neighbours by 0.3.
 
 Results

@@ -1398,6 +1398,109 @@ mismatch, on its own extraction (``signoff sim``) unless it says copies of the e
   fingers (``cex_extra_fingers``), which builds and takes the model's S11 at 2.44 GHz to
   -5.8 dB at ff_cold (scratch run, 2026-12-24).
 
+Power-down and the low-gain mode
+--------------------------------
+
+Two static pins from the digital core set the mode. ``mode_drivers`` inverts them into
+enable_b and lg_on, the only nets that reach the switches.
+
+- **Power-down.** With enable low, xmhold holds pbias at vdd and xmnhold and xmshold hold nbias
+  and the start-up's sense node at vss, which is the bias's zero state. xmpull takes its gate
+  from enable_b, so it draws nothing while off and restarts the loop when enable rises, as after
+  supply-up. xmfhold empties the gate feed's filter, so M1's gate follows to vss through xrgate
+  and every wake starts from the same charge. The buffer's pMOS turns off with pbias. The
+  damping MOS of the decoupling leaked 1.6 uA at tt through its gate, so a pMOS switch of
+  240 um, whose channel is the 8 ohm of damping, now lets it float.
+- **Low gain.** lg_on switches in two shunts. A 10 pF MIM and a 100 um nMOS from the drain to
+  vss_stage take the drain's impedance down to about 6 - j6.5 ohm, so the gain falls by
+  12.6 dB or more and the drain's swing with it. Part of the gate's real part comes back from
+  the drain, so the shunt halves it, and a 2.2 kohm rhigh and a 4 um nMOS from the gate to the
+  feed's filter put it back. Both ends of that shunt sit at the gate's DC, so the bias does not
+  move and no mode change disturbs it.
+
+The figures of ``signoff run signoff/spirx.toml`` (2026-12-24, extracted, in the package):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - At
+   * - ``off_current``
+     - 0.216 uA
+     - tt
+   * - ``off_current_corners``
+     - 6.66 uA
+     - ff_cold, 85 C
+   * - ``wake_up``
+     - 1.04 us
+     - ss_cold
+   * - ``wake_repeat``
+     - 1.0 %
+     - ff_cold
+   * - ``gain_step``
+     - 12.64 dB
+     - ss_hot
+   * - ``s11_low``
+     - -10.52 dB
+     - ss_cold
+   * - ``mu_low``
+     - 1.072
+     - ss_cold
+   * - ``compression_low``
+     - +0.66 dB
+     - ss_cold
+   * - ``mode_change``
+     - 0.005 us (one 12-period window)
+     - every corner
+   * - ``model_s21_low``
+     - 0.040 dB
+     - ss_cold
+
+Of the off current at tt, 0.19 uA (92 %) is the subthreshold current of xmndeg, the bias's
+400 um degenerated nMOS, which sees the whole supply with pbias held at vdd. M1 draws 7 nA and
+the damping switch 6 nA. At ff_cold and 85 C xmndeg draws 5.5 of 6.6 uA, M1 0.46 uA and the
+damping switch 0.47 uA (``.op`` on copies of the schematic deck, 2026-12-24). The bench prints
+the damping branch's share from a copy of the switch and the damping MOS of the same size on a
+source of its own, whose switch follows the core's enable_b, because extraction renumbers the
+core's devices. A fault inside the drawn branch does not show in that share.
+
+- **A pMOS drain shunt lost its drive at -10 dBm.** The first low-gain shunt was a 300 um pMOS
+  from the drain to vdd_stage. At -10 dBm M1's rectified current pulled vdd_stage from 1.0 to
+  0.58 V, the switch's gate drive fell to 0.58 V and the gain rose 8.5 dB above its small-signal
+  value (copies of the extracted compression deck at tt, 2026-12-24). The nMOS behind a MIM to
+  vss_stage keeps 1.2 V on its gate whatever vdd_stage does; with it the gain changes by
+  -0.5 dB at -10 dBm on the same copies.
+- **The drain shunt alone left S11 at -10.6 dB.** It took the real part that the chip's input
+  shows at 2.44 GHz from 11.5 to 5.6 ohm while its reactance stayed at -j138 ohm, and the S11
+  band fell to 5.7 % at tt. The gate shunt adds 138^2 / 3.2 kohm, about 6 ohm, back; S11 in the
+  low-gain mode is then -14.7 dB at tt and -10.5 dB at ss_cold.
+- **The drawn switches moved the input match.** Room for the low-gain plates moved the stage up
+  32 um, which lengthened the gate feed's run. The gate gained about 7 fF of wiring, 5.4 fF of
+  it to vss_stage, and the drain about 34 fF. The guard band's S11 rose to -9.26 dB and S11 over
+  the spread to -8.90 dB. With the gate's wiring set back to its earlier values on a copy of the
+  extraction the guard band reached -9.99 dB, so the rest came from the switches' own
+  capacitance. Searches of Lg and Cp (55 candidates of sparam, and of spread in 49 of them, at the
+  four corners, with Ct moved from 18.5 to 21.5 um in 24) put the match at 10.6 nH and 1.225 pF, where S11
+  over the spread is -10.07 dB at ss_hot. That margin, 0.07 dB, is the least of the design.
+- **The model bench rejected the new core.** It read the core's ports as a fixed list and
+  assigned every device to a block by its nets. The mode nets are now held at their operating
+  point on the rail that drives them, so their current returns through the block's own port,
+  and the drivers and the wiring of the mode nets are left out of the model, with their total
+  recorded. The drain shunt is a block of its own. In the low-gain mode the bench measures the
+  blocks again at that mode's operating point.
+- **Two planted faults did not work as first written.** xmpull's gate left on vss changed the
+  schematic alone, and ``make extracted`` stops on LVS before any bench runs. The via of the hold
+  pad left out was not caught: off_current stayed at 0.22 uA at tt, because the floating gates of
+  xmpull and xmshold rest where the pair stays off. The planted fault is now a strap that shorts
+  the damping switch (1.85 uA at tt).
+- **Two fault patches and a block bench lost their context.** ``startup_disabled`` and
+  ``startup_left_on`` no longer applied once the bias's drawing and netlist changed, and were made
+  again from the new files. The buffer's block bench placed cgm_bias with three pins.
+- **The wake-up bench costs 2.2 to 2.5 min of CPU a corner.** It judges the gain from a -40 dBm
+  tone over two off-on cycles with ngspice's own step control. A maximum step of 10 ps, on
+  longer cycles, gave the same wake times within 5 ns and took 7 min at tt.
+
 Recorded runs outside CI
 ------------------------
 

@@ -22,7 +22,7 @@ BIAS_Y = 302.0  # the buffer shares this baseline, so the bias's Metal5 vdd rail
 BUFFER_GAP = 6.0  # bias to buffer, room for the load's drain
 PLATES_CLEAR = 408.0  # lowest edge of the stage's plates, above the bias, the buffer and the low-gain shunt
 MODES_AT = (-6.0, 276.0)  # beside the supply entry, with enable and low_gain on the left edge
-FEED_SWITCHES_AT = (20.0, 326.0)  # under the gate feed's Metal4 run
+FEED_SWITCHES_AT = (-12.26, 326.0)  # from the bias's left edge, under the gate feed's Metal4 run
 LOW_GAIN_AT = (144.0, 338.0)  # between the bias and the stage's plates, beside Cc
 CORE_LEFT = -8.0
 EDGE = 4.0  # plates to the right edge
@@ -49,8 +49,10 @@ def draw_core():
     bias_width = cells["bias"][0].bounding_box()[1][0]
     buffer_at = (snap(core_right - buffer_width), BIAS_Y)
     bias_at = (snap(buffer_at[0] - BUFFER_GAP - bias_width), BIAS_Y)
+    # The feed's switches meet the bias's filter pad, so they move with the bias when the stage widens.
+    feed_at = (snap(bias_at[0] + FEED_SWITCHES_AT[0]), FEED_SWITCHES_AT[1])
     origins = {"decap": DECAP_AT, "bias": bias_at, "stage": stage_at, "buffer": buffer_at,
-               "modes": MODES_AT, "feed": FEED_SWITCHES_AT, "low_gain": LOW_GAIN_AT}
+               "modes": MODES_AT, "feed": feed_at, "low_gain": LOW_GAIN_AT}
     blocks = {}
     for name, (cell, ports) in cells.items():
         place(core, cell, *origins[name])
@@ -198,9 +200,10 @@ def draw_core():
     # Metal4 track in the gap above the decoupling array to the bias's start-up.
     _, column, _, column_right, _ = at("modes", "enable_b")
     _, gx0, gy0, gx1, gy1 = at("decap", "enable_b")
-    _, _, _, _, hold_top = at("feed", "enable_b")
+    _, hx0, hold_bottom, hx1, hold_top = at("feed", "enable_b")
     box(core, METAL[3], column, gy0, gx1, gy1)
     box(core, METAL[3], column, gy0, column_right, hold_top)
+    box(core, METAL[3], min(column, hx0), hold_bottom, max(column_right, hx1), hold_top)
     trunk = (snap(collector[4] + 1.0), snap(collector[4] + 2.6))
     via_array(core, 3, column, trunk[0], column_right, trunk[1])
     _, ex0, ey0, ex1, ey1 = at("bias", "enable_b")
@@ -223,6 +226,8 @@ def draw_core():
     _, lx0, ly0, lx1, _ = at("modes", "lg_on")
     _, sx0, sy0, sx1, sy1 = at("low_gain", "lg_on")
     box(core, METAL[3], lx0, ly0, lx1, sy1)
+    _, kx0, ky0, kx1, ky1 = at("feed", "lg_on")
+    box(core, METAL[3], min(lx0, kx0), ky0, max(lx1, kx1), ky1)
     via_array(core, 3, lx0, sy0, lx1, sy1)
     box(core, METAL[4], lx0, sy0, sx1, sy1)
 

@@ -152,11 +152,33 @@ def startup_ramp_figure(folder, corners, output, label, description):
     save(figure, output, description)
 
 
+def wake_up_figure(folder, corners, output, label, description):
+    """Gain of the -40 dBm tone against time from each rising edge of enable, both cycles."""
+    figure, axis = pyplot.subplots(figsize=(6.5, 3.4), constrained_layout=True)
+    for corner, colour in zip(corners, pyplot.rcParams["axes.prop_cycle"].by_key()["color"]):
+        run = corner_folder(folder, corner)
+        time, (output_voltage,) = rf.read_real(run / "wake_up.txt", 1)
+        for (rise, fall), style in zip(post.wake_edges(run), ("-", "--")):
+            starts = numpy.arange(rise, fall - post.WAKE_WINDOW, post.WAKE_STEP)
+            gain = [rf.db20(2 * rf.tone_amplitude(time, output_voltage, post.CENTRE, start, start + post.WAKE_WINDOW)
+                            / rf.available_power_emf(post.AMPLIFY_DBM)) for start in starts]
+            axis.plot((starts - rise) * 1e6, gain, style, color=colour, linewidth=1.0,
+                      label=corner if style == "-" else None)
+    axis.set_xlabel("time from enable's rising edge (us)")
+    axis.set_ylabel("gain at 2.44 GHz (dB)")
+    axis.set_ylim(-10, 16)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, loc="lower right", title="solid first cycle, dashed second", title_fontsize=7)
+    figure.suptitle(label, fontsize=10)
+    save(figure, output, description)
+
+
 CORNER_FIGURES = {
     "sparam-corners": sparam_corners_figure,
     "nf-corners": nf_corners_figure,
     "supply-ratio": supply_ratio_figure,
     "startup-ramp": startup_ramp_figure,
+    "wake-up": wake_up_figure,
 }
 
 

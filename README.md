@@ -4,8 +4,10 @@ spirx is a 2.4 GHz low-noise amplifier for the Bluetooth Low Energy receiver of 
 wearable chip, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 C). It takes the antenna's
 signal at 50 ohm and gives 12.3 dB or more of gain into 50 ohm at every corner, with a noise
 figure of 3.32 dB at most and S22 under -10 dB in band, while a digital core switches on the same supply pad. It draws
-5.2 mW at the typical corner. These figures are from the extracted core in its package
-(`signoff run signoff/spirx.toml`, 2026-12-24).
+5.2 mW at the typical corner. With enable low it draws 0.22 uA at tt, and it wakes in
+1.04 us at most. A low-gain mode, 12.6 dB or more below the high-gain mode, takes BLE's largest
+input of -10 dBm within 0.7 dB of its small-signal gain with S11 under -10 dB. These figures are
+from the extracted core in its package (`signoff run signoff/spirx.toml`, 2026-12-24).
 
 A single common-source nMOS (M1) carries the signal. A transformer couples its drain coil to
 its source coil with negative coupling (k = -0.7), so the source follows the gate and the
@@ -31,7 +33,16 @@ sit in a row, and each bond couples to its neighbours by 0.3 whatever it carries
  supply --[1 nH, 0.5 ohm]--------------------+   [pads 4, 6] transformer (lumped): d1 = drain, [pads 1-3]  [pad 5]
  digital core (testbench): vdd, returns on vss          |      d2 = vdd_stage, s1 = source,         |          |
                                                   board ground s2 = vss_stage, k = -0.7        board ground  board ground
+
+ enable --[mode_drivers]-- enable_b: holds in cgm_bias and gate_feed, decap's damping switch
+ low_gain --[mode_drivers]-- lg_on: drain shunt in lna_stage (10 pF and an nMOS to vss_stage),
+                                     gate shunt in gate_feed (2.2 kohm and an nMOS to the filter)
 ```
+
+| Pin | Level | Function |
+|---|---|---|
+| enable | 1.2 V CMOS from the digital core | high runs the amplifier; low turns off the bias, the gate feed, the stage and the buffer |
+| low_gain | 1.2 V CMOS from the digital core | high selects the low-gain mode, for inputs up to -10 dBm |
 
 | Ground | Pads | Returns |
 |---|---|---|
@@ -54,8 +65,11 @@ row. vss_stage and vss_buf touch no substrate tie. Metal1 shields on them lie un
 beyond its edges, and round the gate feed (vss_stage), and under Co and the buffer's drain and
 output (vss_buf). The substrate ties ring M1 but do not run between its rows, and the load's
 drain track in the pMOS row is kept narrow, because the gate's wiring to vss and the output's
-wiring to vdd let the grounds' bounce into the input. The nine ports are labelled on TopMetal2 at
-the core's edge.
+wiring to vdd let the grounds' bounce into the input. The mode drivers and the bias's holds sit
+at the left edge beside the bias's row, the low-gain plates and their switch under the stage's
+plates, left of the buffer's coupling capacitor, and the damping switch in the decoupling
+array's upper left corner. The eleven ports are labelled on TopMetal2 at the core's edge, enable and
+low_gain on the left.
 
 ![The drawn core](doc/spirx_core_layout.png)
 
