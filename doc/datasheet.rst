@@ -2,12 +2,14 @@ spirx datasheet
 ===============
 
 spirx is a 2.4 GHz low-noise amplifier for the Bluetooth Low Energy receiver of a
-wearable chip, on IHP SG13G2 at 1.2 V. In its package it gives 12.3 dB or more of gain at
+wearable chip, on IHP SG13G2 at 1.2 V. In its package it gives 12.0 dB or more of gain at
 2.44 GHz at every corner of process, 1.08 to 1.32 V and -20 to 85 C, with a noise figure of
-3.32 dB at its worst corner, S11 under -10 dB from 2.36 to 2.52 GHz and S22 under -10 dB in band, and it keeps that gain
+3.42 dB at its worst corner, S11 under -10 dB from 2.36 to 2.52 GHz and S22 under -10 dB in band, and it keeps that gain
 while a digital core switches on the same supply pad. It draws 5.2 mW at the typical corner
-and 8.6 mW at most (fast, 1.32 V, 85 C). These figures are from the extracted core in its
-package (``signoff run signoff/spirx.toml``, 2026-12-24).
+and 8.6 mW at most (fast, 1.32 V, 85 C). With enable low it draws 0.22 uA at tt and 6.7 uA at
+most, and it wakes within 1.04 us. Its low-gain mode, 12.6 dB or more below the high-gain mode,
+passes BLE's largest input of -10 dBm within 0.7 dB of its small-signal gain. These figures are
+from the extracted core in its package (``signoff run signoff/spirx.toml``, 2026-12-24).
 
 A single common-source nMOS (M1) carries the signal. A transformer couples its drain coil
 to its source coil with negative coupling (k = -0.7), so the source moves with the gate
@@ -16,8 +18,8 @@ sets M1's current through a replica and an rhigh and cap_cmim filter, and a resi
 shunt-feedback buffer drives 50 ohm, with an nMOS and a pMOS that share its drain and both
 amplify. The core is drawn and extracted. The transformer is
 drawn on its own and simulated as a lumped model whose free values come from field solves
-of that drawing. The input match is a lumped model of off-chip parts. S12 is -43.8 dB or
-lower, and the transformer takes 12.9 to 14.9 dB of it off against the same amplifier with
+of that drawing. The input match is a lumped model of off-chip parts. S12 is -43.5 dB or
+lower, and the transformer takes 12.2 to 14.1 dB of it off against the same amplifier with
 the coupling set to zero.
 
 Block diagram
@@ -105,7 +107,8 @@ Every row of the specification and every project row at every corner. Figures ma
 extracted come from ngspice with the SG13G2 models on Magic's extraction of the drawn core,
 with its parallel fingers merged (``make extracted``), in its package. The amplify rows
 (function, function_typical and the aggressor rows) simulate the extracted core with a
-digital aggressor built from the kit's standard cells, which stay schematic. Figures marked
+digital aggressor built from the kit's standard cells, which stay schematic. In every bench
+enable and low_gain are driven through the kit's inverters, which stay schematic too. Figures marked
 model come from the model of ``spirx/model.py``, whose parameters the model bench measures
 on the extracted core at the same corner. The mismatch row gives the least of 30 fixed-seed
 samples at tt, and the start-up rows the worse of -20 and 85 C. The margin is the distance
@@ -118,11 +121,11 @@ from ``signoff run`` on ``signoff/spirx.toml`` (SIGNOFF OPEN) and ``signoff/spir
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and
 ff_cold (1.32 V, -20 C), with the resistors and capacitors at their worst case for ss and
 their best for ff. Every row of the specification is met, and both stretch rows
-(``nf_typical`` 2.87 dB at tt, ``iip3`` -7.31 dBm at ss_cold). One project row is not:
-``s11_bandwidth`` (9.23 % at ss_cold, against 12 %). It stands in ``signoff/pending``, beside
+(``nf_typical`` 2.93 dB at tt, ``iip3`` -6.95 dBm at ss_hot). One project row is not:
+``s11_bandwidth`` (9.18 % at ss_cold, against 12 %). It stands in ``signoff/pending``, beside
 the drawn transformer, which signoff cannot check (see "Drawn transformer"). The least margins
-of the rows met are those of S11 over the spread, 0.12 dB at ff_cold, S22, 0.35 dB at
-ss_cold, and the guard band's S11, 0.69 dB at ss_cold.
+of the rows met are those of S11 over the spread, 0.07 dB at ss_hot, S11 in the low-gain
+mode, 0.52 dB at ss_cold, and the low-gain mode's compression, 0.34 dB at ss_cold.
 
 The schematic view, the crossings and the wiring groups on this design are recorded in the
 design notes (``make schematic-view``, ``make crossings`` and ``make wiring-groups``).
@@ -145,29 +148,29 @@ combinations at each corner and keeps the worst. From ``signoff run`` on
      - ff_cold
      - Worst case
    * - S11 from 2.40 to 2.48 GHz, greatest (dB)
-     - -11.23
-     - -10.13
-     - -10.26
-     - -10.12
-     - Lg 3 % high, Cp 3 % high, 0.6 nH (ff_cold)
+     - -11.22
+     - -10.07
+     - -10.40
+     - -10.10
+     - Lg 3 % low, Cp 3 % low, 0.4 nH (ss_hot)
    * - S12 below S12 at k = 0 (dB)
-     - 12.17
-     - 12.77
-     - 12.24
-     - 11.34
+     - 11.40
+     - 11.96
+     - 11.54
+     - 10.64
      - Lg 3 % high, Cp 3 % high, 0.4 nH
    * - S21 at 2.44 GHz (dB)
-     - 13.51
-     - 12.84
-     - 11.66
-     - 13.84
-     - Lg 3 % high, Cp 3 % low, 0.6 nH
+     - 13.35
+     - 12.52
+     - 11.32
+     - 13.82
+     - Lg 3 % high, Cp 3 % low, 0.6 nH (ss_cold)
    * - mu, least
-     - 1.064
-     - 1.059
-     - 1.057
-     - 1.069
-     - Lg 3 % low, Cp 3 % high, 0.4 nH (ss_cold)
+     - 1.063
+     - 1.058
+     - 1.056
+     - 1.067
+     - Lg 3 % low, Cp 3 % low, 0.4 nH (ss_cold)
 
 The package holds six ground pads and the supply pad in a row, and each bond couples to its
 neighbours by 0.3. vss_stage takes three pads side by side, so the source coil's return keeps
@@ -280,6 +283,74 @@ corner (model bench of ``make records``, model figure first):
      - -42.56 / -43.98
      - 2.40 / 2.46
      - -22.78 / -23.04
+
+Modes
+-----
+
+enable and low_gain are static 1.2 V CMOS levels from the digital core. With enable low the
+bias rests in its zero state, the gate feed's filter is emptied, and the stage, the buffer and
+the decoupling's damping capacitor draw no current. When enable rises the constant-gm bias
+restarts through its start-up circuit, as after supply-up, and the gain settles within 0.5 dB
+in 1.04 us at most. With low_gain high a 10 pF shunt from M1's drain to vss_stage takes the
+gain down by 12.6 dB or more, and a 2.2 kohm shunt at the gate keeps the input matched. The bias
+does not move between the modes, so the supply current is the same in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - enable high, low_gain low
+     - enable high, low_gain high
+     - enable low
+   * - Supply current at tt
+     - 4.31 mA
+     - 4.31 mA
+     - 0.216 uA (6.66 uA at ff_cold, 85 C)
+   * - S21 at 2.44 GHz
+     - 12.01 to 14.50 dB
+     - -1.36 to 1.60 dB (12.64 dB or more under high gain)
+     -
+   * - Noise figure, in band
+     - 2.56 to 3.42 dB
+     - 7.36 to 8.77 dB
+     -
+   * - S11, 2.40 to 2.48 GHz
+     - -13.59 dB or less
+     - -10.52 dB or less
+     -
+   * - mu, 0.1 to 20 GHz
+     - 1.057 or more
+     - 1.072 or more
+     -
+   * - IIP3, transistors
+     - -7.34 to -5.95 dBm
+     - -10.14 to -5.02 dBm
+     -
+   * - Gain change at the largest input
+     - -0.13 dB or less at -25 dBm
+     - +0.66 dB or less at -10 dBm
+     -
+   * - Time to settle
+     - 
+     - 0.005 us after a low_gain edge, either way
+     - wake-up 1.04 us at most, two cycles within 1.0 %
+
+The figures are the range over the corners tt, ss_hot, ss_cold and ff_cold, on the extracted
+core in its package. The rows of both modes come from ``signoff run signoff/spirx.toml``
+(2026-12-24); the low-gain mode's noise figure and intercept from ``signoff sim`` noise and
+two_tone with ``--at low_gain_on=1`` at the four corners, and its supply current from
+``signoff sim`` power with ``--at low_gain_on=1`` at tt, the same day. The mode change is
+timed in windows of 12 tone periods (4.9 ns), so 0.005 us means that the first window after the
+edge is already within 0.5 dB. The low-gain mode's input intercept is no higher than the
+high-gain mode's (-10.14 dBm at ss_cold, from tones of -30 dBm), although a single tone of
+-10 dBm changes its gain by +0.66 dB at most. Which devices set the low-gain mode's products has
+not been split out.
+
+.. image:: wake_up.png
+
+The wake-up plot gives the gain of a -40 dBm tone in windows of 60 tone periods against the time
+from enable's rising edge, for both cycles at each corner (``make datasheet-plots``, from
+``signoff sim`` wake_up on the extracted core).
 
 Figures for the user
 --------------------

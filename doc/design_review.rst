@@ -317,8 +317,14 @@ the test or run that now covers it; rows of the specification are named as in
    * - P12
      - The amplifier cannot be switched off and has one gain.
      - moderate
-     - Open: the power-down and the low-gain mode are not built yet.
-     - not covered yet
+     - enable turns off the bias, the gate feed, the stage and the buffer, and lets the
+       decoupling's damping capacitance float: 0.216 uA at tt and 6.66 uA at ff_cold and 85 C,
+       and a wake within 1.04 us. low_gain switches in a drain shunt and a gate shunt: the gain
+       falls by 12.64 dB or more with S11 at -10.52 dB or less, and -10 dBm changes the gain by
+       0.66 dB at most (``signoff run``, 2026-12-24).
+     - project rows ``off_current``, ``off_current_corners``, ``wake_up``, ``wake_repeat``,
+       ``gain_step``, ``s11_low``, ``mu_low``, ``compression_low``, ``mode_change`` and
+       ``model_s21_low``; faults ``damping_switch_shorted`` and ``shunt_gate_open``
    * - P13
      - The two field-solve modules imported each other, and the search that set the match was
        a script outside the project.

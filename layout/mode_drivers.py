@@ -26,6 +26,14 @@ def single(kind, width, gate):
     return mos
 
 
+def pair(cell, x, nmos_width, pmos_width):
+    """An nMOS over a pMOS in one column, their sources strapped to the tie rails."""
+    place(cell, single("nmos", nmos_width, "top").cell, x, NMOS_Y)
+    place(cell, single("pmos", pmos_width, "bottom").cell, x, PMOS_Y)
+    box(cell, METAL[1], x, 0.9, x + 0.30, NMOS_Y)
+    box(cell, METAL[1], x, PMOS_Y + pmos_width, x + 0.30, NTAP_Y + 0.1)
+
+
 def gate_tab(cell, x, y0, y1, left=True):
     """A Metal1 tab from a single finger's gate column, with a Via1 pad at its end."""
     if left:
@@ -52,12 +60,7 @@ def draw_modes(labels=False):
     # INVERTERS
     pads, drains = {}, {}
     for x, (net_in, net_out, wn, wp) in zip(columns, INVERTERS):
-        nmos = single("nmos", wn, "top")
-        pmos = single("pmos", wp, "bottom")
-        place(cell, nmos.cell, x, NMOS_Y)
-        place(cell, pmos.cell, x, PMOS_Y)
-        box(cell, METAL[1], x, 0.9, x + 0.30, NMOS_Y)
-        box(cell, METAL[1], x, PMOS_Y + wp, x + 0.30, NTAP_Y + 0.1)
+        pair(cell, x, wn, wp)
         box(cell, METAL[1], x + 0.275, NMOS_Y + wn + 0.20, x + 0.535, PMOS_Y - 0.20)
         pads[net_in] = gate_tab(cell, x, 5.7, 6.3)
         # drains joined on Metal2
@@ -68,12 +71,7 @@ def draw_modes(labels=False):
 
     # HOLDS
     x = columns[-1]
-    nhold = single("nmos", HOLD_WIDTH, "top")
-    phold = single("pmos", HOLD_WIDTH, "bottom")
-    place(cell, nhold.cell, x, NMOS_Y)
-    place(cell, phold.cell, x, PMOS_Y)
-    box(cell, METAL[1], x, 0.9, x + 0.30, NMOS_Y)
-    box(cell, METAL[1], x, PMOS_Y + HOLD_WIDTH, x + 0.30, NTAP_Y + 0.1)
+    pair(cell, x, HOLD_WIDTH, HOLD_WIDTH)
     nhold_gate = gate_tab(cell, x, NMOS_Y + HOLD_WIDTH + 0.20, NMOS_Y + HOLD_WIDTH + 0.80, left=False)
     box(cell, METAL[1], x - 1.0, 7.0, x + 0.535, PMOS_Y - 0.20)
     via_array(cell, 1, x - 0.95, 7.0, x - 0.55, 7.6)

@@ -23,7 +23,7 @@ BUFFER_GAP = 6.0  # bias to buffer, room for the load's drain
 PLATES_CLEAR = 408.0  # lowest edge of the stage's plates, above the bias, the buffer and the low-gain shunt
 MODES_AT = (-6.0, 276.0)  # beside the supply entry, with enable and low_gain on the left edge
 FEED_SWITCHES_AT = (-12.26, 326.0)  # from the bias's left edge, under the gate feed's Metal4 run
-LOW_GAIN_AT = (144.0, 338.0)  # between the bias and the stage's plates, beside Cc
+LOW_GAIN_AT = (-131.2, 338.0)  # from the buffer's left edge, under the stage's plates, beside Cc
 CORE_LEFT = -8.0
 EDGE = 4.0  # plates to the right edge
 
@@ -51,8 +51,9 @@ def draw_core():
     bias_at = (snap(buffer_at[0] - BUFFER_GAP - bias_width), BIAS_Y)
     # The feed's switches meet the bias's filter pad, so they move with the bias when the stage widens.
     feed_at = (snap(bias_at[0] + FEED_SWITCHES_AT[0]), FEED_SWITCHES_AT[1])
+    low_gain_at = (snap(buffer_at[0] + LOW_GAIN_AT[0]), LOW_GAIN_AT[1])
     origins = {"decap": DECAP_AT, "bias": bias_at, "stage": stage_at, "buffer": buffer_at,
-               "modes": MODES_AT, "feed": feed_at, "low_gain": LOW_GAIN_AT}
+               "modes": MODES_AT, "feed": feed_at, "low_gain": low_gain_at}
     blocks = {}
     for name, (cell, ports) in cells.items():
         place(core, cell, *origins[name])

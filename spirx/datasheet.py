@@ -66,8 +66,12 @@ def limit_text(row):
 def source(row, netlists):
     if row["figure"].startswith(MODEL_BENCH):
         return "model against extracted" if row["figure"].endswith("_error_db") else "model"
+    # The kit's standard cells have no layout: the digital aggressor of the amplify bench, and the
+    # pins' drivers of every bench.
     if "schematic" in netlists:
-        return "extracted core, schematic aggressor"
+        if row["figure"].startswith("amplify."):
+            return "extracted core, schematic aggressor"
+        return "extracted core, schematic pin drivers"
     return "extracted"
 
 

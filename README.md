@@ -92,41 +92,51 @@ From the values of signoff run on signoff/spirx.toml and signoff/spirx_core.toml
 
 | Row | Limit | Worst figure | At | From |
 |---|---|---|---|---|
-| `function_typical` | >= 11 dB | 13.96 dB | tt | extracted core, schematic aggressor |
-| `function` | >= 11 dB | 12.11 dB | ss_cold | extracted core, schematic aggressor |
-| `s21` | >= 11 dB | 12.30 dB | ss_cold | extracted |
-| `s21_mismatch` | >= 11 dB | 13.73 dB | tt sample 3 | extracted |
-| `s21_band` | >= 11 dB | 12.06 dB | ss_cold | extracted |
-| `nf` | <= 4.5 dB | 3.32 dB | ss_hot | extracted |
-| `s11` | <= -10 dB | -13.41 dB | ss_cold | extracted |
-| `s12` | <= -25 dB | -43.75 dB | ff_cold | extracted |
-| `s12_neutralised` | >= 10 dB | 12.94 dB | ff_cold | extracted |
-| `mu` | >= 1 | 1.06 | ss_cold | extracted |
-| `supply_tone` | <= -20 dB | -23.04 dB | ff_cold | extracted |
-| `compression` | -1 to 1 dB | -0.116 dB | ss_hot | extracted |
-| `power` | <= 12 mW | 5.18 mW | tt | extracted |
-| `ringdown` | <= 1 mV | 0.0129 mV | ss_cold | extracted |
-| `startup` | 0.98 to 1.02 | 1 | tt temp=-20 | extracted |
-| `model_s21` | <= 0.5 dB | 0.053 dB | ff_cold | model against extracted |
-| `nf_typical (stretch)` | <= 3.5 dB | 2.87 dB | tt | extracted |
-| `iip3 (stretch)` | >= -10 dBm | -7.31 dBm | ss_cold | model |
-| `s11_bandwidth` | >= 12 % | 9.23 % (not met) | ss_cold | extracted |
-| `s11_guard` | <= -10 dB | -10.69 dB | ss_cold | extracted |
-| `startup_device_off` | <= 0.01 | 0.00015 | ff_cold temp=85 | extracted |
-| `startup_zero_state` | <= 10 us | 1.5 us | ss_hot temp=-20 | extracted |
+| `function_typical` | >= 11 dB | 13.83 dB | tt | extracted core, schematic aggressor |
+| `function` | >= 11 dB | 11.80 dB | ss_cold | extracted core, schematic aggressor |
+| `s21` | >= 11 dB | 12.01 dB | ss_cold | extracted core, schematic pin drivers |
+| `s21_mismatch` | >= 11 dB | 13.70 dB | tt sample 16 | extracted core, schematic pin drivers |
+| `s21_band` | >= 11 dB | 11.69 dB | ss_cold | extracted core, schematic pin drivers |
+| `nf` | <= 4.5 dB | 3.42 dB | ss_hot | extracted core, schematic pin drivers |
+| `s11` | <= -10 dB | -13.59 dB | ss_cold | extracted core, schematic pin drivers |
+| `s12` | <= -25 dB | -43.46 dB | ff_cold | extracted core, schematic pin drivers |
+| `s12_neutralised` | >= 10 dB | 12.21 dB | ff_cold | extracted core, schematic pin drivers |
+| `mu` | >= 1 | 1.06 | ss_cold | extracted core, schematic pin drivers |
+| `supply_tone` | <= -20 dB | -23.05 dB | ff_cold | extracted core, schematic pin drivers |
+| `compression` | -1 to 1 dB | -0.132 dB | ss_hot | extracted core, schematic pin drivers |
+| `power` | <= 12 mW | 5.18 mW | tt | extracted core, schematic pin drivers |
+| `ringdown` | <= 1 mV | 0.013 mV | ss_cold | extracted core, schematic pin drivers |
+| `startup` | 0.98 to 1.02 | 1 | tt temp=85 | extracted core, schematic pin drivers |
+| `model_s21` | <= 0.5 dB | 0.0829 dB | ss_cold | model against extracted |
+| `nf_typical (stretch)` | <= 3.5 dB | 2.93 dB | tt | extracted core, schematic pin drivers |
+| `iip3 (stretch)` | >= -10 dBm | -6.95 dBm | ss_hot | model |
+| `s11_bandwidth` | >= 12 % | 9.18 % (not met) | ss_cold | extracted core, schematic pin drivers |
+| `s11_guard` | <= -10 dB | -10.74 dB | ss_cold | extracted core, schematic pin drivers |
+| `startup_device_off` | <= 0.01 | 0.00015 | ff_cold temp=85 | extracted core, schematic pin drivers |
+| `startup_zero_state` | <= 10 us | 1.5 us | ss_hot temp=-20 | extracted core, schematic pin drivers |
 | `aggressor_charge` | >= 26 pF | 29.26 pF | ff_cold | extracted core, schematic aggressor |
-| `aggressor_edge` | >= 20 mA | 31.32 mA | ss_hot | extracted core, schematic aggressor |
-| `model_s11` | <= -10 dB | -15.69 dB | ss_cold | model |
-| `model_s12_neutralised` | >= 10 dB | 11.50 dB | ff_cold | model |
-| `iip3_transistors` | >= -10 dBm | -7.82 dBm | ss_cold | extracted |
-| `s11_spread` | <= -10 dB | -10.12 dB | ff_cold | extracted |
-| `s12_drop_spread` | >= 10 dB | 11.34 dB | ff_cold | extracted |
-| `s21_spread` | >= 11 dB | 11.66 dB | ss_cold | extracted |
-| `mu_spread` | >= 1 | 1.06 | ss_cold | extracted |
-| `s22` | <= -10 dB | -10.35 dB | ss_cold | extracted |
-| `power_budget` | <= 6 mW | 5.18 mW | tt | extracted |
-| `power_corners` | <= 9 mW | 8.64 mW | ff_cold temp=85 | extracted |
-| `core_s21` | >= 11 dB | 12.30 dB | ss_cold | extracted |
+| `aggressor_edge` | >= 20 mA | 31.31 mA | ss_hot | extracted core, schematic aggressor |
+| `model_s11` | <= -10 dB | -16.20 dB | ss_cold | model |
+| `model_s12_neutralised` | >= 10 dB | 10.69 dB | ff_cold | model |
+| `iip3_transistors` | >= -10 dBm | -7.34 dBm | ss_cold | extracted core, schematic pin drivers |
+| `s11_spread` | <= -10 dB | -10.07 dB | ss_hot | extracted core, schematic pin drivers |
+| `s12_drop_spread` | >= 10 dB | 10.64 dB | ff_cold | extracted core, schematic pin drivers |
+| `s21_spread` | >= 11 dB | 11.31 dB | ss_cold | extracted core, schematic pin drivers |
+| `mu_spread` | >= 1 | 1.06 | ss_cold | extracted core, schematic pin drivers |
+| `s22` | <= -10 dB | -11.26 dB | ss_cold | extracted core, schematic pin drivers |
+| `power_budget` | <= 6 mW | 5.18 mW | tt | extracted core, schematic pin drivers |
+| `power_corners` | <= 9 mW | 8.64 mW | ff_cold temp=85 | extracted core, schematic pin drivers |
+| `off_current` | <= 1 uA | 0.216 uA | tt | extracted core, schematic pin drivers |
+| `off_current_corners` | <= 10 uA | 6.66 uA | ff_cold temp=85 | extracted core, schematic pin drivers |
+| `wake_up` | <= 2 us | 1.04 us | ss_cold | extracted core, schematic pin drivers |
+| `wake_repeat` | <= 10 % | 1.01 % | ff_cold | extracted core, schematic pin drivers |
+| `gain_step` | >= 12 dB | 12.64 dB | ss_hot | extracted core, schematic pin drivers |
+| `s11_low` | <= -10 dB | -10.52 dB | ss_cold | extracted core, schematic pin drivers |
+| `mu_low` | >= 1 | 1.07 | ss_cold | extracted core, schematic pin drivers |
+| `compression_low` | -1 to 1 dB | 0.661 dB | ss_cold | extracted core, schematic pin drivers |
+| `model_s21_low` | <= 0.5 dB | 0.0404 dB | ss_cold | model against extracted |
+| `mode_change` | <= 1 us | 0.0049 us | tt | extracted core, schematic pin drivers |
+| `core_s21` | >= 11 dB | 12.01 dB | ss_cold | extracted |
 <!-- end of results -->
 
 ![S-parameters at every corner](doc/sparam_corners.png)
