@@ -127,8 +127,11 @@ the drawn transformer, which signoff cannot check (see "Drawn transformer"). The
 of the rows met are those of S11 over the spread, 0.07 dB at ss_hot, S11 in the low-gain
 mode, 0.52 dB at ss_cold, and the low-gain mode's compression, 0.34 dB at ss_cold.
 
-The schematic view, the crossings and the wiring groups on this design are recorded in the
-design notes (``make schematic-view``, ``make crossings`` and ``make wiring-groups``).
+The schematic view, the crossings and the wiring groups are recorded in the design notes
+(``make schematic-view``, ``make crossings`` and ``make wiring-groups``). These runs, the noise
+budget, the linearity records, the figures for the user and the drawn transformer's runs were
+made before the mode switches were drawn and the match moved to 10.6 nH and 1.225 pF, and were
+not run again after; the sections below say so where they give them.
 
 Spread of the match and the bonds
 ---------------------------------
@@ -177,17 +180,19 @@ neighbours by 0.3. vss_stage takes three pads side by side, so the source coil's
 about 0.23 nH of uncoupled inductance, and a vss pad stands between vss_stage and both vss_buf
 and the supply. With vss_buf beside vss_stage (``make pad-order``) the guard band's S11 misses
 at ss_hot (-9.25 dB) and the band at ss_cold (11.99 %), on the design with the earlier buffer.
-Lg and Cp (10.8 nH and 1.175 pF), Ct (0.64 pF) and the buffer's Rf (215 ohm) and Cg (0.85 pF)
-are the best of ``make retune``, which searches them together over the eight cases at every
-corner on copies of the extraction (485 candidates, 2026-12-24). Cex was set to 40 fingers on
-the drawing. Every spread row is met, S11 with 0.12 dB to spare.
+Ct (0.64 pF) and the buffer's Rf (215 ohm) and Cg (0.85 pF) are the best of ``make retune``,
+which searches them together with the match over the eight cases at every corner on copies of
+the extraction (485 candidates, 2026-12-24). Drawing the mode switches moved the input's
+resonance, and a search of Lg and Cp alone on the new extraction then set them to 10.6 nH and
+1.225 pF (design notes, "Power-down and the low-gain mode"). Cex was set to 40 fingers on the
+drawing. Every spread row is met, S11 with 0.07 dB to spare.
 
 Noise budget
 ------------
 
-The noise figure at 2.44 GHz at tt is 2.83 dB (``make noise-budget``, 2026-12-24, extracted).
-Of the noise that the amplifier and its package make, the match's loss makes 50 %, M1 19 %,
-the buffer 14 % and the transformer's two windings 8 %. The design notes give the whole table.
+The noise figure at 2.44 GHz at tt was 2.80 dB (``make noise-budget``, 2026-12-24, extracted,
+before the mode switches were drawn; ``signoff run`` now gives 2.93 dB). Of the noise that the
+amplifier and its package make, the match's loss made 46 %, M1 20 % and the buffer 18 %. The design notes give the whole table.
 Lg's loss is the lever left.
 
 Linearity
@@ -200,7 +205,8 @@ settled within 20 ns on this design and a Hann window takes out what drift is le
 100 ns, whole periods of both tones and of both products at 2.41 and 2.47 GHz, at a 2 ps
 step. IIP3 is taken from the larger product. The same bench at -40 dBm a tone gives the same
 intercept within 0.5 dB (0.30 to 0.47 dB higher at -40 dBm), and the larger product rises
-3.05 to 3.09 dB a dB (``make two-tone-check``, 2026-12-24, on the design as signed off). The bench takes about 25 s of CPU a corner.
+3.05 to 3.09 dB a dB (``make two-tone-check``, 2026-12-24, before the mode switches were
+drawn). The bench takes about 25 s of CPU a corner.
 
 The compression curve is a record too long for CI, so the model gives it, and the model gives
 the intercept beside the transistors'. Its devices are power series in vgs and vds to third
@@ -243,7 +249,7 @@ compression bench at -25 dBm.
      - -4.4
      - 14.40 / 14.41
 
-Run: ``make records`` on 2026-12-24, on the design now drawn (``signoff sim`` model,
+Run: ``make records`` on 2026-12-24, before the mode switches were drawn (``signoff sim`` model,
 compression and two_tone at the four corners on the extracted core in its package, then
 ``python3 -m spirx.records``). The model's tones are 1 MHz apart at 2.44 GHz. The buffer and
 M1 both set the intercept. In the design before the last retune, the model's intercept at tt
@@ -356,8 +362,8 @@ Figures for the user
 --------------------
 
 No row bounds the figures below. Each comes from the extracted core in its package, in the
-runs named under the table (2026-12-24, the design as signed off). At ff_cold and 85 C the
-power is 8.64 mW (same run).
+runs named under the table (2026-12-24, before the mode switches were drawn). At ff_cold and
+85 C the power is 8.64 mW (same run).
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +421,8 @@ power is 8.64 mW (same run).
   (``make user-figures``: ``signoff sim`` power at the four corners). The constant-gm bias
   holds gm, so its current falls at cold and rises at hot and fast. The specification
   bounds power at tt only.
-- The core is 393 um by 536 um, 2.11e5 um2 (``signoff run signoff/spirx_core.toml``).
+- The core is 393 um by 568 um, 2.23e5 um2 (``signoff run signoff/spirx_core.toml``, with the
+  mode switches drawn).
 
 Plots
 -----
@@ -447,7 +454,7 @@ The supply current of the start-up bench's ramped copy over the 100 us ramp and 
 
 .. image:: startup_ramp.png
 
-The drawn core, 393 um by 536 um (``make layout-plot``):
+The drawn core, 393 um by 568 um (``make layout-plot``):
 
 .. image:: spirx_core_layout.png
 
@@ -514,7 +521,8 @@ C1, C2 and Cm are the electrostatic values times 0.092, the share that puts Eq. 
 self-resonance at the driven solve's 24.6 GHz, because the windings' capacitance lies along
 them while the model places it at the terminals.
 
-``make drawn-transformer`` (2026-12-24, extracted, in the package) runs every bench but
+``make drawn-transformer`` (2026-12-24, extracted, in the package, before the mode switches
+were drawn) runs every bench but
 amplify at the four corners with the drawing's own k of -0.702 and Q1 of 7.84 in place of the
 specification's, first on PyPEEC's L1 and L2 (1.760 and 0.257 nH, which the lumped model holds),
 then on Palace's (1.918 and 0.279 nH). The spread bench is not in that run.
