@@ -1494,6 +1494,12 @@ core's devices. A fault inside the drawn branch does not show in that share.
   pad left out was not caught: off_current stayed at 0.22 uA at tt, because the floating gates of
   xmpull and xmshold rest where the pair stays off. The planted fault is now a strap that shorts
   the damping switch (1.85 uA at tt).
+- **The planted Cex fault stopped building.** The feed's switches and the low-gain shunt were
+  first placed at fixed coordinates. With the fault's 64 Cex fingers the stage widens, the bias
+  and the buffer move right with the core's edge, and the filter's and xmlg's joins missed, so
+  LVS stopped the fault's ``make extracted``. Both cells are now placed from the bias's and the
+  buffer's left edges. The drawn core with 40 fingers is unchanged (the same polygons and the
+  same extraction), and the fault again takes the model's S11 to -5.5 dB at ff_cold.
 - **Two fault patches and a block bench lost their context.** ``startup_disabled`` and
   ``startup_left_on`` no longer applied once the bias's drawing and netlist changed, and were made
   again from the new files. The buffer's block bench placed cgm_bias with three pins.
