@@ -271,7 +271,12 @@ signoff/spirx_core.toml`` (KLayout DRC, Magic extraction and netgen LVS). Every 
   4ca3891, empty HOME, 8 cores), with small exploration runs of ngspice sharing the cores:
   3.5 min of benches and 1.5 min of faults in ``signoff run signoff/spirx.toml``, ending
   SIGNOFF OPEN with the two rows of ``signoff/pending``, and SIGNOFF PASS on
-  ``signoff/spirx_core.toml``.
+  ``signoff/spirx_core.toml``. With the power-down and the low-gain mode (five benches, ten rows and two
+  faults more) it took 11 min 52 s on 2026-12-24 (clean clone of 40077cf, empty HOME, 8 cores,
+  nothing else running): pytest 1.5 min, 7.2 min of benches and 2.5 min of faults in
+  ``signoff run signoff/spirx.toml``, again SIGNOFF OPEN with the two pending rows, and SIGNOFF
+  PASS on ``signoff/spirx_core.toml``. The wake-up bench is the longest, at about 2.5 min a
+  corner.
 - **Large via fields broke V1.b1.** Via1 to Via4 fields larger than three by three need
   0.29 um of space, so ``via_array`` widens its pitch there.
 - **Drawings that ran side by side failed.** The kit's PCell library writes its
