@@ -128,10 +128,9 @@ of the rows met are those of S11 over the spread, 0.07 dB at ss_hot, S11 in the 
 mode, 0.52 dB at ss_cold, and the low-gain mode's compression, 0.34 dB at ss_cold.
 
 The schematic view, the crossings and the wiring groups are recorded in the design notes
-(``make schematic-view``, ``make crossings`` and ``make wiring-groups``). These runs, the noise
-budget, the linearity records, the figures for the user and the drawn transformer's runs were
-made before the mode switches were drawn and the match moved to 10.6 nH and 1.225 pF, and were
-not run again after; the sections below say so where they give them.
+(``make schematic-view``, ``make crossings`` and ``make wiring-groups``). Of the recorded runs,
+the crossings and the drawn transformer's were made again with the mode switches drawn and the
+match at 10.6 nH and 1.225 pF; the sections below say which of the others were made before.
 
 Spread of the match and the bonds
 ---------------------------------
@@ -521,11 +520,11 @@ C1, C2 and Cm are the electrostatic values times 0.092, the share that puts Eq. 
 self-resonance at the driven solve's 24.6 GHz, because the windings' capacitance lies along
 them while the model places it at the terminals.
 
-``make drawn-transformer`` (2026-12-24, extracted, in the package, before the mode switches
-were drawn) runs every bench but
-amplify at the four corners with the drawing's own k of -0.702 and Q1 of 7.84 in place of the
-specification's, first on PyPEEC's L1 and L2 (1.760 and 0.257 nH, which the lumped model holds),
-then on Palace's (1.918 and 0.279 nH). The spread bench is not in that run.
+``make drawn-transformer`` (2026-12-24, extracted, in the package, with the mode switches
+drawn) runs every bench of the high-gain mode but amplify and spread at the four corners with
+the drawing's own k of -0.702 and Q1 of 7.84 in place of the specification's, first on PyPEEC's
+L1 and L2 (1.760 and 0.257 nH, which the lumped model holds), then on Palace's (1.918 and
+0.279 nH).
 
 .. list-table::
    :header-rows: 1
@@ -535,51 +534,54 @@ then on Palace's (1.918 and 0.279 nH). The spread bench is not in that run.
      - Palace's L1 and L2
      - At
    * - ``s21``, ``s21_band``
-     - 11.82 dB, 11.59 dB
-     - 11.84 dB, 11.56 dB
+     - 11.54 dB, 11.24 dB
+     - 11.41 dB, 11.07 dB
      - ss_cold
    * - ``nf``; at tt
-     - 3.41 dB; 2.93 dB
-     - 3.41 dB; 2.93 dB
+     - 3.50 dB; 3.00 dB
+     - 3.53 dB; 3.00 dB
      - ss_hot
    * - ``s11``, ``s11_guard``
-     - -13.64 dB, -10.84 dB
-     - -14.05 dB, -11.14 dB
+     - -13.84 dB, -10.89 dB
+     - -14.21 dB, -11.17 dB
      - ss_cold
    * - ``s12_neutralised``
-     - 13.25 dB
-     - 11.36 dB
+     - 12.51 dB
+     - 10.63 dB
      - ff_cold
    * - ``mu``
-     - 1.059
-     - 1.059
+     - 1.057
+     - 1.058
      - ss_cold
    * - ``s11_bandwidth``
-     - 9.44 % (misses, as in ``signoff/pending``)
-     - 9.38 % (misses)
+     - 9.38 % (misses, as in ``signoff/pending``)
+     - 9.30 % (misses)
      - ss_cold
    * - ``s22``
-     - -10.21 dB
-     - -11.12 dB
+     - -10.94 dB
+     - -11.54 dB
      - ss_cold
    * - ``iip3_transistors``
-     - -7.80 dBm
-     - -7.62 dBm
+     - -7.33 dBm
+     - -7.28 dBm
      - ss_cold
    * - ``model_s21``, ``model_s12_neutralised``
-     - 0.051 dB, 11.74 dB
-     - 0.052 dB, 10.04 dB
+     - 0.080 dB, 10.92 dB
+     - 0.079 dB, 9.18 dB (misses)
      - ff_cold
    * - ``power`` at tt; ``power_corners``
-     - 5.18 mW; 8.64 mW
+     - 5.17 mW; 8.64 mW
      - 5.17 mW; 8.63 mW
      - tt; ff_cold at 85 C
 
-Every row holds on both solvers' inductances but the S11 band, which misses as it does with
-the specification's values. The lower Q1 costs about 0.5 dB of gain at ss_cold against the
-signed-off run. ``signoff sim`` judges ``power_budget`` and ``nf_typical`` at every corner
-where ``signoff run`` judges them at tt alone, so its log marks ``power_budget`` missed at
-ff_cold (6.24 mW); at tt both are met. The amplify bench (the digital aggressor) was not run.
+Every row of the specification holds on both solvers' inductances. The S11 band misses as it
+does with the specification's values, and on Palace's inductances the model's S12 drop misses
+by 0.82 dB at ff_cold while the transistors' is 10.63 dB. Before the mode switches were drawn
+the model's drop was 10.04 dB there; the switches and the moved match cost the model about
+0.9 dB of it. The lower Q1 costs about 0.5 dB of gain at ss_cold against the signed-off run.
+``signoff sim`` judges ``power_budget`` and ``nf_typical`` at every corner where ``signoff run``
+judges them at tt alone, so its log marks ``power_budget`` missed at ff_cold (6.24 mW); at tt
+both are met. The amplify bench (the digital aggressor) was not run.
 
 What changed from the 20 GHz transformer
 ----------------------------------------
@@ -662,8 +664,9 @@ Limits and open items
   KLayout decks run by ``make check``, and its connectivity and coupling sign are checked by
   the field-solve tests.
 - At the crossing fast_slow_passives (ff, 1.32 V, -20 C, passives wcs), which no locked corner
-  holds, the guard band's S11 is -9.28 dB, S11 over the spread -8.86 dB and the S12 drop over
-  the spread 9.85 dB, against -10, -10 and 10 dB (``make crossings``, 2026-12-24). Every row of
+  holds, the guard band's S11 is -9.24 dB, S11 over the spread -8.86 dB and the S12 drop over
+  the spread 9.21 dB, against -10, -10 and 10 dB (``make crossings``, 2026-12-24, with the mode
+  switches drawn). Every row of
   the specification holds at the three crossings. See the design notes, "Recorded runs
   outside CI".
 - The drawn transformer's Q1 is 7.8 (Palace) to 8.2 (PyPEEC), against the specification's

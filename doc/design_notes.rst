@@ -813,6 +813,13 @@ The solves of the drawing (``lumped/transformer_drawn.sp`` records the runs):
   ff_cold, S22 -10.21 and -11.12 dB and the model's S12 drop 11.74 and 10.04 dB. Moving the
   include broke the two patches of ``coupling_sign_flipped``, whose context it changed, and
   signoff reported both faults as errors until the patch was made again from the file.
+- **With the mode switches drawn, the model's S12 drop misses on Palace's inductances.**
+  ``make drawn-transformer`` again on 2026-12-24, after the switches were drawn and the match
+  moved to 10.6 nH and 1.225 pF: every row of the specification holds on both solvers' L1 and
+  L2 (S12 drop 12.51 and 10.63 dB at ff_cold, S21 11.54 and 11.41 dB at ss_cold), but the model's
+  S12 drop is 9.18 dB on Palace's, against 10 dB, and 10.92 dB on PyPEEC's. The transistors'
+  drop on Palace's values, 10.63 dB, is itself 0.7 dB lower than before the switches. This is a
+  recorded run outside CI and is not mended here.
 
 Geometries tried
 ~~~~~~~~~~~~~~~~
@@ -1530,28 +1537,28 @@ specification's ranges (every bench but amplify, no mismatch samples). Slow and 
      - fast_slow_passives (ff, 1.32 V, -20 C, passives wcs)
    * - S21 at 2.44 GHz (dB)
      - 14.92 / 17.10 / 14.10
-     - 14.47 / 16.57 / 13.30
-     - 15.54 / 17.86 / 14.44
+     - 14.47 / 16.57 / 13.32
+     - 15.54 / 17.86 / 14.20
    * - S11 in band, greatest (dB)
-     - -15.95 / -14.48 / -15.68
-     - -11.84 / -13.25 / -14.69
-     - -12.07 / -12.57 / -11.68
+     - -15.95 / -14.48 / -15.78
+     - -11.84 / -13.25 / -14.62
+     - -12.07 / -12.57 / -11.69
    * - S12 below S12 at k = 0 (dB)
-     - 14.94 / 12.71 / 13.58
-     - 14.18 / 12.28 / 15.14
-     - 16.63 / 14.65 / 11.80
+     - 14.94 / 12.71 / 12.84
+     - 14.18 / 12.28 / 14.31
+     - 16.63 / 14.65 / 11.11
    * - Noise figure in band, greatest (dB)
-     - 3.75 / 3.52 / 3.26
-     - 3.78 / 3.53 / 3.33
-     - 2.92 / 2.68 / 2.56
+     - 3.75 / 3.52 / 3.31
+     - 3.78 / 3.53 / 3.38
+     - 2.92 / 2.68 / 2.63
    * - Supply tone against RF tone (dB)
-     - -32.0 / -33.3 / -23.2
-     - -31.6 / -33.0 / -24.1
+     - -32.0 / -33.3 / -23.3
+     - -31.6 / -33.0 / -24.2
      - -35.1 / -36.2 / -23.2
    * - Gain change at -25 dBm (dB)
-     - -0.16 / -0.28 / -0.07
-     - -0.15 / -0.26 / -0.08
-     - -0.29 / -0.52 / -0.08
+     - -0.16 / -0.28 / -0.09
+     - -0.15 / -0.26 / -0.10
+     - -0.29 / -0.52 / -0.09
    * - Power (mW)
      - 12.56 / 12.56 / 5.97
      - 10.45 / 10.45 / 5.04
@@ -1565,26 +1572,29 @@ Each cell gives three figures: the schematic, from the first ``make crossings`` 
 2026-12-23 with the estimated wire loads and before the core was drawn; the extraction of
 the design drawn before the package, from ``make crossings`` the same day; and the
 extraction of the design now drawn, in its package, from ``make crossings`` after the last
-retune (``make crossings``, 2026-12-24). The start-up figures of fast_hot_low on the schematic
+retune, with the mode switches drawn and the match at 10.6 nH and 1.225 pF (``make crossings``,
+2026-12-24; the mode benches are not among its benches). The start-up figures of fast_hot_low on the schematic
 were not kept. In the package mu stays at 1.064 or more and the start from the zero state under
 1.4 us at the crossings.
 
 - **At fast_slow_passives three project rows miss on the retuned design.** ``make crossings``
-  (2026-12-24, Ct 0.64 pF, Rf 215 ohm, Cg 0.85 pF, the match 10.8 nH and 1.175 pF) meets every row
-  of the specification at the three crossings, with an S12 drop of 11.80 dB at worst
-  (fast_slow_passives: ff, 1.32 V, -20 C, passives wcs). There the guard band's S11 is -9.28 dB,
-  S11 over the spread -8.86 dB and the S12 drop over the spread 9.85 dB, against -10, -10 and
-  10 dB; S11 over the spread is also -9.99 dB at slow_fast_passives. S22 is -10.24 dB or less,
-  S21 over the spread 12.90 dB or more, mu over the spread 1.062 or more, the S11 band 10.2 to
-  10.6 % (against 12 %, as at the locked corners), power_budget 5.97 mW at most and power_corners
-  7.24 mW at most. The match's band is narrow (a Q of about 15 at the gate), and at fast process
-  with the passives slow the band moves down past the guard band's edge. Three attempts stand
-  behind the retuned values: the search of the match alone, the search of the match with Ct,
-  Rf and Cg over the four corners, and a run of that search over the four corners and the three
-  crossings together (``python3 -m spirx.retune --config build/crossings.toml`` with the
-  crossings added to ``--corners``, one round). The last run was cut off with its machine before
-  it finished, and its log was lost; no value was taken from it. The crossings are not corners of
-  the specification, so these misses are listed here and in the datasheet and not in
+  (2026-12-24, with the mode switches drawn and the match at 10.6 nH and 1.225 pF) meets every
+  row of the specification at the three crossings, with an S12 drop of 11.11 dB at worst
+  (fast_slow_passives: ff, 1.32 V, -20 C, passives wcs). There the guard band's S11 is -9.24 dB,
+  S11 over the spread -8.86 dB and the S12 drop over the spread 9.21 dB, against -10, -10 and
+  10 dB; S11 over the spread is also -9.77 dB at slow_fast_passives. S22 is -11.34 dB or less,
+  S21 over the spread 12.86 dB or more, mu over the spread 1.060 or more, the S11 band 10.0 to
+  10.4 % (against 12 %, as at the locked corners), power_budget 5.97 mW at most and
+  power_corners 7.24 mW at most. Before the switches were drawn (Ct, Rf and Cg as now, the
+  match at 10.8 nH and 1.175 pF) the same run gave -9.28, -8.86 and 9.85 dB. The match's band
+  is narrow (a Q of about 15 at the gate), and at fast process with the passives slow the band
+  moves down past the guard band's edge. Three attempts stand behind the retuned values: the
+  search of the match alone, the search of the match with Ct, Rf and Cg over the four corners,
+  and a run of that search over the four corners and the three crossings together
+  (``python3 -m spirx.retune --config build/crossings.toml`` with the crossings added to
+  ``--corners``, one round). The last run was cut off with its machine before it finished, and
+  its log was lost; no value was taken from it. The crossings are not corners of the
+  specification, so these misses are listed here and in the datasheet and not in
   ``signoff/pending``.
 - **Earlier, on the first current-reuse buffer, the S12 drop missed at one crossing.** 8.68 dB at
   fast_slow_passives, and 7.21 dB there over the spread (``make crossings``, 2026-12-24).

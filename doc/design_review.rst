@@ -337,7 +337,9 @@ the test or run that now covers it; rows of the specification are named as in
      - The two field solvers differ by 9 % on the windings' inductance (PyPEEC 1.76 and
        0.257 nH, Palace 1.92 and 0.279 nH), and the lumped model takes PyPEEC's.
      - moderate
-     - ``make drawn-transformer`` runs every bench but amplify at the four corners on each
-       solver's L1 and L2. On both, every row holds but the S11 band, which misses as on the
-       lumped values (9.44 % on PyPEEC's, 9.38 % on Palace's, 2026-12-24).
+     - ``make drawn-transformer`` runs every bench but amplify and spread at the four corners
+       on each solver's L1 and L2. Before the mode switches were drawn every row held on both
+       but the S11 band. With them (2026-12-24) every row of the specification holds on both;
+       the S11 band misses as on the lumped values (9.38 and 9.30 %), and on Palace's values
+       the model's S12 drop misses too (9.18 dB against 10 dB), which stays open.
      - ``make drawn-transformer``; row ``s11_bandwidth`` in ``signoff/pending``
