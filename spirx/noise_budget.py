@@ -146,7 +146,8 @@ def read_core(text, cell=CELL):
 
 def core_contributor(instance):
     nets, model = instance.nets, instance.model
-    if model == NMOS and nets[:3] == ("drain", "gate", "source"):
+    # extraction may list M1's drain and source either way round
+    if model == NMOS and nets[1] == "gate" and {nets[0], nets[2]} == {"drain", "source"}:
         return "m1"
     if model == NMOS and nets[:3] == ("source", "gate", "source"):
         return "cex"

@@ -91,7 +91,8 @@ def test_garbled_raw_fails(old, new, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("xcex source gate source", "xcex source gate drain", "no device of Cex"),
+    ("xcex source gate source", "xcex source gate drain", "2 devices of M1"),
+    ("xcex source gate source", "xcex source gate vss", "no device of Cex"),
     ("xmmir xfeed_replica", "xmmir replica", "gate feed .* holds no sg13_lv_pmos"),
     ("xrstop xbuf_gate", "+ xrstop xbuf_gate", "continuation lines"),
     (".subckt spirx_core", ".subckt other_core", "no .subckt spirx_core"),
@@ -101,6 +102,13 @@ def test_garbled_cells_fail(old, new, message):
     assert old in cells
     with pytest.raises(BudgetError, match=message):
         read(cells=cells.replace(old, new))
+
+
+def test_m1_with_drain_and_source_swapped_is_read():
+    cells = (CASES / "noise_budget_cells.spice").read_text()
+    swapped = cells.replace("xm1 drain gate source vss", "xm1 source gate drain vss")
+    assert swapped != cells
+    assert read(cells=swapped).rows() == read(cells=cells).rows()
 
 
 def test_missing_run_files_fail(tmp_path):
