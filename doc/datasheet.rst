@@ -203,15 +203,14 @@ point. It lets 50 ns pass, because the tones' rectified shift of the gate feed's
 settled within 20 ns on this design and a Hann window takes out what drift is left, then reads
 100 ns, whole periods of both tones and of both products at 2.41 and 2.47 GHz, at a 2 ps
 step. IIP3 is taken from the larger product. The same bench at -40 dBm a tone gives the same
-intercept within 0.5 dB (0.30 to 0.47 dB higher at -40 dBm), and the larger product rises
-3.05 to 3.09 dB a dB (``make two-tone-check``, 2026-12-24, before the mode switches were
-drawn). The bench takes about 25 s of CPU a corner.
+intercept within 0.3 dB (0.11 to 0.25 dB higher at -40 dBm), and the larger product rises
+3.02 to 3.04 dB a dB (``make two-tone-check``, 2026-12-24, with the mode switches drawn). The bench takes about 25 s of CPU a corner.
 
 The compression curve is a record too long for CI, so the model gives it, and the model gives
 the intercept beside the transistors'. Its devices are power series in vgs and vds to third
 order, fitted to grids of DC sweeps of each device at its bias, and its second-order products
 at the tone difference and at twice the tone are solved through the whole network. It reads
-within 0.5 dB of the transistors at every corner, and within 0.05 dB of the transient
+within 0.5 dB of the transistors at every corner, and within 0.1 dB of the transient
 compression bench at -25 dBm.
 
 .. list-table::
@@ -224,31 +223,31 @@ compression bench at -25 dBm.
      - Output P1dB, model (dBm)
      - Gain at -25 dBm, model / transient (dB)
    * - tt
-     - 14.15
-     - -6.5
-     - -6.8
+     - 14.08
+     - -6.2
+     - -6.4
      - -5.1
-     - 14.01 / 14.02
+     - 13.94 / 13.90
    * - ss_hot
-     - 13.46
+     - 13.22
+     - -6.8
      - -7.0
-     - -7.1
      - -5.8
-     - 13.31 / 13.29
+     - 13.08 / 13.00
    * - ss_cold
-     - 12.34
-     - -7.8
+     - 12.09
      - -7.3
+     - -6.8
      - -8.4
-     - 12.14 / 12.19
+     - 11.90 / 11.88
    * - ff_cold
-     - 14.52
+     - 14.58
+     - -6.0
      - -6.3
-     - -6.7
      - -4.4
-     - 14.40 / 14.41
+     - 14.45 / 14.42
 
-Run: ``make records`` on 2026-12-24, before the mode switches were drawn (``signoff sim`` model,
+Run: ``make records`` on 2026-12-24, with the mode switches drawn (``signoff sim`` model,
 compression and two_tone at the four corners on the extracted core in its package, then
 ``python3 -m spirx.records``). The model's tones are 1 MHz apart at 2.44 GHz. The buffer and
 M1 both set the intercept. In the design before the last retune, the model's intercept at tt
@@ -269,25 +268,25 @@ corner (model bench of ``make records``, model figure first):
      - NF at 2.44 GHz (dB)
      - Supply ratio (dB)
    * - tt
-     - 14.15 / 14.10
-     - -42.99 / -44.58
-     - 2.72 / 2.80
-     - -23.31 / -23.75
+     - 14.08 / 14.00
+     - -42.76 / -44.33
+     - 2.77 / 2.86
+     - -23.48 / -23.81
    * - ss_hot
-     - 13.46 / 13.41
-     - -43.60 / -45.35
-     - 3.15 / 3.26
-     - -23.79 / -24.53
+     - 13.22 / 13.14
+     - -43.49 / -45.23
+     - 3.23 / 3.34
+     - -24.03 / -24.70
    * - ss_cold
-     - 12.34 / 12.30
-     - -43.41 / -45.15
-     - 2.63 / 2.72
-     - -22.87 / -23.64
+     - 12.09 / 12.01
+     - -43.24 / -45.05
+     - 2.70 / 2.80
+     - -23.16 / -23.79
    * - ff_cold
-     - 14.52 / 14.47
-     - -42.56 / -43.98
-     - 2.40 / 2.46
-     - -22.78 / -23.04
+     - 14.58 / 14.50
+     - -42.20 / -43.63
+     - 2.42 / 2.49
+     - -22.91 / -23.05
 
 Modes
 -----
@@ -361,8 +360,8 @@ Figures for the user
 --------------------
 
 No row bounds the figures below. Each comes from the extracted core in its package, in the
-runs named under the table (2026-12-24, before the mode switches were drawn). At ff_cold and
-85 C the power is 8.64 mW (same run).
+runs named under the table (2026-12-24, with the mode switches drawn). At ff_cold and 85 C the
+power is 8.64 mW (same run).
 
 .. list-table::
    :header-rows: 1
@@ -373,34 +372,34 @@ runs named under the table (2026-12-24, before the mode switches were drawn). At
      - ss_cold
      - ff_cold
    * - Supply-up to gain within 0.5 dB (us)
-     - 1.11
+     - 1.09
      -
-     - 1.34
+     - 1.37
      -
    * - Output burst after a rising aggressor edge (mV peak to peak)
-     - 2.8
+     - 2.6
      -
-     - 2.2
+     - 1.9
      -
    * - Output burst after a falling aggressor edge (mV peak to peak)
-     - 48.8
+     - 48.7
      -
-     - 30.1
+     - 30.4
      -
    * - S11 under -10 dB (GHz)
-     - 2.299 to 2.550
-     - 2.330 to 2.567
-     - 2.307 to 2.532
-     - 2.267 to 2.534
+     - 2.302 to 2.548
+     - 2.330 to 2.566
+     - 2.308 to 2.532
+     - 2.273 to 2.533
    * - Supply current (mA)
      - 4.31
-     - 3.90
-     - 2.69
+     - 3.89
+     - 2.68
      - 4.73
    * - Power (mW)
      - 5.18
      - 4.21
-     - 2.90
+     - 2.89
      - 6.24
 
 - Settling is timed from the start of the 1 us supply ramp, with the -40 dBm tone on from

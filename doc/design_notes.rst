@@ -589,6 +589,15 @@ sparam bench's own run deck (outside signoff, not committed).
 What extraction moves
 ---------------------
 
+With the mode switches drawn and the match at 10.6 nH and 1.225 pF (``make schematic-view``,
+2026-12-24) every row of the specification is met on the schematic: S21 12.07 dB at worst
+(ss_cold), the noise figure 3.43 dB, S11 in band -12.95 dB, the S12 drop 16.61 dB (ff_cold), mu
+1.077 and the supply tone ratio -24.8 dB. Of the project rows the band is 10.14 % (it misses,
+as on the extraction) and every other row is met, the guard band's S11 by 0.06 dB at ss_hot
+(-10.06 dB), S22 at -11.58 dB and the model's S12 drop at 15.45 dB. The mode rows hold there too:
+off_current 0.216 uA at tt, off_current_corners 6.67 uA, wake_up 1.03 us, gain_step 12.56 dB,
+s11_low -11.15 dB, compression_low +0.66 dB and model_s21_low 0.063 dB.
+
 After the retune of Ct, Rf and Cg (``make schematic-view`` and ``signoff run``, 2026-12-24)
 every row of the specification is met on both views. On the schematic S21 is 12.18 dB at worst
 (ss_cold), the noise figure 3.38 dB, S11 in band -14.30 dB, the S12 drop 16.90 dB (ff_cold),
