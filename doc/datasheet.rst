@@ -128,9 +128,10 @@ of the rows met are those of S11 over the spread, 0.07 dB at ss_hot, S11 in the 
 mode, 0.52 dB at ss_cold, and the low-gain mode's compression, 0.34 dB at ss_cold.
 
 The schematic view, the crossings and the wiring groups are recorded in the design notes
-(``make schematic-view``, ``make crossings`` and ``make wiring-groups``). Of the recorded runs,
-the crossings and the drawn transformer's were made again with the mode switches drawn and the
-match at 10.6 nH and 1.225 pF; the sections below say which of the others were made before.
+(``make schematic-view``, ``make crossings`` and ``make wiring-groups``). Every recorded run
+named in this datasheet was made again on 2026-12-24 with the mode switches drawn and the match
+at 10.6 nH and 1.225 pF, except ``make pad-order`` and ``make retune``, whose figures are of the
+design before the switches.
 
 Spread of the match and the bonds
 ---------------------------------
@@ -189,9 +190,9 @@ drawing. Every spread row is met, S11 with 0.07 dB to spare.
 Noise budget
 ------------
 
-The noise figure at 2.44 GHz at tt was 2.80 dB (``make noise-budget``, 2026-12-24, extracted,
-before the mode switches were drawn; ``signoff run`` now gives 2.93 dB). Of the noise that the
-amplifier and its package make, the match's loss made 46 %, M1 20 % and the buffer 18 %. The design notes give the whole table.
+The noise figure at 2.44 GHz at tt is 2.86 dB (``make noise-budget``, 2026-12-24, extracted,
+with the mode switches drawn). Of the noise that the amplifier and its package make, the match's
+loss makes 45 %, M1 19 % and the buffer 18 %. The design notes give the whole table.
 Lg's loss is the lever left.
 
 Linearity

@@ -572,7 +572,12 @@ sparam bench's own run deck (outside signoff, not committed).
   gives 13.68 dB at tt with nothing removed. Every signal wire to vss takes 3.9 dB of it (17.53
   dB without them), signal to signal 0.8 dB, and every wire of rfin, the gate, the source and
   the drain 5.8 dB, though without those S11 rises to -4.5 dB, because their capacitance is
-  part of the match. The capacitance between the grounds adds 1.0 dB.
+  part of the match. The capacitance between the grounds adds 1.0 dB. With the mode switches
+  drawn and the match at 10.6 nH and 1.225 pF (``make wiring-groups``, 2026-12-24) the base is
+  12.88 dB; signals to vss take 4.1 dB, the stage's nets 5.7 dB (S11 -4.2 dB without them) and
+  the grounds' capacitance adds 1.1 dB. The low-gain plates' bottom plate (xstage_lgx) takes
+  0.2 dB to vss and 0.2 dB to vss_stage, and the mode nets (enable, enable_b, low_gain, lg_on)
+  none that reaches 0.03 dB.
 - **The drop still leans on the bonds.** The source coil's return runs through vss_stage's
   bond, which is in series with L2 and not coupled, so Cex and L2 are chosen with it in place.
   With every ground bond at 0.35 nH the drop is 12.9 dB at the worst corner, at 0.65 nH 8.4 dB,
@@ -1262,8 +1267,10 @@ bond coupled to its neighbours by 0.3, the supply's bond included.
 Noise budget
 ------------
 
-The noise figure at 2.44 GHz at tt, 2.80 dB, split by contributor from ngspice's noise of
-each device (``make noise-budget``, 2026-12-24, extracted, after the retune of Ct, Rf and Cg).
+The noise figure at 2.44 GHz at tt, 2.86 dB, split by contributor from ngspice's noise of
+each device (``make noise-budget``, 2026-12-24, extracted, with the mode switches drawn and the
+match at 10.6 nH and 1.225 pF; after the retune of Ct, Rf and Cg and before the switches it
+was 2.80 dB).
 The shares are of the noise that the amplifier and its package make, and the added figure of
 each row is the rise in NF when it joins the rows above it.
 
@@ -1274,23 +1281,23 @@ each row is the rise in NF when it joins the rows above it.
      - Share (%)
      - NF added (dB)
    * - Input match's loss (Lg's series resistance)
-     - 45.7
-     - 1.50
+     - 45.4
+     - 1.53
    * - M1
-     - 19.5
-     - 0.51
+     - 19.4
+     - 0.52
    * - Cex's channel
-     - 4.4
-     - 0.11
+     - 4.2
+     - 0.10
    * - Transformer, secondary's loss
-     - 2.0
+     - 1.9
      - 0.05
    * - Transformer, primary's loss
-     - 5.8
+     - 5.7
      - 0.14
    * - Gate feed (rhigh and mirror)
-     - 3.3
-     - 0.08
+     - 4.0
+     - 0.09
    * - Rd
      - 0.6
      - 0.01
@@ -1298,8 +1305,8 @@ each row is the rise in NF when it joins the rows above it.
      - 17.8
      - 0.39
    * - The rest
-     - 1.1
-     - 0.02
+     - 1.2
+     - 0.03
 
 ``spirx/noise_budget.py`` runs a copy of the noise bench that keeps every device's noise,
 assigns each device to a contributor by its nets in the run's netlist, and fails unless the
@@ -1308,9 +1315,15 @@ contributions add up to the bench's own figure within 0.05 dB (here exactly). Wi
 noise (its load pMOS 15.8 %, its stopper 12.7 % and its nMOS 10.3 %), more than M1. The
 current-reuse buffer has no stopper and made 14 %; with Rf lowered to 215 ohm it makes 18 %,
 Rf alone 9.6 %. The stretch row's 3.5 dB at tt is met, and the aim of 3.0 dB at every corner is
-not: the noise bench gives 3.32 dB at ss_hot (``signoff run``, 2026-12-24).
+not: the noise bench gives 3.42 dB at ss_hot (``signoff run``, 2026-12-24). The gate feed's
+share rose from 3.3 to 4.0 % with the low-gain gate shunt's rhigh, which hangs on the gate
+through the off switch; the largest gate-feed device is still xrgate (3.2 %).
 Lg's loss is the largest share left, which a larger gate capacitance or a higher real part at
 the gate would shrink.
+
+- **The noise budget stopped reading M1 once the modes were drawn.** The new extraction lists
+  M1 with its source first, and the budget looked for M1 by its drain, gate and source in that
+  order. It now takes either order.
 
 A matched output at less power
 ------------------------------
