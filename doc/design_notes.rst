@@ -276,7 +276,8 @@ signoff/spirx_core.toml`` (KLayout DRC, Magic extraction and netgen LVS). Every 
   nothing else running): pytest 1.5 min, 7.2 min of benches and 2.5 min of faults in
   ``signoff run signoff/spirx.toml``, again SIGNOFF OPEN with the two pending rows, and SIGNOFF
   PASS on ``signoff/spirx_core.toml``. The wake-up bench is the longest, at about 2.5 min a
-  corner.
+  corner. After the recorded runs were made again and the noise budget mended, a clean clone of
+  497ddc7 took 11 min 40 s, with the same verdicts.
 - **Large via fields broke V1.b1.** Via1 to Via4 fields larger than three by three need
   0.29 um of space, so ``via_array`` widens its pitch there.
 - **Drawings that ran side by side failed.** The kit's PCell library writes its
