@@ -38,11 +38,11 @@ AMPLIFY_WINDOW = (2.875e-6, 3.0e-6)
 CLOCK_DELAY = 1e-6
 SETTLE_DB = 0.5
 
-# mode-change bench: low_gain up at 0.2 us and down at 1.4 us, each level read over its last 100 ns
+# mode-change bench: -30 dBm in, low_gain up at 0.2 us and down at 1.4 us, windows of 12 tone periods
+MODE_DBM = -30.0
 MODE_EDGES = (0.2e-6, 1.4e-6)
 MODE_END = 2.6e-6
-MODE_LEVEL_SPAN = 100e-9
-MODE_WINDOW_PERIODS = 12
+MODE_WINDOW = 12 * TONE_PERIOD
 
 # startup bench: the zero-state copy against the held copy over the whole run
 STARTUP_END = 120e-6
@@ -173,27 +173,21 @@ def compression(folder, prefix="compression", levels=(SMALL_DBM, LARGE_DBM)):
 
 def compression_low(folder):
     figures = compression(folder, "compression_low", LOW_GAIN_DBM)
-    return {name.replace("_db", "_low_db").replace("_mv", "_low_mv"): value for name, value in figures.items()}
+    return {"gain_small_low_db": figures["gain_small_db"], "gain_change_low_db": figures["gain_change_db"],
+            "ringdown_low_mv": figures["ringdown_mv"]}
 
 
 def mode_change(folder):
-    """Time from each low_gain edge until the output tone stays within SETTLE_DB of its new level."""
+    """Time from each low_gain edge until the output tone stays within SETTLE_DB of its level at
+    the next edge."""
     time, (output,) = rf.read_real(folder / "mode_change.txt", 1)
-    span = MODE_WINDOW_PERIODS * TONE_PERIOD
     figures = {}
     for name, edge, end in (("to_low", MODE_EDGES[0], MODE_EDGES[1]), ("to_high", MODE_EDGES[1], MODE_END)):
-        level = rf.tone_amplitude(time, output, CENTRE, end - MODE_LEVEL_SPAN, end)
-        starts = numpy.arange(edge, end - span, span)
-        levels = numpy.array([rf.tone_amplitude(time, output, CENTRE, start, start + span) for start in starts])
-        error = rf.db20(levels / level)
-        outside = numpy.flatnonzero(numpy.abs(error) > SETTLE_DB)
-        if outside.size and outside[-1] == len(starts) - 1:
-            raise rf.MeasurementError(f"the output has not settled after the {name.replace('_', ' ')} edge")
-        settled = starts[outside[-1]] + span if outside.size else edge
+        final = (end - MODE_WINDOW, end)
+        settled = rf.settling_time(time, output, CENTRE, final, MODE_WINDOW, SETTLE_DB, start=edge)
         figures[f"settle_{name}_us"] = 1e6 * (settled - edge)
-        # the first window holds the edge itself
-        figures[f"overshoot_{name}_db"] = float(numpy.max(error[1:]))
-        figures[f"level_{name}_db"] = float(rf.db20(2 * level / rf.available_power_emf(-30.0)))
+        level = rf.tone_amplitude(time, output, CENTRE, *final)
+        figures[f"level_{name}_db"] = float(rf.db20(2 * level / rf.available_power_emf(MODE_DBM)))
     figures["mode_change_us"] = max(figures["settle_to_low_us"], figures["settle_to_high_us"])
     return figures
 

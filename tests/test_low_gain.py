@@ -34,7 +34,7 @@ def test_mode_change_times_follow_the_envelope(tmp_path, tau):
     figures = post.mode_change(tmp_path)
     # the output is within 0.5 dB of the low level once (high - low) exp(-t / tau) < 0.059 low
     expected = tau * numpy.log((high - low) / (low * (10 ** (post.SETTLE_DB / 20) - 1)))
-    window = post.MODE_WINDOW_PERIODS * post.TONE_PERIOD
+    window = post.MODE_WINDOW
     assert figures["settle_to_low_us"] == pytest.approx(1e6 * expected, abs=1e6 * window)
     assert figures["mode_change_us"] >= figures["settle_to_low_us"]
     assert figures["level_to_high_db"] - figures["level_to_low_db"] == pytest.approx(rf.db20(high / low), abs=0.05)
