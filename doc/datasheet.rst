@@ -337,7 +337,7 @@ does not move between the modes, so the supply current is the same in both.
      -
    * - Time to settle
      - 
-     - 0.005 us after a low_gain edge, either way
+     - 0.007 us after a low_gain edge, either way
      - wake-up 1.04 us at most, two cycles within 1.0 %
 
 The figures are the range over the corners tt, ss_hot, ss_cold and ff_cold, on the extracted
@@ -345,8 +345,9 @@ core in its package. The rows of both modes come from ``signoff run signoff/spir
 (2026-12-24); the low-gain mode's noise figure and intercept from ``signoff sim`` noise and
 two_tone with ``--at low_gain_on=1`` at the four corners, and its supply current from
 ``signoff sim`` power with ``--at low_gain_on=1`` at tt, the same day. The mode change is
-timed in windows of 12 tone periods (4.9 ns), so 0.005 us means that the first window after the
-edge is already within 0.5 dB. The low-gain mode's input intercept is no higher than the
+timed in windows of 12 tone periods (4.9 ns), interpolated between the last window outside
+0.5 dB and the next, so 0.006 to 0.007 us means that only the window that holds the edge
+lies outside it. The low-gain mode's input intercept is no higher than the
 high-gain mode's (-10.14 dBm at ss_cold, from tones of -30 dBm), although a single tone of
 -10 dBm changes its gain by +0.66 dB at most. Which devices set the low-gain mode's products has
 not been split out.

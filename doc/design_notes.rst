@@ -1486,8 +1486,8 @@ The figures of ``signoff run signoff/spirx.toml`` (2026-12-24, extracted, in the
      - +0.66 dB
      - ss_cold
    * - ``mode_change``
-     - 0.005 us (one 12-period window)
-     - every corner
+     - 0.0068 us (windows of 12 tone periods)
+     - ss_cold
    * - ``model_s21_low``
      - 0.040 dB
      - ss_cold
@@ -1538,6 +1538,11 @@ core's devices. A fault inside the drawn branch does not show in that share.
 - **Two fault patches and a block bench lost their context.** ``startup_disabled`` and
   ``startup_left_on`` no longer applied once the bias's drawing and netlist changed, and were made
   again from the new files. The buffer's block bench placed cgm_bias with three pins.
+- **The mode-change figure first had a settling loop of its own.** It read the last window
+  outside 0.5 dB without interpolation, so every corner read one window, 0.0049 us, and it
+  repeated what ``rf.settling_time`` already does for the wake-up and the amplify bench's
+  settling. It now takes ``rf.settling_time``, with windows of 12 tone periods, and reads 0.0056
+  to 0.0068 us (``signoff run``, 2026-12-24).
 - **The wake-up bench costs 2.2 to 2.5 min of CPU a corner.** It judges the gain from a -40 dBm
   tone over two off-on cycles with ngspice's own step control. A maximum step of 10 ps, on
   longer cycles, gave the same wake times within 5 ns and took 7 min at tt.

@@ -32,7 +32,6 @@ CONTROLS = ("enable", "low_gain", "enable_b", "low_gain_b", "lg_on")
 CONTROL_PORTS = {"feed": ("enable_b", "lg_on"), "bias": ("enable", "enable_b"), "decap": ("enable_b",), "shunt": ("lg_on",)}
 STAGE_SUPPLY = ("vdd", "vdd_stage", "vss", "vss_stage")
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rhigh", "rsil")
-INNER_PREFIXES = {"buffer": "xbuf_", "feed": "xfeed_", "decap": "xdecap_", "bias": "xbias_", "shunt": "xstage_"}
 
 # ports of each block, in the order in which the block deck drives them
 BLOCK_PORTS = {
@@ -612,7 +611,6 @@ def main(argv=None):
 
         # LOW-GAIN MODE
         low = folder / "low_gain"
-        (low / "model_parameters.json").parent.mkdir(exist_ok=True)
         (low / "model_parameters.json").write_text(json.dumps(measure(low, low_gain=True), indent=1))
         low_s21 = model.s21_db(model.read_parameters(low / "model_parameters.json", ROOT))
         low_transistors = transistor_figures(low)

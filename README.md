@@ -137,7 +137,7 @@ From the values of signoff run on signoff/spirx.toml and signoff/spirx_core.toml
 | `mu_low` | >= 1 | 1.07 | ss_cold | extracted core, schematic pin drivers |
 | `compression_low` | -1 to 1 dB | 0.661 dB | ss_cold | extracted core, schematic pin drivers |
 | `model_s21_low` | <= 0.5 dB | 0.0404 dB | ss_cold | model against extracted |
-| `mode_change` | <= 1 us | 0.0049 us | tt | extracted core, schematic pin drivers |
+| `mode_change` | <= 1 us | 0.0068 us | ss_cold | extracted core, schematic pin drivers |
 | `core_s21` | >= 11 dB | 12.01 dB | ss_cold | extracted |
 <!-- end of results -->
 
