@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading the specification, the locke
 limits and the plan, and by working concrete cases through it by hand and with small
 nodal solutions. A second reading of the plan added case A1, and a review of the built
 design added cases P1 to P5, a review of the amplifier in its package cases P6 to P8, and a
-review of the signed-off design cases P9 to P14.
+review of the signed-off design cases P9 to P15.
 Case P5 (the output match) belongs to a part not built yet and is not listed. Each finding
 below names
 the test or run that now covers it; rows of the specification are named as in
@@ -319,9 +319,9 @@ the test or run that now covers it; rows of the specification are named as in
      - moderate
      - enable turns off the bias, the gate feed, the stage and the buffer, and lets the
        decoupling's damping capacitance float: 0.216 uA at tt and 6.66 uA at ff_cold and 85 C,
-       and a wake within 1.04 us. low_gain switches in a drain shunt and a gate shunt: the gain
-       falls by 12.64 dB or more with S11 at -10.52 dB or less, and -10 dBm changes the gain by
-       0.66 dB at most (``signoff run``, 2026-12-24).
+       and a wake within 1.04 us after up to 4 us off. low_gain switches in a drain shunt and a
+       gate shunt: the gain falls by 12.64 dB or more with S11 at -10.52 dB or less, and
+       -10 dBm changes the gain by 0.66 dB at most (``signoff run``, 2026-12-24).
      - project rows ``off_current``, ``off_current_corners``, ``wake_up``, ``wake_repeat``,
        ``gain_step``, ``s11_low``, ``mu_low``, ``compression_low``, ``mode_change`` and
        ``model_s21_low``; faults ``damping_switch_shorted`` and ``shunt_gate_open``
@@ -343,3 +343,9 @@ the test or run that now covers it; rows of the specification are named as in
        the S11 band misses as on the lumped values (9.38 and 9.30 %), and on Palace's values
        the model's S12 drop misses too (9.18 dB against 10 dB), which stays open.
      - ``make drawn-transformer``; row ``s11_bandwidth`` in ``signoff/pending``
+   * - P15
+     - README and datasheet gave the wake time and low-gain -10 dBm figure unconditioned; a long
+       rest at ss_cold, or tt at 1.08 V and -20 C, misses them.
+     - minor
+     - Both narrowed to the benches' rests and corners.
+     - no bench
