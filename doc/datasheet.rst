@@ -7,12 +7,12 @@ wearable chip, on IHP SG13G2 at 1.2 V. In its package it gives 12.0 dB or more o
 3.42 dB at its worst corner, S11 under -10 dB from 2.36 to 2.52 GHz and S22 under -10 dB in band, and it keeps that gain
 while a digital core switches on the same supply pad. It draws 5.2 mW at the typical corner
 and 8.6 mW at most (fast, 1.32 V, 85 C). With enable low it draws 0.22 uA at tt and 6.7 uA at
-most. After up to 4 us with enable low it wakes within 1.04 us; after a longer rest it wakes
-more slowly, and misses 1.04 us at ss_cold. Its low-gain mode, 12.6 dB or more below the
-high-gain mode, passes BLE's largest input of -10 dBm within 0.7 dB of its small-signal gain at
-the corners tt, ss_hot, ss_cold and ff_cold; at 1.08 V and -20 C with typical or fast
-transistors its gain at -10 dBm rises more than 0.7 dB above its small-signal gain. These
-figures are from the extracted core in its package (``signoff run signoff/spirx.toml``, 2026-12-24).
+most. After up to 4 us off it wakes within 1.04 us; after a longer rest it wakes more slowly,
+and misses 1.04 us at ss_cold. Its low-gain mode, 12.6 dB or more below the high-gain mode,
+passes BLE's largest input of -10 dBm within 0.7 dB of its small-signal gain at the corners tt,
+ss_hot, ss_cold and ff_cold; at 1.08 V and -20 C with typical or fast transistors its gain at
+-10 dBm rises more than 0.7 dB above its small-signal gain. These figures are from the
+extracted core in its package (``signoff run signoff/spirx.toml``, 2026-12-24).
 
 A single common-source nMOS (M1) carries the signal. A transformer couples its drain coil
 to its source coil with negative coupling (k = -0.7), so the source moves with the gate
@@ -298,8 +298,8 @@ Modes
 enable and low_gain are static 1.2 V CMOS levels from the digital core. With enable low the
 bias rests in its zero state, the gate feed's filter is emptied, and the stage, the buffer and
 the decoupling's damping capacitor draw no current. When enable rises the constant-gm bias
-restarts through its start-up circuit, as after supply-up. After up to 4 us with enable low
-the gain settles within 0.5 dB in 1.04 us at most. A longer rest makes the wake slower: with
+restarts through its start-up circuit, as after supply-up. After up to 4 us off the gain
+settles within 0.5 dB in 1.04 us at most. A longer rest makes the wake slower: with
 enable low the buffer's nMOS slowly discharges the buffer's gate and drain, which Rf ties
 together, by its subthreshold current, and when enable rises the buffer recharges them from
 wherever the rest left them. With low_gain high a 10 pF shunt from M1's drain to vss_stage

@@ -5,9 +5,9 @@ wearable chip, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 C). It takes th
 signal at 50 ohm and gives 12.0 dB or more of gain into 50 ohm at every corner, with a noise
 figure of 3.42 dB at most and S22 under -10 dB in band, while a digital core switches on the
 same supply pad. It draws
-5.2 mW at the typical corner. With enable low it draws 0.22 uA at tt, and after up to 4 us with
-enable low it wakes in 1.04 us at most; after a longer rest it wakes more slowly, and misses
-1.04 us at ss_cold. A low-gain mode, 12.6 dB or more below the high-gain mode, keeps S11 under
+5.2 mW at the typical corner. With enable low it draws 0.22 uA at tt. After up to 4 us off it
+wakes in 1.04 us at most; after a longer rest it wakes more slowly, and misses 1.04 us at
+ss_cold. A low-gain mode, 12.6 dB or more below the high-gain mode, keeps S11 under
 -10 dB and, at the corners tt, ss_hot, ss_cold and ff_cold, takes BLE's largest input of -10 dBm
 within 0.7 dB of its small-signal gain; at 1.08 V and -20 C with typical or fast transistors its
 gain at -10 dBm rises more than 0.7 dB above its small-signal gain. These figures are
